@@ -20,9 +20,12 @@
 //   STROBE  the comparator fires; CMP is sampled at the end of this clock
 //   DECIDE  the answer bit is taken; the next trial's code is set at the end of this clock
 // Two clocks (PRE) with EN high come first, for the monitor's ladder taps to settle.
-// Clocks from reset release to CAL_DONE: 2 + 3 x 6 + 2 = 22, or 28 with the check of code 7.
-// CODE is final one clock before CAL_DONE (DR-8), when EN drops; CAL_DONE then stays high
-// until the next reset. Every output is a register reset to a known value.
+// After the last trial one more WR0 (REST) rewrites the replica to S0 = 0, the state that the
+// trials test, so that it rests and ages in that state while the monitor is off (R-13).
+// Clocks from reset release to CAL_DONE: 2 + 3 x 6 + 3 = 23, or 29 with the check of code 7.
+// CODE is final from the REST clock on, two clocks before CAL_DONE (DR-8); EN drops one clock
+// before CAL_DONE, which then stays high until the next reset. Every output is a register
+// reset to a known value.
 `timescale 1ns / 1ps
 
 module tacryn_cal (
@@ -48,8 +51,9 @@ module tacryn_cal (
     S_SETTLE = 4'd6,
     S_STROBE = 4'd7,
     S_DECIDE = 4'd8,
-    S_FINAL  = 4'd9,
-    S_DONE   = 4'd10
+    S_REST   = 4'd9,
+    S_FINAL  = 4'd10,
+    S_DONE   = 4'd11
   } state_t;
 
   state_t     state;
@@ -125,8 +129,8 @@ module tacryn_cal (
             // code 7 itself: flipped means no code holds the monitor
             cal_ok <= !flip;
             code   <= 3'd7;
-            en     <= 1'b0;
-            state  <= S_FINAL;
+            wr0    <= 1'b1;
+            state  <= S_REST;
           end else if (bitpos != 2'd0) begin
             bitpos <= bitpos - 2'd1;
             code   <= trial_code(ans_next, bitpos - 2'd1);
@@ -141,9 +145,15 @@ module tacryn_cal (
           end else begin
             cal_ok <= 1'b1;
             code   <= ans_next;
-            en     <= 1'b0;
-            state  <= S_FINAL;
+            wr0    <= 1'b1;
+            state  <= S_REST;
           end
+        end
+        S_REST: begin
+          // the replica rewritten to S0 = 0 with the full wordline; then the monitor goes off
+          wr0   <= 1'b0;
+          en    <= 1'b0;
+          state <= S_FINAL;
         end
         S_FINAL: begin
           cal_done <= 1'b1;

@@ -146,3 +146,93 @@ def test_one_bad_file_voids_all(tmp_path):
     good = write_bfly(tmp_path / "g.txt", 0.7, 0.2, 0.7, 0.2)
     r = run_cli(f"g={good}", "bad=" + os.path.join(CASES, "snm_garbled.txt"))
     assert r.returncode != 0 and r.stdout.strip() == ""
+
+
+# ---- R-7: lobes split at the metastable crossing, not at Q = QB ---------------------------
+
+def soft_inverter(u, t, b, gain):
+    """A smooth inverter from VDD to its low level b, switching at t with a tanh edge."""
+    return b + (VDD - b) * (1.0 - np.tanh(gain * (u - t))) / 2.0
+
+
+def fixed_lobe_by_search(u, fa, fb):
+    """Largest square in the Q-low lobe by a direct search, independent of the extractor: the
+    lobe lies between the curves from the Q-low stable crossing X1 to the metastable crossing
+    Xm; a square [q, q + d] x [p, p + d] fits where q >= fB(p) and p + d <= fA(q + d)."""
+    h = np.interp(fa, u, fb) - u                    # fB(fA(Q)) - Q: zero at every crossing
+    k = np.where(np.diff(np.sign(h)) != 0)[0]
+    assert len(k) == 3, "the case must be a two-state butterfly"
+    (q1, qm), (p1, pm) = u[k[:2]], fa[k[:2]]        # X1 and Xm
+    best = 0.0
+    for p in np.linspace(pm, p1, 2001):
+        q = max(np.interp(p, u, fb), q1)
+        lo, hi = 0.0, min(qm - q, p1 - p)
+        if hi <= 0.0 or np.interp(q, u, fa) < p:
+            continue
+        for _ in range(50):
+            d = (lo + hi) / 2
+            lo, hi = (d, hi) if np.interp(q + d, u, fa) >= p + d else (lo, d)
+        best = max(best, lo)
+    return best
+
+
+def test_skewed_lobe_across_the_diagonal(tmp_path):
+    # A skewed two-state cell: half A a soft inverter switching at 0.6 V, half B a sharp one at
+    # 0.2 V with a 0.6 V read bump. Its metastable point sits at Q - QB of about +0.6 V, and
+    # the Q-low lobe's largest square lies across the Q = QB line.
+    u = np.linspace(0.0, VDD, 1401)
+    fa = soft_inverter(u, 0.6, 0.0, 3.0)
+    fb = soft_inverter(u, 0.2, 0.6, 10.0)
+    p = tmp_path / "skew.txt"
+    np.savetxt(p, np.column_stack([u, fa, u, fb]), fmt="%.9e")
+    f = figures(run_cli(f"k={p}").stdout)
+    answer = fixed_lobe_by_search(u, fa, fb)
+    assert answer > 0.08                                   # an open lobe, about 92 mV
+    assert f["k_mv"] == pytest.approx(1e3 * answer, abs=1.0)
+    # the case is one where the split matters: the part of s(c) left of Q = QB holds at most
+    # about 32 mV, so a split on the diagonal would read the lobe some 60 mV low
+    c_lo = max(u[0] - fa[0], fb[-1] - u[-1])
+    c = np.linspace(c_lo, 0.0, 2001)
+    s_left = np.interp(c, u - fa, u) - np.interp(np.interp(c, (fb - u)[::-1], u[::-1]), u, fb)
+    assert 1e3 * answer - 1e3 * s_left.max() > 30.0
+
+
+def test_skewed_mirror_reads_the_other_lobe(tmp_path):
+    # The same cell with its halves exchanged: the skewed lobe is now the other one
+    u = np.linspace(0.0, VDD, 1401)
+    fa = soft_inverter(u, 0.2, 0.6, 10.0)
+    fb = soft_inverter(u, 0.6, 0.0, 3.0)
+    p = tmp_path / "mirror.txt"
+    np.savetxt(p, np.column_stack([u, fa, u, fb]), fmt="%.9e")
+    f = figures(run_cli(f"m={p}").stdout)
+    answer = fixed_lobe_by_search(u, fb, fa)               # the mirror's other lobe
+    assert f["m_other_mv"] == pytest.approx(1e3 * answer, abs=1.0)
+
+
+# ---- DR-6: the fixed lobe, not the minimum of the lobes, carries mean - 4 sigma ------------
+
+def test_half_normal_minimum_overstates_mean_minus_4_sigma(tmp_path):
+    # 200 synthetic cells whose lobes move against each other, as mismatch moves them: fixed
+    # lobe 0.40 + x, other lobe 0.40 - x, x normal with sigma 30 mV (fixed seed). The extractor
+    # must return each lobe (hand formula of the gain-1000 inverters above), so that the fixed
+    # lobe's mean - 4 sigma is that of a normal quantity, about 280 mV, while the minimum of the
+    # lobes, 0.40 - |x|, is half-normal: its mean - 4 sigma lies about 0.8 sigma higher.
+    rng = np.random.default_rng(6)
+    x = rng.normal(0.0, 0.030, 200)
+    fixed, low = [], []
+    for xi in x:
+        # fixed = min(tA - bB, VDD - tB) = 0.40 + x with tA = 0.60 + x, bB = 0.20, tB = 0.50 - x
+        # other = min(VDD - tA, tB - bA) = 0.40 - x with bA = 0.10
+        p = write_bfly(tmp_path / "h.txt", 0.60 + xi, 0.10, 0.50 - xi, 0.20)
+        a, b = snm.lobes(*snm.read_butterfly(str(p)))
+        assert 1e3 * a == pytest.approx(1e3 * (0.40 + xi), abs=3.0)
+        assert 1e3 * b == pytest.approx(1e3 * (0.40 - xi), abs=3.0)
+        fixed.append(1e3 * a)
+        low.append(1e3 * min(a, b))
+    fixed, low = np.array(fixed), np.array(low)
+    m4s_fixed = fixed.mean() - 4 * fixed.std(ddof=1)
+    m4s_low = low.mean() - 4 * low.std(ddof=1)
+    true_m4s = 1e3 * (0.40 - 4 * 0.030)
+    assert m4s_fixed == pytest.approx(true_m4s, abs=15.0)
+    # half-normal: mean 0.40 - 0.80 sigma, sigma 0.60 sigma: mean - 4 sigma = 0.40 - 3.21 sigma
+    assert m4s_low - m4s_fixed > 0.4 * 30.0

@@ -12,15 +12,19 @@ Method (largest axis-parallel square between two monotonic curves). With both tr
 decreasing, a square fits in a lobe exactly when its two diagonal corners do, so the largest
 square lies on a 45-degree line Q - QB = c. Along such a line curve A is met at Q_A(c) (from
 u - fA(u) = c) and curve B at Q_B(c) (from fB(u) - u = c); s(c) = Q_A(c) - Q_B(c) is the side of
-the square whose diagonal joins the two points. The butterfly is split on the Q = QB diagonal:
- - fixed lobe (upper left: Q low, QB high, stored 0 on the Q/BL side), c < 0:
-   s > 0 where the eye is open; NAME_mv = max s(c) over c < 0.
- - other lobe (lower right), c > 0: NAME_other_mv = max -s(c) over c > 0.
-Sign convention for a closed lobe (curves crossed, the cell flips out of that state): the same
-formula, max of s over c < 0 (of -s over c > 0 for the other lobe), is then <= 0: minus the side
-of the square by which the crossed curves overlap where they come closest on that side of the
-diagonal. So a cell that flips reads <= 0, and the figure passes continuously through zero as a
-lobe closes (its statistics stay those of one near-normal quantity).
+the square whose diagonal joins the two points. The curves cross where s(c) = 0; a crossing
+where the loop gain fA'(Q) fB'(QB) exceeds 1 is the metastable point, the others are the
+stable states. The lobes are split at the metastable crossing c_m, not at Q = QB: a skewed
+cell's metastable point lies off the diagonal, and its largest square can lie across it.
+ - fixed lobe (upper left: Q low, QB high, stored 0 on the Q/BL side), c < c_m:
+   s > 0 where the eye is open; NAME_mv = max s(c) over c < c_m.
+ - other lobe (lower right), c > c_m: NAME_other_mv = max -s(c) over c > c_m.
+A cell with one state has no metastable crossing and one lobe closed (the curves crossed, the
+cell flips out of that state). The closed lobe reads minus the side of the square by which the
+crossed curves overlap where they come closest, which is <= 0; the lobes are then split at the
+open lobe's largest square (the closed one lies on the far side of it from the stable state).
+So a cell that flips reads <= 0, and the figure passes continuously through zero as a lobe
+closes (its statistics stay those of one near-normal quantity).
 NAME_min_mv = min of the two lobes.
 
 Blank lines and lines starting with '#' are skipped. Figures are printed in mV as `NAME_mv = x`, `NAME_other_mv = y`, `NAME_min_mv = z`. Missing,
@@ -80,12 +84,44 @@ def lobes(u, fa, fb):
     if not (lo < 0.0 < hi):
         raise SnmError("the curves do not both cross the Q = QB diagonal")
     c = np.linspace(lo, hi, GRID)
-    qa = np.interp(c, ca, u)
-    qb = np.interp(c, cb[::-1], fb[::-1])
-    s = qa - qb
-    fixed = s[c < 0.0].max()
-    other = (-s[c > 0.0]).max()
-    return fixed, other
+    qa = np.interp(c, ca, u)                  # Q where curve A meets the line
+    vb = np.interp(c, cb[::-1], u[::-1])      # QB where curve B meets it
+    s = qa - np.interp(vb, u, fb)
+    meta, stable = crossings(u, fa, fb, c, s, qa, vb)
+    if len(meta) > 1:
+        raise SnmError(f"{len(meta)} metastable crossings: not the butterfly of one cell")
+    if meta:
+        return s[c < meta[0]].max(), (-s[c > meta[0]]).max()
+    # one state: its stable crossing tells which (c > 0: Q high holds, the fixed lobe is closed)
+    if len(stable) > 1:
+        raise SnmError("several stable crossings and no metastable one")
+    q_high_holds = stable[0] > 0.0 if stable else s.max() <= 0.0
+    if q_high_holds:
+        inside = c < stable[0] if stable else np.ones_like(c, dtype=bool)
+        k = int(np.argmin(np.where(inside, s, np.inf)))     # the open lobe's largest square
+        return s[:k + 1].max(), -s[k]
+    inside = c > stable[0] if stable else np.ones_like(c, dtype=bool)
+    k = int(np.argmax(np.where(inside, s, -np.inf)))
+    return s[k], (-s[k:]).max()
+
+
+def crossings(u, fa, fb, c, s, qa, vb):
+    """Split the curves' crossings (zeros of s inside the range) into metastable ones (loop gain
+    fA'(Q) fB'(QB) above 1) and stable ones; return two lists of c."""
+    ga = np.gradient(fa, u)
+    gb = np.gradient(fb, u)
+    meta, stable = [], []
+    sign = np.sign(s)
+    for i in range(1, len(s) - 1):
+        if sign[i] == 0:
+            cz = c[i]
+        elif sign[i] * sign[i + 1] < 0:
+            cz = c[i] - s[i] * (c[i + 1] - c[i]) / (s[i + 1] - s[i])
+        else:
+            continue
+        loop = np.interp(np.interp(cz, c, qa), u, ga) * np.interp(np.interp(cz, c, vb), u, gb)
+        (meta if loop > 1.0 else stable).append(cz)
+    return meta, stable
 
 
 def main(argv):

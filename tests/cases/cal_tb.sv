@@ -3,8 +3,9 @@
 //   the final code is the smallest code that does not flip (7 when none), CAL_OK = (t <= 7);
 //   every trial is WR0, then TRIAL, then STROBE, within 10 clocks, with CODE steady from
 //   WR0 to the strobe; the trial codes are the SAR's (3; 1 or 5; 0, 2, 4 or 6; 7 only when all
-//   three flipped); reset release to CAL_DONE <= 48 clocks; CODE final and EN low one clock
-//   before CAL_DONE; no output unknown after reset.
+//   three flipped); after the last strobe one more WR0, with EN high and the final code, so the
+//   replica rests in the tested state (R-13); reset release to CAL_DONE <= 48 clocks; CODE final
+//   and EN low one clock before CAL_DONE; no output unknown after reset.
 // (Unknown: the XOR of the outputs is x; this Icarus returns 1 from $isunknown of a known
 // concatenation.)
 // Prints one line per threshold and then "failures = N", "unknown_outputs = N".
@@ -25,6 +26,7 @@ module cal_tb;
   integer trials;                 // trials seen in this run
   integer codes [0:7];            // their codes
   integer wr0_at, trial_at;       // clock of the last WR0 and TRIAL rise
+  integer strobe_at;              // clock of the last STROBE
   logic [2:0] held_code;          // CODE at WR0
   logic seen_wr0, seen_trial;
   logic [2:0] expect_code;
@@ -57,6 +59,7 @@ module cal_tb;
         $display("FAIL t=%0d: unknown output after reset", t);
       end
       trials = 0; clocks = 0; seen_wr0 = 0; seen_trial = 0; wr0_at = -100; trial_at = -100;
+      strobe_at = -100;
       code_before = 3'bx; en_before = 1'bx;
       // run clock by clock until CAL_DONE (bounded)
       for (n = 0; n < 100 && !cal_done; n = n + 1) begin
@@ -86,6 +89,7 @@ module cal_tb;
           if (clocks - wr0_at + 2 > 10) fail("trial longer than 10 clocks");
           if (trials < 8) codes[trials] = held_code;
           trials = trials + 1;
+          strobe_at = clocks;
           seen_wr0 = 0; seen_trial = 0;
         end
       end
@@ -97,6 +101,10 @@ module cal_tb;
       if (clocks > 48) fail($sformatf("%0d clocks to CAL_DONE", clocks));
       if (code_before !== code) fail("CODE not final one clock before CAL_DONE");
       if (en_before !== 1'b0) fail("EN still high one clock before CAL_DONE");
+      // R-13: the replica rewritten to 0 after the last trial, before the monitor goes off
+      if (wr0_at < strobe_at) fail("no WR0 after the last trial");
+      else if (held_code !== code) fail("the last WR0 not at the final code");
+      else if (clocks - wr0_at != 2) fail($sformatf("last WR0 %0d clocks before CAL_DONE", clocks - wr0_at));
       // SAR order: 3; then 1 or 5; then even; 7 only after three flips
       if (trials < 3 || trials > 4) fail($sformatf("%0d trials", trials));
       else begin
