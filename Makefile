@@ -4,14 +4,14 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/tacryn.toml
 
-.PHONY: all setup rtl netlists tables test signoff check march typical clean
+.PHONY: all setup rtl netlists tables test signoff check march typical crossings clean
 
 all: rtl netlists
 
 # Python packages the project imports or runs, by name from the registry. ngspice, Icarus
 # (iverilog, vvp) and signoff come with the machine image; CI stops where one is missing.
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy gdstk matplotlib
 
 # The start-up search, compiled for ngspice's d_cosim (Icarus, ivlng).
 rtl: build/rtl/tacryn_cal.vvp
@@ -43,6 +43,17 @@ check: test signoff
 # start-up search, at 1.8 V 27 C; prints bit errors and the chosen code.
 march typical: rtl
 	$(SIGNOFF) sim $(CONFIG) march --corner tt --at vdd=1.8
+
+# The corner crossings (outside CI): each block's shortest bench at every process corner, 0 and
+# 85 C, 1.4 and 1.95 V, and the passives against the transistors (signoff/crossings.toml:
+# ss_lowrc, ff_highrc). Prints every figure; build/crossings/BENCH.txt keeps each bench's.
+CROSS_BENCHES ?= blk_wldrv_levels blk_rowdec blk_colio blk_sa write_trip snm_cell blk_moncmp search
+CROSS_CORNERS ?= tt,ss,ff,sf,fs,ss_lowrc,ff_highrc
+crossings: rtl
+	mkdir -p build/crossings
+	set -o pipefail; for b in $(CROSS_BENCHES); do \
+	  $(SIGNOFF) sim signoff/crossings.toml $$b --corner $(CROSS_CORNERS) --at vdd=1.4,1.95 \
+	    --at temp=0,85 --out build/crossings/$$b | tee build/crossings/$$b.txt || exit 1; done
 
 clean:
 	rm -rf build

@@ -1,8 +1,7 @@
 # Tacryn design failures
 
 Each design failure met while building the first cut: what failed, its cause, its fix, and the
-run that showed it. Runs named `build/work/...` were scratch decks or working configurations of
-the design runs; they are not kept in the repository. Runs named by a bench in `benches/` can be
+run that showed it. Scratch decks of the design runs are not kept; where a bench in `benches/` shows the case, it is named, and Runs named by a bench in `benches/` can be
 repeated with `signoff sim signoff/tacryn.toml BENCH --corner C --at vdd=V`.
 
 ## Whole macro and benches
@@ -13,9 +12,8 @@ repeated with `signoff sim signoff/tacryn.toml BENCH --corner C --at vdd=V`.
   does not see them. Fix: every vector is made after `linearize`, from the linearized `v(vdd)`
   (benches/gen_macro.py); the same deck then gave bit_errors = 0 at tt 1.8 V.
 - **A full-macro transient was too slow.** The access bench (0.82 us) took over 10 minutes with
-  Sparse and a 50 ps step ceiling (stopped), 4.5 minutes with KLU and a 1 ns ceiling (tt 1.4 V,
-  scratch copies build/work/acc_a.sp and acc_b.sp). Further options changed little on 300 ns of
-  the same deck: reltol 3e-3 15% faster, a 3 ns ceiling 8%, gear slower (build/work/prof). Cause:
+  Sparse and a 50 ps step ceiling (stopped), 4.5 minutes with KLU and a 1 ns ceiling (tt 1.4 V). Further options changed little on 300 ns of
+  the same deck: reltol 3e-3 15% faster, a 3 ns ceiling 8%, gear slower. Cause:
   about 15 ms a Newton iteration for the macro's BSIM4 devices, with only 4 time points a ns.
   Fix: KLU and the 1 ns ceiling in every full-macro deck; the march still takes about 25 minutes
   (listed as ci_time in signoff/pending).
@@ -107,31 +105,29 @@ Each: what failed, cause, fix; the run that showed it.
 
 - **Comparator never fired with a mid-rail reference.** The PMOS-input StrongARM compared S0
   with VDD/2; both input drains stayed at VSS through the strobe. Cause: a W 4 L 1 pfet_01v8
-  with its gate at VDD/2 conducts 2 nA at tt 1.4 V (build/work/cal_x4.sp, op): the long pfet's
+  with its gate at VDD/2 conducts 2 nA at tt 1.4 V (operating point): the long pfet's
   threshold is near 0.8 V. Fix: reference tap at VDD/4, so the reference side has 1.05 V of gate
   drive and a held S0 (near 0 V) still wins by 350 mV.
 - **Replica bitline sagged 170 mV in a trial.** One W 8 pfet held RBL0 against six access
-  devices at code 0 (tt 1.4 V, build/work/cal_x2.sp), which hid most of the read disturb. Fix:
+  devices at code 0 (tt 1.4 V), which hid most of the read disturb. Fix:
   four W 8 pfets; RBL0 now within about 10 mV of VDD.
 - **The replica never flipped.** With the 6:4 access count alone, and even 12:4, the replica held
   at code 0 at tt and sf 1.4 V with the cell of the time (beta 2, then beta 1 at L 0.3), and with
-  a series drop up to 0.45 V on the stored-1 pull-up supply at tt (build/work/cal_x3.sp,
-  cal_x5.sp). Cause: the cell's read SNM at code 0 (about 260 mV tt, 207 mV sf 85 C, 1.4 V,
-  build/work/cal_x1.sp) is far above the target. First fix: stored-1 pull-up supply from a
+  a series drop up to 0.45 V on the stored-1 pull-up supply at tt. Cause: the cell's read SNM at code 0 (about 260 mV tt, 207 mV sf 85 C, 1.4 V) is far above the target. First fix: stored-1 pull-up supply from a
   ladder tap at 7/16 VDD; the search then picked 3 at tt but 7 with CAL_OK = 0 at ff and sf
   1.95 V, 6 at sf 1.4 V, and moved from code 0 at 0 C to 5 at 85 C (tt): the stored-1 pull-up
   was nearly off, so the replica lost the pull-up (DR-2), and the drop, a ratio of VDD, grew
   with the supply. Fix: tap at 11/16 VDD, chosen from a sweep of the drop ratio at every corner
-  and both supplies (build/work/cal_x10.sp).
+  and both supplies.
 - **The first trial held where later ones flipped.** search at tt 1.4 V: RTL code 3, sweep
   code 1. Cause: the ladder (units l 5, 1.8 pF on the stored-1 tap) settled with a time constant
-  of about 40 ns, so the first trial ran with the tap 40 mV high (build/work/cal_dbg). Fix:
+  of about 40 ns, so the first trial ran with the tap 40 mV high. Fix:
   units l 2.5 and 0.45 pF on that tap (a few ns); then RTL 3, sweep 3.
 - **Comparator read too soon in snm_cal.** CMP read 3 ns after the strobe missed a flipped
-  replica at sf 85 C (nominal, build/work/cal_x9.sp). Fix: read at the end of the strobe clock,
+  replica at sf 85 C (nominal). Fix: read at the end of the strobe clock,
   where the RTL takes it.
 - **snm_cal ran every trial at the row's temperature.** ngspice's `reset` puts back the
-  netlist's `.temp`, so `option temp` before a reset is lost (build/work/cal_x8.sp). Fix: codes
+  netlist's `.temp`, so `option temp` before a reset is lost. Fix: codes
   by `alter` of the sources, no reset; `option temp` before each analysis.
 - **Control-section state lost after the first analysis.** A `let` after an analysis makes a
   vector of that plot only; the next trial's plot does not see it. Fix: make every vector before
@@ -149,38 +145,33 @@ Each: what failed, cause, fix; the run that showed it.
   devices), a 0.2 ns step ceiling on every trial (450 points a trial), and two `.dc` butterflies
   of 281 points each, which in this ngspice (ngbehavior=hsa, set by signoff's .spiceinit) solve
   a full operating point at every step: about 23 Newton iterations a step with the monitor in
-  the circuit, 2.5 s a sweep (build/work/cal2_before; the same sweep takes 2.7 iterations a step
+  the circuit, 2.5 s a sweep (the same sweep takes 2.7 iterations a step
   without hsa). Fix: kit inv_1 drivers (the cell's row driver takes UD from the monitor's code
   nets), a 1 ns ceiling (S0's peak in a trial within +0.5 to +4.5 mV of a 0.2 ns ceiling at sf
-  85 C 1.4 V and ff 1.95 V, no decision changed; build/work/cal2_step), and the butterfly by a
+  85 C 1.4 V and ff 1.95 V, no decision changed), and the butterfly by a
   quasi-static ramp of u (0.1 V/us, 5 mV steps), about 350 iterations a sweep; against `.dc`
-  at 5 mV on the same die the fixed lobe moves by -0.02 to +0.30 mV (build/work/cal2_bfly,
-  cal2_bfly_tt, 3 samples each at sf 85 C and tt 0 C). Now 1.93-1.97 s user a sample on the
-  shared machine (load about 6; ngspice alone on one sample's run.sp of build/work/cal2_after3,
-  five runs), with the monitor's four added gates in it; the first cut took 16.1-16.2 s there.
+  at 5 mV on the same die the fixed lobe moves by -0.02 to +0.30 mV (3 samples each at sf 85 C and tt 0 C). Now 1.93-1.97 s user a sample on the
+  shared machine (load about 6; ngspice alone on one sample's deck, five runs), with the monitor's four added gates in it; the first cut took 16.1-16.2 s there.
 - **The trial's written state forced S1 as well as S0.** `.ic v(xm.s1)={vdd}` held S1 at VDD
   in the operating point; the S1 side's pull-ups (on the tap VS1) then charged VS1 above its
   level, and the trial ran with the replica holding better than after a real write: at ss
   1.95 V code 2 held (S0 peak 0.63 V) where the RTL's search, a 20 ns WR0 from idle, or a
   rewrite after a flipped trial all flipped (0.92 V); the sequence picked 2 against the RTL's 3
-  (search, ss 1.95 V, build/work/cal2_search_a; variants build/work/cal2_v_ss, cal2_w_ss). The
+  (search, ss 1.95 V). The
   first round's snm_cal had the same .ic, so its codes leaned low. Fix: `.ic` on S0 alone (it
-  picks the state); sequence = RTL = sweep at every corner since (cal2_search_b).
+  picks the state); sequence = RTL = sweep at every corner since.
 - **The replica bitline's restore drew 1.43 mA at ff 1.95 V.** At WR0's fall the RBL0 pull-down
   (gate WR0) and the 32 um of pull-up (gate WR0) conducted together through the edge. Fix:
-  break-before-make gates (BNG = WR0 & WR0D, BPG = WR0 | WR0D); 0.87 mA there now
-  (build/work/cal2_cur, cal2_cur_b). The trial's peak is now elsewhere: see the report.
+  break-before-make gates (BNG = WR0 & WR0D, BPG = WR0 | WR0D); 0.87 mA there now.
 - **The comparator kicked the reference tap by 5.1-8.1 mV at 1.95 V** (1.8 pF MIM). Fix: 55 x 55 um
-  (about 6 pF): 1.7-2.7 mV at 1.95 V (search, all corners, build/work/cal2_search_c). The tap's
+  (about 6 pF): 1.7-2.7 mV at 1.95 V (search, all corners). The tap's
   recharge to VDD after EN falls (about 100 ns a time constant) then reached into the RTL
   deck's off-current window (0.3-2.2 uA read there); the off current is now taken static, from
   the sequence deck's operating point with EN low.
 - **DR-2: the replica answers a weaker pull-up the wrong way (open).** With no mismatch at sf
-  85 C 1.4 V, a pull-up |Vt| larger by 50 mV (gate-series source, scratch copies
-  build/work/cal2_half_pu.sp, cal2_mon_pu.sp) in replica and cell kept the codes (0 cold, 1 hot)
+  85 C 1.4 V, a pull-up |Vt| larger by 50 mV (gate-series sources in copies of the half-cell and the monitor) in replica and cell kept the codes (0 cold, 1 hot)
   while the cell lost 11.8 mV (207.0 to 195.2 mV); +100 mV and +200 mV LOWERED the hot code to 0
-  (cell 182.4 and 155.3 mV), and so did +100 mV on the stored-1 side's four pull-ups alone
-  (build/work/cal2_dr2, cal2_dr2b, cal2_dr2s1). Cause, as the runs read: that pull-up's
+  (cell 182.4 and 155.3 mV), and so did +100 mV on the stored-1 side's four pull-ups alone. Cause, as the runs read: that pull-up's
   source is the tap VS1 at 11/16 VDD, below the level that the access device pulls S1 to in the
   trial, so it conducts backwards and SINKS S1; a weaker one sinks less and the replica holds
   better, where the array cell, whose pull-up sources from VDD, gets weaker. The noise source
