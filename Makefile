@@ -4,14 +4,14 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/tacryn.toml
 
-.PHONY: all setup rtl netlists tables test signoff check march typical clean
+.PHONY: all setup rtl netlists layout tables test signoff check march typical clean
 
-all: rtl netlists
+all: rtl netlists layout
 
 # Python packages the project imports or runs, by name from the registry. ngspice, Icarus
 # (iverilog, vvp) and signoff come with the machine image; CI stops where one is missing.
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy gdstk
 
 # The start-up search, compiled for ngspice's d_cosim (Icarus, ivlng).
 rtl: build/rtl/tacryn_cal.vvp
@@ -24,6 +24,11 @@ netlists:
 	$(PYTHON) cells/gen_array.py > cells/sram_array.sp
 	$(PYTHON) cells/gen_top.py > cells/tacryn.sp
 	$(PYTHON) benches/gen_macro.py
+
+# The drawn array (gdstk): bitcell, 16 x 16 array, replica column, dummy ring; prints the areas.
+# Checked by its own configuration: signoff run signoff/array.toml
+layout:
+	$(PYTHON) layout/array.py --out build/layout/sram_array.gds
 
 # Device tables for sizing (ngspice sweeps; minutes). Not part of CI.
 tables:

@@ -14,29 +14,20 @@ Netlist written (subckt sram_array BL0..BL15 BLB0..BLB15 WL0..WL15 RWL RBL VDD V
   A tt 1.4 V transient of this array (ideal 0.1 ns WL and RWL edges, WL high at VDD - dV) gave
   a BL split of 222, 214, 210 and 206 mV at the RBL crossing for dV = 0, 0.2, 0.3 and 0.4 V
   (the replica slows as RBL falls: ratio about 3.2), and a bitline of 14.6 fF near VDD.
-- estimated wire loads (plain R and C elements) per cell pitch until the array is drawn:
-  cell pitch 4.8 um along WL x 2.0 um along BL (cells/sram_cell6t.sp). Bitlines (BL, BLB,
-  RBL) on met1, 0.14 um wide: 0.125 ohm/sq -> 1.8 ohm and about 0.12 fF/um (ground plus
-  neighbour) -> 0.24 fF per 2.0 um segment. Wordlines on met2, 0.14 um wide: 0.125 ohm/sq ->
-  4.3 ohm and 0.58 fF per 4.8 um segment. RWL runs along the replica column (BL direction),
-  one 2.0 um segment a row, to the K replica gates.
-  Bitlines enter at row 0 (the column circuits' side), wordlines at column 0 (the decoder's).
+- the dummy ring as layout/array.py draws it (LVS matches it; the extracted netlist brings the
+  wire capacitance): a dummy row on each side of the array's two halves (rows 0..7 and 8..15,
+  with an n-tap strap row between them), XD<d>_<column>: wordline on VSS, bitlines on the
+  column's; a dummy column on each side, XDL<row> on the row's wordline and XDR<row> on the
+  replica's (RWL or VSS), both with bitlines on VDD; XD<d>_L and XD<d>_R at the corners
+  (wordline VSS, bitlines VDD); XRD<d>, a replica half-cell in each dummy row on RBL with its
+  access gate on VSS. Each bitline and RBL carries 20 access drains.
 """
 import argparse
 import sys
 
 ROWS = 16
 COLS = 16
-PITCH_WL_UM = 4.8        # cell width, along the wordline
-PITCH_BL_UM = 2.0        # cell height, along the bitline
-R_BL = 1.8               # ohm per cell, met1 0.14 um, 2.0 um
-C_BL = 0.24e-15          # F per cell
-R_WL = 4.3               # ohm per cell, met2 0.14 um, 4.8 um
-C_WL = 0.58e-15          # F per cell
-
-
-def fmt_c(c):
-    return f"{c * 1e15:.3g}f"
+DUMMY_ROWS = 4           # one on each side of rows 0..7 and of rows 8..15
 
 
 def generate(k):
@@ -51,40 +42,29 @@ def generate(k):
     L.append("* edit the generator, not this file.")
     L.append(f"* Replica: {k} sram_half6t on RWL pull RBL (Q held at 0: GP = GN = VDD), "
              f"{ROWS - k} with WL = VSS as load.")
-    L.append(f"* Wire loads are estimates from a {PITCH_WL_UM} um x {PITCH_BL_UM} um cell pitch: "
-             f"bitlines {R_BL} ohm + {fmt_c(C_BL)} a cell (met1),")
-    L.append(f"* wordlines {R_WL} ohm + {fmt_c(C_WL)} a cell (met2). Bitlines enter at row 0, "
-             "wordlines at column 0.")
+    L.append("* Dummy ring as drawn (layout/array.py): dummy rows XD<d>_<c> (WL = VSS), dummy columns")
+    L.append("* XDL<row> (row's WL) and XDR<row> (replica's WL), bitlines of dummy columns on VDD.")
     L.append(".subckt sram_array " + " ".join(bl + blb + wl) + " RWL RBL VDD VSS")
 
-    def ladder(port, prefix, n, r, c):
-        """Wire from port through n cell pitches; returns the node at each cell."""
-        nodes = []
-        prev = port
-        for i in range(n):
-            node = f"{prefix}_{i}"
-            L.append(f"R{prefix}_{i} {prev} {node} {r}")
-            L.append(f"C{prefix}_{i} {node} VSS {fmt_c(c)}")
-            nodes.append(node)
-            prev = node
-        return nodes
-
-    L.append("* bitline wires (estimate)")
-    bln = [ladder(bl[c], f"bl{c}", ROWS, R_BL, C_BL) for c in range(COLS)]
-    blbn = [ladder(blb[c], f"blb{c}", ROWS, R_BL, C_BL) for c in range(COLS)]
-    L.append("* wordline wires (estimate)")
-    wln = [ladder(wl[r], f"wl{r}", COLS, R_WL, C_WL) for r in range(ROWS)]
     L.append("* cells: X<row>_<column>")
     for r in range(ROWS):
         for c in range(COLS):
-            L.append(f"X{r}_{c} {bln[c][r]} {blbn[c][r]} {wln[r][c]} VDD VSS sram_cell6t")
-    L.append("* replica bitline and replica wordline wires (estimate)")
-    rbln = ladder("RBL", "rbl", ROWS, R_BL, C_BL)
-    rwln = ladder("RWL", "rwl", k, R_BL, C_BL)
+            L.append(f"X{r}_{c} {bl[c]} {blb[c]} {wl[r]} VDD VSS sram_cell6t")
     L.append("* replica column: XR<row>, Q held at 0; rows below k on RWL, the rest on VSS")
     for r in range(ROWS):
-        g = rwln[r] if r < k else "VSS"
-        L.append(f"XR{r} {rbln[r]} {g} rq{r} VDD VDD VDD VSS sram_half6t")
+        g = "RWL" if r < k else "VSS"
+        L.append(f"XR{r} RBL {g} rq{r} VDD VDD VDD VSS sram_half6t")
+    L.append("* dummy columns: left on the row's wordline, right on the replica's; bitlines on VDD")
+    for r in range(ROWS):
+        L.append(f"XDL{r} VDD VDD {wl[r]} VDD VSS sram_cell6t")
+        L.append(f"XDR{r} VDD VDD {'RWL' if r < k else 'VSS'} VDD VSS sram_cell6t")
+    L.append("* dummy rows: wordline on VSS, bitlines on the column's (corners on VDD)")
+    for d in range(DUMMY_ROWS):
+        for c in range(COLS):
+            L.append(f"XD{d}_{c} {bl[c]} {blb[c]} VSS VDD VSS sram_cell6t")
+        L.append(f"XD{d}_L VDD VDD VSS VDD VSS sram_cell6t")
+        L.append(f"XD{d}_R VDD VDD VSS VDD VSS sram_cell6t")
+        L.append(f"XRD{d} RBL VSS rqd{d} VDD VDD VDD VSS sram_half6t")
     L.append(".ends sram_array")
     return "\n".join(L) + "\n"
 
