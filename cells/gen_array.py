@@ -16,11 +16,11 @@ Netlist written (subckt sram_array BL0..BL15 BLB0..BLB15 WL0..WL15 RWL RBL VDD V
   (the replica slows as RBL falls: ratio about 3.2), and a bitline of 14.6 fF near VDD.
 - the dummy ring as layout/array.py draws it (LVS matches it; the extracted netlist brings the
   wire capacitance): a dummy row on each side of the array's two halves (rows 0..7 and 8..15,
-  with an n-tap strap row between them), XD<d>_<column>: wordline on VSS, bitlines on the
-  column's; a dummy column on each side, XDL<row> on the row's wordline and XDR<row> on the
+  with an n-tap strap row between them), XD<d>_<column>: wordline and bitlines on VSS (its
+  bitline contacts go to the VSS rail, so a bitline carries only its 16 cells); a dummy column on each side, XDL<row> on the row's wordline and XDR<row> on the
   replica's (RWL or VSS), both with bitlines on VDD; XD<d>_L and XD<d>_R at the corners
-  (wordline VSS, bitlines VDD); XRD<d>, a replica half-cell in each dummy row on RBL with its
-  access gate on VSS. Each bitline and RBL carries 20 access drains.
+  (wordline and bitlines on VSS); XRD<d>, a replica half-cell in each dummy row, its access gate
+  and bitline contact on VSS. Each bitline and RBL carries 16 access drains.
 """
 import argparse
 import sys
@@ -42,7 +42,7 @@ def generate(k):
     L.append("* edit the generator, not this file.")
     L.append(f"* Replica: {k} sram_half6t on RWL pull RBL (Q held at 0: GP = GN = VDD), "
              f"{ROWS - k} with WL = VSS as load.")
-    L.append("* Dummy ring as drawn (layout/array.py): dummy rows XD<d>_<c> (WL = VSS), dummy columns")
+    L.append("* Dummy ring as drawn (layout/array.py): dummy rows XD<d>_<c> (WL, BL, BLB = VSS), dummy columns")
     L.append("* XDL<row> (row's WL) and XDR<row> (replica's WL), bitlines of dummy columns on VDD.")
     L.append(".subckt sram_array " + " ".join(bl + blb + wl) + " RWL RBL VDD VSS")
 
@@ -58,13 +58,13 @@ def generate(k):
     for r in range(ROWS):
         L.append(f"XDL{r} VDD VDD {wl[r]} VDD VSS sram_cell6t")
         L.append(f"XDR{r} VDD VDD {'RWL' if r < k else 'VSS'} VDD VSS sram_cell6t")
-    L.append("* dummy rows: wordline on VSS, bitlines on the column's (corners on VDD)")
+    L.append("* dummy rows: wordline and bitline contacts on VSS")
     for d in range(DUMMY_ROWS):
         for c in range(COLS):
-            L.append(f"XD{d}_{c} {bl[c]} {blb[c]} VSS VDD VSS sram_cell6t")
-        L.append(f"XD{d}_L VDD VDD VSS VDD VSS sram_cell6t")
-        L.append(f"XD{d}_R VDD VDD VSS VDD VSS sram_cell6t")
-        L.append(f"XRD{d} RBL VSS rqd{d} VDD VDD VDD VSS sram_half6t")
+            L.append(f"XD{d}_{c} VSS VSS VSS VDD VSS sram_cell6t")
+        L.append(f"XD{d}_L VSS VSS VSS VDD VSS sram_cell6t")
+        L.append(f"XD{d}_R VSS VSS VSS VDD VSS sram_cell6t")
+        L.append(f"XRD{d} VSS VSS rqd{d} VDD VDD VDD VSS sram_half6t")
     L.append(".ends sram_array")
     return "\n".join(L) + "\n"
 

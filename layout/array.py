@@ -14,9 +14,10 @@ Layers: li inside the cell; met1 carries the VSS rails on the row edges and the 
 middle of the row; met2 carries BL, BLB and VDD along the columns. Taps: a p tap on each n column
 in the row edge that has no source contact (inside every cell); n taps in strap rows at the
 bottom, the middle and the top (each p diffusion is within 11 um of one: LU.3's 15 um).
-Dummy ring: a row of cells (wordline on VSS, bitlines on the column's) on each side of every strap,
-a column of cells on each side (bitlines on VDD; the left one on the row's wordline, the right one
-on the replica's), so every active cell has cells as neighbours.
+Dummy ring: a row of cells on each side of every strap (wordline on VSS, bitline contacts on the
+VSS rail, so a bitline carries only its 16 cells), a column of cells on each side (bitlines on VDD;
+the left one on the row's wordline, the right one on the replica's), so every active cell has
+cells as neighbours.
 """
 import argparse
 import os
@@ -61,11 +62,14 @@ def poly_contact(shapes, x, y, pdx, pdy, ldx, ldy):
     box(shapes, LI, x - h - ldx, y - h - ldy, x + h + ldx, y + h + ldy)
 
 
-def stack(shapes, x_mcon, y, x_via):
-    """mcon at x_mcon and via1 at x_via on one met1 pad (0.32 tall: mcon 0.075, via1 0.085)."""
+def stack(shapes, x_mcon, y, x_via, via=True):
+    """mcon at x_mcon and via1 at x_via on one met1 pad (0.32 tall: mcon 0.075, via1 0.085),
+    and a met2 pad 0.26 x 0.32 on the via1 (m2.4, m2.5)."""
     cut(shapes, MCON, x_mcon, y)
-    cut(shapes, VIA1, x_via, y, VIA)
     box(shapes, MET1, min(x_mcon, x_via) - 0.16, y - 0.16, max(x_mcon, x_via) + 0.16, y + 0.16)
+    if via:
+        cut(shapes, VIA1, x_via, y, VIA)
+        box(shapes, MET2, x_via - 0.13, y - 0.16, x_via + 0.13, y + 0.16)
 
 
 def turned(shapes, w, h):
@@ -92,11 +96,13 @@ X_VDDM = 2.20                    # VDD mcon x (right of the p column)
 GX, GY = 1.975, 1.055            # this half's gate contact (the other half's node lands on it)
 
 
-def half(rep=False):
+def half(rep=False, tie=False):
     """One half of the bitcell: access + pull-down on the n column, pull-up on the p column.
 
     rep=False: the storage-node li reaches up to the other half's gate contact (full cell).
     rep=True: replica half-cell, its gate (pull-up and pull-down) tied to VDD, Q held at 0.
+    tie=True: dummy-row cell: its bitline contact goes to the VSS rail, not to the met2 bitline
+    (the column's bitline keeps only the 16 active cells' drains).
     """
     s = []
     # n column, from the shared VSS contact on the row edge (y = 0) to the bitline contact
@@ -142,7 +148,9 @@ def half(rep=False):
     # bitline: li up from the contact, mcon, via1, met2
     box(s, LI, XNC - 0.165, Y_BL - 0.085, XNC + 0.165, Y_BL + 0.085)
     box(s, LI, XNC - 0.165, Y_BL - 0.085, XNC + 0.165, Y_BLV + 0.165)
-    stack(s, XNC, Y_BLV, XNC)
+    stack(s, XNC, Y_BLV, XNC, via=not tie)
+    if tie:
+        box(s, MET1, XNC - 0.16, Y_BLV, XNC + 0.16, H)
     # well, implants
     box(s, NWELL, 1.19, -0.27, 2.03, H + 0.27)
     box(s, PSDM, 1.19, -0.27, 2.03, H + 0.27)
@@ -160,21 +168,22 @@ def rails(s, width, wl=True):
 
 
 def met2_lines(s, xs, h):
+    """Minimum-width (0.14) met2 lines along the column, widened only at the via1 pads."""
     for x in xs:
-        box(s, MET2, x - 0.13, 0.0, x + 0.13, h)
+        box(s, MET2, x - 0.07, 0.0, x + 0.07, h)
 
 
-def bitcell_shapes():
-    a = half()
+def bitcell_shapes(tie=False):
+    a = half(tie=tie)
     s = a + turned(a, W, H)
     rails(s, W)
     met2_lines(s, [XNC, XPC, W - XNC], H)
     return s
 
 
-def replica_shapes():
+def replica_shapes(tie=False):
     """Replica half-cell, drawn with its n column on the right (x = WR - x of the half)."""
-    a = half(rep=True)
+    a = half(rep=True, tie=tie)
     s = [(l, WR - x1, y0, WR - x0, y1) for (l, x0, y0, x1, y1) in a]
     rails(s, WR, wl=False)
     box(s, MET1, WR - 0.30, Y_RAIL - 0.13, WR + 0.145, Y_RAIL + 0.13)    # pad on the access mcon
@@ -208,10 +217,12 @@ def build():
     lib = gdstk.Library("tacryn", unit=1e-6, precision=5e-9)
     cell = to_cell("tacryn_bitcell", bitcell_shapes())
     rep = to_cell("tacryn_replica", replica_shapes())
+    cell_d = to_cell("tacryn_bitcell_dummy", bitcell_shapes(tie=True))
+    rep_d = to_cell("tacryn_replica_dummy", replica_shapes(tie=True))
     strap_c = to_cell("tacryn_strap", strap_shapes(W, [XPC], [XNC, XPC, W - XNC]))
     strap_r = to_cell("tacryn_strap_rep", strap_shapes(WR, [WR - XPC], [WR - XNC, WR - XPC]))
     top = gdstk.Cell("sram_array")
-    for c in (cell, rep, strap_c, strap_r, top):
+    for c in (cell, rep, cell_d, rep_d, strap_c, strap_r, top):
         lib.add(c)
 
     # columns: D_L, 0..15, replica, D_R; x of each column's left edge and mirror flag
@@ -266,9 +277,9 @@ def build():
                     place(strap_c, x0, y0, W, HS, mx, False)
                 continue
             if ck == "rep":
-                place(rep, x0, y0, WR, H, False, my)
+                place(rep_d if rk == "D" else rep, x0, y0, WR, H, False, my)
             else:
-                place(cell, x0, y0, W, H, mx, my)
+                place(cell_d if rk == "D" else cell, x0, y0, W, H, mx, my)
         if rk == "S":
             continue
         rail_ys.update([round(y0, 4), round(y0 + H, 4)])
@@ -314,14 +325,14 @@ def build():
     for c in range(COLS):
         ck, x0, mx = cols[c + 1]
         xb, xbb = (x0 + W - XNC, x0 + XNC) if mx else (x0 + XNC, x0 + W - XNC)
-        pin(f"BL{c}", M2PIN, xb - 0.13, 0.0, xb + 0.13, 0.3)
-        pin(f"BLB{c}", M2PIN, xbb - 0.13, 0.0, xbb + 0.13, 0.3)
+        pin(f"BL{c}", M2PIN, xb - 0.07, 0.0, xb + 0.07, 0.3)
+        pin(f"BLB{c}", M2PIN, xbb - 0.07, 0.0, xbb + 0.07, 0.3)
     for (rk, y0, my) in rows:
         if isinstance(rk, int):
             yw = y0 + (H - Y_RAIL if my else Y_RAIL)
             pin(f"WL{rk}", M1PIN, -0.145, yw - 0.13, 0.3, yw + 0.13)
     pin("RWL", M2PIN, x_dr - 0.13, 0.0, x_dr + 0.13, 0.3)
-    pin("RBL", M2PIN, x_rep + WR - XNC - 0.13, 0.0, x_rep + WR - XNC + 0.13, 0.3)
+    pin("RBL", M2PIN, x_rep + WR - XNC - 0.07, 0.0, x_rep + WR - XNC + 0.07, 0.3)
     pin("VDD", M2PIN, 1.0, yb, 2.0, yb + 0.6)
     pin("VSS", M1PIN, x_bus, 1.0, x_bus + 1.0, 2.0)
     return lib, x_end + 1.5, yb + 0.6

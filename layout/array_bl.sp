@@ -12,10 +12,10 @@ Xarr bl0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd vdd 0 sram_array
 .tran 10p 4n
-.meas tran qbl integ i(vbl) from=0.5n to=4n
 .control
 set num_threads=1
 run
+meas tran qbl integ i(vbl) from=0.5n to=4n
 let bl_cap_ff = abs(qbl) / 0.2 * 1e15
 print bl_cap_ff
 .endc
