@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/tacryn.toml
 
-.PHONY: all setup rtl netlists layout tables test signoff check march typical clean
+.PHONY: all setup rtl netlists layout layout-plots tables test signoff check march typical clean
 
 all: rtl netlists layout
 
@@ -29,6 +29,10 @@ netlists:
 # Checked by its own configuration: signoff run signoff/array.toml
 layout:
 	$(PYTHON) layout/array.py --out build/layout/sram_array.gds
+
+# Layout pictures doc/plots/cell_layout.png and array_layout.png (matplotlib).
+layout-plots: layout
+	$(PYTHON) layout/plot.py
 
 # Device tables for sizing (ngspice sweeps; minutes). Not part of CI.
 tables:
