@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/tacryn.toml
 
-.PHONY: all setup rtl netlists layout layout-plots tables test signoff check march typical clean
+.PHONY: all setup rtl netlists layout layout-plots tables test signoff signoff-array check march typical clean
 
 all: rtl netlists layout
 
@@ -43,10 +43,14 @@ test: rtl
 	$(PYTHON) -m pytest tests -q
 
 # The sign-off: every row of the specification at its corners (long: start it in the background).
-signoff: rtl
+signoff: rtl layout
 	$(SIGNOFF) run $(CONFIG)
 
-check: test signoff
+# The drawn array's own configuration: DRC, LVS, extraction, its row and its planted fault.
+signoff-array: layout
+	$(SIGNOFF) run signoff/array.toml
+
+check: test signoff-array signoff
 
 # The main job at typical: the whole macro writes and reads checkerboard and inverse after its
 # start-up search, at 1.8 V 27 C; prints bit errors and the chosen code.
