@@ -10,10 +10,11 @@ and the pull-up on the shared p column in the middle; its gate poly turns up bes
 and is contacted by the other half's storage-node li, so the cross-coupling needs no metal.
 Rows are mirrored in y (the VSS, VDD and substrate-tap contacts on a row edge are shared) and
 columns mirrored in x (a wordline-poly contact sits on the shared column edge).
-Layers: li inside the cell; met1 carries the VSS rails on the row edges and the wordline in the
-middle of the row; met2 carries BL, BLB and VDD along the columns. Taps: a p tap on each n column
+Layers: li inside the cell; met1 carries the VSS rails on the row edges (stepping into the row
+around the VDD contact's via stack) and the wordline in the middle of the row; met2 carries BL,
+BLB and VDD along the columns. Taps: a p tap on each n column
 in the row edge that has no source contact (inside every cell); n taps in strap rows at the
-bottom, the middle and the top (each p diffusion is within 11 um of one: LU.3's 15 um).
+bottom, the middle and the top (each p diffusion is within 10 um of one: LU.3's 15 um).
 Dummy ring: a row of cells on each side of every strap (wordline on VSS, bitline contacts on the
 VSS rail, so a bitline carries only its 16 cells), a column of cells on each side (bitlines on VDD;
 the left one on the row's wordline, the right one on the replica's), so every active cell has
@@ -31,8 +32,8 @@ NSDM, PSDM, NPC = (93, 44), (94, 20), (95, 20)
 M1PIN, M2PIN = (68, 16), (69, 16)
 
 ROWS, COLS, K_RWL = 16, 16, 4
-W, H = 3.22, 2.10        # bitcell: width (along WL) x height (along BL)
-WR = 2.80                # replica column (one half-cell) width
+W, H = 3.29, 1.78        # bitcell: width (along WL) x height (along BL)
+WR = 2.85                # replica column (one half-cell) width
 HS = 1.24                # strap row height (n taps)
 CT = 0.17                # licon and mcon size
 VIA = 0.15               # via1 size
@@ -80,8 +81,8 @@ def turned(shapes, w, h):
 # ------------------------------------------------------------------ the half-cell
 # x of the n column, the p column and the met2 lines (half-cell coordinates, L_n side at x = 0)
 XN0, XN1 = 0.28, 0.83            # n column: access and pull-down, W = 0.55
-XP0, XP1 = 1.40, 1.82            # p column: pull-up, W = 0.42
-XNC, XPC = 0.555, 1.61           # contact columns
+XP0, XP1 = 1.435, 1.855          # p column: pull-up, W = 0.42 (shared by both halves: W = 2 XPC)
+XNC, XPC = 0.555, 1.645          # contact columns
 Y_PD = (0.14, 0.29)              # pull-down gate, L = 0.15
 Y_PU = (0.14, 0.44)              # pull-up gate, L = 0.30
 Y_Q = 0.43                       # storage-node contact on the n column
@@ -89,11 +90,10 @@ Y_WL = (0.57, 0.72)              # access gate, L = 0.15
 Y_BL = 0.86                      # bitline contact
 Y_QP = 0.58                      # storage-node contact on the p column
 Y_WLCT = 0.645                   # wordline poly contact (on the column edge, x = 0)
-Y_RAIL = 1.05                    # wordline met1 rail centre
-Y_BLV = 1.50                     # bitline mcon and via1
-Y_VDDV = 0.46                    # VDD mcon and via1 height
-X_VDDM = 2.20                    # VDD mcon x (right of the p column)
-GX, GY = 1.975, 1.055            # this half's gate contact (the other half's node lands on it)
+Y_RAIL = H / 2                   # wordline met1 rail centre
+Y_BLV = 1.33                     # bitline mcon and via1 (between the wordline and VSS rails)
+GX, GY = W - 1.11, H - 1.07      # this half's gate contact (the other half's Q li lands on it);
+                                 # 0.24 from the p column (licon.9), 0.195 from the n column
 
 
 def half(rep=False, tie=False):
@@ -110,59 +110,63 @@ def half(rep=False, tie=False):
     diff_contact(s, XNC, 0.0)                       # VSS (shared with the row below)
     diff_contact(s, XNC, Y_Q)                       # Q
     diff_contact(s, XNC, Y_BL, li_dx=0.08)          # BL
+    cut(s, MCON, XNC, 0.0)
     # p tap on the n column at the far row edge (y = H), on the VSS rail
     box(s, TAP, XN0, H - 0.145, XN1, H + 0.145)
     diff_contact(s, XNC, H)
     cut(s, MCON, XNC, H)
     # p column: pull-up, source on the shared VDD contact (y = 0), drain Q
     box(s, DIFF, XP0, -0.145, XP1, Y_QP + 0.145)
-    cut(s, LICON, XPC, 0.0)
     cut(s, LICON, XPC, Y_QP)
+    # VDD: the source contact carries mcon, met1 pad and via1 to the VDD met2 line above it
+    diff_contact(s, XPC, 0.0, li_dx=0.0, li_dy=0.08)
+    stack(s, XPC, 0.0, XPC)
     # gate poly: pull-down (L 0.15) across the n column, pull-up (L 0.30) across the p column,
-    # then up beside the p column to this half's gate contact
-    box(s, POLY, XN0 - 0.13, Y_PD[0], 1.27, Y_PD[1])
-    box(s, POLY, 1.27, Y_PU[0], 2.05, Y_PU[1])
-    box(s, POLY, 1.90, Y_PU[1], 2.05, GY)
-    poly_contact(s, GX, GY, 0.05, 0.08, 0.0, 0.08)
+    # then a leg up to this half's gate contact beside the other half's n column
+    box(s, POLY, XN0 - 0.13, Y_PD[0], XP0 - 0.13, Y_PD[1])
+    box(s, POLY, XP0 - 0.13, Y_PU[0], GX + 0.075, Y_PU[1])
+    box(s, POLY, GX - 0.165, Y_PU[1], GX + 0.075, GY)    # as wide as the pad's left side: no notch
+    poly_contact(s, GX, GY, 0.08, 0.05, 0.0, 0.08)
     # access gate (wordline poly) across the n column to its contact on the column edge
     box(s, POLY, 0.0, Y_WL[0], XN1 + 0.13, Y_WL[1])
     poly_contact(s, 0.0, Y_WLCT, 0.08, 0.05, 0.0, 0.08)
     box(s, LI, -0.085, Y_WLCT, 0.085, Y_RAIL + 0.085)         # li up to the wordline rail
     cut(s, MCON, 0.0, Y_RAIL)
     # Q: n-column contact and p-column contact
-    box(s, LI, 0.39, Y_Q - 0.085, 1.775, Y_Q + 0.085)
+    box(s, LI, 0.39, Y_Q - 0.085, XPC + 0.165, Y_Q + 0.085)
     box(s, LI, XPC - 0.085, Y_Q - 0.085, XPC + 0.085, Y_QP + 0.165)
     if not rep:
         # up to the other half's gate contact at (W - GX, H - GY)
         box(s, LI, W - GX - 0.085, Y_Q - 0.085, W - GX + 0.085, H - GY + 0.165)
-    # VDD: p-column source contact, li to the mcon right of the p column
-    box(s, LI, XPC - 0.165, -0.085, X_VDDM + 0.085, 0.085)
-    box(s, LI, X_VDDM - 0.085, -0.085, X_VDDM + 0.085, Y_VDDV + 0.085)
-    stack(s, X_VDDM, Y_VDDV, XPC)
-    if rep:
-        # replica: gate contact joined to the VDD li
-        box(s, LI, GX - 0.085, GY - 0.165, X_VDDM + 0.085, GY + 0.165)
-        box(s, LI, X_VDDM - 0.085, -0.085, X_VDDM + 0.085, GY + 0.165)
-    # VSS mcon on the row edge
-    cut(s, MCON, XNC, 0.0)
+    else:
+        # replica: this half's gate contact joined to the VDD li
+        box(s, LI, GX - 0.085, -0.085, GX + 0.085, GY + 0.165)
+        box(s, LI, XPC, -0.085, GX + 0.085, 0.085)
     # bitline: li up from the contact, mcon, via1, met2
-    box(s, LI, XNC - 0.165, Y_BL - 0.085, XNC + 0.165, Y_BL + 0.085)
-    box(s, LI, XNC - 0.165, Y_BL - 0.085, XNC + 0.165, Y_BLV + 0.165)
+    box(s, LI, XNC - 0.165, Y_BL - 0.085, XNC + 0.165, Y_BLV + 0.085)
     stack(s, XNC, Y_BLV, XNC, via=not tie)
     if tie:
         box(s, MET1, XNC - 0.16, Y_BLV, XNC + 0.16, H)
     # well, implants
-    box(s, NWELL, 1.19, -0.27, 2.03, H + 0.27)
-    box(s, PSDM, 1.19, -0.27, 2.03, H + 0.27)
-    box(s, NSDM, 0.0, -0.27, 1.19, H - 0.27)
-    box(s, PSDM, 0.0, H - 0.27, 1.19, H + 0.27)
+    box(s, NWELL, XPC - 0.42, -0.27, XPC + 0.42, H + 0.27)
+    box(s, PSDM, XPC - 0.42, -0.27, XPC + 0.42, H + 0.27)
+    box(s, NSDM, 0.0, -0.27, XPC - 0.42, H - 0.27)
+    box(s, PSDM, 0.0, H - 0.27, XPC - 0.42, H + 0.27)
     return s
 
 
-def rails(s, width, wl=True):
-    """VSS met1 rails on both row edges (shared), wordline rail in the middle."""
-    box(s, MET1, 0.0, -0.14, width, 0.14)
-    box(s, MET1, 0.0, H - 0.14, width, H + 0.14)
+def rails(s, width, vdd_bottom=(), vdd_top=(), wl=True):
+    """VSS met1 rails on both row edges (shared), stepping 0.44 into the row around each VDD pad
+    (at x in vdd_bottom on y = 0, vdd_top on y = H); the wordline rail in the middle."""
+    for y, xs, sgn in ((0.0, vdd_bottom, 1), (H, vdd_top, -1)):
+        x = 0.0
+        for xv in sorted(xs):
+            box(s, MET1, x, y - 0.14, xv - 0.30, y + 0.14)
+            box(s, MET1, xv - 0.44, y, xv - 0.30, y + sgn * 0.44)
+            box(s, MET1, xv + 0.30, y, xv + 0.44, y + sgn * 0.44)
+            box(s, MET1, xv - 0.44, y + sgn * 0.30, xv + 0.44, y + sgn * 0.44)
+            x = xv + 0.30
+        box(s, MET1, x, y - 0.14, width, y + 0.14)
     if wl:
         box(s, MET1, -0.145, Y_RAIL - 0.13, width + 0.145, Y_RAIL + 0.13)
 
@@ -176,7 +180,7 @@ def met2_lines(s, xs, h):
 def bitcell_shapes(tie=False):
     a = half(tie=tie)
     s = a + turned(a, W, H)
-    rails(s, W)
+    rails(s, W, vdd_bottom=[XPC], vdd_top=[W - XPC])
     met2_lines(s, [XNC, XPC, W - XNC], H)
     return s
 
@@ -185,7 +189,7 @@ def replica_shapes(tie=False):
     """Replica half-cell, drawn with its n column on the right (x = WR - x of the half)."""
     a = half(rep=True, tie=tie)
     s = [(l, WR - x1, y0, WR - x0, y1) for (l, x0, y0, x1, y1) in a]
-    rails(s, WR, wl=False)
+    rails(s, WR, vdd_bottom=[WR - XPC], wl=False)
     box(s, MET1, WR - 0.30, Y_RAIL - 0.13, WR + 0.145, Y_RAIL + 0.13)    # pad on the access mcon
     met2_lines(s, [WR - XNC, WR - XPC], H)
     return s

@@ -62,7 +62,8 @@ def main():
 
     fig, ax = plt.subplots(figsize=(6.0, 4.4))
     draw(ax, cells["tacryn_bitcell"], LAYERS)
-    ax.set_title("Tacryn 6T bitcell, 3.22 x 2.10 um (sky130A, logic rules)", fontsize=9)
+    ax.set_title(f"Tacryn 6T bitcell, {W:.2f} x {H:.2f} um = {W * H:.2f} um2 (sky130A, logic rules)",
+                 fontsize=9)
     fig.tight_layout()
     fig.savefig("doc/plots/cell_layout.png", dpi=130)
 
