@@ -12,9 +12,9 @@ Rows are mirrored in y (the VSS, VDD and substrate-tap contacts on a row edge ar
 columns mirrored in x (a wordline-poly contact sits on the shared column edge).
 Layers: li inside the cell; met1 carries the VSS rails on the row edges (stepping into the row
 around the VDD contact's via stack) and the wordline in the middle of the row; met2 carries BL,
-BLB and VDD along the columns. Taps: a p tap on each n column
-in the row edge that has no source contact (inside every cell); n taps in strap rows at the
-bottom, the middle and the top (each p diffusion is within 10 um of one: LU.3's 15 um).
+BLB and VDD along the columns. Taps: a p tap on each n column in the row edge that has no source
+contact (inside every cell); n taps in strap rows at the bottom, the middle and the top (each p
+diffusion is within 10 um of one: LU.3's 15 um). Device sizes are those of cells/sram_half6t.sp.
 Dummy ring: a row of cells on each side of every strap (wordline on VSS, bitline contacts on the
 VSS rail, so a bitline carries only its 16 cells), a column of cells on each side (bitlines on VDD;
 the left one on the row's wordline, the right one on the replica's), so every active cell has
