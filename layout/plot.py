@@ -87,7 +87,7 @@ def main():
     ax.set_title("sram_array: 16 x 16 cells (black), replica column, dummy ring, n-tap straps",
                  fontsize=9)
     fig.tight_layout()
-    fig.savefig("doc/plots/array_layout.png", dpi=110)
+    fig.savefig("doc/plots/array_layout.png", dpi=90)
 
 
 if __name__ == "__main__":
