@@ -4,9 +4,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/tacryn.toml
 
-.PHONY: all setup rtl netlists tables test signoff check march typical crossings clean
+.PHONY: all setup rtl netlists layout layout-plots tables test signoff signoff-array check march typical crossings clean
 
-all: rtl netlists
+all: rtl netlists layout
 
 # Python packages the project imports or runs, by name from the registry. ngspice, Icarus
 # (iverilog, vvp) and signoff come with the machine image; CI stops where one is missing.
@@ -25,6 +25,15 @@ netlists:
 	$(PYTHON) cells/gen_top.py > cells/tacryn.sp
 	$(PYTHON) benches/gen_macro.py
 
+# The drawn array (gdstk): bitcell, 16 x 16 array, replica column, dummy ring; prints the areas.
+# Checked by its own configuration: signoff run signoff/array.toml
+layout:
+	$(PYTHON) layout/array.py --out build/layout/sram_array.gds
+
+# Layout pictures doc/plots/cell_layout.png and array_layout.png (matplotlib).
+layout-plots: layout
+	$(PYTHON) layout/plot.py
+
 # Device tables for sizing (ngspice sweeps; minutes). Not part of CI.
 tables:
 	$(PYTHON) tools/sizing/build_tables.py
@@ -34,10 +43,14 @@ test: rtl
 	$(PYTHON) -m pytest tests -q
 
 # The sign-off: every row of the specification at its corners (long: start it in the background).
-signoff: rtl
+signoff: rtl layout
 	$(SIGNOFF) run $(CONFIG)
 
-check: test signoff
+# The drawn array's own configuration: DRC, LVS, extraction, its row and its planted fault.
+signoff-array: layout
+	$(SIGNOFF) run signoff/array.toml
+
+check: test signoff-array signoff
 
 # The main job at typical: the whole macro writes and reads checkerboard and inverse after its
 # start-up search, at 1.8 V 27 C; prints bit errors and the chosen code.
