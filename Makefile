@@ -50,7 +50,12 @@ signoff: rtl layout
 signoff-array: layout
 	$(SIGNOFF) run signoff/array.toml
 
-check: test signoff-array signoff
+# CI's test command: the tests, then both sign-off configurations; each runs even when one before
+# it failed, and the target fails if any did.
+check: rtl layout
+	status=0; $(PYTHON) -m pytest tests -q || status=1; \
+	$(SIGNOFF) run signoff/array.toml || status=1; \
+	$(SIGNOFF) run $(CONFIG) || status=1; exit $$status
 
 # The main job at typical: the whole macro writes and reads checkerboard and inverse after its
 # start-up search, at 1.8 V 27 C; prints bit errors and the chosen code.
@@ -62,7 +67,7 @@ march typical: rtl
 # ss_lowrc, ff_highrc). Prints every figure; build/crossings/BENCH.txt keeps each bench's.
 CROSS_BENCHES ?= blk_wldrv_levels blk_rowdec blk_colio blk_sa write_trip snm_cell blk_moncmp search
 CROSS_CORNERS ?= tt,ss,ff,sf,fs,ss_lowrc,ff_highrc
-crossings: rtl
+crossings: rtl layout
 	mkdir -p build/crossings
 	set -o pipefail; for b in $(CROSS_BENCHES); do \
 	  $(SIGNOFF) sim signoff/crossings.toml $$b --corner $(CROSS_CORNERS) --at vdd=1.4,1.95 \
