@@ -47,7 +47,7 @@ xlc cmp vss vss vdd vdd ncmp sky130_fd_sc_hd__inv_1
 * with the replica holding better than after a real write: at ss 1.95 V code 2 held with S0's
 * peak at 0.63 V, where after a 20 ns WR0 from idle, or after a flipped trial and its rewrite,
 * it flipped (0.92 V), as in the RTL's search (runs: build/work/cal2_v_ss, cal2_w_ss)
-.ic v(xm.s0)=0 v(xm.qf)=0 v(xm.qn)={vdd}
+.ic v(xm.s0)=0 v(xm.xc.qf)=0 v(xm.xc.qn)={vdd}
 * temperature probe (reads the row's temperature; no block sees it)
 btemp tprobe 0 v=temper
 rtemp tprobe 0 1meg

@@ -70,7 +70,7 @@ vss vss 0 0
 vmon vddm vdd 0
 """
 # the written replica (S0 = 0 alone picks the state; see cal_trial.inc) and an idle comparator latch
-IC = ".ic v(xm.s0)=0 v(xm.qf)=0 v(xm.qn)={vdd}"
+IC = ".ic v(xm.s0)=0 v(xm.xc.qf)=0 v(xm.xc.qn)={vdd}"
 
 
 def search_deck(header, netlist, folder):

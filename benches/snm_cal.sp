@@ -18,6 +18,7 @@ snm_cal: one die a sample: its monitor searches at 0 and 85 C, its cell is read 
 * load 6: 1.93-1.97 s user; the first cut took 16.1-16.2 s there).
 .include ../cells/sram_half6t.sp
 .include ../cells/sram_wldrv.sp
+.include ../cells/sram_moncmp.sp
 .include ../cells/sram_monitor.sp
 .csparam vddc={vdd}
 vdd vdd 0 {vdd}
