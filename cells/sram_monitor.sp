@@ -64,6 +64,12 @@ XR1D VDD RWL S1 S0 S0 VDD VSS sram_half6t
 * stored-1 side: two pull-down-only halves (access gate VSS, pull-up gate VDD: both off)
 XR1E VDD VSS S1 VDD S0 VDD VSS sram_half6t
 XR1F VDD VSS S1 VDD S0 VDD VSS sram_half6t
+XRCA VDD EN C1 VDD VSS VDD VSS sram_half6t
+XRCB C1 EN S1 VDD VSS VDD VSS sram_half6t
+XRCC VDD EN C2 VDD VSS VDD VSS sram_half6t
+XRCD C2 EN S1 VDD VSS VDD VSS sram_half6t
+XRCE VDD EN C3 VDD VSS VDD VSS sram_half6t
+XRCF C3 EN S1 VDD VSS VDD VSS sram_half6t
 * disturb stack: access copies in series from S1 to VSS on RWL (inverters held off)
 XRS1 D1 RWL S1 VDD VSS VDD VSS sram_half6t
 XRS2 D2 RWL D1 VDD VSS VDD VSS sram_half6t
