@@ -2,7 +2,9 @@
 * Hand-written. Each driver's SEL_B and UD0..2 come from sky130_fd_sc_hd__buf_4 cells whose
 * inputs sit at a rail; each WL carries the 16 access-gate pairs of a row (sram_cell6t, bitlines
 * at VDD), so the settled level is that of a selected row on a read.
-* Prints dv_cN_mv = VDD - WL for code N, and ileg_c7_ua, the crowbar of a row at code 7.
+* Prints dv_cN_mv = VDD - WL for code N, ileg_c7_ua (the crowbar of a row at code 7), and the
+* code steps dV(N) - dV(N-1): dv_step_min_mv (each code must lower the wordline, or the SAR
+* is not monotonic) and dv_step_max_mv (the coarsest step).
 .include ../cells/sram_half6t.sp
 .include ../cells/sram_cell6t.sp
 .include ../cells/sram_wldrv.sp
@@ -198,6 +200,53 @@ let dv6 = 1000*(v(vdd)-v(wl6))
 echo "dv_c6_mv = $&dv6"
 let dv7 = 1000*(v(vdd)-v(wl7))
 echo "dv_c7_mv = $&dv7"
+let smin = dv1 - dv0
+let smax = dv1 - dv0
+let st = 0
+let st = dv2 - dv1
+if st lt smin
+  let smin = st
+end
+if st gt smax
+  let smax = st
+end
+let st = dv3 - dv2
+if st lt smin
+  let smin = st
+end
+if st gt smax
+  let smax = st
+end
+let st = dv4 - dv3
+if st lt smin
+  let smin = st
+end
+if st gt smax
+  let smax = st
+end
+let st = dv5 - dv4
+if st lt smin
+  let smin = st
+end
+if st gt smax
+  let smax = st
+end
+let st = dv6 - dv5
+if st lt smin
+  let smin = st
+end
+if st gt smax
+  let smax = st
+end
+let st = dv7 - dv6
+if st lt smin
+  let smin = st
+end
+if st gt smax
+  let smax = st
+end
+echo "dv_step_min_mv = $&smin"
+echo "dv_step_max_mv = $&smax"
 let ic7 = 1e6*i(vm7)
 echo "ileg_c7_ua = $&ic7"
 .endc

@@ -77,7 +77,8 @@ XRS3 D3 RWL D2 VDD VSS VDD VSS sram_half6t
 XRS4 D4 RWL D3 VDD VSS VDD VSS sram_half6t
 XRS5 D5 RWL D4 VDD VSS VDD VSS sram_half6t
 XRS6 D6 RWL D5 VDD VSS VDD VSS sram_half6t
-XRS7 VSS RWL D6 VDD VSS VDD VSS sram_half6t
+XRS7 D7 RWL D6 VDD VSS VDD VSS sram_half6t
+XRS8 VSS RWL D7 VDD VSS VDD VSS sram_half6t
 
 * ---- reference ladder: 8 identical res_high_po units, tap at mid-rail, enable at the bottom ---
 * units w 0.35 l 20 (about 19 kohm each, 150 kohm with the switch): 9 uA at 1.4 V, 13 uA at
