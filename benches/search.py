@@ -17,7 +17,8 @@ $SIGNOFF_DIR, and prints:
   found applied), i_off_rtl_ua (the RTL deck's last 100 ns, 440 ns or more after CAL_DONE,
   which still hold the reference tap's recharge), i_peak_ua
   (largest monitor supply current in a sweep trial or in the RTL's search, reset release to
-  CAL_DONE), kick_mv (largest move of the comparator's reference tap from 1 ns before a
+  CAL_DONE), i_avg_ua (monitor supply current averaged from reset release to CAL_DONE in
+  the RTL's search), kick_mv (largest move of the comparator's reference tap from 1 ns before a
   strobe to the end of that strobe clock, sweep trials)
 It exits non-zero when a simulation fails or prints no figure.
 The RTL deck: clock 50 MHz; inputs from PWL sources (200 ps edges) through kit
@@ -102,9 +103,11 @@ def search_deck(header, netlist, folder):
               "meas tran v_ok find v(cal_ok) at=$&at",
               f"meas tran i_off avg i(vmon) from={stop - 100e-9:.4g} to={stop:.4g}",
               f"meas tran i_srch min i(vmon) from={RELEASE:.4g} to=$&t_done",
+              f"meas tran i_avg avg i(vmon) from={RELEASE:.4g} to=$&t_done",
               f"let clocks = floor((t_done - {FIRST_EDGE:.4g}) / {PERIOD:.4g} + 0.5) + 1",
               "let i_off_ua = 1e6 * abs(i_off)",
               "let i_srch_ua = 1e6 * abs(i_srch)",
+              "let i_avg_ua = 1e6 * abs(i_avg)",
               'echo "rtl_v_code0 = $&v_c0"',
               'echo "rtl_v_code1 = $&v_c1"',
               'echo "rtl_v_code2 = $&v_c2"',
@@ -113,6 +116,7 @@ def search_deck(header, netlist, folder):
               'echo "rtl_clocks = $&clocks"',
               'echo "rtl_i_off_ua = $&i_off_ua"',
               'echo "rtl_i_peak_ua = $&i_srch_ua"',
+              'echo "rtl_i_avg_ua = $&i_avg_ua"',
               ".endc", ".end"]
     path = folder / "search.sp"
     path.write_text("\n".join(lines) + "\n")
@@ -237,7 +241,7 @@ def main():
     rtl = run(search_deck(header, netlist, folder), folder)
     sweep = run(sweep_deck(header, netlist, folder), folder)
     sequence = run(sequence_deck(header, netlist, folder, os.environ["SIGNOFF_TEMP"]), folder)
-    need = ({"rtl_v_code0", "rtl_v_code1", "rtl_v_code2", "rtl_v_ok", "rtl_vdd", "rtl_clocks", "rtl_i_off_ua", "rtl_i_peak_ua"} - rtl.keys()
+    need = ({"rtl_v_code0", "rtl_v_code1", "rtl_v_code2", "rtl_v_ok", "rtl_vdd", "rtl_clocks", "rtl_i_off_ua", "rtl_i_peak_ua", "rtl_i_avg_ua"} - rtl.keys()
             | {"sweep_code", "sweep_nonmonotone", "sweep_i_peak_ua", "sweep_kick_mv"} - sweep.keys()
             | {"seq_code", "seq_ok", "seq_i_off_ua"} - sequence.keys())
     if need:
@@ -256,6 +260,7 @@ def main():
     print(f"i_off_ua = {sequence['seq_i_off_ua']:.4g}")
     print(f"i_off_rtl_ua = {rtl['rtl_i_off_ua']:.4g}")
     print(f"i_peak_ua = {max(sweep['sweep_i_peak_ua'], rtl['rtl_i_peak_ua']):.4g}")
+    print(f"i_avg_ua = {rtl['rtl_i_avg_ua']:.4g}")
     print(f"kick_mv = {sweep['sweep_kick_mv']:.4g}")
 
 

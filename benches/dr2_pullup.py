@@ -1,0 +1,93 @@
+"""dr2_pullup: DR-2's pull-up test on the monitor and the cell, mismatch-free (command bench).
+
+A command bench (signoff: command = "python3 benches/dr2_pullup.py", cell = the blocks of
+snm_cal). It runs the die of benches/snm_cal.sp (its monitor's SAR search through
+benches/cal_trial.inc and cal_sar.inc, its cell's butterfly at the code found) at the row's
+temperature alone, twice: as the netlist is, and with every pull-up of the replica and of the
+cell 50 mV weaker. The shift is a source of dvt_pu in series with the pull-up's gate in the
+bench's own copy of sram_half6t (as benches/snm_aged.sp shifts its devices): the product's
+netlist carries no switch. Prints
+  code_base, code_shift    the code that the search picks without and with the shift
+  dr2_code_diff            code_shift - code_base (a weaker pull-up must not lower the code)
+  snm_base_mv              the cell's fixed lobe at code_base, no shift
+  snm_base_at_shift_mv     the cell, no shift, at code_shift
+  snm_shift_mv             the shifted cell at code_shift
+  snm_shift_at_base_mv     the shifted cell at code_base
+It exits non-zero when a simulation fails or prints no figure.
+"""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+DVT_PU = 0.05        # V: +50 mV of pull-up |Vt|
+ROOT = Path.cwd()
+DECK = ROOT / "benches/snm_cal.sp"
+
+
+def shifted(netlist, dvt):
+    """The netlist with a gate-series source on sram_half6t's pull-up (dvt > 0: weaker PMOS)."""
+    text = Path(netlist).read_text()
+    new, n = re.subn(r"^(XPU\s+Q\s+)GP(\s+VDD\s+VDD\s+sky130_fd_pr__pfet_01v8.*)$",
+                     rf"VDVT GPS GP {dvt}\n\1GPS\2", text, flags=re.M | re.I)
+    if n < 1:
+        sys.exit("dr2_pullup: no sram_half6t pull-up in the netlist")
+    return new
+
+
+def deck(header, netlist, temp, read_code):
+    """snm_cal's deck, both searches at one temperature; its second sweep reads the cell at read_code."""
+    body = DECK.read_text().splitlines()[1:]
+    body = [line for line in body if not line.startswith(".include ../cells/")]
+    text = "\n".join(body).replace("$ROOT", str(ROOT))
+    text = text.replace("set cal_temps = ( 0 85 )", f"set cal_temps = ( {temp} {temp} )")
+    bits = [(1 - (read_code >> i) % 2) for i in range(3)]
+    sweep2 = ("alter vc0 = $&vddc\nalter vc1 = $&vddc\nalter vc2 = $&vddc\n"
+              "tran 10n $&t_ramp 0 50n\nlet u_in = v(u)\nsetscale u_in\nwrdata snm_raw.txt")
+    if sweep2 not in text:
+        sys.exit("dr2_pullup: benches/snm_cal.sp no longer has its code-0 sweep")
+    mine = "".join(f"let c_x{i} = {b} * vddc\nalter vc{i} = $&c_x{i}\n" for i, b in enumerate(bits))
+    text = text.replace(sweep2, mine + "tran 10n $&t_ramp 0 50n\nlet u_in = v(u)\nsetscale u_in\nwrdata snm_raw.txt")
+    return f"dr2_pullup: snm_cal's die at {temp} C\n.include {header}\n.include {netlist}\n{text}\n"
+
+
+def run(folder, header, netlist, temp, read_code):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(deck(header, netlist, temp, read_code))
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=1200)
+    out = done.stdout + done.stderr
+    (folder / "run.log").write_text(out)
+    if done.returncode or re.search(r"^\s*Error", out, re.M | re.I):
+        sys.exit(f"dr2_pullup: {folder} failed; see {folder / 'run.log'}")
+    post = subprocess.run([sys.executable, str(ROOT / "tools/snm.py"), f"at_code={folder / 'snm_code.txt'}",
+                           f"at_other={folder / 'snm_raw.txt'}"], capture_output=True, text=True)
+    if post.returncode:
+        sys.exit(f"dr2_pullup: snm.py failed in {folder}: {post.stderr.strip()}")
+    figs = {k: float(v) for k, v in re.findall(r"^(\w+) = (\S+)$", done.stdout + post.stdout, re.M)}
+    if "code_read" not in figs or "at_code_mv" not in figs:
+        sys.exit(f"dr2_pullup: no code or SNM in {folder}")
+    return figs
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist, temp = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_TEMP"]
+    shift_net = folder / "cells_shift.spice"
+    shift_net.write_text(shifted(netlist, DVT_PU))
+    base = run(folder / "base", header, netlist, temp, 0)
+    code_base = int(base["code_read"])
+    shift = run(folder / "shift", header, str(shift_net), temp, code_base)
+    code_shift = int(shift["code_read"])
+    base2 = run(folder / "base_at_shift", header, netlist, temp, code_shift)
+    print(f"code_base = {code_base}")
+    print(f"code_shift = {code_shift}")
+    print(f"dr2_code_diff = {code_shift - code_base}")
+    print(f"snm_base_mv = {base['at_code_mv']:.3f}")
+    print(f"snm_base_at_shift_mv = {base2['at_other_mv']:.3f}")
+    print(f"snm_shift_mv = {shift['at_code_mv']:.3f}")
+    print(f"snm_shift_at_base_mv = {shift['at_other_mv']:.3f}")
+
+
+if __name__ == "__main__":
+    main()
