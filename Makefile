@@ -46,3 +46,17 @@ march typical: rtl
 
 clean:
 	rm -rf build
+
+# ---------------------------------------------------------------- recorded runs (outside CI)
+# The monitor's Monte Carlo (DR-4, R-10, R-11): 200 dies of snm_cal at each corner and both
+# temperature ends, 1.4 V, then the summary (code histograms, share of dies at code 7 and at
+# CAL_OK = 0, the monitor's share of the SNM sigma, the monitor's area estimate). About 3
+# minutes a point with -j 3. MC_POINTS = "CORNER:TEMP ..." narrows it (e.g. MC_POINTS=sf:85).
+MC_POINTS ?= tt:0 tt:85 ss:0 ss:85 ff:0 ff:85 sf:0 sf:85 fs:0 fs:85
+MC_SAMPLES ?= 200
+.PHONY: monitor_mc tracking snm_drift
+monitor_mc: rtl
+	@mkdir -p build/monitor_mc; for p in $(MC_POINTS); do c=$${p%%:*}; t=$${p##*:}; \
+	  $(SIGNOFF) sim $(CONFIG) snm_cal --corner $$c --at vdd=1.4 --at temp=$$t --samples $(MC_SAMPLES) \
+	    -j 3 --out build/monitor_mc/$${c}_$${t} > build/monitor_mc_$${c}_$${t}.log 2>&1 || exit 1; done
+	$(PYTHON) benches/monitor_mc.py $(foreach p,$(MC_POINTS),build/monitor_mc/$(subst :,_,$(p)))

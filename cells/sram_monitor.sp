@@ -39,9 +39,13 @@ XDW1 WR0 VSS VSS VDD VDD WR0B1 sky130_fd_sc_hd__inv_1
 XDW2 WR0B1 VSS VSS VDD VDD WR0D sky130_fd_sc_hd__inv_1
 XBNG WR0 WR0D VSS VSS VDD VDD BNG sky130_fd_sc_hd__and2_1
 XBPG WR0 WR0D VSS VSS VDD VDD BPG sky130_fd_sc_hd__or2_1
-* PMOS 2 x W 4 L 0.15: hold RBL0 within a few mV of VDD against six access copies at code 0
-XBLPA RBL0 BPG VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XBLPB RBL0 BPG VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+* PMOS 4 x W 8 L 0.15: hold RBL0 near VDD against six access copies at code 0 (2 x W 4 let
+* it sag 350 mV at sf 85 C 1.4 V, which hides part of the disturb and weakens it most where
+* the PMOS is slow)
+XBLPA RBL0 BPG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+XBLPB RBL0 BPG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+XBLPC RBL0 BPG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+XBLPD RBL0 BPG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
 * NMOS W 2 L 0.3: pulls RBL0 low against the replica's four stored-0 pull-ups (W 0.42 L 0.3)
 * in the write; L 0.3 for its leakage from RBL0 (at VDD) while the monitor is off
 XBLN RBL0 BNG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
@@ -68,8 +72,6 @@ XRCA VDD EN C1 VDD VSS VDD VSS sram_half6t
 XRCB C1 EN S1 VDD VSS VDD VSS sram_half6t
 XRCC VDD EN C2 VDD VSS VDD VSS sram_half6t
 XRCD C2 EN S1 VDD VSS VDD VSS sram_half6t
-XRCE VDD EN C3 VDD VSS VDD VSS sram_half6t
-XRCF C3 EN S1 VDD VSS VDD VSS sram_half6t
 * disturb stack: access copies in series from S1 to VSS on RWL (inverters held off)
 XRS1 D1 RWL S1 VDD VSS VDD VSS sram_half6t
 XRS2 D2 RWL D1 VDD VSS VDD VSS sram_half6t
@@ -78,19 +80,21 @@ XRS4 D4 RWL D3 VDD VSS VDD VSS sram_half6t
 XRS5 D5 RWL D4 VDD VSS VDD VSS sram_half6t
 XRS6 D6 RWL D5 VDD VSS VDD VSS sram_half6t
 XRS7 D7 RWL D6 VDD VSS VDD VSS sram_half6t
-XRS8 VSS RWL D7 VDD VSS VDD VSS sram_half6t
+XRS8 D8 RWL D7 VDD VSS VDD VSS sram_half6t
+XRS9 D9 RWL D8 VDD VSS VDD VSS sram_half6t
+XRS10 D10 RWL D9 VDD VSS VDD VSS sram_half6t
+XRS11 D11 RWL D10 VDD VSS VDD VSS sram_half6t
+XRS12 VSS RWL D11 VDD VSS VDD VSS sram_half6t
 
-* ---- reference ladder: 8 identical res_high_po units, tap at mid-rail, enable at the bottom ---
-* units w 0.35 l 20 (about 19 kohm each, 150 kohm with the switch): 9 uA at 1.4 V, 13 uA at
-* 1.95 V while EN is high. With EN low no current flows and the tap rests at VDD (no gate floats).
-XL1 VDD T1 VSS sky130_fd_pr__res_high_po_0p35 l=20
-XL2 T1 T2 VSS sky130_fd_pr__res_high_po_0p35 l=20
-XL3 T2 T3 VSS sky130_fd_pr__res_high_po_0p35 l=20
-XL4 T3 VREF VSS sky130_fd_pr__res_high_po_0p35 l=20
-XL5 VREF T5 VSS sky130_fd_pr__res_high_po_0p35 l=20
-XL6 T5 T6 VSS sky130_fd_pr__res_high_po_0p35 l=20
-XL7 T6 T7 VSS sky130_fd_pr__res_high_po_0p35 l=20
-XL8 T7 LB VSS sky130_fd_pr__res_high_po_0p35 l=20
+* ---- reference ladder: 4 identical res_high_po units, tap at mid-rail, enable at the bottom ---
+* units w 0.35 l 10 (about 10 kohm each, 40 kohm with the switch): 35 uA at 1.4 V, 49 uA at
+* 1.95 V while EN is high, about a fifth of the search's average; the tap's source resistance
+* (about 10 kohm) with its MIM settles in under 1 ns. With EN low no current flows and the tap
+* rests at VDD (no gate floats).
+XL1 VDD T1 VSS sky130_fd_pr__res_high_po_0p35 l=10
+XL2 T1 VREF VSS sky130_fd_pr__res_high_po_0p35 l=10
+XL3 VREF T3 VSS sky130_fd_pr__res_high_po_0p35 l=10
+XL4 T3 LB VSS sky130_fd_pr__res_high_po_0p35 l=10
 * enable: NMOS W 1 L 0.3, a few hundred ohm (under 1 % of the ladder); L 0.3 for its leakage
 XLEN LB EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 * tap capacitor (kit MIM): 5 x 5 um, about 50 fF against the comparator's kick; sized from the
