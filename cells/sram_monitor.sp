@@ -20,6 +20,8 @@
 * ---- control decode (kit cells) -----------------------------------------------------------
 * SELB low = replica row selected: EN & (WR0 | TRIAL)
 XSEL WR0 TRIAL EN VSS VSS VDD VDD SELB sky130_fd_sc_hd__o21ai_1
+* SEL: high while the replica row is selected, at full VDD (the clamps' gate)
+XSELI SELB VSS VSS VDD VDD SEL sky130_fd_sc_hd__inv_1
 * legs: UDi = CODEi & EN & !WR0 (full wordline for the write, code otherwise)
 XUD0 WR0 CODE0 EN VSS VSS VDD VDD UD0 sky130_fd_sc_hd__and3b_1
 XUD1 WR0 CODE1 EN VSS VSS VDD VDD UD1 sky130_fd_sc_hd__and3b_1
@@ -68,10 +70,12 @@ XR1D VDD RWL S1 S0 S0 VDD VSS sram_half6t
 * stored-1 side: two pull-down-only halves (access gate VSS, pull-up gate VDD: both off)
 XR1E VDD VSS S1 VDD S0 VDD VSS sram_half6t
 XR1F VDD VSS S1 VDD S0 VDD VSS sram_half6t
-XRCA VDD EN C1 VDD VSS VDD VSS sram_half6t
-XRCB C1 EN S1 VDD VSS VDD VSS sram_half6t
-XRCC VDD EN C2 VDD VSS VDD VSS sram_half6t
-XRCD C2 EN S1 VDD VSS VDD VSS sram_half6t
+XRCA VDD SEL C1 VDD VSS VDD VSS sram_half6t
+XRCB C1 SEL S1 VDD VSS VDD VSS sram_half6t
+XRCC VDD SEL C2 VDD VSS VDD VSS sram_half6t
+XRCD C2 SEL S1 VDD VSS VDD VSS sram_half6t
+XRCE VDD SEL C3 VDD VSS VDD VSS sram_half6t
+XRCF C3 SEL S1 VDD VSS VDD VSS sram_half6t
 * disturb stack: access copies in series from S1 to VSS on RWL (inverters held off)
 XRS1 D1 RWL S1 VDD VSS VDD VSS sram_half6t
 XRS2 D2 RWL D1 VDD VSS VDD VSS sram_half6t
