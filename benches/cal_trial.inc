@@ -18,11 +18,11 @@
 * the code, both replica bitlines at VDD), SETTLE 20 ns, STROBE 20 ns; CMP is read at the end of
 * the strobe clock (81.5 ns), where the RTL takes it (3 ns after the strobe is too soon: at sf
 * 85 C the comparator had not yet decided a flipped replica). EN is high from the operating
-* point, as after the RTL's two PRE clocks. Run it with `tran 0.2n 82n 0 1n`: against a 0.2 ns
-* ceiling the 1 ns ceiling moves S0's peak in the trial by +0.5 to +2.4 mV at sf 85 C 1.4 V and
-* +2.7 to +4.5 mV at ff 1.95 V (a code step moves it by 40-60 mV) and no trial's decision, at
-* 148 points a trial in place of 450; 2 ns moved it by up to 9 mV and 5 ns by up to 22 mV
-* (run: build/work/cal2_step, codes 0..7).
+* point, as after the RTL's two PRE clocks. Run it with `tran 0.2n 82n 0 1n` (148 points a
+* trial in place of 450 at a 0.2 ns ceiling). The search bench's sweep runs the same trial at
+* a 0.2 ns ceiling: a replica that ends its trial near its flip can decide differently there
+* (no mismatch, sf 0 C 1.4 V: code 5 held at 0.2 ns, flipped at 1 ns), which the row
+* search_sequence_code would show at its points.
 
 ven en_a 0 0
 vwr wr_a 0 pwl(0 0 2n 0 2.2n {vdd})
@@ -41,12 +41,8 @@ xic2 c2_a vss vss vdd vdd code2 sky130_fd_sc_hd__inv_1
 xm en wr0 trial code0 code1 code2 strobe cmp vddm vss sram_monitor
 * CMP drives a kit gate input, as the logic's input bridge stands for one
 xlc cmp vss vss vdd vdd ncmp sky130_fd_sc_hd__inv_1
-* the written replica (S0 = 0 picks the state; S1 is left to the operating point) and an idle
-* comparator latch. Forcing S1 = VDD as well (the first cut) charged the stored-1 pull-up
-* supply VS1 through the replica's pull-ups during the operating point, and the trial then ran
-* with the replica holding better than after a real write: at ss 1.95 V code 2 held with S0's
-* peak at 0.63 V, where after a 20 ns WR0 from idle, or after a flipped trial and its rewrite,
-* it flipped (0.92 V), as in the RTL's search (runs: build/work/cal2_v_ss, cal2_w_ss)
+* the written replica (S0 = 0 picks the state; S1 is left to the operating point, and the
+* 2 ns WR0 writes it) and an idle comparator latch
 .ic v(xm.s0)=0 v(xm.xc.qf)=0 v(xm.xc.qn)={vdd}
 * temperature probe (reads the row's temperature; no block sees it)
 btemp tprobe 0 v=temper

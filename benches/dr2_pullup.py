@@ -37,11 +37,15 @@ def shifted(netlist, dvt):
 
 
 def deck(header, netlist, temp, read_code):
-    """snm_cal's deck, both searches at one temperature; its second sweep reads the cell at read_code."""
+    """snm_cal's deck; temp is one search temperature (searched twice) or two ("0 85"); its
+    second sweep reads the cell at read_code in place of code 0."""
     body = DECK.read_text().splitlines()[1:]
     body = [line for line in body if not line.startswith(".include ../cells/")]
     text = "\n".join(body).replace("$ROOT", str(ROOT))
-    text = text.replace("set cal_temps = ( 0 85 )", f"set cal_temps = ( {temp} {temp} )")
+    temps = str(temp).split()
+    if len(temps) == 1:
+        temps = temps * 2
+    text = text.replace("set cal_temps = ( 0 85 )", f"set cal_temps = ( {' '.join(temps)} )")
     bits = [(1 - (read_code >> i) % 2) for i in range(3)]
     sweep2 = ("alter vc0 = $&vddc\nalter vc1 = $&vddc\nalter vc2 = $&vddc\n"
               "tran 10n $&t_ramp 0 50n\nlet u_in = v(u)\nsetscale u_in\nwrdata snm_raw.txt")

@@ -74,8 +74,8 @@ alter @vst[pwl] = [ 0 $&vddc 1 $&vddc ]
 * 0.9 s a sweep of 10 mV steps); the ramp takes about 350 iterations a sweep. Each half is an
 * open inverter (no loop, no hysteresis) with fF on its output and tens of uA of drive: its
 * lag at 0.1 V/us is far under 0.1 mV. Against .dc at 5 mV on the same die the fixed lobe moves
-* by -0.02 to +0.30 mV (3 samples each at sf 85 C and tt 0 C, runs build/work/cal2_bfly and
-* cal2_bfly_tt); at 1 V/us it read up to 0.4 mV high.
+* by -0.02 to +0.30 mV (3 samples each at sf 85 C and tt 0 C); at 1 V/us it read up to 0.4 mV
+* high.
 tran 10n $&t_ramp 0 50n
 let u_in = v(u)
 setscale u_in

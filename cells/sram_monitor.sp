@@ -5,16 +5,26 @@
 * drops; STROBE fires the comparator (cells/sram_moncmp.sp) on S0 against the ladder's
 * mid-rail tap. CMP = 1: S0 above the tap, the replica flipped, the code is too strong.
 * Replica: copies of the array cell's half (sram_half6t), repeated instances, no m=, every
-* device on VDD, VSS or the replica's own nodes. Its skew is counts of identical devices:
+* device's source on VDD, VSS or a replica node (no tap feeds any device). Its skew is counts of
+* identical devices:
 *   stored-0 side S0: 6 access copies against 4 pull-downs (4 full halves, 2 access-only);
 *   stored-1 side S1: 6 pull-downs against 4 pull-ups (4 full halves, 2 pull-down-only);
-*   disturb stack: NSTK access copies in series from S1 to VSS, gated by the replica wordline.
-* Counts of 4-6 alone move the replica's flip by about 65 mV of the cell's read SNM at sf 85 C
-* (16 against 4 by about 110 mV), while the calibration needs the replica to flip where the
-* cell's mean SNM is about 240 mV (mean - 4 sigma 65 mV at a sigma of 40 mV). The disturb stack
-* supplies the rest: in the trial it pulls S1 down against the stored-1 pull-ups with a current
-* set by the wordline level, so a weaker pull-up (sf, or a +|Vt| shift) flips the replica at
-* a lower code's wordline, and a deeper code relieves it as it relieves the array cell.
+*   disturb stack: 12 access copies in series from S1 to VSS on the replica wordline;
+*   clamps: 3 pairs of access copies in series from VDD to S1, gated by SEL (row selected).
+* Counts of 4-6 on the cell's own paths move the replica's flip by only about 65 mV of the
+* cell's read SNM at sf 85 C (16 against 4 by about 110 mV), short of the margin that the
+* calibration needs (the replica must flip where the cell's mean SNM is about 65 mV + 4 sigma).
+* The disturb stack supplies the rest: in the trial it pulls S1 down against the stored-1
+* pull-ups with a current set by the wordline level, so a weaker pull-up (sf, or a +|Vt|
+* shift) flips the replica at a lower code's wordline, and a deeper code relieves it as it
+* relieves the array cell. Its length sets the replica's margin (8 in place of 12 moves every
+* code up by about two at sf 85 C 1.4 V).
+* The stack is an NMOS with full gate drive against a PMOS: alone it flips the replica far
+* more easily cold than hot (no mismatch, 1.4 V: code 7 and CAL_OK = 0 at sf 0 C against code 6
+* at 85 C), where the cell's SNM hardly moves with temperature. The clamps hold S1 above about
+* VDD - Vtn during the trial; near threshold they are weak cold and strong hot, which takes the
+* stack's temperature slope out at sf (codes 3 and 3 at 0 and 85 C, no mismatch). Gated by
+* SEL, not EN, they carry no current once a flipped replica rests with S1 low.
 .subckt sram_monitor EN WR0 TRIAL CODE0 CODE1 CODE2 STROBE CMP VDD VSS
 
 * ---- control decode (kit cells) -----------------------------------------------------------
@@ -70,13 +80,14 @@ XR1D VDD RWL S1 S0 S0 VDD VSS sram_half6t
 * stored-1 side: two pull-down-only halves (access gate VSS, pull-up gate VDD: both off)
 XR1E VDD VSS S1 VDD S0 VDD VSS sram_half6t
 XR1F VDD VSS S1 VDD S0 VDD VSS sram_half6t
+* clamps: three pairs of access copies in series, VDD to S1, gated by SEL (inverters held off)
 XRCA VDD SEL C1 VDD VSS VDD VSS sram_half6t
 XRCB C1 SEL S1 VDD VSS VDD VSS sram_half6t
 XRCC VDD SEL C2 VDD VSS VDD VSS sram_half6t
 XRCD C2 SEL S1 VDD VSS VDD VSS sram_half6t
 XRCE VDD SEL C3 VDD VSS VDD VSS sram_half6t
 XRCF C3 SEL S1 VDD VSS VDD VSS sram_half6t
-* disturb stack: access copies in series from S1 to VSS on RWL (inverters held off)
+* disturb stack: twelve access copies in series from S1 to VSS on RWL (inverters held off)
 XRS1 D1 RWL S1 VDD VSS VDD VSS sram_half6t
 XRS2 D2 RWL D1 VDD VSS VDD VSS sram_half6t
 XRS3 D3 RWL D2 VDD VSS VDD VSS sram_half6t
