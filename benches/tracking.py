@@ -54,29 +54,36 @@ vmon vddm vdd 0
 .include {ROOT / 'benches/cal_trial.inc'}
 .control
 set num_threads=1
+* every vector is made before the first analysis, so that each trial's plot sees it
 let lo = 0
 let hi = {DV_MAX}
 let k = 0
 let lvl = 0
-let flip = 0
+let mid = 0
+let vc = 0
+let cfull = 0
+let cdeep = 0
+let dvr = 0
 let half = vddc / 2
 * the level: full VDD through WR0, the trial level from 10 ns (before TRIAL at 22 ns)
 let lvl = vddc - lo
 alter @v.xm.vwlr[pwl] = [ 0 $&vddc 10n $&vddc 12n $&lvl 100n $&lvl ]
 tran 0.2n 82n 0 1n
-meas tran v_lo find v(cmp) at=81.5n
+meas tran v_c find v(cmp) at=81.5n
+let cfull = v_c
 let lvl = vddc - hi
 alter @v.xm.vwlr[pwl] = [ 0 $&vddc 10n $&vddc 12n $&lvl 100n $&lvl ]
 tran 0.2n 82n 0 1n
-meas tran v_hi find v(cmp) at=81.5n
-echo "ends flip_full $&v_lo flip_deepest $&v_hi"
+meas tran v_c find v(cmp) at=81.5n
+let cdeep = v_c
 while k < 12
   let mid = (lo + hi) / 2
   let lvl = vddc - mid
   alter @v.xm.vwlr[pwl] = [ 0 $&vddc 10n $&vddc 12n $&lvl 100n $&lvl ]
   tran 0.2n 82n 0 1n
   meas tran v_c find v(cmp) at=81.5n
-  if v_c gt half
+  let vc = v_c
+  if vc gt half
     let lo = mid
   else
     let hi = mid
@@ -84,8 +91,6 @@ while k < 12
   let k = k + 1
 end
 let dvr = 1000 * (lo + hi) / 2
-let cfull = v_lo
-let cdeep = v_hi
 echo "rep_full_cmp = $&cfull"
 echo "rep_deep_cmp = $&cdeep"
 echo "rep_dv_mv = $&dvr"
@@ -106,6 +111,7 @@ def cell_curve(folder, header, netlist):
     body = f"""tracking: cell butterflies over the underdrive
 .include {header}
 .include {netlist}
+.csparam vddc = {{vdd}}
 vdd vdd 0 {{vdd}}
 vwl wl 0 {{vdd}}
 vu u 0 0
@@ -114,28 +120,42 @@ xb vdd wl qb u u vdd 0 sram_half6t
 .save v(qa) v(qb)
 .control
 set num_threads=1
-op
-let vtop = v(vdd)
+set appendwrite
 let k = 0
 let lvl = 0
 while k le {n}
-  let lvl = vtop - 0.01 * k
+  let lvl = vddc - 0.01 * k
   alter vwl = $&lvl
-  dc vu 0 $&vtop 2m
-  wrdata bfly_$&k.txt v(qa) v(qb)
+  dc vu 0 $&vddc 2m
+  wrdata bfly_all.txt v(qa) v(qb)
   let k = k + 1
 end
 .endc
 .end
 """
+    (folder / "bfly_all.txt").unlink(missing_ok=True)
     ngspice(folder, "cell.sp", body)
+    rows = [line for line in (folder / "bfly_all.txt").read_text().splitlines() if line.strip()]
+    chunks, cur, last = [], [], None
+    for line in rows:
+        u = float(line.split()[0])
+        if last is not None and u < last:
+            chunks.append(cur)
+            cur = []
+        cur.append(line)
+        last = u
+    chunks.append(cur)
+    if len(chunks) != n + 1:
+        sys.exit(f"tracking: {len(chunks)} butterflies in bfly_all.txt, expected {n + 1}")
     curve = []
-    for k in range(n + 1):
-        post = subprocess.run([sys.executable, str(ROOT / "tools/snm.py"), f"s={folder / f'bfly_{k}.txt'}"],
+    for k, chunk in enumerate(chunks):
+        path = folder / f"bfly_{k}.txt"
+        path.write_text("\n".join(chunk) + "\n")
+        post = subprocess.run([sys.executable, str(ROOT / "tools/snm.py"), f"s={path}"],
                               capture_output=True, text=True)
         m = re.search(r"^s_mv = (\S+)$", post.stdout, re.M)
         if post.returncode or not m:
-            sys.exit(f"tracking: snm.py failed on bfly_{k}.txt: {post.stderr.strip()}")
+            sys.exit(f"tracking: snm.py failed on {path.name}: {post.stderr.strip()}")
         curve.append((0.01 * k, float(m.group(1)) / 1000))
     return curve
 
