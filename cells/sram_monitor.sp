@@ -4,27 +4,11 @@
 * TRIAL holds the wordline at the trial code with the replica bitlines at VDD; the wordline
 * drops; STROBE fires the comparator (cells/sram_moncmp.sp) on S0 against the ladder's
 * mid-rail tap. CMP = 1: S0 above the tap, the replica flipped, the code is too strong.
-* Replica: copies of the array cell's half (sram_half6t), repeated instances, no m=, every
+* Replica: copies of the array cell's half (sram_half6t), repeated instances, no m=; every
 * device's source on VDD, VSS or a replica node (no tap feeds any device). Its skew is counts of
-* identical devices:
-*   stored-0 side S0: 6 access copies against 4 pull-downs (4 full halves, 2 access-only);
-*   stored-1 side S1: 6 pull-downs against 4 pull-ups (4 full halves, 2 pull-down-only);
-*   disturb stack: 12 access copies in series from S1 to VSS on the replica wordline;
-*   clamps: 3 pairs of access copies in series from VDD to S1, gated by SEL (row selected).
-* Counts of 4-6 on the cell's own paths move the replica's flip by only about 65 mV of the
-* cell's read SNM at sf 85 C (16 against 4 by about 110 mV), short of the margin that the
-* calibration needs (the replica must flip where the cell's mean SNM is about 65 mV + 4 sigma).
-* The disturb stack supplies the rest: in the trial it pulls S1 down against the stored-1
-* pull-ups with a current set by the wordline level, so a weaker pull-up (sf, or a +|Vt|
-* shift) flips the replica at a lower code's wordline, and a deeper code relieves it as it
-* relieves the array cell. Its length sets the replica's margin (8 in place of 12 moves every
-* code up by about two at sf 85 C 1.4 V).
-* The stack is an NMOS with full gate drive against a PMOS: alone it flips the replica far
-* more easily cold than hot (no mismatch, 1.4 V: code 7 and CAL_OK = 0 at sf 0 C against code 6
-* at 85 C), where the cell's SNM hardly moves with temperature. The clamps hold S1 above about
-* VDD - Vtn during the trial; near threshold they are weak cold and strong hot, which takes the
-* stack's temperature slope out at sf (codes 3 and 3 at 0 and 85 C, no mismatch). Gated by
-* SEL, not EN, they carry no current once a flipped replica rests with S1 low.
+* identical devices (reasons beside each group below): 6 access against 4 pull-downs on S0,
+* 6 pull-downs against 4 pull-ups on S1, a disturb stack of 12 access copies from S1 to VSS on
+* the replica wordline, and 3 clamp pairs from VDD to S1 gated by the row-select signal.
 .subckt sram_monitor EN WR0 TRIAL CODE0 CODE1 CODE2 STROBE CMP VDD VSS
 
 * ---- control decode (kit cells) -----------------------------------------------------------
@@ -51,9 +35,8 @@ XDW1 WR0 VSS VSS VDD VDD WR0B1 sky130_fd_sc_hd__inv_1
 XDW2 WR0B1 VSS VSS VDD VDD WR0D sky130_fd_sc_hd__inv_1
 XBNG WR0 WR0D VSS VSS VDD VDD BNG sky130_fd_sc_hd__and2_1
 XBPG WR0 WR0D VSS VSS VDD VDD BPG sky130_fd_sc_hd__or2_1
-* PMOS 4 x W 8 L 0.15: hold RBL0 near VDD against six access copies at code 0 (2 x W 4 let
-* it sag 350 mV at sf 85 C 1.4 V, which hides part of the disturb and weakens it most where
-* the PMOS is slow)
+* PMOS 4 x W 8 L 0.15: hold RBL0 within 70 mV of VDD against six access copies at code 0
+* (sf 85 C 1.4 V); a bitline that sags hides part of the disturb, most where the PMOS is slow
 XBLPA RBL0 BPG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
 XBLPB RBL0 BPG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
 XBLPC RBL0 BPG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
@@ -77,17 +60,27 @@ XR1A VDD RWL S1 S0 S0 VDD VSS sram_half6t
 XR1B VDD RWL S1 S0 S0 VDD VSS sram_half6t
 XR1C VDD RWL S1 S0 S0 VDD VSS sram_half6t
 XR1D VDD RWL S1 S0 S0 VDD VSS sram_half6t
-* stored-1 side: two pull-down-only halves (access gate VSS, pull-up gate VDD: both off)
+* stored-1 side: two pull-down-only halves (access gate VSS, pull-up gate VDD: both off).
+* Counts of 4-6 on the cell's own paths alone move the replica's flip by only about 65 mV of
+* the cell's read SNM at sf 85 C: the stack below supplies the rest of the margin.
 XR1E VDD VSS S1 VDD S0 VDD VSS sram_half6t
 XR1F VDD VSS S1 VDD S0 VDD VSS sram_half6t
-* clamps: three pairs of access copies in series, VDD to S1, gated by SEL (inverters held off)
+* clamps: three pairs of access copies in series, VDD to S1, gated by SEL (inverters held off).
+* They hold S1 above about VDD - Vtn in the trial; near threshold they are weak cold and strong
+* hot, which cancels the stack's temperature slope (the stack alone: code 7 and CAL_OK = 0 at
+* sf 0 C, code 6 at 85 C, no mismatch). On SEL, not EN: no current once a flipped replica rests
+* with S1 low.
 XRCA VDD SEL C1 VDD VSS VDD VSS sram_half6t
 XRCB C1 SEL S1 VDD VSS VDD VSS sram_half6t
 XRCC VDD SEL C2 VDD VSS VDD VSS sram_half6t
 XRCD C2 SEL S1 VDD VSS VDD VSS sram_half6t
 XRCE VDD SEL C3 VDD VSS VDD VSS sram_half6t
 XRCF C3 SEL S1 VDD VSS VDD VSS sram_half6t
-* disturb stack: twelve access copies in series from S1 to VSS on RWL (inverters held off)
+* disturb stack: twelve access copies in series from S1 to VSS on RWL (inverters held off).
+* In the trial it pulls S1 down against the stored-1 pull-ups with a current set by the
+* wordline level: a weaker pull-up (sf, or a +|Vt| shift) flips the replica at a lower code's
+* wordline, and a deeper code relieves it as it relieves the array cell. Its length sets the
+* margin (8 in place of 12 moves the codes up by about two at sf 85 C 1.4 V).
 XRS1 D1 RWL S1 VDD VSS VDD VSS sram_half6t
 XRS2 D2 RWL D1 VDD VSS VDD VSS sram_half6t
 XRS3 D3 RWL D2 VDD VSS VDD VSS sram_half6t
@@ -103,7 +96,7 @@ XRS12 VSS RWL D11 VDD VSS VDD VSS sram_half6t
 
 * ---- reference ladder: 4 identical res_high_po units, tap at mid-rail, enable at the bottom ---
 * units w 0.35 l 10 (about 10 kohm each, 40 kohm with the switch): 35 uA at 1.4 V, 49 uA at
-* 1.95 V while EN is high, about a fifth of the search's average; the tap's source resistance
+* 1.95 V while EN is high (about 40 % of the search's average at 1.4 V); the tap's source resistance
 * (about 10 kohm) with its MIM settles in under 1 ns. With EN low no current flows and the tap
 * rests at VDD (no gate floats).
 XL1 VDD T1 VSS sky130_fd_pr__res_high_po_0p35 l=10
@@ -112,8 +105,9 @@ XL3 VREF T3 VSS sky130_fd_pr__res_high_po_0p35 l=10
 XL4 T3 LB VSS sky130_fd_pr__res_high_po_0p35 l=10
 * enable: NMOS W 1 L 0.3, a few hundred ohm (under 1 % of the ladder); L 0.3 for its leakage
 XLEN LB EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-* tap capacitor (kit MIM): 5 x 5 um, about 50 fF against the comparator's kick; sized from the
-* decision margin (S0 rests near 0 or VDD, the tap at VDD/2): the kick stays far under VDD/4
+* tap capacitor (kit MIM): 5 x 5 um, about 50 fF, sized from the decision margin: S0 rests near
+* 0 or VDD, the tap at VDD/2, and the comparator's kick moves the tap by 7-35 mV (search bench,
+* every corner, 1.4 and 1.95 V), far under that margin
 XCREF VREF VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * ---- comparator -----------------------------------------------------------------------------

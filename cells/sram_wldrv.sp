@@ -7,7 +7,7 @@
 * steps toward code 7 and, against the driver's PMOS, gives 45 % larger steps at sf 0 C than at
 * 85 C (a code chosen cold then under-drives a hot read); a PMOS alone (source on WL) shrinks
 * its steps toward code 7 and tracks the driver in temperature. Together the steps stay within
-* 27-43 mV at every corner at 1.4 V, and within 20 % from 0 to 85 C (blk_wldrv_levels:
+* 24-43 mV at every corner at 1.4 V, and within 20 % from 0 to 85 C (blk_wldrv_levels:
 * signoff sim signoff/tacryn.toml blk_wldrv_levels --corner sf --at vdd=1.4 --at temp=0).
 * A leg conducts only while its row's PMOS is on: the crowbar flows in the selected row alone;
 * in an unselected row WL sits at VSS and the legs carry no current.
