@@ -105,10 +105,10 @@ XL3 VREF T3 VSS sky130_fd_pr__res_high_po_0p35 l=10
 XL4 T3 LB VSS sky130_fd_pr__res_high_po_0p35 l=10
 * enable: NMOS W 1 L 0.3, a few hundred ohm (under 1 % of the ladder); L 0.3 for its leakage
 XLEN LB EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-* tap capacitor (kit MIM): 5 x 5 um, about 50 fF, sized from the decision margin: S0 rests near
-* 0 or VDD, the tap at VDD/2, and the comparator's kick moves the tap by 7-35 mV (search bench,
+* tap capacitor (kit MIM): 4 x 4 um, about 32 fF, sized from the decision margin: S0 rests near
+* 0 or VDD, the tap at VDD/2, and the comparator's kick moves the tap by 9-44 mV (search bench,
 * every corner, 1.4 and 1.95 V), far under that margin
-XCREF VREF VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCREF VREF VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * ---- comparator -----------------------------------------------------------------------------
 XC CK S0 VREF CMP VDD VSS sram_moncmp
