@@ -84,7 +84,7 @@ clean:
 MC_POINTS ?= tt:0 tt:85 ss:0 ss:85 ff:0 ff:85 sf:0 sf:85 fs:0 fs:85
 MC_SAMPLES ?= 200
 .PHONY: monitor_mc tracking snm_drift
-monitor_mc: rtl
+monitor_mc: rtl layout
 	@mkdir -p build/monitor_mc; for p in $(MC_POINTS); do c=$${p%%:*}; t=$${p##*:}; \
 	  $(SIGNOFF) sim $(CONFIG) snm_cal --corner $$c --at vdd=1.4 --at temp=$$t --samples $(MC_SAMPLES) \
 	    -j 3 --out build/monitor_mc/$${c}_$${t} > build/monitor_mc_$${c}_$${t}.log 2>&1 || exit 1; done
@@ -93,13 +93,13 @@ monitor_mc: rtl
 # DR-3: the replica's deciding wordline level against the array cell's target level, no
 # mismatch, ten points (5 corners x 0 and 85 C, 1.4 V); prints one line a point.
 TRACK_POINTS ?= tt:0 tt:85 ss:0 ss:85 ff:0 ff:85 sf:0 sf:85 fs:0 fs:85
-tracking:
-	@mkdir -p build/tracking; for p in $(TRACK_POINTS); do c=$${p%%:*}; t=$${p##*:}; \
+tracking: rtl layout
+	@mkdir -p build/tracking; set -o pipefail; for p in $(TRACK_POINTS); do c=$${p%%:*}; t=$${p##*:}; \
 	  $(SIGNOFF) sim $(CONFIG) tracking --corner $$c --at vdd=1.4 --at temp=$$t -j 1 \
-	    --out build/tracking/$${c}_$${t} 2>&1 | head -1 || exit 1; done
+	    --out build/tracking/$${c}_$${t} 2>&1 | tee build/tracking/$${c}_$${t}.log | head -1 || exit 1; done
 
 # DR-5: a die calibrated at 1.95 V and read at 1.4 V (DRIFT_SAMPLES dies at sf 85 C).
 DRIFT_SAMPLES ?= 50
-snm_drift: rtl
-	$(SIGNOFF) sim $(CONFIG) snm_drift --corner sf --at vdd=1.4 --at temp=85 --samples $(DRIFT_SAMPLES) \
-	  -j 3 --out build/snm_drift 2>&1 | head -1
+snm_drift: rtl layout
+	set -o pipefail; $(SIGNOFF) sim $(CONFIG) snm_drift --corner sf --at vdd=1.4 --at temp=85 \
+	  --samples $(DRIFT_SAMPLES) -j 3 --out build/snm_drift 2>&1 | tee build/snm_drift.log | head -1
