@@ -94,12 +94,14 @@ monitor_mc: rtl layout
 # mismatch, ten points (5 corners x 0 and 85 C, 1.4 V); prints one line a point.
 TRACK_POINTS ?= tt:0 tt:85 ss:0 ss:85 ff:0 ff:85 sf:0 sf:85 fs:0 fs:85
 tracking: rtl layout
-	@mkdir -p build/tracking; set -o pipefail; for p in $(TRACK_POINTS); do c=$${p%%:*}; t=$${p##*:}; \
-	  $(SIGNOFF) sim $(CONFIG) tracking --corner $$c --at vdd=1.4 --at temp=$$t -j 1 \
-	    --out build/tracking/$${c}_$${t} 2>&1 | tee build/tracking/$${c}_$${t}.log | head -1 || exit 1; done
+	@mkdir -p build/tracking; for p in $(TRACK_POINTS); do c=$${p%%:*}; t=$${p##*:}; \
+	  log=build/tracking/$${c}_$${t}.log; $(SIGNOFF) sim $(CONFIG) tracking --corner $$c --at vdd=1.4 \
+	    --at temp=$$t -j 1 --out build/tracking/$${c}_$${t} > $$log 2>&1 || { cat $$log; exit 1; }; \
+	  head -1 $$log; done
 
 # DR-5: a die calibrated at 1.95 V and read at 1.4 V (DRIFT_SAMPLES dies at sf 85 C).
 DRIFT_SAMPLES ?= 50
 snm_drift: rtl layout
-	set -o pipefail; $(SIGNOFF) sim $(CONFIG) snm_drift --corner sf --at vdd=1.4 --at temp=85 \
-	  --samples $(DRIFT_SAMPLES) -j 3 --out build/snm_drift 2>&1 | tee build/snm_drift.log | head -1
+	$(SIGNOFF) sim $(CONFIG) snm_drift --corner sf --at vdd=1.4 --at temp=85 --samples $(DRIFT_SAMPLES) \
+	  -j 3 --out build/snm_drift > build/snm_drift.log 2>&1 || { cat build/snm_drift.log; exit 1; }
+	head -1 build/snm_drift.log
