@@ -236,3 +236,23 @@ def test_half_normal_minimum_overstates_mean_minus_4_sigma(tmp_path):
     assert m4s_fixed == pytest.approx(true_m4s, abs=15.0)
     # half-normal: mean 0.40 - 0.80 sigma, sigma 0.60 sigma: mean - 4 sigma = 0.40 - 3.21 sigma
     assert m4s_low - m4s_fixed > 0.4 * 30.0
+
+
+def test_soft_cell_whose_curves_nearly_coincide_mid_rail(tmp_path):
+    # A read-loaded symmetric cell of gain near 1 mid-rail (slope -0.985 there, steepening
+    # away from it): its curves run within 0.5 mV of each other around the metastable point and
+    # cross three times there (stable, mid-rail, between two metastable crossings). That pinch
+    # is one metastable crossing; the cell is symmetric, so its lobes are equal and the split
+    # falls on Q = QB.
+    u = np.linspace(0.0, VDD, 1401)
+    f = np.clip(0.65 - 0.985 * (u - 0.65) - 2.0 * (u - 0.65) ** 3, 0.12, VDD)
+    p = tmp_path / "pinch.txt"
+    np.savetxt(p, np.column_stack([u, f, u, f]), fmt="%.9e")
+    r = run_cli(f"p={p}")
+    assert r.returncode == 0, r.stderr
+    fig = figures(r.stdout)
+    c = np.linspace(max((u - f)[0], (f - u)[-1]), 0.0, 4001)   # the Q-low half, split on Q = QB
+    s = np.interp(c, u - f, u) - np.interp(np.interp(c, (f - u)[::-1], u[::-1]), u, f)
+    assert fig["p_mv"] == pytest.approx(1e3 * s.max(), abs=0.5)
+    assert fig["p_mv"] == pytest.approx(fig["p_other_mv"], abs=0.5)
+    assert fig["p_mv"] > 100.0

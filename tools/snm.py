@@ -35,6 +35,7 @@ import sys
 import numpy as np
 
 GRID = 4001  # points on the 45-degree parameter c
+PINCH = 1e-3  # V: curves closer than this between two crossings make them one crossing
 
 
 class SnmError(Exception):
@@ -107,10 +108,15 @@ def lobes(u, fa, fb):
 
 def crossings(u, fa, fb, c, s, qa, vb):
     """Split the curves' crossings (zeros of s inside the range) into metastable ones (loop gain
-    fA'(Q) fB'(QB) above 1) and stable ones; return two lists of c."""
+    fA'(Q) fB'(QB) above 1) and stable ones; return two lists of c.
+
+    Where the curves run within PINCH of each other between neighbouring crossings (a soft,
+    read-loaded cell whose transfer curves nearly coincide around its metastable point), those
+    crossings are one: a group with a net change of sign counts once, as metastable when most
+    of its members are, and a group with none (a touch) is dropped."""
     ga = np.gradient(fa, u)
     gb = np.gradient(fb, u)
-    meta, stable = [], []
+    found = []                                   # (c, metastable), in order of c
     sign = np.sign(s)
     for i in range(1, len(s) - 1):
         if sign[i] == 0:
@@ -120,7 +126,22 @@ def crossings(u, fa, fb, c, s, qa, vb):
         else:
             continue
         loop = np.interp(np.interp(cz, c, qa), u, ga) * np.interp(np.interp(cz, c, vb), u, gb)
-        (meta if loop > 1.0 else stable).append(cz)
+        found.append((cz, loop > 1.0))
+    groups = []
+    for cz, is_meta in found:
+        if groups:
+            between = np.abs(s[(c >= groups[-1][-1][0]) & (c <= cz)])
+            if between.size == 0 or between.max() < PINCH:
+                groups[-1].append((cz, is_meta))
+                continue
+        groups.append([(cz, is_meta)])
+    meta, stable = [], []
+    for g in groups:
+        if len(g) % 2 == 0:
+            continue
+        centre = (g[0][0] + g[-1][0]) / 2
+        n_meta = sum(1 for _, m in g if m)
+        (meta if 2 * n_meta > len(g) else stable).append(centre)
     return meta, stable
 
 
