@@ -256,3 +256,31 @@ def test_soft_cell_whose_curves_nearly_coincide_mid_rail(tmp_path):
     assert fig["p_mv"] == pytest.approx(1e3 * s.max(), abs=0.5)
     assert fig["p_mv"] == pytest.approx(fig["p_other_mv"], abs=0.5)
     assert fig["p_mv"] > 100.0
+
+
+def staircase(u, t1, t2, h, b, gain=1000.0):
+    """A three-level inverter: VDD below t1, h between t1 and t2, b above t2 (edges of slope
+    -gain), as a read-loaded half whose gain falls under 1 mid-rail."""
+    upper = np.clip(VDD - gain * (u - t1) + (VDD - h) / 2.0, h, VDD)
+    lower = np.clip(h - gain * (u - t2) + (h - b) / 2.0, b, h)
+    return np.where(u < (t1 + t2) / 2.0, upper, lower)
+
+
+def test_three_state_cell_reads_its_outer_lobes(tmp_path):
+    # Both halves VDD below 0.5 V, 0.7 V between 0.5 and 0.9 V, 0.1 V above: a middle state at
+    # (0.7, 0.7) between two metastable crossings. The stored values' lobes, by hand:
+    #   fixed (Q low): Q in [0.1, 0.5], QB in [0.9, 1.4] -> min(0.4, 0.5) = 0.4 V; other likewise
+    # (the middle state's own lobes, 0.2 V, count for neither). Then the same with half B's upper
+    # step moved to 0.6 V: the fixed lobe becomes min(0.5 - 0.1, 1.4 - 0.9) = 0.4 V still, and
+    # the other lobe Q in [0.9, 1.4], QB in [0.1, 0.6] -> 0.5 V.
+    u = np.linspace(0.0, VDD, 2801)
+    for t1b, other in ((0.5, 0.4), (0.6, 0.5)):
+        fa = staircase(u, 0.5, 0.9, 0.7, 0.1)
+        fb = staircase(u, t1b, 0.9, 0.7, 0.1)
+        p = tmp_path / "three.txt"
+        np.savetxt(p, np.column_stack([u, fa, u, fb]), fmt="%.9e")
+        r = run_cli(f"t={p}")
+        assert r.returncode == 0, r.stderr
+        fig = figures(r.stdout)
+        assert fig["t_mv"] == pytest.approx(400, abs=4)
+        assert fig["t_other_mv"] == pytest.approx(1e3 * other, abs=4)

@@ -19,6 +19,10 @@ cell's metastable point lies off the diagonal, and its largest square can lie ac
  - fixed lobe (upper left: Q low, QB high, stored 0 on the Q/BL side), c < c_m:
    s > 0 where the eye is open; NAME_mv = max s(c) over c < c_m.
  - other lobe (lower right), c > c_m: NAME_other_mv = max -s(c) over c > c_m.
+A read-loaded cell whose inverters have a gain under 1 mid-rail can hold a third, middle state
+between two metastable crossings; each stored value's lobe then ends at the metastable crossing
+next to it (the fixed lobe at the first, the other lobe at the last), and the middle state's
+small lobes count for neither.
 A cell with one state has no metastable crossing and one lobe closed (the curves crossed, the
 cell flips out of that state). The closed lobe reads minus the side of the square by which the
 crossed curves overlap where they come closest, which is <= 0; the lobes are then split at the
@@ -89,10 +93,11 @@ def lobes(u, fa, fb):
     vb = np.interp(c, cb[::-1], u[::-1])      # QB where curve B meets it
     s = qa - np.interp(vb, u, fb)
     meta, stable = crossings(u, fa, fb, c, s, qa, vb)
-    if len(meta) > 1:
-        raise SnmError(f"{len(meta)} metastable crossings: not the butterfly of one cell")
     if meta:
-        return s[c < meta[0]].max(), (-s[c > meta[0]]).max()
+        # each state's lobe ends at the metastable crossing next to it; between two metastable
+        # crossings lies a third, middle state (a read-loaded cell of low mid-rail gain), whose
+        # small lobes belong to neither stored value
+        return s[c < meta[0]].max(), (-s[c > meta[-1]]).max()
     # one state: its stable crossing tells which (c > 0: Q high holds, the fixed lobe is closed)
     if len(stable) > 1:
         raise SnmError("several stable crossings and no metastable one")
