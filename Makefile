@@ -64,14 +64,18 @@ march typical: rtl
 
 # The corner crossings (outside CI): each block's shortest bench at every process corner, 0 and
 # 85 C, 1.4 and 1.95 V, and the passives against the transistors (signoff/crossings.toml:
-# ss_lowrc, ff_highrc). Prints every figure; build/crossings/BENCH.txt keeps each bench's.
+# ss_lowrc, ff_highrc). build/crossings/BENCH.txt keeps each bench's figures; a row missed at a
+# crossing (or a failed run) makes the target fail after every bench has run.
 CROSS_BENCHES ?= blk_wldrv_levels blk_rowdec blk_colio blk_sa write_trip snm_cell blk_moncmp search
 CROSS_CORNERS ?= tt,ss,ff,sf,fs,ss_lowrc,ff_highrc
+CROSS_JOBS ?= 4
 crossings: rtl layout
 	mkdir -p build/crossings
-	set -o pipefail; for b in $(CROSS_BENCHES); do \
+	@status=0; for b in $(CROSS_BENCHES); do \
 	  $(SIGNOFF) sim signoff/crossings.toml $$b --corner $(CROSS_CORNERS) --at vdd=1.4,1.95 \
-	    --at temp=0,85 --out build/crossings/$$b | tee build/crossings/$$b.txt || exit 1; done
+	    --at temp=0,85 -j $(CROSS_JOBS) --out build/crossings/$$b > build/crossings/$$b.txt 2>&1; \
+	  rc=$$?; echo "crossings: $$b: signoff sim exit $$rc (build/crossings/$$b.txt)"; \
+	  [ $$rc -eq 0 ] || status=1; done; exit $$status
 
 clean:
 	rm -rf build

@@ -1,39 +1,241 @@
-Tacryn: cases from the second review of the plan
-=================================================
+Tacryn design review table
+==========================
 
-Cases found by reading the plan and the specification, entered here where they held for the
-plan. Each names what the design does about it and the run or test that shows it. The first
-design review (DR-1 to DR-10) is tabled in ``docs/review.md``.
+Every finding of the design reviews in one table: the review held before design (DR-1 to
+DR-10), the second review of the plan (cases P-1 and P-2), and the review of the first cut and
+of the revised plan (R-1 to R-14). Each row gives the failing case, its severity, the fix that
+the design carries, the test or run that covers it, and its result with the run that made it.
 
-Case 1: a replica with both access sides upsized cannot flip
-------------------------------------------------------------
+Severity: **high**, a binding row or the function can fail, or pass while the macro does not
+work; **medium**, a margin, budget or figure is misjudged; **low**, the files or the flow.
 
-Held for the plan: the plan upsized the replica's access by count and named no side. With both
-sides upsized the two halves stay identical, the nodes converge without crossing, and the
-replica falls back to 0 on release, so the search would return code 0 for a cell with no margin.
+Runs: ``signoff sim signoff/tacryn.toml BENCH --corner C --at vdd=V`` from the project's root
+(add ``--samples N`` for mismatch) unless named otherwise; "CI" is ``bash .ci/run`` on a clean
+clone, whose run and commit the README names. A result marked **open** is listed in
+``signoff/pending``.
 
-Fixed. ``cells/sram_monitor.sp`` upsizes the access on the stored-0 side only: six copies of
-the array cell's access device (four whole ``sram_half6t`` halves and two halves with their
-inverter held off) against four on the stored-1 side. The replica flips without mismatch: in
-the code sweep of ``benches/search.py`` (no mismatch, sf 1.95 V) codes 0 to 4 flip and 5 to 7
-hold, and the search picks 5 there; at sf and ff 1.4 V code 0 flips and the search picks 1
-(``signoff sim signoff/tacryn.toml search --corner tt,ss,ff,sf,fs --at vdd=1.4,1.95``; the CI
-run of commit a6b0b56 gave the same codes).
+.. list-table::
+   :header-rows: 1
+   :widths: 6 18 5 20 18 25
 
-Case 2: the SNM rows use a scripted search, and the RTL may be one step weaker
------------------------------------------------------------------------------
-
-Held for the plan: ``snm_cal`` picks each die's code with a ``.control`` sequence, not the RTL,
-and ``search_code`` allows one step and prints an absolute value, so an RTL that keeps the last
-flipping code would pass every locked row while the macro reads one step weaker than the SNM
-rows assume.
-
-Fixed. ``rtl/tacryn_cal.sv`` never tests the last flipping code: its answer bit b is 1 exactly
-when the code with the bits above b, bit b = 0 and every bit below b = 1 flips, so the result is
-the smallest code that holds. ``tests/test_cal_rtl.py`` runs ``tests/cases/cal_tb.sv`` in
-Icarus for every flip threshold t = 0..8 and checks the exact code, CAL_OK, the trial order and
-the clock count. An own row, ``search_sequence_code`` (``signoff/parts/calibration.toml``),
-holds the RTL's code minus the ``snm_cal`` sequence's code, on the same mismatch-free monitor,
-to exactly 0 at every corner at 1.4 and 1.95 V; it is 0 at all ten points in the CI run of
-commit a6b0b56. The sequence itself (``benches/cal_trial.inc``, ``benches/cal_sar.inc``) is one
-pair of files that both ``snm_cal`` and ``search`` include, so the two cannot drift apart.
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run
+     - Result (run)
+   * - DR-1 read legs switch after the wordline rises
+     - read right after a write at sf 85 C 1.4 V, code >= 3: the legs settle after the cell has
+       seen the code-0 disturb
+     - high
+     - UD = CODE whenever no write is under way; a write turns UD off and WLEN waits for a
+       loaded copy of the UD net (``cells/sram_ctrl.sp``)
+     - ``benches/wl_levels.sp``, code 7; own rows ``dr1_read_wl_headroom`` (>= 0 mV),
+       ``dr1_write_wl_min`` (>= 95 %) at tt and sf 1.4 V
+     - met: RESULT_DR1
+   * - DR-2 a bump test cannot see the pull-up
+     - snm_cal at sf 1.4 V: strobing the bump measures access against pull-down only
+     - high
+     - every trial is a flip test (hold, release, strobe); the replica's skew by devices on VDD
+       and VSS only (R-3)
+     - own row ``dr2_pullup_tracking`` (``benches/dr2_pullup.py``, sf 85 C 1.4 V, no mismatch):
+       code with a +50 mV pull-up \|Vt\| shift in replica and cell minus the code without >= 0
+     - met: code 3 -> 5 with the shift (+2 steps); the cell's nominal SNM 216.9 mV at code 3,
+       242.1 mV at code 5; shifted cell 205.2 and 230.0 mV (``dr2_pullup --corner sf --at
+       vdd=1.4 --at temp=85``)
+   * - DR-3 width-skewed devices leave the array's model bin
+     - snm_cal at sf and fs: a replica of other widths shifts differently per bin
+     - medium
+     - replica of exact ``sram_half6t`` instances, skew by count; legs of 1, 2, 4 identical
+       ``sram_wlleg`` units; the replica's row driver an identical ``sram_wldrv``
+     - ``make tracking`` (``benches/tracking.py``): ten points, no mismatch, the replica's
+       deciding wordline level against the cell's level at its target (65 mV + 4 x 30 mV)
+     - **open, fails** cold: 0 steps at every corner at 85 C but sf (+2.1) and at fs 0 C;
+       +1.2 to +5.3 steps at tt, ss, ff, sf 0 C (the replica is over-cautious cold: ``make
+       tracking``). Listed as ``dr3_tracking``
+   * - DR-4 the monitor's own mismatch moves each die's code
+     - snm_cal at sf 85 C: replica mismatch and comparator offset spread the code
+     - medium
+     - budget in the total SNM sigma (R-10); comparator inputs 1.5 um2 each in a NMOS StrongARM
+       against a mid-rail tap (decision margin about VDD/2); each snm_cal sample carries its own
+       monitor and cell
+     - ``make monitor_mc`` (``benches/monitor_mc.py`` over 200-sample snm_cal runs)
+     - met: the monitor adds -0.2 to +5 % to the SNM sigma at the points run (sf 85 C, sf 0 C,
+       ff 85 C, tt 0 C, 200 samples); code histograms in the run's print
+   * - DR-5 calibrated once, read across 0-85 C
+     - power-up at 0 C, reads at 85 C (tt, sf, 1.4 V)
+     - medium
+     - each snm_cal die searches at 0 and 85 C and is read at the smaller code; supply taken as
+       regulated
+     - snm_cal prints ``code_cold``, ``code_hot``; ``make snm_drift`` (a die calibrated at
+       1.95 V and read at 1.4 V)
+     - built; snm_drift at sf 85 C, 50 dies: calibrated at 1.95 V the code is 2.0 on average
+       against 3.1 at 1.4 V; read at 1.4 V, mean - 4 sigma 89.4 mV against 105.7 mV, a mean
+       loss of 14.5 mV (largest 29 mV). The datasheet's operating conditions say that a supply
+       change needs a new search
+   * - DR-6 the minimum of the two lobes overstates mean - 4 sigma
+     - every snm_cal goal: the lobes are anti-correlated, their minimum half-normal
+     - high
+     - ``snm_mv`` is one fixed lobe (Q low); ``snm_min_mv`` printed beside it only
+     - ``tests/test_snm.py::test_half_normal_minimum_overstates_mean_minus_4_sigma``: 200
+       synthetic cells with lobes 0.40 +- x, sigma 30 mV
+     - met: the fixed lobe's mean - 4 sigma is within 15 mV of the true 280 mV and the
+       minimum's lies more than 12 mV higher (pytest, in CI)
+   * - DR-7 a march that reads once passes a deceptive read
+     - a read flips a cell after its sense amplifier latched; the next write hides it
+     - medium
+     - write, read, read for each pattern (``benches/march.sp``)
+     - ``make dr7``: a planted pull-up shift on one cell (``tests/faults/``), a one-read and
+       the two-read march on it
+     - RESULT_DR7
+   * - DR-8 CAL_DONE, the last code bit and the first access share one edge
+     - CE = 1, WE = 0 held through the search, ff 1.95 V 85 C and ss 1.4 V 0 C
+     - high
+     - CODE final two clocks before CAL_DONE (R-13 added the rest WR0); ``sram_ctrl`` takes
+       CAL_DONE by its own register
+     - ``benches/first_access.sp``; own row ``dr8_first_access`` at tt, ss, ff
+     - RESULT_DR8
+   * - DR-9 CI time
+     - a whole ``signoff run`` on 8 cores
+     - medium
+     - snm_cal and snm_aged run the monitor's trials in ``.control`` (no d_cosim); start state
+       from the array's ports; every bench's limit at least twice its measured time (R-8)
+     - ``.ci/run`` prints its elapsed time
+     - RESULT_DR9
+   * - DR-10 a minimum-size cell cannot meet the 4-sigma rows
+     - snm_cal at sf 85 C and write trip at fs 0 C with minimum devices
+     - high
+     - revised by R-1: access = pull-down nfet 0.55/0.15, pull-up pfet 0.42/0.30; the read
+       margin comes from the code, the write from the full wordline
+     - the 200-sample rows ``write_trip_*`` and ``snm_cal_*``
+     - met (CI): see the README's table
+   * - P-1 a replica with both access sides upsized cannot flip
+     - the plan named no side for the access upsizing
+     - high
+     - six access copies on the stored-0 side against four pull-downs (and six pull-downs
+       against four pull-ups on the stored-1 side, with the disturb stack: R-3)
+     - ``search``: the code sweep flips at the low codes and holds above
+     - met: the sweep's code equals the RTL's at every row point (``search --corner
+       tt,ss,ff,sf,fs --at vdd=1.4,1.95``, ``make crossings``)
+   * - P-2 the SNM rows use a scripted search that may differ from the RTL
+     - an RTL keeping the last flipping code passes search_code while reading a step weaker
+     - high
+     - the RTL returns the smallest code that holds; snm_cal and search share one trial and one
+       SAR file (``benches/cal_trial.inc``, ``cal_sar.inc``)
+     - ``tests/test_cal_rtl.py`` (every flip threshold 0..8); own row ``search_sequence_code``
+       (RTL code minus the sequence's code = 0) at every corner, 1.4 and 1.95 V
+     - met at the ten row points (CI); at the crossing sf 0 C 1.4 V (not a row point) the
+       sequence reads 6 where the RTL reads 3: **open**, listed as ``crossing_sf_0C_search``
+       (``make crossings``)
+   * - R-1 the calibration carries nothing at 1.4 V
+     - snm_cal at every corner: a 9.6 um2 cell meets the margin at code 0
+     - high
+     - the beta-1 assist cell of DR-10, 5.86 um2 drawn; the cell's full-wordline SNM misses 50 mV
+       at sf 85 C and the calibration lifts it
+     - snm_cal prints ``snm_raw_mv`` (code 0) beside ``snm_mv`` (the die's code); the README
+       shows both at every corner and temperature
+     - met at sf 85 C (code 0: 46.6 mV, calibrated 88.7 mV, 200 samples, ``snm_cal --corner sf
+       --at vdd=1.4 --at temp=85 --samples 200``); at the other nine points the full wordline
+       already clears 50 mV, so the calibration carries the margin where the specification
+       binds hardest. The cell is over its 5 um2 target: **open**, listed as ``cell_area``
+   * - R-2 the monitor's comparator cannot fire at 1.4 V cold
+     - a flipped replica strobed at tt, ss, ff or sf, 0 C, 1.4 V: CMP stays 0
+     - high
+     - ``cells/sram_moncmp.sp``: NMOS-input StrongARM against the ladder's mid-rail tap
+     - ``benches/blk_moncmp.sp``, own row ``moncmp_decision`` (0 wrong decisions of a held and a
+       flipped replica at 0 and 85 C) at every corner, 1.4 and 1.95 V
+     - met: 0 errors at all 28 crossings too (``make crossings``)
+   * - R-3 the replica's pull-up runs backwards
+     - sf 85 C 1.4 V: a weaker pull-up leaves or lowers the code
+     - high
+     - no ladder-fed supply; every replica device on VDD, VSS or a replica node. Counts of four
+       to six alone moved the replica's flip by about 65 mV of cell SNM (about 185 mV needed),
+       so a disturb stack of twelve access copies in series pulls the stored-1 node down in the
+       trial, against the pull-ups, and three clamp pairs gated by the row select hold it cold.
+       These are access copies in new places, not only more copies on the cell's own paths
+     - own row ``dr2_pullup_tracking`` (DR-2)
+     - met (+2 steps, DR-2); the stack over-weights the pull-up and the cold decision (DR-3)
+   * - R-4 a 6 pF reference capacitor larger than the array
+     - the tap's MIM, 3025 um2, sized for a bump test
+     - medium
+     - 4 x 4 um MIM on a mid-rail tap; kick 9-44 mV against a decision margin of about VDD/2
+     - ``search`` prints ``kick_mv``; ``make monitor_mc`` prints the monitor's area estimate
+     - met: area estimate 324 um2 against a quarter of the array, 334 um2 (both from one rough
+       footprint estimate; the drawn array is 2557 um2)
+   * - R-5 the monitor's average current is twice its budget and unprinted
+     - the whole search at 1.95 V
+     - medium
+     - printed (``search.i_avg_ua``); the ladder cut to 4 units of res_high_po
+     - ``search`` at every corner, 1.4 and 1.95 V
+     - **open**: average 51-101 uA at 1.4 V but 133-217 uA at 1.95 V (budget 100), peak
+       0.55-0.96 mA at 1.4 V and 1.34-2.18 mA at 1.95 V (budget 1 mA), off up to 164 nA at ff
+       1.95 V 85 C (budget 100 nA) (``make crossings``, search). Listed as ``monitor_current``
+   * - R-6 read_access counted met on a figure its row does not name
+     - the row names the extracted array
+     - medium
+     - the models configuration gives ``sram_array`` its layout key, so access and the march
+       simulate Magic's extraction of the drawn array
+     - ``access`` at every corner, 1.4 V
+     - RESULT_R6
+   * - R-7 the SNM extractor under-reads a skewed lobe
+     - a butterfly whose metastable crossing lies off Q = QB
+     - medium
+     - ``tools/snm.py`` splits the lobes at the metastable crossing (loop gain above 1); a
+       pinch of nearly coincident curves is one crossing; a middle third state belongs to
+       neither lobe
+     - ``tests/test_snm.py``: skewed known answer from an independent square search, its mirror,
+       a soft cell, a three-state cell
+     - met (pytest, in CI); the Q = QB split reads the skewed case 60 mV low
+   * - R-8 CI 55 minutes
+     - eleven marches at 2117 CPU-s each; 544 ``.ic`` nodes
+     - medium
+     - RESULT_R8_FIX
+     - ``.ci/run`` prints its elapsed time
+     - RESULT_R8
+   * - R-9 files that read as a lab notebook
+     - cell files with long essays and citations of scratch runs
+     - low
+     - a title line, reasons beside devices, history in ``doc/failures.md``, one review table
+       here, commands anyone can run
+     - ``tests/test_files.py``: every cell file opens with its title; no tracked file cites the
+       scratch folder; no ``m=`` on the project's own subcircuits
+     - met (pytest, in CI)
+   * - R-10 the monitor's spread budget conflicts with its current budget
+     - holding the code spread to 0.3 step needs 12-70 copies
+     - medium
+     - the spread is budgeted in the total SNM sigma (the monitor adds <= 15 %); six and four
+       copies
+     - ``make monitor_mc``
+     - met: -0.2 to +5 % (DR-4)
+   * - R-11 the code range runs out at sf 85 C 1.4 V
+     - raw 18 mV needs about seven 10 mV steps
+     - high
+     - leg unit = NMOS 0.42/1.5 and PMOS 0.42/0.2 in parallel: steps 24-43 mV of wordline at
+       1.4 V at every corner and temperature (about 14 mV of SNM a step at sf); own rows
+       ``leg_step_min`` (>= 10 mV) and ``leg_step_max`` (<= 45 mV at 1.4 V)
+     - ``blk_wldrv_levels`` rows; ``make monitor_mc`` at sf: share of dies at code 7 and at
+       CAL_OK = 0
+     - met at 85 C (hot codes at sf 85 C: mean 3.1, sigma 0.53); **open** cold: cold searches
+       at sf reach code 7 in 7.5 % of dies and CAL_OK = 0 in 1 of 200 (the read takes the hot
+       code). Listed as ``r11_cold_range``. Steps are 16-19 mV of SNM at ff's low codes
+   * - R-12 the aged SNM reads the wrong lobe
+     - the 10 % shift lowers one state's lobe and raises the other's
+     - low
+     - ``benches/snm_aged.sp`` reads the stressed state's lobe (Q low) at the die's own code,
+       fresh and aged
+     - own row ``aged_lobe_loss`` (fresh minus aged lobe > 0 at tt 1.4 V)
+     - met: the stressed lobe falls from 247.4 to 202.7 mV on the nominal die while the other
+       rises to 275.9 mV (``snm_aged --corner tt --at vdd=1.4``)
+   * - R-13 the replica rests in the wrong state
+     - a search whose last trial flipped leaves S0 = 1 to age
+     - medium
+     - ``rtl/tacryn_cal.sv`` ends with one more WR0 at the final code, then EN drops
+     - ``tests/test_cal_rtl.py`` through ``tests/cases/cal_tb.sv``: WR0 after the last strobe,
+       at the final code, two clocks before CAL_DONE, for every threshold
+     - met (pytest, in CI); search_clocks 23 (29 with the check of code 7)
+   * - R-14 the dummy ring fails LVS
+     - dummy cells drawn but not typed
+     - medium
+     - ``cells/gen_array.py`` types the ring as ``layout/array.py`` draws it
+     - ``signoff run signoff/array.toml``: DRC in Magic and KLayout, LVS in netgen
+     - met: SIGNOFF PASS, 2220 devices and 52 ports matched (CI)
