@@ -6,7 +6,7 @@
 * own supply; CODE fixed at 7 through buffers (no search here); CAL_DONE high from 5 ns.
 * CLK rises at 20, 40, 60, 80 ns; inputs change at CLK fall. Edge 40 ns: write row 5 with
 * D = 0xAAAA (odd bits 1); edge 60 ns: read row 5; edge 80 ns: read row 5 again.
-* Every cell starts storing 0 on its BL side, every sense latch with Q = 0.
+* Every cell starts storing 0 on its BL side, every sense latch with Q = 0 (.ic on array ports).
 * The settled read level VDD - dV(7) comes from a reference sram_wldrv in the same deck, held
 * selected with UD = 7 (its WL is the DC level of a read at code 7).
 * Prints:
@@ -147,14 +147,17 @@ xb_ru0 s_hi 0 0 vddb vddb ru0 sky130_fd_sc_hd__buf_4
 xb_ru1 s_hi 0 0 vddb vddb ru1 sky130_fd_sc_hd__buf_4
 xb_ru2 s_hi 0 0 vddb vddb ru2 sky130_fd_sc_hd__buf_4
 xref rsel ru0 ru1 ru2 wlref vdd 0 sram_wldrv
-* ---- defined start: every cell stores 0 on its BL side, every sense latch holds Q = 0
-.include array_ic_block.inc
-.ic v(xsa0.qi)=0 v(xsa0.qn)={vdd} v(xsa1.qi)=0 v(xsa1.qn)={vdd} v(xsa2.qi)=0 v(xsa2.qn)={vdd} v(xsa3.qi)=0 v(xsa3.qn)={vdd} v(xsa4.qi)=0 v(xsa4.qn)={vdd} v(xsa5.qi)=0 v(xsa5.qn)={vdd} v(xsa6.qi)=0 v(xsa6.qn)={vdd} v(xsa7.qi)=0 v(xsa7.qn)={vdd}
-.ic v(xsa8.qi)=0 v(xsa8.qn)={vdd} v(xsa9.qi)=0 v(xsa9.qn)={vdd} v(xsa10.qi)=0 v(xsa10.qn)={vdd} v(xsa11.qi)=0 v(xsa11.qn)={vdd} v(xsa12.qi)=0 v(xsa12.qn)={vdd} v(xsa13.qi)=0 v(xsa13.qn)={vdd} v(xsa14.qi)=0 v(xsa14.qn)={vdd} v(xsa15.qi)=0 v(xsa15.qn)={vdd}
+* ---- defined start: operating point with every wordline at VDD, BL at 0, BLB at VDD (every cell
+* Q = 0 on its BL side; array ports only, no net inside the array), every sense latch at Q = 0
+.ic v(wl0)={vdd} v(wl1)={vdd} v(wl2)={vdd} v(wl3)={vdd} v(wl4)={vdd} v(wl5)={vdd} v(wl6)={vdd} v(wl7)={vdd} v(wl8)={vdd} v(wl9)={vdd} v(wl10)={vdd} v(wl11)={vdd} v(wl12)={vdd} v(wl13)={vdd} v(wl14)={vdd} v(wl15)={vdd}
+.ic v(bl0)=0 v(blb0)={vdd} v(bl1)=0 v(blb1)={vdd} v(bl2)=0 v(blb2)={vdd} v(bl3)=0 v(blb3)={vdd} v(bl4)=0 v(blb4)={vdd} v(bl5)=0 v(blb5)={vdd} v(bl6)=0 v(blb6)={vdd} v(bl7)=0 v(blb7)={vdd} v(bl8)=0 v(blb8)={vdd} v(bl9)=0 v(blb9)={vdd} v(bl10)=0 v(blb10)={vdd} v(bl11)=0 v(blb11)={vdd} v(bl12)=0 v(blb12)={vdd} v(bl13)=0 v(blb13)={vdd} v(bl14)=0 v(blb14)={vdd} v(bl15)=0 v(blb15)={vdd}
+.ic v(xsa0.qi)=0 v(xsa1.qi)=0 v(xsa2.qi)=0 v(xsa3.qi)=0 v(xsa4.qi)=0 v(xsa5.qi)=0 v(xsa6.qi)=0 v(xsa7.qi)=0 v(xsa8.qi)=0 v(xsa9.qi)=0 v(xsa10.qi)=0 v(xsa11.qi)=0 v(xsa12.qi)=0 v(xsa13.qi)=0 v(xsa14.qi)=0 v(xsa15.qi)=0
 .save v(vdd) v(clk) v(wl5) v(wl4) v(wlen) v(wlref) v(sae) v(rbl) v(bl1) v(blb1) v(ud2) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 .control
 set num_threads=1
-tran 20p 90n
+option klu
+* 20 ps print step, 50 ps step ceiling (the edges take the steps that the truncation error asks)
+tran 20p 90n 0 50p
 let vd = v(vdd)[0]
 let half = 0.5*vd
 * ---- write at the 40 ns edge
