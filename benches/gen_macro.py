@@ -19,10 +19,9 @@ N = 16
 HERE = Path(__file__).resolve().parent
 # KLU and a 1 ns step ceiling (edges still take the steps that the truncation error asks for):
 # on the access bench at tt 1.4 V, 4.5 min against over 10 min (stopped) with Sparse at a 50 ps ceiling.
-# xtrtol = 7: the XSPICE devices (d_cosim, bridges) make ngspice cut trtol to 1, seven times
-# stricter step control than its default; 7 restores it (march at tt 1.8 V: same bit errors,
-# code, CAL_DONE time, read words and final array, about half the CPU time).
-SOLVER = ["option klu", "set xtrtol=7"]
+# trtol stays at 1, ngspice's setting with XSPICE devices: a looser step control (xtrtol) lets a
+# step that Icarus has already run past be rejected, and d_cosim's "time reversal" error voids a run.
+SOLVER = ["option klu"]
 TMAX = 1e-9
 
 
