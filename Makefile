@@ -46,3 +46,27 @@ march typical: rtl
 
 clean:
 	rm -rf build
+
+# DR-7 test (not part of CI): a deliberate pull-up shift on one cell (tests/faults/, a patch applied
+# to a copy of the project under build/dr7/) makes a read flip that cell after its sense amplifier
+# has latched. The one-read march (benches/march_one_read.sp) must pass it and the two-read march
+# (benches/march.sp, the rows' bench) must fail it. About 15 minutes on two cores.
+DR7_PATCH := tests/faults/dr7_pullup_shift.patch
+DR7_CORNER ?= sf
+DR7_VDD ?= 1.4
+.PHONY: dr7
+dr7:
+	rm -rf build/dr7 && mkdir -p build/dr7/tree
+	git ls-files -z | xargs -0 cp --parents -t build/dr7/tree
+	cd build/dr7/tree && patch -p1 --quiet < ../../../$(DR7_PATCH) && $(MAKE) --no-print-directory rtl
+	cd build/dr7/tree && { \
+	  $(SIGNOFF) sim tests/faults/dr7.toml march --corner $(DR7_CORNER) --at vdd=$(DR7_VDD) -j 1 \
+	    --out ../two_reads > ../two_reads.log 2>&1 & \
+	  $(SIGNOFF) sim tests/faults/dr7.toml march_one_read --corner $(DR7_CORNER) --at vdd=$(DR7_VDD) -j 1 \
+	    --out ../one_read > ../one_read.log 2>&1 & wait; }
+	@one=$$(grep -o 'bit_errors=[0-9.e+-]*' build/dr7/one_read.log | head -1 | cut -d= -f2); \
+	two=$$(grep -o 'bit_errors=[0-9.e+-]*' build/dr7/two_reads.log | head -1 | cut -d= -f2); \
+	echo "DR-7 at $(DR7_CORNER) $(DR7_VDD) V: one-read march bit_errors = $${one:-none}, two-read march bit_errors = $${two:-none}"; \
+	[ -n "$$one" ] && [ -n "$$two" ] && awk -v a="$$one" -v b="$$two" 'BEGIN { exit !(a == 0 && b > 0) }' \
+	  && echo "DR-7 test passed: the one-read march passes the fault, the two-read march fails it" \
+	  || { echo "DR-7 test FAILED (logs: build/dr7/one_read.log, build/dr7/two_reads.log)"; exit 1; }
