@@ -50,7 +50,7 @@ clean:
 # DR-7 test (not part of CI): a deliberate pull-up shift on one cell (tests/faults/, a patch applied
 # to a copy of the project under build/dr7/) makes a read flip that cell after its sense amplifier
 # has latched. The one-read march (benches/march_one_read.sp) must pass it and the two-read march
-# (benches/march.sp, the rows' bench) must fail it. About 15 minutes on two cores.
+# (benches/march.sp, the rows' bench) must fail it. About 25 minutes on two cores.
 DR7_PATCH := tests/faults/dr7_pullup_shift.patch
 DR7_CORNER ?= sf
 DR7_VDD ?= 1.4
