@@ -118,14 +118,14 @@ DR7_PATCH := tests/faults/dr7_pullup_shift.patch
 DR7_CORNER ?= sf
 DR7_VDD ?= 1.4
 .PHONY: dr7
-dr7:
+dr7: layout
 	rm -rf build/dr7 && mkdir -p build/dr7/tree
 	git ls-files -z | xargs -0 cp --parents -t build/dr7/tree
 	cd build/dr7/tree && patch -p1 --quiet < ../../../$(DR7_PATCH) && $(MAKE) --no-print-directory rtl
 	cd build/dr7/tree && { \
-	  $(SIGNOFF) sim tests/faults/dr7.toml march --corner $(DR7_CORNER) --at vdd=$(DR7_VDD) -j 1 \
+	  $(SIGNOFF) sim tests/faults/dr7.toml march --corner $(DR7_CORNER) --at vdd=$(DR7_VDD) --schematic -j 1 \
 	    --out ../two_reads > ../two_reads.log 2>&1 & \
-	  $(SIGNOFF) sim tests/faults/dr7.toml march_one_read --corner $(DR7_CORNER) --at vdd=$(DR7_VDD) -j 1 \
+	  $(SIGNOFF) sim tests/faults/dr7.toml march_one_read --corner $(DR7_CORNER) --at vdd=$(DR7_VDD) --schematic -j 1 \
 	    --out ../one_read > ../one_read.log 2>&1 & wait; }
 	@one=$$(grep -o 'bit_errors=[0-9.e+-]*' build/dr7/one_read.log | head -1 | cut -d= -f2); \
 	two=$$(grep -o 'bit_errors=[0-9.e+-]*' build/dr7/two_reads.log | head -1 | cut -d= -f2); \

@@ -96,6 +96,7 @@ def fixture(plan, supply_note):
         ".include ../cells/sram_colio.sp",
         ".include ../cells/sram_sa.sp",
         ".include ../cells/sram_monitor.sp",
+        ".include ../cells/sram_moncmp.sp",
         ".include ../cells/tacryn_cal_cosim.sp",
         "* the start-up search's RTL, compiled by `make rtl`, run by Icarus through d_cosim",
         '.model tacryn_cal_rtl d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/tacryn_cal.vvp"] delay=100p)',
