@@ -52,10 +52,13 @@ signoff-array: layout
 
 # CI's test command: the tests, then both sign-off configurations; each runs even when one before
 # it failed, and the target fails if any did.
+# A whole-macro run holds about 3.9 GB (the kit's transistor models take about 1 MB an instance
+# in ngspice), so the sign-off runs as many at once as memory holds, at most one a core.
+JOBS ?= $(shell $(PYTHON) -c "import os; m = [int(l.split()[1]) for l in open('/proc/meminfo') if l.startswith('MemAvailable')][0]; print(max(1, min(os.cpu_count(), int(m / 4.4e6))))")
 check: rtl layout
 	status=0; $(PYTHON) -m pytest tests -q || status=1; \
-	$(SIGNOFF) run signoff/array.toml || status=1; \
-	$(SIGNOFF) run $(CONFIG) || status=1; exit $$status
+	$(SIGNOFF) run signoff/array.toml -j $(JOBS) || status=1; \
+	$(SIGNOFF) run $(CONFIG) -j $(JOBS) || status=1; exit $$status
 
 # The main job at typical: the whole macro writes and reads checkerboard and inverse after its
 # start-up search, at 1.8 V 27 C; prints bit errors and the chosen code.
