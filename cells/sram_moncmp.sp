@@ -5,7 +5,7 @@
 * is off: no static current, and the latch holds.
 * After a trial INP rests near 0 V (held) or near VDD (flipped), so the decision has about
 * VDD/2 of margin: every device is small, and the NMOS inputs have VDD/2 of gate voltage on
-* the tap side at 1.4 V 0 C (the PMOS-input StrongARM of the first cut, inputs near 0.35 V,
+* the tap side at 1.4 V 0 C (a PMOS-input StrongARM with its inputs near 0.35 V
 * could not fire at 1.4 V 0 C: three PMOS in series with no headroom).
 * Ports: CK, INP, INN, OUT, VDD, VSS.
 * Junction areas: W x 0.29 um for a source or drain, perimeter 2 (W + 0.29).

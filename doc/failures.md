@@ -1,7 +1,8 @@
 # Tacryn design failures
 
-Each design failure met while building the first cut: what failed, its cause, its fix, and the
-run that showed it. Scratch decks of the design runs are not kept; where a bench in `benches/` shows the case, it is named, and Runs named by a bench in `benches/` can be
+Each design failure met while building Tacryn: what failed, its cause, its fix, and the run
+that showed it. The first cut's failures come first; the assist cell's second cut follows at
+the end. Scratch decks of the design runs are not kept; where a bench in `benches/` shows the case, it is named, and Runs named by a bench in `benches/` can be
 repeated with `signoff sim signoff/tacryn.toml BENCH --corner C --at vdd=V`.
 
 ## Whole macro and benches
@@ -168,7 +169,7 @@ Each: what failed, cause, fix; the run that showed it.
   recharge to VDD after EN falls (about 100 ns a time constant) then reached into the RTL
   deck's off-current window (0.3-2.2 uA read there); the off current is now taken static, from
   the sequence deck's operating point with EN low.
-- **DR-2: the replica answers a weaker pull-up the wrong way (open).** With no mismatch at sf
+- **DR-2: the replica answers a weaker pull-up the wrong way (closed in the second cut).** With no mismatch at sf
   85 C 1.4 V, a pull-up |Vt| larger by 50 mV (gate-series sources in copies of the half-cell and the monitor) in replica and cell kept the codes (0 cold, 1 hot)
   while the cell lost 11.8 mV (207.0 to 195.2 mV); +100 mV and +200 mV LOWERED the hot code to 0
   (cell 182.4 and 155.3 mV), and so did +100 mV on the stored-1 side's four pull-ups alone. Cause, as the runs read: that pull-up's
@@ -178,3 +179,88 @@ Each: what failed, cause, fix; the run that showed it.
   has to sit where it does not reverse a device (e.g. the stored-0 pull-down's source, from a
   driver that can carry the replica's read current, as the architecture's step 2 first said).
 
+# Second cut: the assist cell, the mended monitor, the drawn array
+
+Runs are `signoff sim signoff/tacryn.toml BENCH --corner C --at vdd=V [--at temp=T]
+[--samples N]` from the project's root unless named otherwise.
+
+## cell and wordline legs
+
+- **The first cut's cell made the calibration idle.** Access and pull-down 1.0/0.3 met the
+  read margin at code 0 at 1.4 V, so every die read at code 0 (R-1). Fix: the beta-1 cell,
+  access = pull-down nfet 0.55/0.15, pull-up pfet 0.42/0.30; write trip at fs 0 C 1.4 V 421.1 /
+  36.2 mV, mean - 4 sigma 276.2 mV (`write_trip --corner fs --at vdd=1.4 --samples 200`).
+- **NMOS-only leg units.** Steps at sf 0 C were 45 % larger than at 85 C, so a code chosen cold
+  under-drove a hot read. Cause: a saturated NMOS against the driver's PMOS in its linear region
+  moves differently with temperature. Fix: a PMOS half in each unit
+  (`blk_wldrv_levels --corner sf --at vdd=1.4 --at temp=0`).
+- **PMOS-only leg units.** Steps shrank from 52 to 22 mV toward code 7: too coarse at the low
+  codes. Fix: the unit is an NMOS 0.42/1.5 and a PMOS 0.42/0.2 in parallel; steps 24-43 mV at
+  1.4 V at every corner and temperature (`make crossings`, blk_wldrv_levels).
+
+## monitor
+
+- **A replica skewed by counts alone did not flip at sf 85 C 1.4 V at any code.** Static
+  replica butterflies against the nominal cell (scratch sweeps, not kept) showed 6:4 access to
+  pull-down and 6:4 pull-down to pull-up moving the flip by about 65 mV of cell SNM, 16:4 by
+  about 110 mV, where about 185 mV (65 mV + 4 sigma) is needed; series stacks of pull-downs or
+  pull-ups and PMOS leakers added almost nothing. Fix: a disturb stack of twelve access copies
+  in series from the stored-1 node to VSS on the replica wordline.
+- **The stack alone picked code 7 with CAL_OK = 0 at sf 0 C** (code 6 at 85 C): it disturbs far
+  more cold. Fix: three clamp pairs (access copies) from VDD to the stored-1 node
+  (`search --corner sf --at vdd=1.4 --at temp=0`). The cold decision still leans cautious: DR-3
+  tracking is open.
+- **Clamps gated by EN drew a static crowbar** of 87-334 uA while a flipped replica held S1 low
+  at the end of the search. Fix: the clamps are gated by the row select.
+- **Two W 4 replica bitline pull-ups let the bitline sag 350 mV in a trial.** Fix: four W 8
+  (70 mV).
+- **The PMOS-input StrongARM could not fire at 1.4 V 0 C** (R-2). Fix: `cells/sram_moncmp.sp`,
+  NMOS inputs against a mid-rail tap; `blk_moncmp` decides right at 28 crossings.
+
+## SNM extractor
+
+- **Split at Q = QB read a skewed lobe low** (R-7): fixed by splitting at the metastable
+  crossing (`tests/test_snm.py`).
+- **Real butterflies then failed the extractor with "2 metastable crossings".** On snm_aged at
+  tt (fresh cell) the read-loaded curves run within 0.01 mV of each other mid-rail and cross
+  three times there; on snm_cal at sf 85 C code 0, 10 of 40 dies had a third, middle stable
+  state (loop gain 0.7 between two metastable crossings) whose lobes are 7 and 20 mV
+  (`snm_cal --corner sf --at vdd=1.4 --at temp=85 --samples 40`). Fix: crossings closer than
+  1 mV count as one, and each stored value's lobe ends at the metastable crossing next to it;
+  tests for a pinched and a three-state butterfly. The 40 dies then all read.
+
+## whole-macro benches
+
+- **`set xtrtol=7` voided the march at fs 1.4 V.** It halved a march at tt 1.8 V with the same
+  answers (1588 to 944 CPU-s), but at fs 1.4 V d_cosim stopped on three time-reversal errors
+  during the search (`march --corner fs --at vdd=1.4` with the option in the deck);
+  `irreversible=1` did not help. Fix: trtol stays at 1 (`ci_time` stays open).
+- **A 0.5 ns step ceiling on wl_levels gave a false wordline overshoot** (headroom -33.8 mV,
+  write minimum 96.85 %). Fix: a 50 ps ceiling; 540 s to 115 s with the figures within 1 mV.
+- **The port-only start state tripped first_access.** The operating point holds every wordline
+  at VDD (to write Q = 0 through the ports), so the early-wordline check counted one. Fix: the
+  check starts half a period in.
+- **The DR-7 shift gives no deceptive read.** A 0.8 V pull-up shift takes the static SNM below
+  zero at the chosen code, but the cell does not flip within the 0.5 ns read pulse; `make dr7`
+  fails (listed).
+- **A whole-macro run holds about 3.9 GB.** The kit's transistor models take about 1 MB an
+  instance in ngspice (1000 nfet instances: 1.0 GB in an operating point), and the macro has
+  about 3500. Eight at once would not fit in 24 GB. Fix: `make check` runs as many sign-off
+  jobs as memory holds (five here).
+
+## drawn array
+
+- **Strap implant errors:** 152 nsdm.1 and 38 psdm.2 in KLayout, from 0.27 um psdm slivers and
+  a small nsdm island beside the rows' nsdm. Fix: one nsdm band across the strap
+  (`signoff run signoff/array.toml --only drc`).
+- **Bitline over budget:** 20.45 fF at ss with the dummy rows' four access drains and 0.26 um
+  met2. Fix: the dummy rows' bitline contacts on the VSS rail, met2 at 0.14 um (16.40 fF with
+  the final cell).
+- **Poly notch after shrinking the cell:** poly.2 (740 in KLayout, 2040 in Magic): the gate
+  contact pad 0.135 um above the pull-up gate. Fix: the leg as wide as the pad's side.
+- **A measure with param= failed under signoff** ("insertnumber: fails"). Fix: the figure is
+  computed with let and printed in `.control`.
+- **A listed parent hid the layout:** with the top cell `tacryn` listed, the benches simulated
+  the array's schematic. Fix: the top is included by the decks, not listed.
+- **The array's inner nets in `.ic` did not survive extraction** (x0_0.q becomes x0_0_q one
+  level down only). Fix: the benches set their start state through the array's ports.
