@@ -8,10 +8,14 @@ monitor, so each die reads with as much wordline drive as its own cells tolerate
 applies on reads only, writes use the full wordline. Supply 1.4 to 1.95 V, 0 to 85 C, corners
 tt ss ff sf fs.
 
-This is the first cut: every analog block as hand-written transistor SPICE, the search logic in
-SystemVerilog run inside ngspice through d_cosim, and a bench for every transistor row of the
-specification. The layout, the real-number model, the logic flow and the planted faults are not
-built yet; they stand in `signoff/pending`.
+This is the second cut. The cell is a dense beta-1 assist cell whose full-wordline read margin
+falls short at the weakest read corner (sf 85 C, 1.4 V), so the calibration carries the margin
+there; every analog block is hand-written transistor SPICE; the search logic is SystemVerilog run
+inside ngspice through d_cosim; the 16 x 16 array with its replica column and dummy ring is drawn
+(gdstk), clean in Magic's and KLayout's DRC, matched in netgen, and the macro's benches simulate
+its extraction. Two faults are planted (a circuit slip, a layout slip). The real-number model,
+the logic's own bench and flow, and the datasheet are not built yet; they stand in
+`signoff/pending` with every other open item.
 
 ## Block diagram
 
@@ -35,24 +39,24 @@ built yet; they stand in `signoff/pending`.
            | UD = CODE except during a write (full wordline)
   +--------+---------------------------+      +--------------------------------------+
   | tacryn_cal (SystemVerilog, d_cosim |<-CMP-| sram_monitor: replica 6T cell of the  |
-  | in ngspice): reset -> SAR search   |----->| array's own devices, stored-0 access  |
-  | over CODE -> CAL_DONE              | EN,  | upsized by count, a sram_wldrv copy,  |
-  +------------------------------------+ WR0, | res_high_po ladder taps, PMOS-input   |
-                                        TRIAL,| StrongARM; all off after the search   |
+  | in ngspice): reset -> SAR search   |----->| array's own devices skewed by counts, |
+  | over CODE -> rest WR0 -> CAL_DONE  | EN,  | disturb stack, a sram_wldrv copy,     |
+  +------------------------------------+ WR0, | res_high_po mid-rail tap, sram_moncmp |
+                                        TRIAL,| NMOS StrongARM; all off after search  |
                                         STROBE+--------------------------------------+
 ```
 
 | Block | File | What it is |
 |---|---|---|
-| bitcell | `cells/sram_half6t.sp`, `cells/sram_cell6t.sp` | two halves (access + inverter), access and pull-down nfet 1.0/0.3, pull-up pfet 0.42/0.3, sized for mismatch from `tools/sizing/` tables |
-| array | `cells/sram_array.sp` (typed out by `cells/gen_array.py`) | 256 cells, replica column of 16 half-cells (k = 4 on RWL), estimated wire R and C per cell pitch |
-| wordline driver | `cells/sram_wldrv.sp` | inverter driver, underdrive legs of 1, 2 and 4 identical `sram_wlleg` units |
+| bitcell | `cells/sram_half6t.sp`, `cells/sram_cell6t.sp` | beta-1 assist cell: access = pull-down nfet 0.55/0.15, pull-up pfet 0.42/0.30; the read margin comes from the underdrive code, the write from the full wordline |
+| array | `cells/sram_array.sp` (typed out by `cells/gen_array.py`), `layout/array.py` | 256 cells, replica column of 16 half-cells (k = 4 on RWL), ring of dummy cells; drawn with gdstk under the logic rules (cell 3.29 x 1.78 um = 5.86 um2, array 63.57 x 40.22 um), simulated as Magic's capacitance extraction |
+| wordline driver | `cells/sram_wldrv.sp` | inverter driver, underdrive legs of 1, 2 and 4 identical `sram_wlleg` units (NMOS 0.42/1.5 and PMOS 0.42/0.2 in parallel), local gate inverters |
 | row decoder | `cells/sram_rowdec.sp` | NOR2 predecode, NAND3 per row gated by WLEN, 16 row drivers and the replica row's |
 | column I/O | `cells/sram_colio.sp` | precharge-equalize, two-NMOS write stacks |
 | sense amplifier | `cells/sram_sa.sp` | NMOS-input StrongARM, NOR set-reset output latch |
 | control | `cells/sram_ctrl.sp` | kit sky130_fd_sc_hd cells: input latches, CAL_DONE register, replica-timed SAE, UD gating and write timing |
-| monitor | `cells/sram_monitor.sp` | replica flip-test monitor, ladder, comparator |
-| search logic | `rtl/tacryn_cal.sv`, `cells/tacryn_cal_cosim.sp` | SAR for the smallest code that does not flip the replica; d_cosim wrapper with kit buffers |
+| monitor | `cells/sram_monitor.sp`, `cells/sram_moncmp.sp` | replica flip-test monitor (copies of the cell's half, 6:4 counts on both sides, a disturb stack of 12 access copies, 3 clamp pairs), 4-unit res_high_po ladder with a mid-rail tap and a 4 x 4 um MIM, NMOS-input StrongARM comparator |
+| search logic | `rtl/tacryn_cal.sv`, `cells/tacryn_cal_cosim.sp` | SAR for the smallest code that does not flip the replica, then one more WR0 so the replica rests in the tested state; d_cosim wrapper with kit buffers |
 | top | `cells/tacryn.sp` (typed out by `cells/gen_top.py`) | the macro |
 
 ## Results
@@ -121,22 +125,27 @@ items in `signoff/pending`.
 ## Commands on a fresh machine
 
 The project needs `signoff`, the sign-off command of this machine image (with ngspice 45,
-Icarus Verilog and the sky130A kit under `$PDK_ROOT`). Only its last line `SIGNOFF PASS` means
-signed off.
+Icarus Verilog, Magic, netgen, KLayout and the sky130A kit under `$PDK_ROOT`). Only its last line
+`SIGNOFF PASS` means signed off. `make setup` installs the Python packages that the project
+imports (pytest, numpy, gdstk, matplotlib).
 
 The main job, the typical march (the whole macro searches for its code, then writes and reads
-checkerboard and inverse, every word read twice, 50 MHz, 1.8 V, 27 C); it prints `bit_errors`
-and the chosen `code` (about 25 minutes on one thread):
+checkerboard and inverse, every word read twice, 50 MHz, 1.8 V, 27 C, on the extracted array);
+it prints `bit_errors` and the chosen `code` (about 25 minutes on one thread, 3.9 GB):
 
     make setup typical
 
-The tests (the project's own pytest tests, then `signoff run` on `signoff/tacryn.toml`, whole;
-this is what `.ci/run` calls):
+The tests (the project's own pytest tests, then `signoff run` on `signoff/array.toml` and on
+`signoff/tacryn.toml`, whole, with as many jobs as memory holds; this is what `.ci/run` calls):
 
     make setup check
 
 Other targets: `make rtl` (the search logic for d_cosim), `make netlists` (the generated array,
-top and macro benches), `make tables` (the sizing tables, about 10 minutes).
+top and macro benches), `make layout` (the drawn array, `build/layout/sram_array.gds`; prints the
+areas), `make layout-plots` (`doc/plots/*.png`), `make tables` (the sizing tables, about 10
+minutes). Recorded runs outside CI: `make crossings` (doc/crossings.md), `make monitor_mc`
+(200 dies of the monitor at each corner and temperature, DR-4, R-10, R-11), `make tracking`
+(DR-3), `make snm_drift` (DR-5), `make dr7` (DR-7's planted deceptive read).
 While designing, one bench at one corner:
 `signoff sim signoff/tacryn.toml BENCH --corner ss --at vdd=1.4 [--samples N]`.
 
@@ -144,16 +153,23 @@ While designing, one bench at one corner:
 
 - `cells/`: one block a file, hand-written SPICE (the array and top are typed out by their
   generators beside them).
+- `layout/array.py`: the drawn array (gdstk); `layout/array_bl.sp`: the array configuration's
+  bitline bench; `layout/plot.py`: the layout pictures.
 - `rtl/tacryn_cal.sv`: the start-up search.
 - `benches/`: plain ngspice decks, one for each transistor row, and block benches (`blk_*`);
-  `benches/gen_macro.py` types out the full-macro decks and the array's initial state;
-  `benches/search.py` is a command bench; `benches/cal_trial.inc` and `benches/cal_sar.inc` are
-  the monitor trial and the SAR order shared by `snm_cal` and `search`.
+  `benches/gen_macro.py` types out the full-macro decks; `search.py`, `dr2_pullup.py`,
+  `tracking.py`, `snm_drift.py` are command benches; `cal_trial.inc` and `cal_sar.inc` are the
+  monitor trial and the SAR order shared by `snm_cal` and `search`; `monitor_mc.py` sums up the
+  monitor's Monte Carlo.
 - `tools/snm.py`: butterfly maximum-square SNM extractor; `tools/sizing/`: device tables
   (`ids.csv`, `sigma.csv`, generated by `build_tables.py`).
 - `signoff/`: `tacryn.limits.toml` (the locked rows, unchanged), `tacryn.toml` (includes it and
-  `parts/*.toml`: cells, benches and the project's own rows), `pending` (open items).
-- `tests/`: pytest tests of the extractor, the sizing tables, the generators and the RTL
-  (`tests/cases/` holds the inputs the project writes).
-- `docs/review.md`: the design-review table (DR-1 to DR-10); `doc/design_review.rst`: cases from
-  the second review; `docs/failures.md`: every design failure, its cause and fix.
+  `parts/*.toml`: cells, benches, the project's own rows and the planted circuit fault),
+  `array.toml` (the drawn array: DRC, LVS, extraction, its bitline row and the planted layout
+  fault), `crossings.toml` (the corner crossings), `pending` (open items).
+- `tests/`: pytest tests of the extractor, the sizing tables, the generators, the layout's pins
+  and instances, the project's files and the RTL (`tests/cases/` holds the inputs the project
+  writes; `tests/faults/` the planted faults, each a patch applied to a copy).
+- `doc/design_review.rst`: the review table (DR-1 to DR-10, P-1, P-2, R-1 to R-14);
+  `doc/failures.md`: every design failure, its cause and fix; `doc/crossings.md`: the corner
+  crossings; `doc/plots/`: the layout pictures (made by `make layout-plots`).
