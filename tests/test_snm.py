@@ -176,6 +176,20 @@ def fixed_lobe_by_search(u, fa, fb):
     return best
 
 
+def extract(tmp_path, u, fa, fb, name):
+    """Write the butterfly (u, fA, fB) and return the extractor's figures for it."""
+    p = tmp_path / f"{name}.txt"
+    np.savetxt(p, np.column_stack([u, fa, u, fb]), fmt="%.9e")
+    r = run_cli(f"{name}={p}")
+    assert r.returncode == 0, r.stderr
+    return figures(r.stdout)
+
+
+def square_along(u, fa, fb, c):
+    """s(c), the side of the square whose diagonal on Q - QB = c joins curve A to curve B."""
+    return np.interp(c, u - fa, u) - np.interp(np.interp(c, (fb - u)[::-1], u[::-1]), u, fb)
+
+
 def test_skewed_lobe_across_the_diagonal(tmp_path):
     # A skewed two-state cell: half A a soft inverter switching at 0.6 V, half B a sharp one at
     # 0.2 V with a 0.6 V read bump. Its metastable point sits at Q - QB of about +0.6 V, and
@@ -183,17 +197,14 @@ def test_skewed_lobe_across_the_diagonal(tmp_path):
     u = np.linspace(0.0, VDD, 1401)
     fa = soft_inverter(u, 0.6, 0.0, 3.0)
     fb = soft_inverter(u, 0.2, 0.6, 10.0)
-    p = tmp_path / "skew.txt"
-    np.savetxt(p, np.column_stack([u, fa, u, fb]), fmt="%.9e")
-    f = figures(run_cli(f"k={p}").stdout)
+    f = extract(tmp_path, u, fa, fb, "k")
     answer = fixed_lobe_by_search(u, fa, fb)
     assert answer > 0.08                                   # an open lobe, about 92 mV
     assert f["k_mv"] == pytest.approx(1e3 * answer, abs=1.0)
     # the case is one where the split matters: the part of s(c) left of Q = QB holds at most
     # about 32 mV, so a split on the diagonal would read the lobe some 60 mV low
     c_lo = max(u[0] - fa[0], fb[-1] - u[-1])
-    c = np.linspace(c_lo, 0.0, 2001)
-    s_left = np.interp(c, u - fa, u) - np.interp(np.interp(c, (fb - u)[::-1], u[::-1]), u, fb)
+    s_left = square_along(u, fa, fb, np.linspace(c_lo, 0.0, 2001))
     assert 1e3 * answer - 1e3 * s_left.max() > 30.0
 
 
@@ -202,9 +213,7 @@ def test_skewed_mirror_reads_the_other_lobe(tmp_path):
     u = np.linspace(0.0, VDD, 1401)
     fa = soft_inverter(u, 0.2, 0.6, 10.0)
     fb = soft_inverter(u, 0.6, 0.0, 3.0)
-    p = tmp_path / "mirror.txt"
-    np.savetxt(p, np.column_stack([u, fa, u, fb]), fmt="%.9e")
-    f = figures(run_cli(f"m={p}").stdout)
+    f = extract(tmp_path, u, fa, fb, "m")
     answer = fixed_lobe_by_search(u, fb, fa)               # the mirror's other lobe
     assert f["m_other_mv"] == pytest.approx(1e3 * answer, abs=1.0)
 
@@ -246,13 +255,8 @@ def test_soft_cell_whose_curves_nearly_coincide_mid_rail(tmp_path):
     # falls on Q = QB.
     u = np.linspace(0.0, VDD, 1401)
     f = np.clip(0.65 - 0.985 * (u - 0.65) - 2.0 * (u - 0.65) ** 3, 0.12, VDD)
-    p = tmp_path / "pinch.txt"
-    np.savetxt(p, np.column_stack([u, f, u, f]), fmt="%.9e")
-    r = run_cli(f"p={p}")
-    assert r.returncode == 0, r.stderr
-    fig = figures(r.stdout)
-    c = np.linspace(max((u - f)[0], (f - u)[-1]), 0.0, 4001)   # the Q-low half, split on Q = QB
-    s = np.interp(c, u - f, u) - np.interp(np.interp(c, (f - u)[::-1], u[::-1]), u, f)
+    fig = extract(tmp_path, u, f, f, "p")
+    s = square_along(u, f, f, np.linspace(max((u - f)[0], (f - u)[-1]), 0.0, 4001))  # Q-low half
     assert fig["p_mv"] == pytest.approx(1e3 * s.max(), abs=0.5)
     assert fig["p_mv"] == pytest.approx(fig["p_other_mv"], abs=0.5)
     assert fig["p_mv"] > 100.0
@@ -277,10 +281,6 @@ def test_three_state_cell_reads_its_outer_lobes(tmp_path):
     for t1b, other in ((0.5, 0.4), (0.6, 0.5)):
         fa = staircase(u, 0.5, 0.9, 0.7, 0.1)
         fb = staircase(u, t1b, 0.9, 0.7, 0.1)
-        p = tmp_path / "three.txt"
-        np.savetxt(p, np.column_stack([u, fa, u, fb]), fmt="%.9e")
-        r = run_cli(f"t={p}")
-        assert r.returncode == 0, r.stderr
-        fig = figures(r.stdout)
+        fig = extract(tmp_path, u, fa, fb, "t")
         assert fig["t_mv"] == pytest.approx(400, abs=4)
         assert fig["t_other_mv"] == pytest.approx(1e3 * other, abs=4)
