@@ -2,7 +2,9 @@
 
 Usage: python3 benches/monitor_mc.py DIR [DIR ...]
 Each DIR is the folder of one `signoff sim signoff/tacryn.toml snm_cal --corner C --at vdd=1.4
---at temp=T --samples N -j 3 --out DIR` run (`make monitor_mc` makes them): one die a sample,
+--at temp=T --samples N -j 3 --out DIR` run (`make monitor_mc` makes them), or DIR@POINT, the
+samples of one point of a run that holds several (a whole `signoff run`'s folder, e.g.
+build/signoff/tacryn@sf_temp_85.0_vdd_1.4): one die a sample,
 its monitor's search at 0 and 85 C, its cell read at the smaller code (snm_mv) and at code 0
 (snm_raw_mv, the fixed-code cell). For each DIR it prints the histogram of the code read, of
 the cold and the hot code, the share of dies with a search at code 7 and with CAL_OK = 0, the
@@ -25,9 +27,10 @@ KIT_UM2 = {"inv_1": 1.38, "and2_1": 2.30, "and3b_1": 3.22, "buf_2": 1.84, "nand2
 
 
 def samples(folder):
-    runs = sorted(Path(folder).glob("spec/snm_cal/*_sample_*"), key=lambda p: int(p.name.rsplit("_", 1)[1]))
+    folder, _, point = folder.partition("@")
+    runs = sorted(Path(folder).glob(f"spec/snm_cal/{point}*_sample_*"), key=lambda p: int(p.name.rsplit("_", 1)[1]))
     if not runs:
-        sys.exit(f"monitor_mc: no snm_cal samples under {folder}")
+        sys.exit(f"monitor_mc: no snm_cal samples under {folder} {point}")
     out = []
     for run in runs:
         text = "".join((run / f).read_text() for f in ("run.log", "post.log") if (run / f).exists())
