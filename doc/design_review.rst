@@ -60,8 +60,9 @@ clone, whose run and commit the README names. A result marked **open** is listed
        against a mid-rail tap (decision margin about VDD/2); each snm_cal sample carries its own
        monitor and cell
      - ``make monitor_mc`` (``benches/monitor_mc.py`` over 200-sample snm_cal runs)
-     - met: the monitor adds -0.2 to +5 % to the SNM sigma at the points run (sf 85 C, sf 0 C,
-       ff 85 C, tt 0 C, 200 samples); code histograms in the run's print
+     - met: the monitor adds 0 to 5.1 % to the SNM sigma at the ten points (200 dies each; sf 0 C
+       5.1 %, sf 85 C 3.7 %, ff 1.6 %, tt, ss, fs 0 %, where every die reads at code 0)
+       (``make monitor_mc``); code histograms in its print and in the README
    * - DR-5 calibrated once, read across 0-85 C
      - power-up at 0 C, reads at 85 C (tt, sf, 1.4 V)
      - medium
@@ -136,8 +137,10 @@ clone, whose run and commit the README names. A result marked **open** is listed
        shows both at every corner and temperature
      - met at sf 85 C (code 0: 46.6 mV, calibrated 88.7 mV, 200 samples, ``snm_cal --corner sf
        --at vdd=1.4 --at temp=85 --samples 200``); at the other nine points the full wordline
-       already clears 50 mV, so the calibration carries the margin where the specification
-       binds hardest. The cell is over its 5 um2 target: **open**, listed as ``cell_area``
+       already clears 50 mV (56.3 mV at sf 0 C, where the calibration reads 101.6 mV), so the
+       calibration carries the margin where the specification binds hardest; at tt, ss and fs
+       every die reads at code 0. The cell is over its 5 um2 target: **open**, listed as
+       ``cell_area``
    * - R-2 the monitor's comparator cannot fire at 1.4 V cold
      - a flipped replica strobed at tt, ss, ff or sf, 0 C, 1.4 V: CMP stays 0
      - high
@@ -215,9 +218,10 @@ clone, whose run and commit the README names. A result marked **open** is listed
        ``leg_step_min`` (>= 10 mV) and ``leg_step_max`` (<= 45 mV at 1.4 V)
      - ``blk_wldrv_levels`` rows; ``make monitor_mc`` at sf: share of dies at code 7 and at
        CAL_OK = 0
-     - met at 85 C (hot codes at sf 85 C: mean 3.1, sigma 0.53); **open** cold: cold searches
-       at sf reach code 7 in 7.5 % of dies and CAL_OK = 0 in 1 of 200 (the read takes the hot
-       code). Listed as ``r11_cold_range``. Steps are 16-19 mV of SNM at ff's low codes
+     - met at 85 C (hot codes at sf 85 C: 1-5, mean 3.19, sigma 0.53 step); **open** cold: cold
+       searches at sf reach code 7 in 15 of 200 dies (7.5 %), none at CAL_OK = 0 (the read takes
+       the hot code) (``make monitor_mc``). Listed as ``r11_cold_range``. Steps are 16-19 mV of
+       SNM at ff's low codes (listed as ``step_snm_ff``)
    * - R-12 the aged SNM reads the wrong lobe
      - the 10 % shift lowers one state's lobe and raises the other's
      - low

@@ -61,63 +61,40 @@ the logic's own bench and flow, and the datasheet are not built yet; they stand 
 
 ## Results
 
-Every locked row with its limit and this cut's figure. All figures are from the schematic
-(transistors, junction areas, estimated wire loads); no layout is drawn yet. Mean - 4 sigma is
-the goal `ROW_m4s` of a mean row and a sigma row of 200 fixed-seed samples; the SNM figure is one
-fixed lobe of the butterfly (DR-6), at the code that each die's own monitor chose at 0 and 85 C
-(the smaller of the two).
+### Read SNM before and after calibration (1.4 V, every corner and temperature)
 
-| Row | Limit | Figure | Where | Source | Status |
-|---|---|---|---|---|---|
-| `function_typical` | 0 bits | 0 bits; code 3 | tt 1.8 V 27 C | schematic | met |
-| `function_corners` | 0 bits | 0 bits at all 10 points; codes 0/3 tt, 0/3 ss, 1/4 ff, 1/5 sf, 0/2 fs at 1.4/1.95 V | 5 corners x 1.4, 1.95 V | schematic | met |
-| `read_access` | <= 8 ns | 2.60 ns worst (ss); 1.96 tt, 1.57 ff, 1.90 sf, 1.99 fs | 1.4 V, 5 corners | schematic (row asks extracted array) | met on the schematic array; the drawn, extracted array is pending (`array_layout`) |
-| `read_current` | <= 450 uA | 166.8 uA | tt 1.8 V 27 C | schematic | met |
-| `search_code` | <= 1 step | 0 steps at all 10 points | 5 corners x 1.4, 1.95 V | schematic | met |
-| `search_clocks` | <= 64 clocks | 22 clocks at all 10 points | 5 corners x 1.4, 1.95 V | schematic | met |
-| `write_trip_tt_m4s` | >= 150 mV (mean row >= 150) | 489.2 mV (mean 527.8, sigma 9.66) | tt 27 C, 1.4 V, 200 samples | schematic | met |
-| `write_trip_ss_m4s` | >= 150 mV (mean row >= 150) | 466.4 mV (mean 504.9, sigma 9.60) | ss 0 C, 1.4 V, 200 samples | schematic | met |
-| `write_trip_ff_m4s` | >= 150 mV (mean row >= 150) | 512.2 mV (mean 551.0, sigma 9.70) | ff 85 C, 1.4 V, 200 samples | schematic | met |
-| `write_trip_sf_m4s` | >= 150 mV (mean row >= 150) | 560.1 mV (mean 598.8, sigma 9.68) | sf 85 C, 1.4 V, 200 samples | schematic | met |
-| `write_trip_fs_m4s` | >= 150 mV (mean row >= 150) | 423.0 mV (mean 461.5, sigma 9.61) | fs 0 C, 1.4 V, 200 samples | schematic | met |
-| `snm_cal_tt_0C_m4s` | >= 50 mV (mean row >= 50) | 221.6 mV (mean 257.9, sigma 9.06) | tt 0 C, 1.4 V, 200 samples | schematic | met |
-| `snm_cal_tt_85C_m4s` | >= 50 mV (mean row >= 50) | 219.0 mV (mean 255.0, sigma 8.99) | tt 85 C, 1.4 V, 200 samples | schematic | met |
-| `snm_cal_ss_0C_m4s` | >= 50 mV (mean row >= 50) | 227.8 mV (mean 264.3, sigma 9.11) | ss 0 C, 1.4 V, 200 samples | schematic | met |
-| `snm_cal_ss_85C_m4s` | >= 50 mV (mean row >= 50) | 226.9 mV (mean 263.1, sigma 9.05) | ss 85 C, 1.4 V, 200 samples | schematic | met |
-| `snm_cal_ff_0C_m4s` | >= 50 mV (mean row >= 50) | 215.1 mV (mean 251.1, sigma 8.99) | ff 0 C, 1.4 V, 200 samples | schematic | met |
-| `snm_cal_ff_85C_m4s` | >= 50 mV (mean row >= 50) | 210.3 mV (mean 246.1, sigma 8.95) | ff 85 C, 1.4 V, 200 samples | schematic | met |
-| `snm_cal_sf_0C_m4s` | >= 50 mV (mean row >= 50) | 171.2 mV (mean 207.1, sigma 8.98) | sf 0 C, 1.4 V, 200 samples | schematic | met |
-| `snm_cal_sf_85C_m4s` | >= 50 mV (mean row >= 50) | 170.3 mV (mean 206.1, sigma 8.94) | sf 85 C, 1.4 V, 200 samples | schematic | met |
-| `snm_cal_fs_0C_m4s` | >= 50 mV (mean row >= 50) | 265.9 mV (mean 302.4, sigma 9.12) | fs 0 C, 1.4 V, 200 samples | schematic | met |
-| `snm_cal_fs_85C_m4s` | >= 50 mV (mean row >= 50) | 261.2 mV (mean 297.4, sigma 9.07) | fs 85 C, 1.4 V, 200 samples | schematic | met |
-| `snm_aged_m4s (stretch)` | >= 30 mV, gates nothing | 183.1 mV (mean 217.6, sigma 8.61) | tt 27 C, 1.4 V, 200 samples | schematic | measured |
-| `model_access_error` | <= 15 % | not measured | 1.4 V, 5 corners | model | pending: no model yet |
-| `logic_bench` | 0 failures | not measured | no corner (RTL / flow) | logic | pending: bench or flow not built |
-| `logic_reset` | 0 outputs | not measured | no corner (RTL / flow) | logic | pending: bench or flow not built |
-| `logic_routed` | 0 violations | not measured | no corner (RTL / flow) | logic | pending: bench or flow not built |
-| `logic_setup_slack` | >= 0 ns | not measured | no corner (RTL / flow) | logic | pending: bench or flow not built |
-| `logic_hold_slack` | >= 0 ns | not measured | no corner (RTL / flow) | logic | pending: bench or flow not built |
+One die a sample, 200 fixed-seed samples a point: each die's own monitor searches at 0 and 85 C
+(the RTL's SAR order on the monitor's transistors), and its cell is read at the smaller of the
+two codes ("calibrated") and at code 0, the full wordline ("raw"). The SNM is one fixed lobe of
+the butterfly (DR-6), split at the metastable crossing (R-7). Schematic transistors, mismatch.
+Run: `signoff sim signoff/tacryn.toml snm_cal --corner C --at vdd=1.4 --at temp=T --samples 200`
+at each point, summed up by `python3 benches/monitor_mc.py FOLDER` (`make monitor_mc` does
+both); the CI run below gives the same calibrated rows.
 
-The project's own rows (`signoff/parts/`):
+| Corner, temperature | Raw (code 0): mean / sigma / mean - 4 sigma, mV | Calibrated: mean / sigma / mean - 4 sigma, mV | Codes read (dies a code, 0..7) | Cold search codes (0..7) |
+|---|---|---|---|---|
+| tt 0 C | 246.0 / 31.0 / 121.9 | 246.0 / 31.0 / **121.9** | 200 at 0 | 10 at 1, 163 at 2, 27 at 3 |
+| tt 85 C | 242.5 / 32.2 / 113.7 | 242.5 / 32.2 / **113.7** | 200 at 0 | as tt 0 C (the same dies) |
+| ss 0 C | 260.9 / 31.0 / 137.1 | 260.9 / 31.0 / **137.1** | 200 at 0 | 2 at 0, 86 at 1, 110 at 2, 2 at 3 |
+| ss 85 C | 261.2 / 31.8 / 133.8 | 261.2 / 31.8 / **133.8** | 200 at 0 | as ss 0 C |
+| ff 0 C | 214.4 / 30.8 / 91.1 | 216.2 / 31.3 / **90.9** | 180 at 0, 20 at 1 | 27 at 2, 170 at 3, 3 at 4 |
+| ff 85 C | 206.9 / 32.3 / 77.6 | 208.8 / 32.8 / **77.4** | 180 at 0, 20 at 1 | as ff 0 C |
+| sf 0 C | 175.3 / 29.7 / 56.3 | 226.6 / 31.3 / **101.6** | 1 at 1, 9 at 2, 143 at 3, 46 at 4, 1 at 5 | 23 at 3, 1 at 4, 58 at 5, 103 at 6, 15 at 7 |
+| sf 85 C | 170.8 / 31.0 / **46.6** (misses 50) | 217.3 / 32.2 / **88.7** | as sf 0 C | as sf 0 C |
+| fs 0 C | 308.2 / 31.4 / 182.6 | 308.2 / 31.4 / **182.6** | 200 at 0 | 200 at 0 |
+| fs 85 C | 305.0 / 32.6 / 174.6 | 305.0 / 32.6 / **174.6** | 200 at 0 | 200 at 0 |
 
-| Row | Limit | Figure | Where | Source | Status |
-|---|---|---|---|---|---|
-| `search_sequence_code` | = 0 steps | 0 at all 10 points | 5 corners x 1.4, 1.95 V | schematic | met |
-| `dr1_read_wl_headroom` | >= 0 mV | 21.4 mV (tt), 31.3 mV (sf) | tt, sf 85 C, 1.4 V, code 7 | schematic | met |
-| `dr1_write_wl_min` | >= 95 % | 98.1 % (sf), 98.3 % (tt) | tt, sf 85 C, 1.4 V, code 7 | schematic | met |
-| `dr8_first_access` | 0 errors | 0 at tt, ss, ff | tt 1.8 V, ss 1.4 V 0 C, ff 1.95 V 85 C | schematic | met |
+The assist cell (access = pull-down 0.55/0.15, 5.86 um2 drawn) misses the 50 mV row with the full
+wordline at sf 85 C, the weakest read; there every die's monitor picks code 1-5 (mostly 3,
+106 mV of underdrive) and the calibrated margin is 88.7 mV, 42 mV more. At sf 0 C the calibration
+adds 45 mV. At tt, ss and fs the hot search settles at code 0 (the full wordline clears the row
+there), and at ff at code 0 or 1. The searches at 0 C are more cautious than those at 85 C
+(DR-3, open); the read takes the smaller code. The monitor adds 0 to 5 % to the SNM's sigma
+(R-10: at most 15 %).
 
-Run that made every figure above (CI run A): `bash .ci/run` (which runs `make check`: the pytest
-tests, then `signoff run signoff/tacryn.toml`, whole) on a clean clone of commit a6b0b56, on an
-8-core machine: 31 tests passed, `SIGNOFF OPEN` (25 of 31 spec items met, the 6 open ones on the
-pending list; 15 of 15 goals met), 3289 s.
+### Every locked row
 
-With this cell the full-wordline read SNM already clears the target at 1.4 V (mean - 4 sigma
-170 mV at sf 85 C), so the search settles at codes 0-1 there, and every die of the 200-sample
-`snm_cal` runs reads at code 0 at 1.4 V (the smaller of its cold and hot codes): the SNM rows
-above are the full-wordline margin. The search picks codes 2-5 at 1.95 V, where
-its ladder-tap margin grows with the supply. The code range and step (about 37-70 mV of
-wordline a step, 16-28 mV of SNM) are wider than this cell needs: see `signoff/pending`.
+RESULTS_TABLE
 
 Only `SIGNOFF PASS` from `signoff run` is signed off; this cut ends `SIGNOFF OPEN`, with the open
 items in `signoff/pending`.
