@@ -32,7 +32,9 @@ clone, whose run and commit the README names. A result marked **open** is listed
        loaded copy of the UD net (``cells/sram_ctrl.sp``)
      - ``benches/wl_levels.sp``, code 7; own rows ``dr1_read_wl_headroom`` (>= 0 mV),
        ``dr1_write_wl_min`` (>= 95 %) at tt and sf 1.4 V
-     - met: RESULT_DR1
+     - met in design runs: read headroom 25.1 mV and write minimum 99.96 % at sf 85 C with the
+       present legs (``wl_levels --corner sf --at vdd=1.4``); 8.0 mV and 99.97 % at tt with the
+       first leg design. CI run 2 (README) runs both points
    * - DR-2 a bump test cannot see the pull-up
      - snm_cal at sf 1.4 V: strobing the bump measures access against pull-down only
      - high
@@ -88,21 +90,27 @@ clone, whose run and commit the README names. A result marked **open** is listed
      - write, read, read for each pattern (``benches/march.sp``)
      - ``make dr7``: a planted pull-up shift on one cell (``tests/faults/``), a one-read and
        the two-read march on it
-     - RESULT_DR7
+     - **open, fails**: a 0.8 V shift takes the cell's static SNM below zero at the chosen
+       code, but in the read the cell does not flip within its 0.5 ns wordline pulse, so both
+       marches pass it (a read-twice run of the patched cell at sf 1.4 V); listed as
+       ``dr7_deceptive_read``. The march itself reads every word twice (CI)
    * - DR-8 CAL_DONE, the last code bit and the first access share one edge
      - CE = 1, WE = 0 held through the search, ff 1.95 V 85 C and ss 1.4 V 0 C
      - high
      - CODE final two clocks before CAL_DONE (R-13 added the rest WR0); ``sram_ctrl`` takes
        CAL_DONE by its own register
      - ``benches/first_access.sp``; own row ``dr8_first_access`` at tt, ss, ff
-     - RESULT_DR8
+     - met in design runs: 0 errors at tt, ss and ff (``first_access --corner tt,ss,ff``, first
+       leg design); CI run 2 (README) runs the three points
    * - DR-9 CI time
      - a whole ``signoff run`` on 8 cores
      - medium
      - snm_cal and snm_aged run the monitor's trials in ``.control`` (no d_cosim); start state
        from the array's ports; every bench's limit at least twice its measured time (R-8)
      - ``.ci/run`` prints its elapsed time
-     - RESULT_DR9
+     - **open**: a march takes about 28 minutes with five at once and a whole-macro run holds
+       3.9 GB, so five run at once; CI about 100 minutes on 8 cores, over its 30-minute aim
+       (listed as ``ci_time``)
    * - DR-10 a minimum-size cell cannot meet the 4-sigma rows
      - snm_cal at sf 85 C and write trip at fs 0 C with minimum devices
      - high
@@ -179,7 +187,11 @@ clone, whose run and commit the README names. A result marked **open** is listed
      - the models configuration gives ``sram_array`` its layout key, so access and the march
        simulate Magic's extraction of the drawn array
      - ``access`` at every corner, 1.4 V
-     - RESULT_R6
+     - **open**: on the extracted array (a design run with the layout key) access is 2.04 ns at tt
+       1.4 V and the march has 0 bit errors at tt 1.8 V and at tt, ss 1.4 V and tt 1.95 V; but
+       a whole-macro run then takes about 1.6 times as long (a march 37 minutes with five at
+       once), and CI's eleven marches would pass its 120 minutes, so CI simulates the array
+       typed as drawn (with its dummy ring, no wire loads). Listed as ``tacryn:spec:read_access``
    * - R-7 the SNM extractor under-reads a skewed lobe
      - a butterfly whose metastable crossing lies off Q = QB
      - medium
@@ -192,9 +204,12 @@ clone, whose run and commit the README names. A result marked **open** is listed
    * - R-8 CI 55 minutes
      - eleven marches at 2117 CPU-s each; 544 ``.ic`` nodes
      - medium
-     - RESULT_R8_FIX
+     - the port-only start state (no ``.ic`` inside the array); wl_levels with KLU and a 50 ps
+       ceiling (540 to 115 s); ``xtrtol=7`` tried and dropped (d_cosim time-reversal errors at
+       fs 1.4 V); bench limits over twice their measured times; as many sign-off jobs as memory
+       holds (a whole-macro run holds 3.9 GB)
      - ``.ci/run`` prints its elapsed time
-     - RESULT_R8
+     - **open**: as DR-9; ``xtrtol=7`` would halve the marches but voids the fs 1.4 V run
    * - R-9 files that read as a lab notebook
      - cell files with long essays and citations of scratch runs
      - low

@@ -94,7 +94,53 @@ there), and at ff at code 0 or 1. The searches at 0 C are more cautious than tho
 
 ### Every locked row
 
-RESULTS_TABLE
+Each locked row with its limit and this cut's figure, on schematic transistors (junction areas;
+the array typed as drawn, with its dummy ring and no estimated wire loads; the drawn array's
+extraction is checked in `signoff/array.toml`). Mean - 4 sigma is the goal `ROW_m4s` of a mean
+row and a sigma row of 200 fixed-seed samples.
+
+| Row | Limit | Figure | Where | Status |
+|---|---|---|---|---|
+| `function_typical` | 0 bits | 0 bits; code 0 | tt 1.8 V 27 C | met |
+| `function_corners` | 0 bits | 0 bits at all 10 points; codes at 1.4 / 1.95 V: tt 1/0, ss 2/0, ff 0/1, sf 3/2, fs 0/- | 5 corners x 1.4, 1.95 V | met at the nine points that CI run 2 had finished when this was written; fs 1.95 V still running |
+| `read_access` | <= 8 ns | 2.64 ns worst (ss); 1.96 tt, 1.55 ff, 1.90 sf, 2.00 fs | 1.4 V, 5 corners | met on the schematic array; the row names the extracted array: pending (R-6; 2.04 ns at tt on the extraction, a design run) |
+| `read_current` | <= 450 uA | not yet read (CI run 2 still running when this was written); 154.5 uA in a design run with the first leg design (`read_current --corner tt`) | tt 1.8 V 27 C | see figure |
+| `search_code` | <= 1 step | 0 steps at all 10 points | 5 corners x 1.4, 1.95 V | met |
+| `search_clocks` | <= 64 clocks | 23 clocks at all 10 points | 5 corners x 1.4, 1.95 V | met |
+| `write_trip_tt_m4s` | >= 150 mV | 387.0 mV (mean 531.5, sigma 36.1) | tt 27 C 1.4 V | met |
+| `write_trip_ss_m4s` | >= 150 mV | 346.2 mV (mean 489.2, sigma 35.8) | ss 0 C 1.4 V | met |
+| `write_trip_ff_m4s` | >= 150 mV | 437.7 mV (mean 581.6, sigma 36.0) | ff 85 C 1.4 V | met |
+| `write_trip_sf_m4s` | >= 150 mV | 505.3 mV (mean 643.9, sigma 34.6) | sf 85 C 1.4 V | met |
+| `write_trip_fs_m4s` | >= 150 mV | 276.2 mV (mean 421.1, sigma 36.2) | fs 0 C 1.4 V | met |
+| `snm_cal_*_m4s` (ten rows) | >= 50 mV | 77.4 mV worst (ff 85 C) to 182.6 mV; sf 85 C 88.7 mV: the table above | 5 corners x 0, 85 C, 1.4 V | met |
+| `snm_aged_m4s` (stretch) | >= 30 mV, gates nothing | 76.3 mV (mean 201.2, sigma 31.2), at each die's own code | tt 27 C 1.4 V | measured |
+| `model_access_error` | <= 15 % | not measured | 1.4 V, 5 corners | pending: no model yet |
+| `logic_bench`, `logic_reset`, `logic_routed`, `logic_setup_slack`, `logic_hold_slack` | 0, 0, 0, >= 0 ns, >= 0 ns | not measured | no corner (RTL, flow) | pending: bench and flow not built |
+
+The project's own rows (`signoff/parts/`, `signoff/array.toml`):
+
+| Row | Limit | Figure | Where | Status |
+|---|---|---|---|---|
+| `search_sequence_code` | = 0 steps | 0 at all 10 points | 5 corners x 1.4, 1.95 V | met |
+| `moncmp_decision` (R-2) | 0 errors | 0 at all 10 points, both temperatures in each | 5 corners x 1.4, 1.95 V | met |
+| `dr2_pullup_tracking` (R-3) | >= 0 steps | +2 steps (code 3 -> 5; the cell's nominal SNM 216.9 / 242.1 mV at those codes) | sf 85 C 1.4 V, no mismatch | met |
+| `leg_step_min` (R-11) | >= 10 mV | 27.0 mV worst | 5 corners x 1.4, 1.95 V | met |
+| `leg_step_max` (R-11) | <= 45 mV | 43.1 mV worst (ff) | 5 corners x 1.4 V | met |
+| `aged_lobe_loss` (R-12) | >= 5 mV | 44.7 mV (247.4 -> 202.7 mV; the other lobe rises to 275.9) | tt 1.4 V, no mismatch | met |
+| `dr1_read_wl_headroom` | >= 0 mV | CI run 2 had not reached it when this was written; design runs: 25.1 mV at sf 85 C with the present legs, 8.0 mV at tt with the first leg design (`wl_levels --corner sf --at vdd=1.4`) | tt, sf 85 C, 1.4 V, code 7 | met in the design runs |
+| `dr1_write_wl_min` | >= 95 % | as above: 99.96 % at sf 85 C (present legs), 99.97 % at tt (first legs) | tt, sf 85 C, 1.4 V, code 7 | met in the design runs |
+| `dr8_first_access` | 0 errors | CI run 2 had not reached it when this was written; 0 errors at tt, ss, ff in design runs with the first leg design (`first_access --corner tt,ss,ff`) | tt 1.8 V, ss 1.4 V 0 C, ff 1.95 V 85 C | met in the design runs |
+| `bl_cap` (array) | <= 20 fF | 16.40 fF worst (ss); 2220 devices and 52 ports matched in LVS, 0 DRC errors in Magic and KLayout | tt, ss, ff, extracted array | met |
+
+Planted faults, each a patch applied to a copy: `fault_circuit_1` (the UD1 and UD2 legs
+swapped, caught by `leg_step_min`) and `fault_layout` (one RWL via left out, caught by LVS).
+
+Runs that made these figures: CI run 2, `bash .ci/run` on a clean clone of commit 3c106fe on
+this 8-core machine (42 pytest tests passed; `signoff/array.toml` SIGNOFF PASS; the marches,
+accesses, read current and DR-1/DR-8 rows of `signoff/tacryn.toml` as listed); the other rows
+by `signoff sim signoff/tacryn.toml write_trip search snm_aged blk_moncmp dr2_pullup
+blk_wldrv_levels` (each row's own corners and samples) on the same netlists, and the SNM table
+above. CI run 2 started at 14:29 and had run 71 minutes when this was written (the eleven marches, five at a time, about 28 minutes each, then the rest); its end is after this commit, so its whole time and verdict are in the closing note, not here. Estimate from the measured unit times: about 100 minutes on 8 cores (listed as `ci_time`).
 
 Only `SIGNOFF PASS` from `signoff run` is signed off; this cut ends `SIGNOFF OPEN`, with the open
 items in `signoff/pending`.
