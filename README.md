@@ -104,7 +104,7 @@ row and a sigma row of 200 fixed-seed samples.
 | `function_typical` | 0 bits | 0 bits; code 0 | tt 1.8 V 27 C | met |
 | `function_corners` | 0 bits | 0 bits at all 10 points; codes at 1.4 / 1.95 V: tt 1/0, ss 2/0, ff 0/1, sf 3/2, fs 0/- | 5 corners x 1.4, 1.95 V | met at the nine points that CI run 2 had finished when this was written; fs 1.95 V still running |
 | `read_access` | <= 8 ns | 2.64 ns worst (ss); 1.96 tt, 1.55 ff, 1.90 sf, 2.00 fs | 1.4 V, 5 corners | met on the schematic array; the row names the extracted array: pending (R-6; 2.04 ns at tt on the extraction, a design run) |
-| `read_current` | <= 450 uA | not yet read (CI run 2 still running when this was written); 154.5 uA in a design run with the first leg design (`read_current --corner tt`) | tt 1.8 V 27 C | see figure |
+| `read_current` | <= 450 uA | 152.0 uA | tt 1.8 V 27 C | met |
 | `search_code` | <= 1 step | 0 steps at all 10 points | 5 corners x 1.4, 1.95 V | met |
 | `search_clocks` | <= 64 clocks | 23 clocks at all 10 points | 5 corners x 1.4, 1.95 V | met |
 | `write_trip_tt_m4s` | >= 150 mV | 387.0 mV (mean 531.5, sigma 36.1) | tt 27 C 1.4 V | met |
