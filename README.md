@@ -102,7 +102,7 @@ row and a sigma row of 200 fixed-seed samples.
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
 | `function_typical` | 0 bits | 0 bits; code 0 | tt 1.8 V 27 C | met |
-| `function_corners` | 0 bits | 0 bits at all 10 points; codes at 1.4 / 1.95 V: tt 1/0, ss 2/0, ff 0/1, sf 3/2, fs 0/- | 5 corners x 1.4, 1.95 V | met at the nine points that CI run 2 had finished when this was written; fs 1.95 V still running |
+| `function_corners` | 0 bits | 0 bits at all 10 points; codes at 1.4 / 1.95 V: tt 1/0, ss 2/0, ff 0/1, sf 3/2, fs 0/0 | 5 corners x 1.4, 1.95 V | met |
 | `read_access` | <= 8 ns | 2.64 ns worst (ss); 1.96 tt, 1.55 ff, 1.90 sf, 2.00 fs | 1.4 V, 5 corners | met on the schematic array; the row names the extracted array: pending (R-6; 2.04 ns at tt on the extraction, a design run) |
 | `read_current` | <= 450 uA | 152.0 uA | tt 1.8 V 27 C | met |
 | `search_code` | <= 1 step | 0 steps at all 10 points | 5 corners x 1.4, 1.95 V | met |
@@ -140,7 +140,7 @@ this 8-core machine (42 pytest tests passed; `signoff/array.toml` SIGNOFF PASS; 
 accesses, read current and DR-1/DR-8 rows of `signoff/tacryn.toml` as listed); the other rows
 by `signoff sim signoff/tacryn.toml write_trip search snm_aged blk_moncmp dr2_pullup
 blk_wldrv_levels` (each row's own corners and samples) on the same netlists, and the SNM table
-above. CI run 2 started at 14:29 and had run 71 minutes when this was written (the eleven marches, five at a time, about 28 minutes each, then the rest); its end is after this commit, so its whole time and verdict are in the closing note, not here. Estimate from the measured unit times: about 100 minutes on 8 cores (listed as `ci_time`).
+above. CI run 2 started at 14:29 and had run 89 minutes when this was written (the eleven marches, five at a time, about 28 minutes each, then the rest); its end is after this commit, so its whole time and verdict are in the closing note, not here. Estimate from the measured unit times: about 100 minutes on 8 cores (listed as `ci_time`).
 
 Only `SIGNOFF PASS` from `signoff run` is signed off; this cut ends `SIGNOFF OPEN`, with the open
 items in `signoff/pending`.
