@@ -44,11 +44,11 @@ test: rtl
 
 # The sign-off: every row of the specification at its corners (long: start it in the background).
 signoff: rtl layout
-	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 
 # The drawn array's own configuration: DRC, LVS, extraction, its row and its planted fault.
 signoff-array: layout
-	$(SIGNOFF) run signoff/array.toml
+	$(SIGNOFF) run signoff/array.toml -j $(JOBS)
 
 # CI's test command: the tests, then both sign-off configurations; each runs even when one before
 # it failed, and the target fails if any did.
