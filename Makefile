@@ -22,13 +22,17 @@ build/rtl/tacryn_cal.vvp: rtl/tacryn_cal.sv
 # Generated netlists and decks, typed out by the scripts beside them (committed; tests compare).
 netlists:
 	$(PYTHON) cells/gen_array.py > cells/sram_array.sp
+	$(PYTHON) cells/gen_array.py --name sram_array_pex > cells/sram_array_pex.sp
 	$(PYTHON) cells/gen_top.py > cells/tacryn.sp
+	$(PYTHON) cells/gen_top.py --pex > cells/tacryn_pex.sp
 	$(PYTHON) benches/gen_macro.py
 
 # The drawn array (gdstk): bitcell, 16 x 16 array, replica column, dummy ring; prints the areas.
-# Checked by its own configuration: signoff run signoff/array.toml
+# Checked by its own configuration: signoff run signoff/array.toml. The same drawing with the
+# top cell named sram_array_pex is the one whose extraction the access benches simulate.
 layout:
 	$(PYTHON) layout/array.py --out build/layout/sram_array.gds
+	$(PYTHON) layout/array.py --out build/layout/sram_array_pex.gds --name sram_array_pex
 
 # Layout pictures doc/plots/cell_layout.png and array_layout.png (matplotlib).
 layout-plots: layout

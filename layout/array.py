@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Draws the Tacryn 16 x 16 bitcell array (gdstk): bitcell, replica column, dummy ring, well straps.
 
-Usage: python3 layout/array.py [--out build/layout/sram_array.gds]   (prints the cell and array areas)
+Usage: python3 layout/array.py [--out build/layout/sram_array.gds] [--name sram_array]   (prints the cell and array areas)
 
 Standard logic rules of sky130A (no areaid:ce). Units are um; x runs along the wordline, y along
 the bitline. The bitcell is two identical halves, the second turned by 180 degrees about the cell
@@ -217,7 +217,7 @@ def to_cell(name, shapes):
 
 
 # ------------------------------------------------------------------ the array
-def build():
+def build(name="sram_array"):
     lib = gdstk.Library("tacryn", unit=1e-6, precision=5e-9)
     cell = to_cell("tacryn_bitcell", bitcell_shapes())
     rep = to_cell("tacryn_replica", replica_shapes())
@@ -225,7 +225,7 @@ def build():
     rep_d = to_cell("tacryn_replica_dummy", replica_shapes(tie=True))
     strap_c = to_cell("tacryn_strap", strap_shapes(W, [XPC], [XNC, XPC, W - XNC]))
     strap_r = to_cell("tacryn_strap_rep", strap_shapes(WR, [WR - XPC], [WR - XNC, WR - XPC]))
-    top = gdstk.Cell("sram_array")
+    top = gdstk.Cell(name)
     for c in (cell, rep, cell_d, rep_d, strap_c, strap_r, top):
         lib.add(c)
 
@@ -345,8 +345,10 @@ def build():
 def main():
     ap = argparse.ArgumentParser(description="draw the Tacryn bitcell array")
     ap.add_argument("--out", default="build/layout/sram_array.gds")
+    ap.add_argument("--name", default="sram_array",
+                    help="top cell's name (sram_array_pex: the copy whose extraction the access benches simulate)")
     args = ap.parse_args()
-    lib, w, h = build()
+    lib, w, h = build(args.name)
     os.makedirs(os.path.dirname(args.out), exist_ok=True)
     lib.write_gds(args.out)
     print(f"bitcell {W:.2f} x {H:.2f} um = {W * H:.2f} um2")

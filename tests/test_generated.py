@@ -15,8 +15,16 @@ def test_top_is_generated():
     assert run("cells/gen_top.py") == (ROOT / "cells/tacryn.sp").read_text()
 
 
+def test_top_pex_is_generated():
+    assert run("cells/gen_top.py", "--pex") == (ROOT / "cells/tacryn_pex.sp").read_text()
+
+
 def test_array_is_generated():
     assert run("cells/gen_array.py") == (ROOT / "cells/sram_array.sp").read_text()
+
+
+def test_array_pex_is_generated():
+    assert run("cells/gen_array.py", "--name", "sram_array_pex") == (ROOT / "cells/sram_array_pex.sp").read_text()
 
 
 def test_macro_benches_are_generated(tmp_path):

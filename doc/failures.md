@@ -264,3 +264,16 @@ Runs are `signoff sim signoff/tacryn.toml BENCH --corner C --at vdd=V [--at temp
   the array's schematic. Fix: the top is included by the decks, not listed.
 - **The array's inner nets in `.ic` did not survive extraction** (x0_0.q becomes x0_0_q one
   level down only). Fix: the benches set their start state through the array's ports.
+
+# Third cut: the extracted access, the model, the search logic's own checks
+
+## sign-off
+
+- **CI failed on a pending row that nothing failed under** (stop 8, `issues ci`: "nothing fails
+  under the pending row tacryn:spec:read_access"). Cause: with the array simulated typed as
+  drawn, read_access was met on the schematic array, and a pending row under which nothing fails
+  fails the sign-off. Fix: the row left the list, and the access deck now simulates the drawn
+  array's Magic extraction, as the row names it: a second cell `sram_array_pex` (the same drawing,
+  top cell renamed; `make layout`) with the layout key, under the top `tacryn_pex`
+  (`cells/gen_top.py --pex`), instantiated by `benches/access.sp` alone, so the marches keep the
+  array typed as drawn.
