@@ -184,14 +184,13 @@ clone, whose run and commit the README names. A result marked **open** is listed
    * - R-6 read_access counted met on a figure its row does not name
      - the row names the extracted array
      - medium
-     - the models configuration gives ``sram_array`` its layout key, so access and the march
-       simulate Magic's extraction of the drawn array
-     - ``access`` at every corner, 1.4 V
-     - **open**: on the extracted array (a design run with the layout key) access is 2.04 ns at tt
-       1.4 V and the march has 0 bit errors at tt 1.8 V and at tt, ss 1.4 V and tt 1.95 V; but
-       a whole-macro run then takes about 1.6 times as long (a march 37 minutes with five at
-       once), and CI's eleven marches would pass its 120 minutes, so CI simulates the array
-       typed as drawn (with its dummy ring, no wire loads). Listed as ``tacryn:spec:read_access``
+     - the access deck alone instantiates ``tacryn_pex`` (``cells/gen_top.py --pex``) on the
+       cell ``sram_array_pex``: the same drawing with its top cell renamed (``make layout``),
+       whose layout key makes signoff simulate Magic's capacitance extraction; the marches keep
+       the array typed as drawn (with the extraction a march took about 1.6 times as long)
+     - ``access`` at every corner, 1.4 V (``signoff/parts/macro.toml``)
+     - 2.04 ns at tt 1.4 V on the extraction (``signoff sim signoff/tacryn.toml access --corner
+       tt --at vdd=1.4``, 6.4 min on one thread); every corner in CI (README)
    * - R-7 the SNM extractor under-reads a skewed lobe
      - a butterfly whose metastable crossing lies off Q = QB
      - medium
