@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/tacryn.toml
 
-.PHONY: all setup rtl netlists layout layout-plots tables test signoff signoff-array check march typical crossings clean
+.PHONY: all setup rtl netlists layout layout-plots tables test signoff signoff-array check march typical crossings logic flow clean
 
 all: rtl netlists layout
 
@@ -79,6 +79,19 @@ crossings: rtl layout
 	    --at temp=0,85 -j $(CROSS_JOBS) --out build/crossings/$$b > build/crossings/$$b.txt 2>&1; \
 	  rc=$$?; echo "crossings: $$b: signoff sim exit $$rc (build/crossings/$$b.txt)"; \
 	  [ $$rc -eq 0 ] || status=1; done; exit $$status
+
+# The search logic in Icarus: its self-checking bench around the monitor's model (every flip
+# threshold, a reset in each clock of the search) and its reset test (no output X or Z after reset);
+# logs in build/logic/. The target fails when a bench fails to run or its figure is not 0.
+logic:
+	@status=0; for b in "logic_bench failures" "logic_reset unknown_outputs"; do set -- $$b; \
+	  out=$$(SIGNOFF_DIR=build/logic/$$1 bash benches/logic_run.sh $$1 $$2) || status=1; \
+	  grep -E '^[a-z_]+ = ' <<< "$$out"; grep -qx "$$2 = 0" <<< "$$out" || status=1; done; exit $$status
+
+# The search logic through the kit's stock OpenROAD flow ($$FLOW_HOME, sky130hd, 50 MHz, slow and
+# fast corners, 5% derate), routed; work in build/flow. About a minute on two threads.
+flow:
+	bash flow/tacryn_cal/run.sh build/flow
 
 clean:
 	rm -rf build

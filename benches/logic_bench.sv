@@ -1,0 +1,192 @@
+// logic_bench: self-checking bench of the start-up search (rtl/tacryn_cal.sv) around the monitor's model.
+//
+// One search engine drives nine replica monitor models (model/tacryn_monitor_model.sv), one for each
+// flip threshold FLIP_T = 0..8; the case under test picks whose CMP the search reads. Each monitor
+// sees every WR0, TRIAL and STROBE, so each keeps its own replica state as the real one would.
+//
+// For every threshold t it checks a clean search and a search reset in each of its clocks:
+//   the answer: CODE = min(t, 7), CAL_OK = 0 only at t = 8;
+//   the trials: the codes of a reference SAR (3; 1 or 5; 0, 2, 4 or 6; 7 when all three flipped),
+//     and the monitor's answer at each strobe (flipped exactly when the code is below t);
+//   the protocol: each trial is WR0, GAP, TRIAL, SETTLE, STROBE, DECIDE, one clock each, with the
+//     code steady from WR0 to STROBE, WR0 before every TRIAL, STROBE after SETTLE, no two of WR0,
+//     TRIAL and STROBE at once, none of them with EN low;
+//   the end: CAL_DONE 23 clocks after reset release, 29 with the check of code 7; one more WR0 at
+//     the final code two clocks before CAL_DONE (the replica rests in the tested state); EN low
+//     one clock before CAL_DONE; CODE, CAL_OK, CAL_DONE steady and EN, WR0, TRIAL, STROBE low after;
+//   a reset in mid-search: every output at its reset value while reset is held, and the search
+//     restarts from its first trial and finishes as a clean one does.
+// Prints one line a threshold, then "cases = N" (searches checked) and "failures = N".
+`timescale 1ns / 1ps
+
+module logic_bench;
+  localparam integer HALF = 10;            // 50 MHz clock
+  localparam integer LIMIT = 100;          // clocks a search may take before it counts as hung
+
+  logic clk = 1'b0, rst_n = 1'b0;
+  logic en, wr0, trial, strobe, cal_done, cal_ok;
+  logic [2:0] code;
+  logic [8:0] cmps;                        // CMP of the monitor with FLIP_T = index
+  integer t = 0;                           // the case under test
+  wire cmp = cmps[t];
+
+  tacryn_cal dut (.clk(clk), .rst_n(rst_n), .cmp(cmp), .en(en), .wr0(wr0), .trial(trial),
+                  .strobe(strobe), .code(code), .cal_done(cal_done), .cal_ok(cal_ok));
+
+  genvar g;
+  generate
+    for (g = 0; g <= 8; g = g + 1) begin : mon
+      tacryn_monitor_model #(.FLIP_T(g)) m (.en(en), .wr0(wr0), .trial(trial), .strobe(strobe),
+                                            .code(code), .cmp(cmps[g]));
+    end
+  endgenerate
+
+  always #HALF clk = ~clk;
+
+  integer failures = 0, cases = 0;
+
+  task automatic fail(input string what);
+    failures = failures + 1;
+    $display("FAIL t=%0d: %s", t, what);
+  endtask
+
+  // reference SAR: the trial codes for threshold tt and how many there are
+  integer ref_codes [0:3];
+  integer ref_trials;
+  task automatic reference(input integer tt);
+    integer a, b, c;
+    a = 0;
+    for (b = 2; b >= 0; b = b - 1) begin
+      c = a | ((1 << b) - 1);
+      ref_codes[2 - b] = c;
+      if (c < tt) a = a | (1 << b);
+    end
+    ref_trials = 3;
+    if (a == 7) begin
+      ref_codes[3] = 7;
+      ref_trials = 4;
+    end
+  endtask
+
+  // every output at its reset value
+  task automatic check_reset_values(input string when);
+    if ({en, wr0, trial, strobe, code, cal_done, cal_ok} !== 9'b0)
+      fail($sformatf("outputs %b in reset (%s), expected all 0",
+                     {en, wr0, trial, strobe, code, cal_done, cal_ok}, when));
+  endtask
+
+  // one search for threshold tt; reset_at > 0 pulls reset after that clock of the first attempt
+  integer clocks, trials, wr0_at, trial_at, strobe_at, rest_at, codes [0:7];
+  logic [2:0] wr0_code;
+  logic in_trial;           // a WR0 seen whose trial has not yet been strobed
+  task automatic search(input integer tt, input integer reset_at);
+    integer expect_clocks, n;
+    logic [2:0] final_code;
+    t = tt;
+    reference(tt);
+    expect_clocks = (ref_trials == 4) ? 29 : 23;
+    // reset, the clock running
+    @(negedge clk) rst_n = 1'b0;
+    #1 check_reset_values("asserted");
+    repeat (2) @(posedge clk);
+    #1 check_reset_values("held with the clock running");
+    @(negedge clk) rst_n = 1'b1;
+    clocks = 0; trials = 0; wr0_at = -100; trial_at = -100; strobe_at = -100; rest_at = -100;
+    in_trial = 1'b0;
+    while (!cal_done && clocks < LIMIT) begin
+      @(posedge clk);
+      #1 clocks = clocks + 1;
+      if ((^{en, wr0, trial, strobe, code, cal_done, cal_ok}) === 1'bx)
+        fail($sformatf("unknown output at clock %0d", clocks));
+      if ((wr0 + trial + strobe) > 1) fail($sformatf("two of WR0, TRIAL, STROBE at clock %0d", clocks));
+      if ((wr0 || trial || strobe) && !en) fail($sformatf("a monitor pulse with EN low at clock %0d", clocks));
+      if (wr0) begin
+        if (wr0_at == clocks - 1) fail("WR0 longer than one clock");
+        if (in_trial) fail("WR0 inside a trial");
+        if (trials < ref_trials) begin
+          in_trial = 1'b1;
+          wr0_code = code;
+        end else begin
+          // the WR0 after the last trial: the replica rests in the tested state, at the final code
+          rest_at = clocks;
+          if (code !== ((tt > 7) ? 3'd7 : tt[2:0])) fail($sformatf("the last WR0 at code %0d", code));
+        end
+        wr0_at = clocks;
+      end
+      if (trial) begin
+        if (!in_trial || clocks != wr0_at + 2) fail($sformatf("TRIAL at clock %0d not two clocks after a WR0", clocks));
+        if (code !== wr0_code) fail("CODE moved between WR0 and TRIAL");
+        trial_at = clocks;
+      end
+      if (strobe) begin
+        if (!in_trial || clocks != trial_at + 2) fail($sformatf("STROBE at clock %0d not after SETTLE", clocks));
+        if (code !== wr0_code) fail("CODE moved between WR0 and STROBE");
+        if (trials < 4) codes[trials] = code;
+        trials = trials + 1;
+        strobe_at = clocks;
+        in_trial = 1'b0;
+      end
+      if (in_trial && code !== wr0_code) fail($sformatf("CODE moved inside a trial at clock %0d", clocks));
+      if (strobe_at == clocks - 1) begin
+        // DECIDE: the monitor's answer that the search sampled at the end of STROBE
+        if (cmp !== (codes[trials - 1] < tt))
+          fail($sformatf("monitor answered %b to code %0d", cmp, codes[trials - 1]));
+      end
+      if (cal_done && (clocks != expect_clocks))
+        fail($sformatf("CAL_DONE after %0d clocks, expected %0d", clocks, expect_clocks));
+      if (clocks == expect_clocks - 1) begin
+        if (en !== 1'b0) fail("EN still high one clock before CAL_DONE");
+        final_code = code;
+      end
+      // a reset in mid-search: pulled half a clock after this edge, held two clocks
+      if (reset_at > 0 && clocks == reset_at) begin
+        @(negedge clk) rst_n = 1'b0;
+        #1 check_reset_values($sformatf("pulled after clock %0d", reset_at));
+        repeat (2) @(posedge clk);
+        #1 check_reset_values($sformatf("held after clock %0d", reset_at));
+        @(negedge clk) rst_n = 1'b1;
+        reset_at = 0;
+        clocks = 0; trials = 0; wr0_at = -100; trial_at = -100; strobe_at = -100; rest_at = -100;
+        in_trial = 1'b0;
+      end
+    end
+    cases = cases + 1;
+    // the answer and the trials
+    if (!cal_done) fail($sformatf("no CAL_DONE within %0d clocks", LIMIT));
+    if (code !== ((tt > 7) ? 3'd7 : tt[2:0])) fail($sformatf("CODE %0d, expected %0d", code, (tt > 7) ? 7 : tt));
+    if (cal_ok !== (tt <= 7)) fail($sformatf("CAL_OK %b at t = %0d", cal_ok, tt));
+    if (trials != ref_trials) fail($sformatf("%0d trials, expected %0d", trials, ref_trials));
+    else
+      for (n = 0; n < trials; n = n + 1)
+        if (codes[n] != ref_codes[n]) fail($sformatf("trial %0d at code %0d, expected %0d", n + 1, codes[n], ref_codes[n]));
+    // the end of the search
+    if (rest_at != clocks - 2) fail($sformatf("the last WR0 at clock %0d, expected %0d", rest_at, clocks - 2));
+    if (final_code !== code) fail("CODE not final one clock before CAL_DONE");
+    // outputs stay after CAL_DONE, the monitor off
+    repeat (4) begin
+      @(posedge clk);
+      #1;
+      if (!cal_done || code !== final_code || cal_ok !== (tt <= 7)) fail("CODE, CAL_OK or CAL_DONE moved after CAL_DONE");
+      if (en || wr0 || trial || strobe) fail("EN or a monitor pulse after CAL_DONE");
+    end
+  endtask
+
+  integer tt, k, length;
+  initial begin
+    for (tt = 0; tt <= 8; tt = tt + 1) begin
+      search(tt, 0);
+      if (trials == 4)
+        $display("t=%0d code=%0d cal_ok=%0d clocks=%0d trials=4 order=%0d,%0d,%0d,%0d", tt, code, cal_ok,
+                 clocks, codes[0], codes[1], codes[2], codes[3]);
+      else
+        $display("t=%0d code=%0d cal_ok=%0d clocks=%0d trials=%0d order=%0d,%0d,%0d", tt, code, cal_ok,
+                 clocks, trials, codes[0], codes[1], codes[2]);
+      // the same search reset after each of its clocks, then finished from the start
+      length = clocks;
+      for (k = 1; k < length; k = k + 1) search(tt, k);
+    end
+    $display("cases = %0d", cases);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+endmodule

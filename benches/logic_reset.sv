@@ -1,0 +1,108 @@
+// logic_reset: Icarus reset test of the start-up search (rtl/tacryn_cal.sv): no output unknown after reset.
+//
+// Sixteen rounds from a fixed seed. Each round first drives the inputs unknown and then at random:
+// CLK, RST_N and CMP at X, then at Z, then random values and random clock edges for a random
+// number of steps, so that the search's registers start unknown (round 1, as at power-up) or
+// anywhere in a search (later rounds). Then RST_N falls, with the clock stopped and CMP at X, and
+// every output bit is checked; again after five clocks with the clock running in reset (CMP
+// random, X or Z); then RST_N rises, CMP comes from the monitor's model (flip threshold from the
+// round), and every output bit is checked at each clock until CAL_DONE and four clocks after.
+// An output bit that is X or Z at a check counts once. Prints "checks = N" (output bits checked)
+// and "unknown_outputs = N".
+`timescale 1ns / 1ps
+
+module logic_reset;
+  localparam integer HALF = 10;       // 50 MHz clock
+  localparam integer ROUNDS = 16;
+
+  logic clk, rst_n, cmp_drive, use_model;
+  logic en, wr0, trial, strobe, cal_done, cal_ok;
+  logic [2:0] code;
+  logic [8:0] cmps;                   // CMP of the monitor with FLIP_T = index
+  integer t = 4;
+  wire cmp = use_model ? cmps[t] : cmp_drive;
+
+  tacryn_cal dut (.clk(clk), .rst_n(rst_n), .cmp(cmp), .en(en), .wr0(wr0), .trial(trial),
+                  .strobe(strobe), .code(code), .cal_done(cal_done), .cal_ok(cal_ok));
+
+  genvar g;
+  generate
+    for (g = 0; g <= 8; g = g + 1) begin : mon
+      tacryn_monitor_model #(.FLIP_T(g)) m (.en(en), .wr0(wr0), .trial(trial), .strobe(strobe),
+                                            .code(code), .cmp(cmps[g]));
+    end
+  endgenerate
+
+  integer unknown = 0, checks = 0, round;
+  integer seed = 20261225;
+
+  // every output bit, one at a time (a bit that is neither 0 nor 1 is X or Z)
+  task automatic check_outputs(input string when);
+    logic [8:0] bits;
+    integer i, bad;
+    bits = {en, wr0, trial, strobe, code, cal_done, cal_ok};
+    bad = 0;
+    for (i = 0; i < 9; i = i + 1) begin
+      checks = checks + 1;
+      if (bits[i] !== 1'b0 && bits[i] !== 1'b1) bad = bad + 1;
+    end
+    if (bad > 0) $display("UNKNOWN round %0d, %s: en wr0 trial strobe code cal_done cal_ok = %b %b %b %b %b %b %b",
+                          round, when, en, wr0, trial, strobe, code, cal_done, cal_ok);
+    unknown = unknown + bad;
+  endtask
+
+  // one input value: 0, 1, X or Z
+  function automatic logic junk(input integer r);
+    case (r & 3)
+      0: junk = 1'b0;
+      1: junk = 1'b1;
+      2: junk = 1'bx;
+      default: junk = 1'bz;
+    endcase
+  endfunction
+
+  integer steps, s, n;
+  initial begin
+    use_model = 1'b0;
+    for (round = 1; round <= ROUNDS; round = round + 1) begin
+      // inputs unknown, then floating, then random (RST_N high most of the time: the search runs)
+      use_model = 1'b0;
+      clk = 1'bx; rst_n = 1'bx; cmp_drive = 1'bx;
+      #7;
+      clk = 1'bz; rst_n = 1'bz; cmp_drive = 1'bz;
+      #7;
+      steps = (round == 1) ? 0 : 20 + ($unsigned($random(seed)) % 200);
+      for (s = 0; s < steps; s = s + 1) begin
+        clk = ~clk === 1'bx ? 1'b0 : ~clk;
+        cmp_drive = junk($random(seed));
+        rst_n = (($unsigned($random(seed)) % 16) == 0) ? junk($random(seed)) : 1'b1;
+        #(1 + ($unsigned($random(seed)) % HALF));
+      end
+      // reset with the clock stopped and CMP unknown
+      clk = 1'b0; cmp_drive = 1'bx;
+      #1 rst_n = 1'b0;
+      #2 check_outputs("reset, clock stopped");
+      // the clock running in reset, CMP random, X or Z
+      for (n = 0; n < 5; n = n + 1) begin
+        #(HALF) clk = 1'b1;
+        cmp_drive = junk($random(seed));
+        #(HALF) clk = 1'b0;
+      end
+      #1 check_outputs("reset, after five clocks");
+      // release, CMP from the monitor's model, a full search checked clock by clock
+      t = round % 9;
+      use_model = 1'b1;
+      #(HALF - 1) rst_n = 1'b1;
+      for (n = 0; n < 40; n = n + 1) begin
+        #(HALF) clk = 1'b1;
+        #1 check_outputs($sformatf("clock %0d after reset", n + 1));
+        #(HALF - 1) clk = 1'b0;
+      end
+      if (cal_done !== 1'b1) $display("NOTE round %0d: no CAL_DONE 40 clocks after reset", round);
+    end
+    $display("rounds = %0d", ROUNDS);
+    $display("checks = %0d", checks);
+    $display("unknown_outputs = %0d", unknown);
+    $finish;
+  end
+endmodule

@@ -1,0 +1,24 @@
+#!/usr/bin/env bash
+# logic_run.sh: compiles an Icarus bench of the search logic with rtl/tacryn_cal.sv and the monitor's
+# model, runs it and passes on its figure line.
+# Usage: benches/logic_run.sh BENCH FIGURE   (benches/BENCH.sv; prints "FIGURE = N")
+# Works in $SIGNOFF_DIR (else build/logic/BENCH). Exits non-zero when the compile or the run fails,
+# when the bench finds no $finish, or when it prints no single "FIGURE = N".
+set -euo pipefail
+bench="${1:?usage: benches/logic_run.sh BENCH FIGURE}"
+figure="${2:?usage: benches/logic_run.sh BENCH FIGURE}"
+root="$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)"
+work="${SIGNOFF_DIR:-$root/build/logic/$bench}"
+mkdir -p "$work"
+for tool in iverilog vvp; do
+  command -v "$tool" > /dev/null || { echo "$bench: $tool is not installed" >&2; exit 1; }
+done
+iverilog -g2012 -Wall -o "$work/$bench.vvp" "$root/rtl/tacryn_cal.sv" \
+  "$root/model/tacryn_monitor_model.sv" "$root/benches/$bench.sv" > "$work/compile.log" 2>&1 \
+  || { cat "$work/compile.log" >&2; echo "$bench: compile failed" >&2; exit 1; }
+vvp -n "$work/$bench.vvp" > "$work/$bench.log" 2>&1 \
+  || { cat "$work/$bench.log"; echo "$bench: vvp failed" >&2; exit 1; }
+cat "$work/$bench.log"
+grep -q '\$finish called' "$work/$bench.log" || { echo "$bench: the bench did not finish" >&2; exit 1; }
+[ "$(grep -cE "^$figure = [0-9]+$" "$work/$bench.log")" -eq 1 ] \
+  || { echo "$bench: no single '$figure = N' line" >&2; exit 1; }

@@ -1,0 +1,28 @@
+# constraint.sdc: tacryn_cal at 50 MHz with a 5% early and late derate on cells and nets.
+current_design tacryn_cal
+
+set period 20.0
+create_clock -name clk -period $period [get_ports clk]
+# jitter and skew allowance of the macro's clock input
+set_clock_uncertainty -setup 0.2 [get_clocks clk]
+set_clock_uncertainty -hold 0.05 [get_clocks clk]
+
+# 5% on every cell and net delay, early and late
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# Inputs: CMP from the monitor's comparator latch (decided 0.5 ns after STROBE rises, a clock
+# before it is sampled) and RST_N from the macro's power-on reset; both driven by a kit buffer.
+# A fifth of the period is left outside for each, the fast side at 0.1 ns.
+set inputs [get_ports {cmp rst_n}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X $inputs
+set_input_delay -max [expr {0.2 * $period}] -clock clk $inputs
+set_input_delay -min 0.1 -clock clk $inputs
+
+# Outputs: to the monitor's level shifters and the wordline drivers' code inputs, 10 fF each;
+# a fifth of the period outside, none on the fast side.
+set_load 0.010 [all_outputs]
+set_output_delay -max [expr {0.2 * $period}] -clock clk [all_outputs]
+set_output_delay -min 0.0 -clock clk [all_outputs]
+
+set_max_transition 1.5 [current_design]
