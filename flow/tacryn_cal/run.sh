@@ -79,7 +79,7 @@ for line in by_corner.read_text().splitlines():
         section = head.groups()
         worst.setdefault(section, [])
         continue
-    row = re.match(r"^\S.*\s(-?\d+\.\d+)$", line)
+    row = re.match(r"^\S.*\s(-?\d+\.\d+)(\s+\(VIOLATED\))?$", line)
     if section and row:
         worst[section].append(float(row.group(1)))
 corners = sorted({c for c, _ in worst}, key=lambda c: c != "slow")
