@@ -22,6 +22,9 @@
 module logic_bench;
   localparam integer HALF = 10;            // 50 MHz clock
   localparam integer LIMIT = 100;          // clocks a search may take before it counts as hung
+  // outputs are read this long after a clock or reset edge: 1 ns for the RTL, more for a gate-level
+  // netlist with unit cell delays (the routed netlist, flow/tacryn_cal/run.sh)
+  parameter integer SAMPLE_NS = 1;
 
   logic clk = 1'b0, rst_n = 1'b0;
   logic en, wr0, trial, strobe, cal_done, cal_ok;
@@ -87,15 +90,15 @@ module logic_bench;
     expect_clocks = (ref_trials == 4) ? 29 : 23;
     // reset, the clock running
     @(negedge clk) rst_n = 1'b0;
-    #1 check_reset_values("asserted");
+    #(SAMPLE_NS) check_reset_values("asserted");
     repeat (2) @(posedge clk);
-    #1 check_reset_values("held with the clock running");
+    #(SAMPLE_NS) check_reset_values("held with the clock running");
     @(negedge clk) rst_n = 1'b1;
     clocks = 0; trials = 0; wr0_at = -100; trial_at = -100; strobe_at = -100; rest_at = -100;
     in_trial = 1'b0;
     while (!cal_done && clocks < LIMIT) begin
       @(posedge clk);
-      #1 clocks = clocks + 1;
+      #(SAMPLE_NS) clocks = clocks + 1;
       if ((^{en, wr0, trial, strobe, code, cal_done, cal_ok}) === 1'bx)
         fail($sformatf("unknown output at clock %0d", clocks));
       if ((wr0 + trial + strobe) > 1) fail($sformatf("two of WR0, TRIAL, STROBE at clock %0d", clocks));
@@ -141,9 +144,9 @@ module logic_bench;
       // a reset in mid-search: pulled half a clock after this edge, held two clocks
       if (reset_at > 0 && clocks == reset_at) begin
         @(negedge clk) rst_n = 1'b0;
-        #1 check_reset_values($sformatf("pulled after clock %0d", reset_at));
+        #(SAMPLE_NS) check_reset_values($sformatf("pulled after clock %0d", reset_at));
         repeat (2) @(posedge clk);
-        #1 check_reset_values($sformatf("held after clock %0d", reset_at));
+        #(SAMPLE_NS) check_reset_values($sformatf("held after clock %0d", reset_at));
         @(negedge clk) rst_n = 1'b1;
         reset_at = 0;
         clocks = 0; trials = 0; wr0_at = -100; trial_at = -100; strobe_at = -100; rest_at = -100;
@@ -165,7 +168,7 @@ module logic_bench;
     // outputs stay after CAL_DONE, the monitor off
     repeat (4) begin
       @(posedge clk);
-      #1;
+      #(SAMPLE_NS);
       if (!cal_done || code !== final_code || cal_ok !== (tt <= 7)) fail("CODE, CAL_OK or CAL_DONE moved after CAL_DONE");
       if (en || wr0 || trial || strobe) fail("EN or a monitor pulse after CAL_DONE");
     end

@@ -14,6 +14,9 @@
 module logic_reset;
   localparam integer HALF = 10;       // 50 MHz clock
   localparam integer ROUNDS = 16;
+  // outputs are read this long after a clock or reset edge: 1 ns for the RTL, more for a gate-level
+  // netlist with unit cell delays (the routed netlist, flow/tacryn_cal/run.sh)
+  parameter integer SAMPLE_NS = 1;
 
   logic clk, rst_n, cmp_drive, use_model;
   logic en, wr0, trial, strobe, cal_done, cal_ok;
@@ -81,22 +84,22 @@ module logic_reset;
       // reset with the clock stopped and CMP unknown
       clk = 1'b0; cmp_drive = 1'bx;
       #1 rst_n = 1'b0;
-      #2 check_outputs("reset, clock stopped");
+      #(SAMPLE_NS) check_outputs("reset, clock stopped");
       // the clock running in reset, CMP random, X or Z
       for (n = 0; n < 5; n = n + 1) begin
         #(HALF) clk = 1'b1;
         cmp_drive = junk($random(seed));
         #(HALF) clk = 1'b0;
       end
-      #1 check_outputs("reset, after five clocks");
+      #(SAMPLE_NS) check_outputs("reset, after five clocks");
       // release, CMP from the monitor's model, a full search checked clock by clock
       t = round % 9;
       use_model = 1'b1;
       #(HALF - 1) rst_n = 1'b1;
       for (n = 0; n < 40; n = n + 1) begin
         #(HALF) clk = 1'b1;
-        #1 check_outputs($sformatf("clock %0d after reset", n + 1));
-        #(HALF - 1) clk = 1'b0;
+        #(SAMPLE_NS) check_outputs($sformatf("clock %0d after reset", n + 1));
+        #(HALF - SAMPLE_NS) clk = 1'b0;
       end
       if (cal_done !== 1'b1) $display("NOTE round %0d: no CAL_DONE 40 clocks after reset", round);
     end

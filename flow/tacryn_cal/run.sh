@@ -1,9 +1,10 @@
 #!/usr/bin/env bash
 # run.sh: tacryn_cal through the kit's stock OpenROAD flow ($FLOW_HOME, sky130hd, 50 MHz, slow and fast
-# corners, 5% derate), routed and finished; prints violations, setup_slack_ns and hold_slack_ns.
+# corners, 5% derate), routed and finished; prints violations, setup_slack_ns and hold_slack_ns, and
+# the routed netlist's figures in the logic's own Icarus benches (gate_failures, gate_unknown_outputs).
 # Usage: flow/tacryn_cal/run.sh [WORK]   (WORK defaults to $SIGNOFF_DIR, else build/flow)
 # The flow's tree is only read; everything it writes goes under WORK/orfs. Exits non-zero when a step
-# fails or a figure can't be read.
+# fails, a figure can't be read, or the routed netlist fails a bench.
 set -euo pipefail
 
 here="$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)"
@@ -36,6 +37,15 @@ libs="$(sed -n 's/^read_liberty -corner \([a-z]*\) \(.*\)$/\1 \2/p' "$logs/6_rep
 [ -n "$libs" ] || { echo "logic_flow: no corner's Liberty in $logs/6_report.log" >&2; exit 1; }
 (cd "$results" && TACRYN_LIBS="$libs" openroad -no_init -threads 2 -exit "$here/slack.tcl") \
   > "$work/slack.log" 2>&1 || { cat "$work/slack.log"; echo "logic_flow: timing by corner failed" >&2; exit 1; }
+
+# the routed netlist in the same two Icarus benches as the RTL (the kit's cell models, 1 ns a cell)
+gate_figures=()
+for b in "logic_bench failures" "logic_reset unknown_outputs"; do
+  set -- $b
+  out="$(SIGNOFF_DIR="$work/gate_$1" bash "$root/benches/logic_run.sh" "$1" "$2" "$results/6_final.v")" \
+    || { echo "$out"; echo "logic_flow: the routed netlist's $1 failed to run" >&2; exit 1; }
+  gate_figures+=("gate_$(grep -E "^$2 = [0-9]+$" <<< "$out")")
+done
 
 python3 - "$logs" "$reports" "$work/slack.log" <<'PY'
 import json, re, sys
@@ -95,3 +105,8 @@ print(f"violations = {violations}")
 print(f"setup_slack_ns = {setup:.3f}")
 print(f"hold_slack_ns = {hold:.3f}")
 PY
+# the routed netlist must do what the RTL does: a failure there voids the run
+printf '%s\n' "${gate_figures[@]}"
+for f in "${gate_figures[@]}"; do
+  [ "${f##* = }" -eq 0 ] || { echo "logic_flow: the routed netlist fails its bench ($f)" >&2; exit 1; }
+done
