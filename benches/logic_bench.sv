@@ -4,7 +4,8 @@
 // flip threshold FLIP_T = 0..8; the case under test picks whose CMP the search reads. Each monitor
 // sees every WR0, TRIAL and STROBE, so each keeps its own replica state as the real one would.
 //
-// For every threshold t it checks a clean search and a search reset in each of its clocks:
+// For every threshold t it checks a clean search, and searches reset after each of their clocks
+// (the last one after CAL_DONE), then run from the start:
 //   the answer: CODE = min(t, 7), CAL_OK = 0 only at t = 8;
 //   the trials: the codes of a reference SAR (3; 1 or 5; 0, 2, 4 or 6; 7 when all three flipped),
 //     and the monitor's answer at each strobe (flipped exactly when the code is below t);
@@ -184,9 +185,10 @@ module logic_bench;
       else
         $display("t=%0d code=%0d cal_ok=%0d clocks=%0d trials=%0d order=%0d,%0d,%0d", tt, code, cal_ok,
                  clocks, trials, codes[0], codes[1], codes[2]);
-      // the same search reset after each of its clocks, then finished from the start
+      // the same search reset after each of its clocks (the last: a search again after CAL_DONE),
+      // then finished from the start
       length = clocks;
-      for (k = 1; k < length; k = k + 1) search(tt, k);
+      for (k = 1; k <= length; k = k + 1) search(tt, k);
     end
     $display("cases = %0d", cases);
     $display("failures = %0d", failures);
