@@ -277,3 +277,16 @@ Runs are `signoff sim signoff/tacryn.toml BENCH --corner C --at vdd=V [--at temp
   top cell renamed; `make layout`) with the layout key, under the top `tacryn_pex`
   (`cells/gen_top.py --pex`), instantiated by `benches/access.sp` alone, so the marches keep the
   array typed as drawn.
+
+## search logic (bench, reset test, flow)
+
+- **The flow's default Verilog reader stopped on the RTL:** "rtl/tacryn_cal.sv:76: ERROR: syntax
+  error, unexpected TOK_ID" at `return a | low_ones;` (`bash flow/tacryn_cal/run.sh`). Cause:
+  Yosys's default reader takes no `return` in a function. Fix: `SYNTH_HDL_FRONTEND = slang` in
+  `flow/tacryn_cal/config.mk`; the RTL is unchanged.
+- **`make logic` broke on a shell quoting error** ("unexpected EOF while looking for matching
+  `''"). Cause: an apostrophe inside `${PDK_ROOT:?...}` in `benches/logic_run.sh`. Fix: the
+  message reworded.
+- **The first per-corner slack script used commands this OpenROAD lacks** (`sta::find_corner`,
+  `report_worst_slack -corner`). Fix: `report_checks -corner C -path_delay max|min -format
+  summary` (`flow/tacryn_cal/slack.tcl`).
