@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/tacryn.toml
 
-.PHONY: all setup rtl netlists layout layout-plots tables test signoff signoff-array check march typical crossings clean
+.PHONY: all setup rtl netlists layout layout-plots datasheet-plots tables test signoff signoff-array check march typical crossings clean
 
 all: rtl netlists layout
 
@@ -33,6 +33,14 @@ layout:
 # Layout pictures doc/plots/cell_layout.png and array_layout.png (matplotlib).
 layout-plots: layout
 	$(PYTHON) layout/plot.py
+
+# Datasheet plots doc/plots/snm_butterfly.png, snm_vs_code.png, snm_spread_sf85.png: the script
+# runs its cell and block benches through signoff sim (sf 85 C and tt 27 C, 1.4 V; 200 dies of
+# snm_cal at sf 85 C, about 5 minutes on 2 cores) into build/hs/ and plots what they wrote.
+# DS_SAMPLES=0 leaves the 200-die plot out.
+DS_SAMPLES ?= 200
+datasheet-plots: rtl
+	$(PYTHON) doc/plots/plot_datasheet.py --runs build/hs --samples $(DS_SAMPLES) -j 2
 
 # Device tables for sizing (ngspice sweeps; minutes). Not part of CI.
 tables:

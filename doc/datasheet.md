@@ -1,0 +1,297 @@
+# Tacryn datasheet: 16-word x 16-bit 6T SRAM macro with read-assist self-calibration (SKY130)
+
+## What it is
+
+Tacryn is a 16-word by 16-bit static RAM macro on SKY130 (sky130A, `nfet_01v8` and
+`pfet_01v8`, standard logic rules), one supply domain of 1.4 to 1.95 V, for the packet buffer of
+a low-power radio's baseband. Its 6T cell is a dense assist cell (access = pull-down nfet
+0.55/0.15, pull-up pfet 0.42/0.30, 5.86 um2 drawn) whose read margin with the full wordline
+falls short at the weakest read corner. At every power-up the macro therefore calibrates
+itself: a successive-approximation search, run against a replica read-disturb monitor built of
+the cell's own devices, picks a 3-bit wordline-underdrive code (0 = full wordline, 7 = deepest
+underdrive), and every read then runs with the wordline lowered by that code. Writes always use
+the full wordline. The specified figure is a read static noise margin (SNM) of at least 50 mV
+at mean - 4 sigma down to 1.4 V, at every corner and at 0 and 85 C.
+
+Inside: input latches and self-timed control (kit `sky130_fd_sc_hd` cells), a 4:16 row decoder
+whose inverter wordline drivers carry underdrive legs of 1, 2 and 4 identical units, 16 x 16
+cells with a replica timing column and a ring of dummy cells, 16 precharge-equalize and write
+slices, 16 StrongARM sense amplifiers with output latches, the replica monitor with its clocked
+StrongARM comparator and switched resistor-ladder reference, and the search logic
+(`rtl/tacryn_cal.sv`). The monitor is off once the search is done.
+
+**Where each figure comes from.** Every figure below names its source and the run that made it:
+*schematic* (hand-written transistor netlists, junction areas on every device; the array typed
+as drawn, with its dummy ring and no wire loads), *extracted* (Magic's capacitance extraction of
+the drawn array, schematic periphery) or *model* (the real-number SystemVerilog model; no model
+figure exists yet). "CI run 2" is `bash .ci/run` on a clean clone of commit 3c106fe, which runs
+`signoff run signoff/tacryn.toml` and `signoff run signoff/array.toml`; other figures name the
+`signoff sim` or `make` command that made them, run from the project's root. Mismatch figures
+are 200 fixed-seed samples; mean - 4 sigma is extrapolated from their mean and sigma.
+
+## Pins
+
+From `cells/tacryn.sp` (subcircuit `tacryn`):
+
+| Pin | Direction | Function |
+|---|---|---|
+| `VDD`, `VSS` | supply | 1.4 to 1.95 V, one domain; they also tie the n-wells (`VDD`) and the substrate (`VSS`) |
+| `CLK` | in | clock, 50 MHz, 50 % duty; a rising edge starts an access |
+| `RST_N` | in | low: macro idle (bitlines precharged, no wordline, search reset, `CAL_DONE` low); its rising edge starts the start-up search |
+| `CE` | in | chip enable, sampled at `CLK` rise; ignored until `CAL_DONE` is high |
+| `WE` | in | sampled at `CLK` rise: 1 = write, 0 = read |
+| `A0`..`A3` | in | word address, sampled at `CLK` rise |
+| `D0`..`D15` | in | write data, sampled at `CLK` rise |
+| `Q0`..`Q15` | out | read data, valid one access time after the read's `CLK` rise, held until the next read (writes and idle cycles leave it) |
+| `CAL_DONE` | out | the search has finished; stays high until the next reset |
+| `CAL_OK` | out | 1: a code was found; 0: even code 7 flipped the monitor (the macro then reads at code 7, with less margin than this sheet states) |
+| `CODE0`..`CODE2` | out | the underdrive code in use, final two clocks before `CAL_DONE` |
+
+The benches drive every input from a `sky130_fd_sc_hd__buf_4` fed by a source with 200 ps edges,
+and load every `Q` with a `sky130_fd_sc_hd__buf_2` input and 10 fF; the figures below hold for
+those conditions.
+
+## Operation and timing
+
+**Power-up.** Hold `RST_N` low while `VDD` ramps, keep `CLK` running, and release `RST_N` once
+`VDD` is within 1.4 to 1.95 V. The search then runs on its own:
+
+- 2 clocks with the monitor's ladder on, then one trial of 6 clocks for each code bit, most
+  significant first (rewrite the replica with the full wordline, hold the trial code's
+  wordline, release, strobe the comparator, decide), then 3 clocks: one more rewrite, so that
+  the replica rests in the state the trials test, the monitor off, and `CAL_DONE`;
+- `CAL_DONE` rises after **23 clocks** from the release of `RST_N` (460 ns at 50 MHz), or after
+  **29 clocks** (580 ns) when all three trials flipped and a fourth trial checks code 7
+  (`rtl/tacryn_cal.sv`; `tests/test_cal_rtl.py` runs every threshold in Icarus);
+- `CODE` is final two clocks before `CAL_DONE`; the monitor's enable drops one clock before it.
+
+**First access.** `CE`, `WE`, `A`, `D` are ignored until `CAL_DONE` is high. The control takes
+`CAL_DONE` into its own register on the falling `CLK` edge, so the first access is the one on
+the **first `CLK` rise after `CAL_DONE` rises**, with `CODE` already steady. Inputs held at a
+read (`CE` = 1, `WE` = 0) through the search start no wordline before that edge (row
+`dr8_first_access`, below).
+
+**Cycles.** `CE`, `WE`, `A0..A3` and `D0..D15` pass through latches that are transparent while
+`CLK` is low and close at its rise: set them up before the rise and hold them briefly after it
+(the latches close about 0.2 ns after the edge by design, `cells/sram_ctrl.sp`; set-up and hold
+are not characterised yet). Each access runs in the high phase:
+
+- *read* (`CE` = 1, `WE` = 0): precharge off, the row's wordline rises to `VDD - dV(CODE)` (the
+  legs are already at `CODE`, since the underdrive is applied whenever no write is under way),
+  the replica column's bitline fires the sense amplifiers, the wordline drops, and `Q` is valid
+  one access time after the edge; the `CLK` fall returns precharge and `Q` holds;
+- *write* (`CE` = 1, `WE` = 1): the legs turn off, the wordline rises to the full `VDD` once
+  they are off, the write drivers pull one bitline of each column low, and a delay line ends
+  the pulse; at the `CLK` fall the legs return to `CODE` about 10 ns before the next edge.
+
+**Supply and temperature after calibration.** The code is chosen once, at power-up, and kept.
+It holds from 0 to 85 C: the SNM table below reads each die at the smaller of the codes that its
+search finds at 0 and at 85 C, so a die calibrated at either end and read at either end is
+covered. The supply is taken as regulated: after a change of supply range, pulse `RST_N` to
+search again. A die calibrated at 1.95 V and read at 1.4 V keeps less margin: at sf 85 C, 50
+dies, the code is 2.0 on average against 3.1 when calibrated at 1.4 V, and the read SNM mean -
+4 sigma at 1.4 V is 89.4 mV against 105.7 mV (schematic, mismatch; `make snm_drift`).
+
+## Operating conditions
+
+| Parameter | Range |
+|---|---|
+| Supply `VDD` | 1.4 to 1.95 V (the margins below bind at 1.4 V) |
+| Temperature | 0 to 85 C |
+| Process | sky130A corners tt, ss, ff, sf, fs; in this kit sf is a fast nfet with a slow pfet (the weakest read) and fs the reverse (the weakest write) |
+| Clock | 50 MHz, 50 % duty |
+| Corner points of the sign-off | tt 1.8 V 27 C, ss 1.4 V 0 C, ff 1.95 V 85 C, sf 1.4 V 85 C, fs 1.4 V 0 C (`signoff/tacryn.limits.toml`); rows that name another supply or temperature override it |
+
+## Results
+
+### Read SNM before and after calibration
+
+1.4 V, every corner at 0 and 85 C. One die a sample, 200 fixed-seed samples a point: each die's
+own monitor searches at 0 and 85 C (the RTL's trial order on the monitor's transistors), and its
+cell is read at the smaller of the two codes ("calibrated") and at code 0, the full wordline
+("code 0"). The SNM is one fixed lobe of the butterfly (`tools/snm.py`). Schematic transistors
+with mismatch. Run: `signoff sim signoff/tacryn.toml snm_cal --corner C --at vdd=1.4 --at temp=T
+--samples 200` at each point (`make monitor_mc` runs all ten); CI run 2 gave the same
+calibrated figures (rows `snm_cal_*`, limit mean - 4 sigma >= 50 mV).
+
+| Corner, temperature | Code 0: mean / sigma / mean - 4 sigma (mV) | Calibrated: mean / sigma / mean - 4 sigma (mV) | Codes read (dies at each code) |
+|---|---|---|---|
+| tt 0 C | 246.0 / 31.0 / 121.9 | 246.0 / 31.0 / **121.9** | 200 at 0 |
+| tt 85 C | 242.5 / 32.2 / 113.7 | 242.5 / 32.2 / **113.7** | 200 at 0 |
+| ss 0 C | 260.9 / 31.0 / 137.1 | 260.9 / 31.0 / **137.1** | 200 at 0 |
+| ss 85 C | 261.2 / 31.8 / 133.8 | 261.2 / 31.8 / **133.8** | 200 at 0 |
+| ff 0 C | 214.4 / 30.8 / 91.1 | 216.2 / 31.3 / **90.9** | 180 at 0, 20 at 1 |
+| ff 85 C | 206.9 / 32.3 / 77.6 | 208.8 / 32.8 / **77.4** | 180 at 0, 20 at 1 |
+| sf 0 C | 175.3 / 29.7 / 56.3 | 226.6 / 31.3 / **101.6** | 1 at 1, 9 at 2, 143 at 3, 46 at 4, 1 at 5 |
+| sf 85 C | 170.8 / 31.0 / 46.6 (under 50) | 217.3 / 32.2 / **88.7** | as sf 0 C (the same dies) |
+| fs 0 C | 308.2 / 31.4 / 182.6 | 308.2 / 31.4 / **182.6** | 200 at 0 |
+| fs 85 C | 305.0 / 32.6 / 174.6 | 305.0 / 32.6 / **174.6** | 200 at 0 |
+
+With the full wordline the cell misses 50 mV at sf 85 C; calibrated, every point clears it, the
+least by 27.4 mV (ff 85 C, 77.4 mV). At sf the dies read at codes 1 to 5 (mostly 3, 106 mV of
+underdrive) and the calibration adds 42 to 45 mV to mean - 4 sigma; at tt, ss and fs the hot
+search settles at code 0 (the full wordline already clears the row there) and the read takes
+that code. The cold searches choose larger codes (sf: codes 3 to 7; tt: 1 to 3; ss: 0 to 3; ff:
+2 to 4; fs: 0), which a die calibrated at 0 C keeps. The monitor's own mismatch adds 0 to 5 % to
+the SNM's sigma (`make monitor_mc`): at ff, where 20 of 200 dies read at code 1, the mean rises
+by 1.8 mV and the sigma by 0.5 mV, so mean - 4 sigma moves by -0.2 mV (0 and 85 C alike).
+
+![Read SNM of 200 dies at sf 85 C, 1.4 V, code 0 and calibrated](plots/snm_spread_sf85.png)
+
+*Read SNM of 200 dies at sf 85 C, 1.4 V, at code 0 and calibrated; dashed lines: mean - 4 sigma;
+solid line: the 50 mV limit. Schematic transistors with mismatch. Made by `make
+datasheet-plots` (`python3 doc/plots/plot_datasheet.py`), which runs `signoff sim
+signoff/tacryn.toml snm_cal --corner sf --at vdd=1.4 --at temp=85 --samples 200 -j 2`.*
+
+![Butterflies at code 0 and at the die's code, sf 85 C, 1.4 V](plots/snm_butterfly.png)
+
+*Read butterfly of the nominal cell (no mismatch) at sf 85 C, 1.4 V: at code 0 (172.7 mV) and
+at code 3 (216.9 mV), the code that the nominal die's search reads with (code 6 from its 0 C
+search, 3 from its 85 C search). Dashed: the fixed lobe's largest square. The wordline comes
+from a copy of the row driver set to the code. Schematic transistors. Made by `make
+datasheet-plots`, which runs `signoff sim signoff/tacryn.toml snm_cal --corner sf --at vdd=1.4
+--at temp=85 --samples 0 -j 2`.*
+
+### Read SNM and wordline level against the code
+
+Nominal cell and driver (no mismatch), 1.4 V. The wordline level is that of a selected row
+loaded by its 16 cells with the bitlines at `VDD` (`blk_wldrv_levels`); the SNM is the cell's
+butterfly with its wordline at that level (`snm_cell`). Schematic transistors.
+
+| Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| sf 85 C: dV = VDD - WL (mV) | 0.0 | 38.1 | 73.4 | 106.5 | 137.6 | 167.1 | 195.2 | 222.2 |
+| sf 85 C: read SNM (mV) | 172.7 | 188.5 | 203.2 | 216.9 | 229.9 | 242.1 | 253.8 | 264.9 |
+| tt 27 C: dV (mV) | 0.0 | 39.3 | 75.8 | 109.8 | 141.8 | 172.1 | 201.0 | 228.8 |
+| tt 27 C: read SNM (mV) | 247.4 | 264.9 | 281.2 | 296.5 | 310.8 | 324.3 | 337.3 | 349.7 |
+
+A code step lowers the wordline by 27.0 to 39.3 mV at these two points and is worth 11 to 18 mV
+of read SNM (the most at the low codes). At code 7 the legs draw 176 uA (sf 85 C) and 189 uA (tt
+27 C) from the selected row's driver while its wordline is high. Over all corners, 0 and 85 C,
+at 1.4 V the step is 24.1 to 43.1 mV (rows `leg_step_min` >= 10 mV and `leg_step_max` <= 45 mV,
+met; `make crossings`).
+
+![Read SNM and wordline high against code](plots/snm_vs_code.png)
+
+*Read SNM (top) and settled wordline high (bottom) against the code, sf 85 C and tt 27 C, 1.4 V,
+no mismatch. Schematic transistors. Made by `make datasheet-plots`, which runs `signoff sim
+signoff/tacryn.toml blk_wldrv_levels --corner C --at vdd=1.4 -j 2` and then `signoff sim
+signoff/tacryn.toml snm_cell --corner C --at vdd=1.4 --at wl_dv=DV0,...,DV7 -j 2` with the
+eight levels it measured (C = sf, tt).*
+
+### Write trip
+
+Bitline voltage at which the cell flips with the full wordline, 1.4 V, 200 fixed-seed samples
+a corner, schematic transistors with mismatch. Limit: mean - 4 sigma >= 150 mV (rows
+`write_trip_*`). Run: `signoff sim signoff/tacryn.toml write_trip --corner C --at vdd=1.4
+--samples 200`, at the corner's own temperature.
+
+| Corner | Mean (mV) | Sigma (mV) | Mean - 4 sigma (mV) |
+|---|---|---|---|
+| tt 27 C | 531.5 | 36.1 | **387.0** |
+| ss 0 C | 489.2 | 35.8 | **346.2** |
+| ff 85 C | 581.6 | 36.0 | **437.7** |
+| sf 85 C | 643.9 | 34.6 | **505.3** |
+| fs 0 C (the weakest write) | 421.1 | 36.2 | **276.2** |
+
+### Access time
+
+Clock edge to the last output bit valid, 1.4 V, whole macro after its search (row
+`read_access`, limit 8 ns, which names the extracted array). The figures of CI run 2 are on the
+**schematic** array typed as drawn (with its dummy ring, no wire loads) and the schematic
+periphery, not on the extracted array:
+
+| Corner | ss 0 C | tt 27 C | ff 85 C | sf 85 C | fs 0 C |
+|---|---|---|---|---|---|
+| Access, schematic array (ns) | **2.64** | 1.96 | 1.55 | 1.90 | 2.00 |
+
+On the **extracted** array (Magic's capacitance extraction of the drawn array, schematic
+periphery) one design run exists, at tt 1.4 V 27 C: 2.04 ns. The extracted access at the other
+corners and the model's access time are not measured yet (the whole-macro run with the
+extracted array takes about 1.6 times as long; see open items).
+
+### Read current, function and search
+
+| Figure | Value | Condition | Source and run |
+|---|---|---|---|
+| Continuous read current, 50 MHz, outputs toggling | **152.0 uA** (limit 450) | tt 1.8 V 27 C | schematic, CI run 2 (row `read_current`) |
+| Checkerboard and inverse, all 16 words written, each read twice | **0 bit errors** | tt 1.8 V 27 C; every corner at 1.4 and 1.95 V | schematic, search logic in the run through d_cosim, CI run 2 (rows `function_typical`, `function_corners`) |
+| Code chosen by the whole macro in those runs (1.4 / 1.95 V) | tt 1 / 0, ss 2 / 0, ff 0 / 1, sf 3 / 2, fs 0 / 0 | each corner's own temperature | schematic, CI run 2 |
+| Search clocks, reset release to `CAL_DONE` | **23** (limit 64) | every corner, 1.4 and 1.95 V | schematic monitor, RTL through d_cosim, CI run 2 (row `search_clocks`) |
+| Search code against a sweep of all eight codes on the same monitor | **0 steps** (limit 1) | every corner, 1.4 and 1.95 V | same run (row `search_code`) |
+| First access after `CAL_DONE`, inputs held at a read through the search | 0 errors | tt 1.8 V 27 C, ss 1.4 V 0 C, ff 1.95 V 85 C | schematic, design runs with the first leg design (`signoff sim signoff/tacryn.toml first_access --corner tt,ss,ff`) |
+| Read right after a write at code 7: wordline headroom under `VDD - dV(7)`; write wordline minimum | 25.1 mV; 99.96 % of `VDD` | sf 85 C 1.4 V | schematic, design run (`signoff sim signoff/tacryn.toml wl_levels --corner sf --at vdd=1.4`) |
+| Monitor current during the search, average / peak | 51-101 uA / 0.55-0.96 mA at 1.4 V; 133-217 uA / 1.34-2.18 mA at 1.95 V | every corner, 0 and 85 C | schematic (`make crossings`, bench `search`) |
+| Monitor current after the search (off) | up to 164 nA | ff 1.95 V 85 C, high R and C | schematic (`make crossings`) |
+
+### Blocks
+
+| Figure | Value | Condition | Source and run |
+|---|---|---|---|
+| Sense amplifier, `SAE` to `Q` | 0.28-0.83 ns | every corner, 0 and 85 C, 1.4 and 1.95 V | schematic (`make crossings`, bench `blk_sa`) |
+| Sense amplifier offset, sigma | 9.1 mV (100 samples, tt 1.4 V); 10.3 mV (40 samples, sf 1.4 V) | 1.4 V | schematic with mismatch (`signoff sim signoff/tacryn.toml blk_sa_offset --corner tt --at vdd=1.4 --samples 100`) |
+| Row decoder, `WLEN` to `WL` | 0.28-0.45 ns (code 0), 0.31-0.62 ns (code 7) | every corner, 0 and 85 C, 1.4 V | schematic (`make crossings`, bench `blk_rowdec`) |
+| Column slice: write pulls `BL` low; precharge | 0.12-0.30 ns; 0.42-0.97 ns | every crossing | schematic (`make crossings`, bench `blk_colio`) |
+| Bitline capacitance | 16.40 fF worst (ss); limit 20 fF | tt, ss, ff | extracted array, `signoff run signoff/array.toml` (row `bl_cap`) |
+
+### Aged cell (stretch)
+
+Read SNM with a 10 % threshold shift on the stressed pull-up and pull-down, at each die's own
+code, tt 27 C 1.4 V, 200 samples, schematic with mismatch: mean 201.2 mV, sigma 31.2 mV,
+**mean - 4 sigma 76.3 mV** (stretch row `snm_aged`, at least 30 mV, gates nothing; `signoff sim
+signoff/tacryn.toml snm_aged --corner tt --at vdd=1.4 --samples 200`). On the nominal die the
+stressed lobe falls from 247.4 to 202.7 mV while the other rises to 275.9 mV (`signoff sim
+signoff/tacryn.toml snm_aged --corner tt --at vdd=1.4`). The monitor is not aged in these runs
+(the die keeps the code of its fresh search). A later reset searches again on the replica, which
+rests, and so ages, in the state that the trials test; how well it tracks the aged cells is not
+measured.
+
+### Areas
+
+| Part | Area | Source |
+|---|---|---|
+| Bitcell | 3.29 x 1.78 um = **5.86 um2** | drawn (`make layout`) |
+| Array: 16 x 16 cells, replica column, dummy ring, straps and buses | 63.57 x 40.22 um = **2557 um2** | drawn (`make layout`); 0 DRC errors in Magic and KLayout, 2220 devices and 52 ports matched in netgen (`signoff run signoff/array.toml`) |
+| Monitor | about 324 um2 | a footprint estimate, not drawn (`make monitor_mc`) |
+| Decoder, control, column slices, sense amplifiers, search logic | not drawn | - |
+
+![Drawn array](plots/array_layout.png)
+
+*The drawn 16 x 16 array with its replica column and dummy ring (`make layout-plots`, from
+`build/layout/sram_array.gds` written by `make layout`).*
+
+## Checks of the specification that do not apply
+
+- **Stability of feedback amplifiers: none in the macro.** The sense amplifiers
+  (`cells/sram_sa.sp`) and the monitor's comparator (`cells/sram_moncmp.sp`) are clocked
+  StrongARM latches, reset while their clock is low and regenerative when it is high; the
+  wordline driver (`cells/sram_wldrv.sp`) is an open-loop inverter with switched legs; the
+  control and the search are logic. No block closes a linear feedback loop.
+- **Start-up of self-biased blocks: none in the macro.** The monitor's reference
+  (`cells/sram_monitor.sp`) is a divider of four `res_high_po` units switched by an NMOS on
+  `EN`, with a MIM on its tap; no current reference, bandgap or bias loop exists. The macro's
+  own start-up is the calibration search, covered by the rows `search_code`, `search_clocks`
+  and `dr8_first_access`.
+- **Noise:** the macro has no analog signal path; the sense amplifier's decision is limited by
+  its offset (mismatch, above), and no `.noise` figure is given.
+
+## Open items
+
+From `signoff/pending` at this commit, in short:
+
+- not built: the real-number model of the macro and its comparison with the extracted access
+  time (`model_access_error`); the search logic's self-checking bench around the model, its
+  Icarus reset test and its OpenROAD flow with slack (`logic_bench`, `logic_reset`,
+  `logic_routed`, `logic_setup_slack`, `logic_hold_slack`); the second circuit fault (one that
+  moves a model figure) and the logic fault;
+- built and failing (kept as listed misses): the replica over-cautious cold (`dr3_tracking`,
+  +1.2 to +5.3 steps at 0 C); the planted deceptive read does not flip within the read pulse
+  (`dr7_deceptive_read`); at the crossing sf 0 C 1.4 V the search sequence reads 3 steps from
+  the RTL (`crossing_sf_0C_search`); cold searches at sf 85 C reach code 7 in 15 of 200 dies
+  with no spare code (`r11_cold_range`; the read takes the hot code, so no SNM row is missed);
+- budgets of the plan not met (no locked row missed): the cell is 5.86 um2 against a 5 um2 target
+  (`cell_area`); the monitor's current at 1.95 V (`monitor_current`); a code step worth 16-19 mV
+  of SNM at ff's low codes against 15 (`step_snm_ff`); a bitline split at sense of 850-1070 mV,
+  far above the 100 mV needed, which costs read energy and time (`bl_split`); CI time about
+  100 minutes against 30 (`ci_time`);
+- the access time on the extracted array at every corner: one design run exists (tt, above).
