@@ -23,8 +23,8 @@ StrongARM comparator and switched resistor-ladder reference, and the search logi
 **Where each figure comes from.** Every figure below names its source and the run that made it:
 *schematic* (hand-written transistor netlists, junction areas on every device; the array typed
 as drawn, with its dummy ring and no wire loads), *extracted* (Magic's capacitance extraction of
-the drawn array, schematic periphery) or *model* (the real-number SystemVerilog model; no model
-figure exists yet). "CI run 2" is `bash .ci/run` on a clean clone of commit 3c106fe, which runs
+the drawn array, schematic periphery) or *model* (the real-number SystemVerilog model; none of its
+figures is given yet). "CI run 2" is `bash .ci/run` on a clean clone of commit 3c106fe, which runs
 `signoff run signoff/tacryn.toml` and `signoff run signoff/array.toml`; other figures name the
 `signoff sim` or `make` command that made them, run from the project's root. Mismatch figures
 are 200 fixed-seed samples; mean - 4 sigma is extrapolated from their mean and sigma.
@@ -44,7 +44,7 @@ From `cells/tacryn.sp` (subcircuit `tacryn`):
 | `D0`..`D15` | in | write data, sampled at `CLK` rise |
 | `Q0`..`Q15` | out | read data, valid one access time after the read's `CLK` rise, held until the next read (writes and idle cycles leave it) |
 | `CAL_DONE` | out | the search has finished; stays high until the next reset |
-| `CAL_OK` | out | 1: a code was found; 0: even code 7 flipped the monitor (the macro then reads at code 7, with less margin than this sheet states) |
+| `CAL_OK` | out | 1: a code was found; 0: even code 7 flipped the monitor, and the macro reads at code 7 (this sheet's margins do not cover such a die; none of the simulated dies below ended there) |
 | `CODE0`..`CODE2` | out | the underdrive code in use, final two clocks before `CAL_DONE` |
 
 The benches drive every input from a `sky130_fd_sc_hd__buf_4` fed by a source with 200 ps edges,
@@ -229,7 +229,7 @@ extracted array takes about 1.6 times as long; see open items).
 | Figure | Value | Condition | Source and run |
 |---|---|---|---|
 | Sense amplifier, `SAE` to `Q` | 0.28-0.83 ns | every corner, 0 and 85 C, 1.4 and 1.95 V | schematic (`make crossings`, bench `blk_sa`) |
-| Sense amplifier offset, sigma | 9.1 mV (100 samples, tt 1.4 V); 10.3 mV (40 samples, sf 1.4 V) | 1.4 V | schematic with mismatch (`signoff sim signoff/tacryn.toml blk_sa_offset --corner tt --at vdd=1.4 --samples 100`) |
+| Sense amplifier offset, sigma | 9.1 mV, mean 2.0 mV (100 samples, tt 27 C); 10.3 mV (40 samples, sf 85 C) | 1.4 V | schematic with mismatch (`signoff sim signoff/tacryn.toml blk_sa_offset --corner tt --at vdd=1.4 --samples 100`) |
 | Row decoder, `WLEN` to `WL` | 0.28-0.45 ns (code 0), 0.31-0.62 ns (code 7) | every corner, 0 and 85 C, 1.4 V | schematic (`make crossings`, bench `blk_rowdec`) |
 | Column slice: write pulls `BL` low; precharge | 0.12-0.30 ns; 0.42-0.97 ns | every crossing | schematic (`make crossings`, bench `blk_colio`) |
 | Bitline capacitance | 16.40 fF worst (ss); limit 20 fF | tt, ss, ff | extracted array, `signoff run signoff/array.toml` (row `bl_cap`) |
@@ -237,14 +237,14 @@ extracted array takes about 1.6 times as long; see open items).
 ### Aged cell (stretch)
 
 Read SNM with a 10 % threshold shift on the stressed pull-up and pull-down, at each die's own
-code, tt 27 C 1.4 V, 200 samples, schematic with mismatch: mean 201.2 mV, sigma 31.2 mV,
-**mean - 4 sigma 76.3 mV** (stretch row `snm_aged`, at least 30 mV, gates nothing; `signoff sim
-signoff/tacryn.toml snm_aged --corner tt --at vdd=1.4 --samples 200`). On the nominal die the
-stressed lobe falls from 247.4 to 202.7 mV while the other rises to 275.9 mV (`signoff sim
-signoff/tacryn.toml snm_aged --corner tt --at vdd=1.4`). The monitor is not aged in these runs
-(the die keeps the code of its fresh search). A later reset searches again on the replica, which
-rests, and so ages, in the state that the trials test; how well it tracks the aged cells is not
-measured.
+code, tt 27 C 1.4 V, 200 samples, schematic with mismatch: mean 201.2 mV, sigma 31.2 mV, **mean
+- 4 sigma 76.3 mV**, every die at code 0 (stretch row `snm_aged`, at least 30 mV, gates nothing;
+`signoff sim signoff/tacryn.toml snm_aged --corner tt --at vdd=1.4 --samples 200`). On the
+nominal die the stressed lobe falls from 247.4 to 202.7 mV while the other rises to 275.9 mV
+(`signoff sim signoff/tacryn.toml snm_aged --corner tt --at vdd=1.4`). The monitor is not aged
+in these runs (the die keeps the code of its fresh search). A later reset searches again on the
+replica, which rests, and so ages, in the state that the trials test; how well it tracks the
+aged cells is not measured.
 
 ### Areas
 
