@@ -8,14 +8,16 @@ monitor, so each die reads with as much wordline drive as its own cells tolerate
 applies on reads only, writes use the full wordline. Supply 1.4 to 1.95 V, 0 to 85 C, corners
 tt ss ff sf fs.
 
-This is the second cut. The cell is a dense beta-1 assist cell whose full-wordline read margin
+This is the third cut. The cell is a dense beta-1 assist cell whose full-wordline read margin
 falls short at the weakest read corner (sf 85 C, 1.4 V), so the calibration carries the margin
 there; every analog block is hand-written transistor SPICE; the search logic is SystemVerilog run
 inside ngspice through d_cosim; the 16 x 16 array with its replica column and dummy ring is drawn
-(gdstk), clean in Magic's and KLayout's DRC, matched in netgen, and the macro's benches simulate
-its extraction. Two faults are planted (a circuit slip, a layout slip). The real-number model,
-the logic's own bench and flow, and the datasheet are not built yet; they stand in
-`signoff/pending` with every other open item.
+(gdstk), clean in Magic's and KLayout's DRC, matched in netgen, and the access bench simulates
+its extraction. The search logic has its own self-checking bench, reset test and run through the
+kit's stock OpenROAD flow; a real-number SystemVerilog model of the macro takes its parameters
+from block simulations. Faults are planted in circuits, the layout and the logic. The user's
+guide is the datasheet, [`doc/datasheet.md`](doc/datasheet.md); open items stand in
+`signoff/pending`.
 
 ## Block diagram
 
@@ -103,7 +105,7 @@ row and a sigma row of 200 fixed-seed samples.
 |---|---|---|---|---|
 | `function_typical` | 0 bits | 0 bits; code 0 | tt 1.8 V 27 C | met |
 | `function_corners` | 0 bits | 0 bits at all 10 points; codes at 1.4 / 1.95 V: tt 1/0, ss 2/0, ff 0/1, sf 3/2, fs 0/0 | 5 corners x 1.4, 1.95 V | met |
-| `read_access` | <= 8 ns | 2.64 ns worst (ss); 1.96 tt, 1.55 ff, 1.90 sf, 2.00 fs | 1.4 V, 5 corners | met on the schematic array; the row names the extracted array: pending (R-6; 2.04 ns at tt on the extraction, a design run) |
+| `read_access` | <= 8 ns | extracted array: 2.04 ns at tt (`signoff sim signoff/tacryn.toml access --corner tt --at vdd=1.4`); CI run 2 on the schematic array: 2.64 ns worst (ss), 1.96 tt, 1.55 ff, 1.90 sf, 2.00 fs | 1.4 V, 5 corners | met (R-6: the access deck simulates the extraction, `tacryn_pex` on `sram_array_pex`) |
 | `read_current` | <= 450 uA | 152.0 uA | tt 1.8 V 27 C | met |
 | `search_code` | <= 1 step | 0 steps at all 10 points | 5 corners x 1.4, 1.95 V | met |
 | `search_clocks` | <= 64 clocks | 23 clocks at all 10 points | 5 corners x 1.4, 1.95 V | met |
@@ -115,7 +117,11 @@ row and a sigma row of 200 fixed-seed samples.
 | `snm_cal_*_m4s` (ten rows) | >= 50 mV | 77.4 mV worst (ff 85 C) to 182.6 mV; sf 85 C 88.7 mV: the table above | 5 corners x 0, 85 C, 1.4 V | met |
 | `snm_aged_m4s` (stretch) | >= 30 mV, gates nothing | 76.3 mV (mean 201.2, sigma 31.2), at each die's own code | tt 27 C 1.4 V | measured |
 | `model_access_error` | <= 15 % | not measured | 1.4 V, 5 corners | pending: no model yet |
-| `logic_bench`, `logic_reset`, `logic_routed`, `logic_setup_slack`, `logic_hold_slack` | 0, 0, 0, >= 0 ns, >= 0 ns | not measured | no corner (RTL, flow) | pending: bench and flow not built |
+| `logic_bench` | 0 failures | 0 failures in 228 searches (every flip threshold 0..8, clean and reset after each clock) | RTL in Icarus | met |
+| `logic_reset` | 0 outputs | 0 unknown of 6048 output bits checked | RTL in Icarus | met |
+| `logic_routed` | 0 violations | 0 (159 instances, 1255 um2 of cells) | stock OpenROAD flow, sky130hd | met |
+| `logic_setup_slack` | >= 0 ns | 12.919 ns (slow: ss 100 C 1.40 V; fast 15.101), 50 MHz, 5 % derate | flow corners slow, fast | met |
+| `logic_hold_slack` | >= 0 ns | 0.140 ns (fast: ff -40 C 1.95 V; slow 0.244) | flow corners slow, fast | met |
 
 The project's own rows (`signoff/parts/`, `signoff/array.toml`):
 
@@ -133,7 +139,14 @@ The project's own rows (`signoff/parts/`, `signoff/array.toml`):
 | `bl_cap` (array) | <= 20 fF | 16.40 fF worst (ss); 2220 devices and 52 ports matched in LVS, 0 DRC errors in Magic and KLayout | tt, ss, ff, extracted array | met |
 
 Planted faults, each a patch applied to a copy: `fault_circuit_1` (the UD1 and UD2 legs
-swapped, caught by `leg_step_min`) and `fault_layout` (one RWL via left out, caught by LVS).
+swapped, caught by `leg_step_min`), `fault_layout` (one RWL via left out, caught by LVS) and
+`fault_logic` (the search's final code taken from the answer register one clock stale, so an odd
+answer keeps the last code that flipped the replica; caught by `logic_bench` with 153 failures,
+`signoff sim signoff/tacryn.toml logic_bench` on a patched copy).
+
+The logic rows' figures: `signoff sim signoff/tacryn.toml logic_bench` (likewise `logic_reset`,
+`logic_flow`; the flow takes about a minute on two threads). The flow's routed netlist also runs
+both Icarus benches with the kit's cell models (`gate_failures = 0`, `gate_unknown_outputs = 0`).
 
 Runs that made these figures: CI run 2, `bash .ci/run` on a clean clone of commit 3c106fe on
 this 8-core machine (42 pytest tests passed; `signoff/array.toml` SIGNOFF PASS; the marches,
@@ -153,7 +166,7 @@ Icarus Verilog, Magic, netgen, KLayout and the sky130A kit under `$PDK_ROOT`). O
 imports (pytest, numpy, gdstk, matplotlib).
 
 The main job, the typical march (the whole macro searches for its code, then writes and reads
-checkerboard and inverse, every word read twice, 50 MHz, 1.8 V, 27 C, on the extracted array);
+checkerboard and inverse, every word read twice, 50 MHz, 1.8 V, 27 C, on the array typed as drawn);
 it prints `bit_errors` and the chosen `code` (about 25 minutes on one thread, 3.9 GB):
 
     make setup typical
@@ -165,7 +178,10 @@ The tests (the project's own pytest tests, then `signoff run` on `signoff/array.
 
 Other targets: `make rtl` (the search logic for d_cosim), `make netlists` (the generated array,
 top and macro benches), `make layout` (the drawn array, `build/layout/sram_array.gds`; prints the
-areas), `make layout-plots` (`doc/plots/*.png`), `make tables` (the sizing tables, about 10
+areas), `make layout-plots` (`doc/plots/*_layout.png`), `make datasheet-plots` (the datasheet's
+SNM plots, `doc/plots/plot_datasheet.py`, about 10 minutes with its 200-die run), `make logic`
+(the search logic's Icarus bench and reset test), `make flow` (the logic through the stock
+OpenROAD flow), `make tables` (the sizing tables, about 10
 minutes). Recorded runs outside CI: `make crossings` (doc/crossings.md), `make monitor_mc`
 (200 dies of the monitor at each corner and temperature, DR-4, R-10, R-11), `make tracking`
 (DR-3), `make snm_drift` (DR-5), `make dr7` (DR-7's planted deceptive read).
@@ -178,10 +194,13 @@ While designing, one bench at one corner:
   generators beside them).
 - `layout/array.py`: the drawn array (gdstk); `layout/array_bl.sp`: the array configuration's
   bitline bench; `layout/plot.py`: the layout pictures.
-- `rtl/tacryn_cal.sv`: the start-up search.
+- `rtl/tacryn_cal.sv`: the start-up search; `flow/tacryn_cal/`: its run through the stock
+  OpenROAD flow (sky130hd, 50 MHz, slow and fast corners, 5 % derate).
+- `model/`: the real-number SystemVerilog model of the macro and of its replica monitor.
 - `benches/`: plain ngspice decks, one for each transistor row, and block benches (`blk_*`);
   `benches/gen_macro.py` types out the full-macro decks; `search.py`, `dr2_pullup.py`,
-  `tracking.py`, `snm_drift.py` are command benches; `cal_trial.inc` and `cal_sar.inc` are the
+  `tracking.py`, `snm_drift.py` are command benches; `logic_bench.sv`, `logic_reset.sv`
+  (with `logic_run.sh`) are the search logic's self-checking bench and reset test; `cal_trial.inc` and `cal_sar.inc` are the
   monitor trial and the SAR order shared by `snm_cal` and `search`; `monitor_mc.py` sums up the
   monitor's Monte Carlo.
 - `tools/snm.py`: butterfly maximum-square SNM extractor; `tools/sizing/`: device tables
@@ -195,4 +214,5 @@ While designing, one bench at one corner:
   writes; `tests/faults/` the planted faults, each a patch applied to a copy).
 - `doc/design_review.rst`: the review table (DR-1 to DR-10, P-1, P-2, R-1 to R-14);
   `doc/failures.md`: every design failure, its cause and fix; `doc/crossings.md`: the corner
-  crossings; `doc/plots/`: the layout pictures (made by `make layout-plots`).
+  crossings; `doc/datasheet.md`: the user's guide with every figure and its run; `doc/plots/`:
+  the layout pictures (`make layout-plots`) and the datasheet's plots (`make datasheet-plots`).
