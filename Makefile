@@ -113,6 +113,26 @@ snm_drift: rtl layout
 	  -j 3 --out build/snm_drift > build/snm_drift.log 2>&1 || { cat build/snm_drift.log; exit 1; }
 	head -1 build/snm_drift.log
 
+# Records too long for CI, through the real-number model (MODEL_ONLY=1: the model bench's block
+# decks and the model in Icarus, no transistor access deck): the access time against supply,
+# 1.4 to 1.95 V at tt, and the chosen code at each corner at 1.4 V (each corner's temperature).
+# Writes the tables build/model_sweeps/supply.csv and .md, build/model_sweeps/corners.csv and
+# .md (about 1.5 minutes a point on one core). signoff sim exits non-zero on every point (no
+# access_error_pct without the transistor deck); model_sweeps.py fails if a point has no model
+# access time.
+MODEL_VDDS ?= 1.4,1.5,1.6,1.7,1.8,1.95
+MODEL_CORNERS ?= tt,ss,ff,sf,fs
+MODEL_JOBS ?= 2
+.PHONY: model-sweeps
+model-sweeps:
+	mkdir -p build/model_sweeps
+	-MODEL_ONLY=1 $(SIGNOFF) sim $(CONFIG) model --corner tt --at vdd=$(MODEL_VDDS) -j $(MODEL_JOBS) \
+	  --out build/model_sweeps/supply > build/model_sweeps/supply.log 2>&1
+	-MODEL_ONLY=1 $(SIGNOFF) sim $(CONFIG) model --corner $(MODEL_CORNERS) --at vdd=1.4 -j $(MODEL_JOBS) \
+	  --out build/model_sweeps/corners > build/model_sweeps/corners.log 2>&1
+	$(PYTHON) benches/model_sweeps.py build/model_sweeps/supply build/model_sweeps/supply.log
+	$(PYTHON) benches/model_sweeps.py build/model_sweeps/corners build/model_sweeps/corners.log
+
 # DR-7 test (not part of CI): a deliberate pull-up shift on one cell (tests/faults/, a patch applied
 # to a copy of the project under build/dr7/) makes a read flip that cell after its sense amplifier
 # has latched. The one-read march (benches/march_one_read.sp) must pass it and the two-read march

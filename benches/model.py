@@ -310,11 +310,18 @@ def sense(folder, header, netlist):
     return t_lo, tau, out
 
 
-def monitor(folder, header, netlist):
+def monitor(folder, header, netlist, vdd):
+    """The replica's flip level as an underdrive: it flips for any smaller one. The bisection
+    ends near 0 when the replica holds even at the full wordline (then no code flips it: 0),
+    and near its top when it flips at the deepest level searched (then every code flips it)."""
     rep_net = folder / "cells_replica.spice"
     rep_net.write_text(tracking.replica_netlist(netlist))
-    dv_rep, flips_full, flips_deep = tracking.replica_level(folder, header, rep_net)
-    return dv_rep, flips_full, flips_deep
+    dv_rep, cmp_full, cmp_deep = tracking.replica_level(folder, header, rep_net)
+    if cmp_full < vdd / 2:
+        dv_rep = 0.0
+    elif cmp_deep > vdd / 2:
+        dv_rep = 1e6
+    return dv_rep, cmp_full > vdd / 2, cmp_deep > vdd / 2
 
 
 # ---------------------------------------------------------------- (b) parameters
@@ -409,7 +416,7 @@ def main():
     timing = ctrl(folder, header, netlist)
     rowf, c_bl, array, caps = row(folder, header, netlist, vdd, timing["t_trip_sae_ns"])
     t_sa_lo, tau_sa, t_sa = sense(folder, header, netlist)
-    dv_flip, flips_full, flips_deep = monitor(folder, header, netlist)
+    dv_flip, flips_full, flips_deep = monitor(folder, header, netlist, vdd)
 
     p = {"corner": os.environ.get("SIGNOFF_CORNER", "?"), "vdd": vdd, "temp": os.environ.get("SIGNOFF_TEMP", "?"),
          "array": array, "t_clk_wlen": timing["t_clk_wlen_ns"], "t_trip_sae": timing["t_trip_sae_ns"],
@@ -439,6 +446,7 @@ def main():
     print(f"model_read_errors = {int(m['model_read_errors'])}")
     print(f"search_clocks = {int(m['model_cal_clocks'])}")
     print(f"dv_flip_mv = {dv_flip:.2f}")
+    print(f"replica_flips_full = {int(flips_full)}")
     for c in range(8):
         print(f"dv_code{c}_mv = {dv[c]:.2f}")
     print(f"i_read_ua = {i_read[code]:.3f}")

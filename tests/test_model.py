@@ -1,0 +1,120 @@
+"""Tests of the real-number model (model/tacryn_model.sv) and of benches/model.py's own code.
+
+The model runs in Icarus on a hand-written parameter file whose access time is known by hand;
+the parameter and table code of benches/model.py reads known values, and fails on garbled ones.
+A missing iverilog or vvp fails the test.
+"""
+import math
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import model as bench          # noqa: E402
+import model_sweeps            # noqa: E402
+
+DV = [0.0, 40.0, 76.0, 110.0, 142.0, 172.0, 201.0, 229.0]
+
+
+def params(dv_flip, i_read=60.0, t_rwl_trip=(0.2,) * 8):
+    p = {"corner": "tt", "vdd": 1.4, "temp": 27, "array": "sram_array", "t_clk_wlen": 0.4,
+         "t_trip_sae": 0.3, "c_bl": 12.0, "t_sa_lo": 0.7, "tau_sa": 0.03, "dv_flip": dv_flip,
+         "dv": DV, "i_read": [i_read - 2 * c for c in range(8)], "t_wlen_wl": [0.3] * 8,
+         "t_wlen_rwl": [0.25 + 0.01 * c for c in range(8)], "t_rwl_trip": list(t_rwl_trip)}
+    return p
+
+
+def run_model(tmp_path, p):
+    for tool in ("iverilog", "vvp"):
+        assert shutil.which(tool), f"{tool} is not installed: the model cannot be tested"
+    bench.write_params(tmp_path / "tacryn_model_params.svh", p)
+    return bench.run_model(tmp_path)
+
+
+def expected_access(p, code):
+    t_wl = p["t_clk_wlen"] + p["t_wlen_wl"][code]
+    t_sae = p["t_clk_wlen"] + p["t_wlen_rwl"][code] + p["t_rwl_trip"][code] + p["t_trip_sae"]
+    split = min(1000 * p["i_read"][code] * (t_sae - t_wl) / p["c_bl"], 1400.0)
+    return t_sae + p["t_sa_lo"] - p["tau_sa"] * math.log(min(split, 1000.0) / 100.0), split
+
+
+@pytest.mark.parametrize("dv_flip, code", [(0.0, 0), (60.0, 2), (150.0, 5), (300.0, 7)])
+def test_model_code_and_access(tmp_path, dv_flip, code):
+    p = params(dv_flip)
+    m = run_model(tmp_path, p)
+    assert int(m["model_code"]) == code
+    assert int(m["model_cal_ok"]) == (0 if dv_flip > DV[7] else 1)
+    assert int(m["model_read_errors"]) == 0
+    want, _ = expected_access(p, code)
+    assert m["model_access_ns"] == pytest.approx(want, abs=2e-3)
+    assert m["model_wl_high_v"] == pytest.approx(1.4 - DV[code] / 1000, abs=1e-4)
+
+
+def test_model_small_split_reads_x(tmp_path):
+    # 1 uA for a short bitline time: a split far below the sense amplifier's 50 mV
+    p = params(60.0, i_read=20.0, t_rwl_trip=(0.01,) * 8)
+    p["i_read"] = [0.5] * 8
+    m = run_model(tmp_path, p)
+    assert m["model_split_mv"] < 50
+    assert int(m["model_read_errors"]) > 0
+
+
+def test_model_garbled_params_fail(tmp_path):
+    (tmp_path / "tacryn_model_params.svh").write_text("localparam real P_VDD = ;\n")
+    with pytest.raises(SystemExit):
+        bench.run_model(tmp_path)
+
+
+def test_spice_values():
+    assert bench.spice_value("1.5f") == pytest.approx(1.5e-15)
+    assert bench.spice_value("2meg") == pytest.approx(2e6)
+    assert bench.spice_value("3e-15") == pytest.approx(3e-15)
+    assert bench.spice_value("4m") == pytest.approx(4e-3)
+    with pytest.raises(SystemExit):
+        bench.spice_value("fast")
+
+
+def test_array_caps_sums_both_ends():
+    text = """.subckt sram_array_pex BL0 BLB0 WL0 RWL RBL VDD VSS
+C1 BL0 VSS 1f
+C2 VSS bl0 0.5f
+C3 RBL WL0 2f
+X1 BL0 BLB0 WL0 VDD VSS sram_cell6t
+.ends
+.subckt other BL0 VSS
+C9 BL0 VSS 100f
+.ends
+"""
+    name, caps = bench.array_caps(text)
+    assert name == "sram_array_pex"
+    assert caps["bl0"] == pytest.approx(1.5e-15)
+    assert caps["rbl"] == pytest.approx(2e-15) and caps["wl0"] == pytest.approx(2e-15)
+    assert caps["blb0"] == 0
+    with pytest.raises(SystemExit):
+        bench.array_caps(".subckt nothing A\n.ends\n")
+
+
+def test_sweep_table(tmp_path):
+    log = tmp_path / "a.log"
+    log.write_text("model tt vdd=1.4: model_access_ns=1.87, code=1, cal_ok=1\n"
+                   "model tt vdd=1.5: model_access_ns=1.62, code=2, cal_ok=1\n")
+    stem = tmp_path / "out" / "supply"
+    sys.argv = ["model_sweeps.py", str(stem), str(log)]
+    model_sweeps.main()
+    rows = stem.with_suffix(".csv").read_text().splitlines()
+    assert rows[1].startswith("tt,vdd=1.4,1.87,1,1") and rows[2].startswith("tt,vdd=1.5,1.62,2,1")
+    bad = tmp_path / "b.log"
+    bad.write_text("model ss vdd=1.4: the command of bench model exited with 1: model: row.sp failed\n")
+    sys.argv = ["model_sweeps.py", str(stem), str(bad)]
+    with pytest.raises(SystemExit):
+        model_sweeps.main()
+    empty = tmp_path / "c.log"
+    empty.write_text("nothing here\n")
+    sys.argv = ["model_sweeps.py", str(stem), str(empty)]
+    with pytest.raises(SystemExit):
+        model_sweeps.main()
