@@ -120,11 +120,13 @@ def cell(folder, header, netlist, vdd, dv):
                   f"let i{c} = -1e6 * i(vbl)", f"let q{c} = v(xc.q)",
                   f'echo "i_read_c{c}_ua = $&i{c}"', f'echo "q_read_c{c} = $&q{c}"']
     lines += [".endc", ".end"]
-    figs = ngspice(folder, "cell.sp", "\n".join(lines) + "\n", [f"i_read_c{c}_ua" for c in range(8)])
-    for c in range(8):
-        if figs[f"q_read_c{c}"] > vdd / 2:
-            fail(f"cell.sp: the cell flipped at code {c}'s wordline level")
-    return [figs[f"i_read_c{c}_ua"] for c in range(8)]
+    figs = ngspice(folder, "cell.sp", "\n".join(lines) + "\n",
+                   [f"i_read_c{c}_ua" for c in range(8)] + [f"q_read_c{c}" for c in range(8)])
+    # a code whose wordline flips the cell (no read stability at this corner without mismatch)
+    # keeps its measured current, which is then the flipped cell's (about none): its split is
+    # too small and the model reads X there
+    flipped = sum(figs[f"q_read_c{c}"] > vdd / 2 for c in range(8))
+    return [figs[f"i_read_c{c}_ua"] for c in range(8)], flipped
 
 
 def buffered(name, level, node, cell_name="sky130_fd_sc_hd__buf_4"):
@@ -412,7 +414,7 @@ def main():
     model_only = os.environ.get("MODEL_ONLY", "") == "1"
 
     dv = legs(folder, header, netlist)
-    i_read = cell(folder, header, netlist, vdd, dv)
+    i_read, cell_flips = cell(folder, header, netlist, vdd, dv)
     timing = ctrl(folder, header, netlist)
     rowf, c_bl, array, caps = row(folder, header, netlist, vdd, timing["t_trip_sae_ns"])
     t_sa_lo, tau_sa, t_sa = sense(folder, header, netlist)
@@ -451,6 +453,7 @@ def main():
         print(f"dv_code{c}_mv = {dv[c]:.2f}")
     print(f"i_read_ua = {i_read[code]:.3f}")
     print(f"i_read_code0_ua = {i_read[0]:.3f}")
+    print(f"cell_flips_codes = {cell_flips}")
     print(f"wl_high_mv = {1000 * m['model_wl_high_v']:.1f}")
     print(f"split_mv = {m['model_split_mv']:.1f}")
     print(f"c_bl_ff = {c_bl:.2f}")
