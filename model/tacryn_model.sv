@@ -20,7 +20,7 @@
 //   t_SAE        = T_CLK_WLEN + t_wlen_rwl(code) + t_rwl_trip(code) + T_TRIP_SAE
 //   split        = min(I_read(code) (t_SAE - t_WL) / C_BL, VDD)   (uA ns / fF = V)
 //   t_SA         = T_SA_LO - TAU_SA ln(min(split, SA_HI) / SA_LO)  (regeneration from the split;
-//                  beyond SA_HI the low input's device is off and the split buys no more)
+//                  held beyond SA_HI, the largest split simulated)
 //   t_Q          = t_SAE + t_SA
 //   t_access     = t_Q (CLK edge to the last Q bit valid; every bit sees the same path)
 // A split below SA_MIN_MV is a read that the sense amplifier can not trust: Q goes to X.
