@@ -16,9 +16,9 @@ on one ngspice thread each, and
                 precharge device and trip inverters (copied as loads). The array's loads are
                 its cells (row 0's 16 and its dummy, column 0's 16, the replica column's 16
                 halves, RWL's 4 dummies), column 0's sram_colio and sram_sa, and, when the
-                listed array is extracted, its capacitors on BL0, BLB0, WL0, RWL and RBL. (The
-                whole array in this deck held 3.7 GB and took 5.5 min a code at tt 1.4 V; this
-                one takes seconds and gave the same delays within 3 %.)
+                listed array is extracted, its capacitors on BL0, BLB0, WL0, RWL and RBL. These
+                cells carry the loads of the whole array (whose 2,000 devices would hold about
+                3.7 GB a run) with the same delays within 3 % at tt 1.4 V.
       cbl       the same row deck with no wordline: 5 uA for 2 ns out of a precharged bitline
                 gives its capacitance
       sa        the deck of benches/blk_sa.sp at 100 and 1000 mV of split: SAE to Q
