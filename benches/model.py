@@ -379,6 +379,8 @@ def access_deck(folder, header, netlist):
         m = re.match(r"\s*\.include\s+\.\./(\S+)", line, re.I)
         if m:
             path = ROOT / m.group(1)
+            if not path.is_file():
+                fail(f"the access deck includes {m.group(1)}, which is missing")
             defined = subckts(path.read_text())
             if defined and defined <= listed:
                 continue                      # a listed cell: the bench's netlist has it
