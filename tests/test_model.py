@@ -118,3 +118,20 @@ def test_sweep_table(tmp_path):
     sys.argv = ["model_sweeps.py", str(stem), str(empty)]
     with pytest.raises(SystemExit):
         model_sweeps.main()
+
+
+def test_access_deck_takes_listed_cells(tmp_path):
+    listed = ["sram_ctrl", "sram_rowdec", "sram_wlleg", "sram_wldrv", "sram_array", "sram_cell6t",
+              "sram_half6t", "sram_colio", "sram_sa", "sram_monitor", "sram_moncmp", "tacryn_cal_cosim"]
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(f".subckt {n} A\n.ends {n}\n" for n in listed))
+    text, top = bench.access_deck(tmp_path, "header.spice", str(netlist))
+    includes = re.findall(r"^\.include (\S+)", text, re.M)
+    assert includes == ["header.spice", str(netlist), str(ROOT / "cells/tacryn.sp")]
+    assert top == ROOT / "cells/tacryn.sp"
+    assert "./cal_rtl.vvp" in text and "$ROOT" not in text
+    assert "t_access_ns" in text
+    # a block of the access deck that the bench does not list must fail, not run as a schematic
+    netlist.write_text("".join(f".subckt {n} A\n.ends {n}\n" for n in listed if n != "sram_sa"))
+    with pytest.raises(SystemExit):
+        bench.access_deck(tmp_path, "header.spice", str(netlist))
