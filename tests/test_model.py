@@ -121,14 +121,14 @@ def test_sweep_table(tmp_path):
 
 
 def test_access_deck_takes_listed_cells(tmp_path):
-    listed = ["sram_ctrl", "sram_rowdec", "sram_wlleg", "sram_wldrv", "sram_array", "sram_cell6t",
+    listed = ["sram_ctrl", "sram_rowdec", "sram_wlleg", "sram_wldrv", "sram_array_pex", "sram_cell6t",
               "sram_half6t", "sram_colio", "sram_sa", "sram_monitor", "sram_moncmp", "tacryn_cal_cosim"]
     netlist = tmp_path / "cells.spice"
     netlist.write_text("".join(f".subckt {n} A\n.ends {n}\n" for n in listed))
     text, top = bench.access_deck(tmp_path, "header.spice", str(netlist))
     includes = re.findall(r"^\.include (\S+)", text, re.M)
-    assert includes == ["header.spice", str(netlist), str(ROOT / "cells/tacryn.sp")]
-    assert top == ROOT / "cells/tacryn.sp"
+    assert includes == ["header.spice", str(netlist), str(ROOT / "cells/tacryn_pex.sp")]
+    assert top == ROOT / "cells/tacryn_pex.sp"
     assert "./cal_rtl.vvp" in text and "$ROOT" not in text
     assert "t_access_ns" in text
     # a block of the access deck that the bench does not list must fail, not run as a schematic
