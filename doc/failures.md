@@ -290,3 +290,21 @@ Runs are `signoff sim signoff/tacryn.toml BENCH --corner C --at vdd=V [--at temp
 - **The first per-corner slack script used commands this OpenROAD lacks** (`sta::find_corner`,
   `report_worst_slack -corner`). Fix: `report_checks -corner C -path_delay max|min -format
   summary` (`flow/tacryn_cal/slack.tcl`).
+
+## real-number model and its bench
+
+- **Control deck: every measure failed** and `benches/model.py` exited 1 (`signoff sim
+  signoff/tacryn.toml model --corner tt --at vdd=1.4`). Cause: the deck's `.save` left out
+  `v(vddb)`, which its measures read. Fix: saved.
+- **Row deck on the whole array: 5.5 minutes and 3.7 GB a code** (8 codes would take 45 minutes).
+  Fix: a reduced read path with the array's loads as cells (row 0's and column 0's cells, the
+  replica column, column 0's slice and sense amplifier, and the extraction's capacitance on
+  BL0, BLB0, WL0, RWL and RBL when the array is extracted): the same delays within 3 % at code 4,
+  tt (WLEN to WL 0.328 against 0.339 ns, WLEN to RWL 0.303 against 0.306, RWL to TRIP 0.199
+  against 0.201), in 5.6 s.
+- **The model's code one step high where the replica never flips** (ff and fs 1.4 V, tt from
+  1.6 V): the flip-level bisection ended at its 0.05 mV floor, so FLIP_T came out 1 against the
+  transistor search's 0. Fix: a replica that holds at the full wordline has flip level 0; one
+  that flips at the deepest level searched flips at every code.
+- **A false "no `.param split` line" error:** the check compared the deck before and after its
+  rewrite, and at the deck's own 0.1 V nothing changed. Fix: the check looks for the line.
