@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/tacryn.toml
 
-.PHONY: all setup rtl netlists layout layout-plots datasheet-plots tables test signoff signoff-array check march typical crossings logic flow clean
+.PHONY: all setup rtl netlists layout layout-plots datasheet-plots model-sweeps model-plots tables test signoff signoff-array check march typical crossings logic flow clean
 
 all: rtl netlists layout
 
@@ -157,6 +157,10 @@ model-sweeps:
 	  --out build/model_sweeps/corners > build/model_sweeps/corners.log 2>&1
 	$(PYTHON) benches/model_sweeps.py build/model_sweeps/supply build/model_sweeps/supply.log
 	$(PYTHON) benches/model_sweeps.py build/model_sweeps/corners build/model_sweeps/corners.log
+
+# The datasheet's plot of the model's access time against supply, from the tables of model-sweeps.
+model-plots:
+	$(PYTHON) doc/plots/plot_model.py
 
 # DR-7 test (not part of CI): a deliberate pull-up shift on one cell (tests/faults/, a patch applied
 # to a copy of the project under build/dr7/) makes a read flip that cell after its sense amplifier

@@ -1,0 +1,56 @@
+#!/usr/bin/env python3
+"""plot_model: the datasheet's plot of the real-number model's access time against supply.
+
+Reads build/model_sweeps/supply.csv, which `make model-sweeps` writes (the bench model with
+MODEL_ONLY=1 at tt 27 C, one point a supply: block runs, then the model in Icarus), and writes
+doc/plots/model_access_supply.png (generated; run `make model-sweeps model-plots` to remake it).
+It exits non-zero when the table is missing or a point lacks its access time or code.
+"""
+import csv
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[2]
+TABLE = ROOT / "build/model_sweeps/supply.csv"
+OUT = ROOT / "doc/plots/model_access_supply.png"
+
+
+def main():
+    if not TABLE.is_file():
+        sys.exit(f"plot_model: {TABLE} is missing: run make model-sweeps")
+    vdd, t_access, code = [], [], []
+    for row in csv.DictReader(TABLE.open()):
+        m = re.search(r"vdd=([\d.]+)", row["conditions"])
+        if not m or not row["model_access_ns"] or not row["code"]:
+            sys.exit(f"plot_model: a point of {TABLE} lacks its supply, access time or code: {row}")
+        vdd.append(float(m.group(1)))
+        t_access.append(float(row["model_access_ns"]))
+        code.append(int(float(row["code"])))
+    if len(vdd) < 2:
+        sys.exit(f"plot_model: {TABLE} holds {len(vdd)} point(s)")
+    order = sorted(range(len(vdd)), key=vdd.__getitem__)
+    vdd = [vdd[i] for i in order]
+    t_access = [t_access[i] for i in order]
+    code = [code[i] for i in order]
+
+    fig, ax = plt.subplots(figsize=(6, 3.6), dpi=100)
+    ax.plot(vdd, t_access, "o-", color="tab:blue")
+    for v, t, c in zip(vdd, t_access, code):
+        ax.annotate(f"code {c}", (v, t), textcoords="offset points", xytext=(4, 6), fontsize=8)
+    ax.set_xlabel("VDD (V)")
+    ax.set_ylabel("read access (ns)")
+    ax.set_title("Access time against supply, tt 27 C, real-number model", fontsize=10)
+    ax.set_ylim(0, max(t_access) * 1.2)
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(OUT)
+    print(f"wrote {OUT.relative_to(ROOT)}: " + ", ".join(f"{v} V {t:.3f} ns" for v, t in zip(vdd, t_access)))
+
+
+if __name__ == "__main__":
+    main()

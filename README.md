@@ -116,7 +116,7 @@ row and a sigma row of 200 fixed-seed samples.
 | `write_trip_fs_m4s` | >= 150 mV | 276.2 mV (mean 421.1, sigma 36.2) | fs 0 C 1.4 V | met |
 | `snm_cal_*_m4s` (ten rows) | >= 50 mV | 77.4 mV worst (ff 85 C) to 182.6 mV; sf 85 C 88.7 mV: the table above | 5 corners x 0, 85 C, 1.4 V | met |
 | `snm_aged_m4s` (stretch) | >= 30 mV, gates nothing | 76.3 mV (mean 201.2, sigma 31.2), at each die's own code | tt 27 C 1.4 V | measured |
-| `model_access_error` | <= 15 % | not measured | 1.4 V, 5 corners | pending: no model yet |
+| `model_access_error` | <= 15 % | extracted array: 4.7 % tt (model 1.945 / transistors 2.0406 ns), 5.2 % ss (2.601 / 2.7435); schematic array, before the switch to the extraction: ff 3.3 %, sf 4.5 %, fs 4.3 % (`signoff sim signoff/tacryn.toml model --corner C --at vdd=1.4`) | 1.4 V, 5 corners | met |
 | `logic_bench` | 0 failures | 0 failures in 228 searches (every flip threshold 0..8, clean and reset after each clock) | RTL in Icarus | met |
 | `logic_reset` | 0 outputs | 0 unknown of 6048 output bits checked | RTL in Icarus | met |
 | `logic_routed` | 0 violations | 0 (159 instances, 1255 um2 of cells) | stock OpenROAD flow, sky130hd | met |
@@ -140,7 +140,9 @@ The project's own rows (`signoff/parts/`, `signoff/array.toml`):
 
 Planted faults, each a patch applied to a copy: `fault_circuit_1` (the UD1 and UD2 legs
 swapped, caught by `leg_step_min`), `fault_layout` (one RWL via left out, caught by LVS) and
-`fault_logic` (the search's final code taken from the answer register one clock stale, so an odd
+`fault_circuit_model` (the leg unit's NMOS drawn twice as wide in a copy of `sram_wldrv`: dV(1)
+moves from 39.3 to 57.8 mV in the model at tt and its access from 1.870 to 1.889 ns; caught by
+`leg_step_max`, 57-170 mV against 45 at every corner), `fault_logic` (the search's final code taken from the answer register one clock stale, so an odd
 answer keeps the last code that flipped the replica; caught by `logic_bench` with 153 failures,
 `signoff sim signoff/tacryn.toml logic_bench` on a patched copy).
 
