@@ -204,7 +204,7 @@ the schematic periphery.
 |---|---|---|---|---|---|
 | Access, extracted array (ns) | **2.74** | 2.04 | see the README | see the README | see the README |
 | Access, schematic array typed as drawn (ns), CI run 2 | 2.64 | 1.96 | 1.55 | 1.90 | 2.00 |
-| Model (ns), parameters from block runs with the extraction's loads | 2.601 | 1.945 | | | |
+| Model (ns), parameters from block runs with the extraction's loads | 2.601 | 1.945 | 1.554 | 1.885 | 1.989 |
 
 Runs: extracted, `signoff sim signoff/tacryn.toml access --corner tt --at vdd=1.4` (2.04 ns) and
 the transistor deck of `signoff sim signoff/tacryn.toml model --corner tt,ss --at vdd=1.4`
@@ -215,7 +215,10 @@ at tt in the model's run, 12.3 fF typed as drawn).
 ![Access time against supply, model](plots/model_access_supply.png)
 
 *Access time against supply at tt 27 C, and the code the search picks, from the real-number
-model (block runs at each supply, then the model in Icarus): `make model-sweeps model-plots`.*
+model (block runs at each supply with the extraction's loads, then the model in Icarus):
+`make model-sweeps model-plots`. 1.945, 1.618, 1.385, 1.219, 1.094 and 0.960 ns at 1.4, 1.5,
+1.6, 1.7, 1.8 and 1.95 V; the search picks code 1 up to 1.5 V and code 0 from 1.6 V. The model
+row of the table above is the same target's corner sweep at 1.4 V.*
 
 ### Real-number model
 
