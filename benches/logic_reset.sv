@@ -28,13 +28,7 @@ module logic_reset;
   tacryn_cal dut (.clk(clk), .rst_n(rst_n), .cmp(cmp), .en(en), .wr0(wr0), .trial(trial),
                   .strobe(strobe), .code(code), .cal_done(cal_done), .cal_ok(cal_ok));
 
-  genvar g;
-  generate
-    for (g = 0; g <= 8; g = g + 1) begin : mon
-      tacryn_monitor_model #(.FLIP_T(g)) m (.en(en), .wr0(wr0), .trial(trial), .strobe(strobe),
-                                            .code(code), .cmp(cmps[g]));
-    end
-  endgenerate
+  logic_monitors mons (.en(en), .wr0(wr0), .trial(trial), .strobe(strobe), .code(code), .cmp(cmps));
 
   integer unknown = 0, checks = 0, round;
   integer seed = 20261225;

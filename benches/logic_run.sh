@@ -24,7 +24,7 @@ else
   design=(-DFUNCTIONAL -DUNIT_DELAY=#1 "-P$bench.SAMPLE_NS=9" "$cells/primitives.v" "$cells/sky130_fd_sc_hd.v" "$netlist")
 fi
 iverilog -g2012 -o "$work/$bench.vvp" "${design[@]}" "$root/model/tacryn_monitor_model.sv" \
-  "$root/benches/$bench.sv" > "$work/compile.log" 2>&1 \
+  "$root/benches/logic_monitors.sv" "$root/benches/$bench.sv" > "$work/compile.log" 2>&1 \
   || { cat "$work/compile.log" >&2; echo "$bench: compile failed" >&2; exit 1; }
 vvp -n "$work/$bench.vvp" > "$work/$bench.log" 2>&1 \
   || { cat "$work/$bench.log"; echo "$bench: vvp failed" >&2; exit 1; }
