@@ -189,8 +189,8 @@ clone, whose run and commit the README names. A result marked **open** is listed
        whose layout key makes signoff simulate Magic's capacitance extraction; the marches keep
        the array typed as drawn (with the extraction a march took about 1.6 times as long)
      - ``access`` at every corner, 1.4 V (``signoff/parts/macro.toml``)
-     - 2.04 ns at tt 1.4 V on the extraction (``signoff sim signoff/tacryn.toml access --corner
-       tt --at vdd=1.4``, 6.4 min on one thread); every corner in CI (README)
+     - met: 2.74 ns worst (ss), 2.04 tt, 1.61 ff, 1.97 sf, 2.08 fs on the extraction (CI run 3,
+       README); the model bench compares the model with the same extracted deck (5.19 % worst)
    * - R-7 the SNM extractor under-reads a skewed lobe
      - a butterfly whose metastable crossing lies off Q = QB
      - medium

@@ -97,15 +97,16 @@ there), and at ff at code 0 or 1. The searches at 0 C are more cautious than tho
 ### Every locked row
 
 Each locked row with its limit and this cut's figure, on schematic transistors (junction areas;
-the array typed as drawn, with its dummy ring and no estimated wire loads; the drawn array's
-extraction is checked in `signoff/array.toml`). Mean - 4 sigma is the goal `ROW_m4s` of a mean
+the array typed as drawn, with its dummy ring and no estimated wire loads), except `read_access`
+and the transistor side of `model_access_error`, which simulate the drawn array's extraction
+(checked in `signoff/array.toml`). Mean - 4 sigma is the goal `ROW_m4s` of a mean
 row and a sigma row of 200 fixed-seed samples.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
 | `function_typical` | 0 bits | 0 bits; code 0 | tt 1.8 V 27 C | met |
 | `function_corners` | 0 bits | 0 bits at all 10 points; codes at 1.4 / 1.95 V: tt 1/0, ss 2/0, ff 0/1, sf 3/2, fs 0/0 | 5 corners x 1.4, 1.95 V | met |
-| `read_access` | <= 8 ns | extracted array: 2.04 ns at tt (`signoff sim signoff/tacryn.toml access --corner tt --at vdd=1.4`); CI run 2 on the schematic array: 2.64 ns worst (ss), 1.96 tt, 1.55 ff, 1.90 sf, 2.00 fs | 1.4 V, 5 corners | met (R-6: the access deck simulates the extraction, `tacryn_pex` on `sram_array_pex`) |
+| `read_access` | <= 8 ns | extracted array: 2.74 ns worst (ss); 2.04 tt, 1.61 ff, 1.97 sf, 2.08 fs | 1.4 V, 5 corners | met (R-6: the access deck simulates the extraction, `tacryn_pex` on `sram_array_pex`) |
 | `read_current` | <= 450 uA | 152.0 uA | tt 1.8 V 27 C | met |
 | `search_code` | <= 1 step | 0 steps at all 10 points | 5 corners x 1.4, 1.95 V | met |
 | `search_clocks` | <= 64 clocks | 23 clocks at all 10 points | 5 corners x 1.4, 1.95 V | met |
@@ -116,7 +117,7 @@ row and a sigma row of 200 fixed-seed samples.
 | `write_trip_fs_m4s` | >= 150 mV | 276.2 mV (mean 421.1, sigma 36.2) | fs 0 C 1.4 V | met |
 | `snm_cal_*_m4s` (ten rows) | >= 50 mV | 77.4 mV worst (ff 85 C) to 182.6 mV; sf 85 C 88.7 mV: the table above | 5 corners x 0, 85 C, 1.4 V | met |
 | `snm_aged_m4s` (stretch) | >= 30 mV, gates nothing | 76.3 mV (mean 201.2, sigma 31.2), at each die's own code | tt 27 C 1.4 V | measured |
-| `model_access_error` | <= 15 % | extracted array: 4.7 % tt (model 1.945 / transistors 2.0406 ns), 5.2 % ss (2.601 / 2.7435); schematic array, before the switch to the extraction: ff 3.3 %, sf 4.5 %, fs 4.3 % (`signoff sim signoff/tacryn.toml model --corner C --at vdd=1.4`) | 1.4 V, 5 corners | met |
+| `model_access_error` | <= 15 % | 5.19 % worst (ss: model 2.601 / transistors 2.7435 ns); tt 4.69 (1.945 / 2.0406), ff 3.20 (1.554 / 1.6053), sf 4.48 (1.885 / 1.9733), fs 4.59 (1.989 / 2.0846); transistors on the extracted array | 1.4 V, 5 corners | met |
 | `logic_bench` | 0 failures | 0 failures in 228 searches (every flip threshold 0..8, clean and reset after each clock) | RTL in Icarus | met |
 | `logic_reset` | 0 outputs | 0 unknown of 6048 output bits checked | RTL in Icarus | met |
 | `logic_routed` | 0 violations | 0 (159 instances, 1255 um2 of cells) | stock OpenROAD flow, sky130hd | met |
@@ -133,9 +134,9 @@ The project's own rows (`signoff/parts/`, `signoff/array.toml`):
 | `leg_step_min` (R-11) | >= 10 mV | 27.0 mV worst | 5 corners x 1.4, 1.95 V | met |
 | `leg_step_max` (R-11) | <= 45 mV | 43.1 mV worst (ff) | 5 corners x 1.4 V | met |
 | `aged_lobe_loss` (R-12) | >= 5 mV | 44.7 mV (247.4 -> 202.7 mV; the other lobe rises to 275.9) | tt 1.4 V, no mismatch | met |
-| `dr1_read_wl_headroom` | >= 0 mV | CI run 2 had not reached it when this was written; design runs: 25.1 mV at sf 85 C with the present legs, 8.0 mV at tt with the first leg design (`wl_levels --corner sf --at vdd=1.4`) | tt, sf 85 C, 1.4 V, code 7 | met in the design runs |
-| `dr1_write_wl_min` | >= 95 % | as above: 99.96 % at sf 85 C (present legs), 99.97 % at tt (first legs) | tt, sf 85 C, 1.4 V, code 7 | met in the design runs |
-| `dr8_first_access` | 0 errors | CI run 2 had not reached it when this was written; 0 errors at tt, ss, ff in design runs with the first leg design (`first_access --corner tt,ss,ff`) | tt 1.8 V, ss 1.4 V 0 C, ff 1.95 V 85 C | met in the design runs |
+| `dr1_read_wl_headroom` | >= 0 mV | 18.86 mV (tt), 20.01 mV (sf 85 C) | tt, sf 85 C, 1.4 V, code 7 | met |
+| `dr1_write_wl_min` | >= 95 % | 99.964 % (sf 85 C), 99.972 % (tt) | tt, sf 85 C, 1.4 V, code 7 | met |
+| `dr8_first_access` | 0 errors | 0 errors at all three points | tt 1.8 V, ss 1.4 V 0 C, ff 1.95 V 85 C | met |
 | `bl_cap` (array) | <= 20 fF | 16.40 fF worst (ss); 2220 devices and 52 ports matched in LVS, 0 DRC errors in Magic and KLayout | tt, ss, ff, extracted array | met |
 
 Planted faults, each a patch applied to a copy: `fault_circuit_1` (the UD1 and UD2 legs
@@ -150,15 +151,22 @@ The logic rows' figures: `signoff sim signoff/tacryn.toml logic_bench` (likewise
 `logic_flow`; the flow takes about a minute on two threads). The flow's routed netlist also runs
 both Icarus benches with the kit's cell models (`gate_failures = 0`, `gate_unknown_outputs = 0`).
 
-Runs that made these figures: CI run 2, `bash .ci/run` on a clean clone of commit 3c106fe on
-this 8-core machine (42 pytest tests passed; `signoff/array.toml` SIGNOFF PASS; the marches,
-accesses, read current and DR-1/DR-8 rows of `signoff/tacryn.toml` as listed); the other rows
-by `signoff sim signoff/tacryn.toml write_trip search snm_aged blk_moncmp dr2_pullup
-blk_wldrv_levels` (each row's own corners and samples) on the same netlists, and the SNM table
-above. CI run 2 started at 14:29 and had run 89 minutes when this was written (the eleven marches, five at a time, about 28 minutes each, then the rest); its end is after this commit, so its whole time and verdict are in the closing note, not here. Estimate from the measured unit times: about 100 minutes on 8 cores (listed as `ci_time`).
+Runs that made these figures: CI run 3, `CI=true HOME= bash .ci/run` on a clean clone of commit
+e838f78 on this 8-core machine, 6642 s (54 pytest tests passed; `signoff run
+signoff/array.toml`: SIGNOFF PASS; `signoff run signoff/tacryn.toml -j 5`: SIGNOFF PASS, 36 of
+36 rows, 15 of 15 goals, 3 of 3 planted faults caught). Every figure of these tables is from it,
+and the SNM table above is the same run's; CI run 2 (commit 3c106fe) gave the same figures for
+every row that both ran, and its access times on the schematic array (2.64 ns worst, ss) are
+0.06-0.10 ns below the extracted ones. The commits after e838f78 change the README, `doc/`, the
+model's plot script and the logic benches' shared monitor module (`benches/logic_monitors.sv`;
+rerun by `make logic` and `signoff sim signoff/tacryn.toml logic_bench` (likewise `logic_reset`,
+`logic_flow`) with the same figures, and the planted logic fault still gives 153 failures).
 
-Only `SIGNOFF PASS` from `signoff run` is signed off; this cut ends `SIGNOFF OPEN`, with the open
-items in `signoff/pending`.
+Only `SIGNOFF PASS` from `signoff run` is signed off. Both configurations end `SIGNOFF PASS` in
+CI run 3; the project's own open items (design-review tests that fail, budgets of the plan) stand
+in `signoff/pending`. `signoff run signoff/array.toml --release`: SIGNOFF PASS (76 s). A release
+run of `signoff/tacryn.toml` runs every check (it refuses `--only`), as long as CI; it was not
+run in this cut.
 
 ## Commands on a fresh machine
 

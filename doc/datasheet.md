@@ -110,7 +110,7 @@ own monitor searches at 0 and 85 C (the RTL's trial order on the monitor's trans
 cell is read at the smaller of the two codes ("calibrated") and at code 0, the full wordline
 ("code 0"). The SNM is one fixed lobe of the butterfly (`tools/snm.py`). Schematic transistors
 with mismatch. Run: `signoff sim signoff/tacryn.toml snm_cal --corner C --at vdd=1.4 --at temp=T
---samples 200` at each point (`make monitor_mc` runs all ten); CI run 2 gave the same
+--samples 200` at each point (`make monitor_mc` runs all ten); CI runs 2 and 3 gave the same
 calibrated figures (rows `snm_cal_*`, limit mean - 4 sigma >= 50 mV).
 
 | Corner, temperature | Code 0: mean / sigma / mean - 4 sigma (mV) | Calibrated: mean / sigma / mean - 4 sigma (mV) | Codes read (dies at each code) |
@@ -202,15 +202,15 @@ the schematic periphery.
 
 | Corner | ss 0 C | tt 27 C | ff 85 C | sf 85 C | fs 0 C |
 |---|---|---|---|---|---|
-| Access, extracted array (ns) | **2.74** | 2.04 | see the README | see the README | see the README |
+| Access, extracted array (ns), CI run 3 | **2.74** | 2.04 | 1.61 | 1.97 | 2.08 |
 | Access, schematic array typed as drawn (ns), CI run 2 | 2.64 | 1.96 | 1.55 | 1.90 | 2.00 |
-| Model (ns), parameters from block runs with the extraction's loads | 2.601 | 1.945 | 1.554 | 1.885 | 1.989 |
+| Model (ns), CI run 3 | 2.601 | 1.945 | 1.554 | 1.885 | 1.989 |
 
-Runs: extracted, `signoff sim signoff/tacryn.toml access --corner tt --at vdd=1.4` (2.04 ns) and
-the transistor deck of `signoff sim signoff/tacryn.toml model --corner tt,ss --at vdd=1.4`
-(2.0406 and 2.7435 ns); the README gives every corner from the CI run. The extraction adds
-0.08-0.10 ns (its wire capacitance: a bitline with its slice and sense amplifier reads 22.4 fF
-at tt in the model's run, 12.3 fF typed as drawn).
+"CI run 3" is `CI=true HOME= bash .ci/run` on a clean clone of commit e838f78 (rows
+`read_access` and `model_access_error`; both configurations SIGNOFF PASS, 6642 s on 8 cores).
+One corner alone: `signoff sim signoff/tacryn.toml access --corner tt --at vdd=1.4`. The
+extraction adds 0.05-0.10 ns (its wire capacitance: a bitline with its slice and sense amplifier
+reads 22.4 fF at tt in the model's block run, 12.3 fF typed as drawn).
 
 ![Access time against supply, model](plots/model_access_supply.png)
 
@@ -235,13 +235,17 @@ delays, the bitline capacitance, the sense amplifier's delay at two splits and t
 flip level. The bench then runs the model and the transistor access deck (extracted array) and
 prints `access_error_pct` (row `model_access_error`, at most 15 %, every corner at 1.4 V).
 
-| Corner (1.4 V) | Model (ns) | Transistors (ns) | Error | Code (model / transistors) | Run |
-|---|---|---|---|---|---|
-| tt 27 C | 1.945 | 2.0406, extracted | 4.7 % | 1 / 1 | `signoff sim signoff/tacryn.toml model --corner tt,ss --at vdd=1.4` |
-| ss 0 C | 2.601 | 2.7435, extracted | 5.2 % | 2 / 2 | as above |
-| ff 85 C | 1.500 | 1.5518, schematic array | 3.3 % | 0 / 0 | the same bench before the switch to the extraction |
-| sf 85 C | 1.813 | 1.8993, schematic array | 4.5 % | 3 / 3 | as above |
-| fs 0 C | 1.910 | 1.9955, schematic array | 4.3 % | 0 / 0 | as above |
+| Corner (1.4 V) | Model (ns) | Transistors, extracted array (ns) | Error | Code (model / transistor search) |
+|---|---|---|---|---|
+| tt 27 C | 1.945 | 2.0406 | 4.69 % | 1 / 1 |
+| ss 0 C | 2.601 | 2.7435 | **5.19 %** | 2 / 2 |
+| ff 85 C | 1.554 | 1.6053 | 3.20 % | 0 / 0 |
+| sf 85 C | 1.885 | 1.9733 | 4.48 % | 3 / 3 |
+| fs 0 C | 1.989 | 2.0846 | 4.59 % | 0 / 0 |
+
+Run: CI run 3 (row `model_access_error`, at most 15 %); one corner alone: `signoff sim
+signoff/tacryn.toml model --corner tt --at vdd=1.4` (about 7 minutes on one thread; the codes
+are those of the marches at 1.4 V in the same run).
 
 The model is 3-5 % fast at every corner (it reads one row's path; the transistor deck takes the
 last of 16 bits of words 5 and 10). At the moment the sense enable fires the bitline has
@@ -268,13 +272,13 @@ same bench and reset test with the kit's cell models.
 
 | Figure | Value | Condition | Source and run |
 |---|---|---|---|
-| Continuous read current, 50 MHz, outputs toggling | **152.0 uA** (limit 450) | tt 1.8 V 27 C | schematic, CI run 2 (row `read_current`) |
-| Checkerboard and inverse, all 16 words written, each read twice | **0 bit errors** | tt 1.8 V 27 C; every corner at 1.4 and 1.95 V | schematic, search logic in the run through d_cosim, CI run 2 (rows `function_typical`, `function_corners`) |
-| Code chosen by the whole macro in those runs (1.4 / 1.95 V) | tt 1 / 0, ss 2 / 0, ff 0 / 1, sf 3 / 2, fs 0 / 0 | each corner's own temperature | schematic, CI run 2 |
-| Search clocks, reset release to `CAL_DONE` | **23** (limit 64) | every corner, 1.4 and 1.95 V | schematic monitor, RTL through d_cosim, CI run 2 (row `search_clocks`) |
+| Continuous read current, 50 MHz, outputs toggling | **152.0 uA** (limit 450) | tt 1.8 V 27 C | schematic, CI runs 2 and 3 (row `read_current`) |
+| Checkerboard and inverse, all 16 words written, each read twice | **0 bit errors** | tt 1.8 V 27 C; every corner at 1.4 and 1.95 V | schematic, search logic in the run through d_cosim, CI runs 2 and 3 (rows `function_typical`, `function_corners`) |
+| Code chosen by the whole macro in those runs (1.4 / 1.95 V) | tt 1 / 0, ss 2 / 0, ff 0 / 1, sf 3 / 2, fs 0 / 0 | each corner's own temperature | schematic, CI runs 2 and 3 |
+| Search clocks, reset release to `CAL_DONE` | **23** (limit 64) | every corner, 1.4 and 1.95 V | schematic monitor, RTL through d_cosim, CI runs 2 and 3 (row `search_clocks`) |
 | Search code against a sweep of all eight codes on the same monitor | **0 steps** (limit 1) | every corner, 1.4 and 1.95 V | same run (row `search_code`) |
-| First access after `CAL_DONE`, inputs held at a read through the search | 0 errors | tt 1.8 V 27 C, ss 1.4 V 0 C, ff 1.95 V 85 C | schematic, design runs with the first leg design (`signoff sim signoff/tacryn.toml first_access --corner tt,ss,ff`) |
-| Read right after a write at code 7: wordline headroom under `VDD - dV(7)`; write wordline minimum | 25.1 mV; 99.96 % of `VDD` | sf 85 C 1.4 V | schematic, design run (`signoff sim signoff/tacryn.toml wl_levels --corner sf --at vdd=1.4`) |
+| First access after `CAL_DONE`, inputs held at a read through the search | 0 errors | tt 1.8 V 27 C, ss 1.4 V 0 C, ff 1.95 V 85 C | schematic, CI run 3 (row `dr8_first_access`) |
+| Read right after a write at code 7: wordline headroom under `VDD - dV(7)`; write wordline minimum | 20.0 mV; 99.964 % of `VDD` at sf 85 C 1.4 V; 18.9 mV; 99.972 % at tt 1.4 V | sf 85 C and tt, 1.4 V | schematic, CI run 3 (rows `dr1_read_wl_headroom`, `dr1_write_wl_min`) |
 | Monitor current during the search, average / peak | 51-101 uA / 0.55-0.96 mA at 1.4 V; 133-217 uA / 1.34-2.18 mA at 1.95 V | every corner, 0 and 85 C | schematic (`make crossings`, bench `search`) |
 | Monitor current after the search (off) | up to 164 nA | ff 1.95 V 85 C, high R and C | schematic (`make crossings`) |
 
