@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/tacryn.toml
 
-.PHONY: all setup rtl netlists layout layout-plots datasheet-plots model-sweeps model-plots tables test signoff signoff-array check march typical crossings logic flow clean
+.PHONY: all setup rtl netlists layout layout-plots datasheet-plots tables test signoff signoff-array check march typical crossings logic flow clean
 
 all: rtl netlists layout
 
@@ -148,7 +148,7 @@ snm_drift: rtl layout
 MODEL_VDDS ?= 1.4,1.5,1.6,1.7,1.8,1.95
 MODEL_CORNERS ?= tt,ss,ff,sf,fs
 MODEL_JOBS ?= 2
-.PHONY: model-sweeps
+.PHONY: model-sweeps model-plots
 model-sweeps:
 	mkdir -p build/model_sweeps
 	-MODEL_ONLY=1 $(SIGNOFF) sim $(CONFIG) model --corner tt --at vdd=$(MODEL_VDDS) -j $(MODEL_JOBS) \
