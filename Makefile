@@ -1,6 +1,10 @@
 # Tacryn: build, test and sign-off entry points. `make check` is the test command that CI runs.
 SHELL := /bin/bash
-PYTHON ?= python3
+# The project's Python packages live in a virtual environment inside the checkout (.venv), made from
+# whichever python3 is first on PATH, so that a distribution's python3 that refuses a system-wide
+# pip install (PEP 668) works as well; every script runs with it.
+VENV := .venv
+PYTHON ?= $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIG := signoff/tacryn.toml
 
@@ -8,10 +12,11 @@ CONFIG := signoff/tacryn.toml
 
 all: rtl netlists layout
 
-# Python packages the project imports or runs, by name from the registry. ngspice, Icarus
-# (iverilog, vvp) and signoff come with the machine image; CI stops where one is missing.
+# Python packages the project imports or runs, by name from the registry, into .venv. ngspice,
+# Icarus (iverilog, vvp) and signoff come with the machine image; CI stops where one is missing.
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy gdstk matplotlib
+	[ -x $(VENV)/bin/python ] || python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check pytest numpy gdstk matplotlib
 
 # The start-up search, compiled for ngspice's d_cosim (Icarus, ivlng).
 rtl: build/rtl/tacryn_cal.vvp

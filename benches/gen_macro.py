@@ -17,12 +17,18 @@ SEARCH_EDGES = 32    # clock edges allowed for the search (it takes 22, or 28 wi
 FIRST = RESET_EDGE + 1 + SEARCH_EDGES   # first access edge
 N = 16
 HERE = Path(__file__).resolve().parent
-# KLU and a 1 ns step ceiling (edges still take the steps that the truncation error asks for):
-# on the access bench at tt 1.4 V, 4.5 min against over 10 min (stopped) with Sparse at a 50 ps ceiling.
-# trtol stays at 1, ngspice's setting with XSPICE devices: a looser step control (xtrtol) lets a
-# step that Icarus has already run past be rejected, and d_cosim's "time reversal" error voids a run.
-SOLVER = ["option klu"]
-TMAX = 1e-9
+# Solver: KLU; ngspice's default step control (xtrtol 7: the XSPICE devices would cut trtol to 1,
+# which doubles a march's time) and device bypass (a device whose terminal voltages have not moved
+# is not evaluated again; most of the macro is idle at any step). Step ceiling 0.9 ns, below the
+# search logic's clock-to-output (CAL_DELAY): d_cosim cannot run Icarus backwards, and with a step
+# longer than its output delay it cuts the step back to Icarus's output; a cut step that the
+# truncation test then rejects lands before Icarus's time ("time reversal", which voids the run).
+# With every step shorter than the delay, the logic's output always lies ahead of the analog time.
+SOLVER = ["option klu", "set xtrtol=7", "option bypass=1"]
+TMAX = 0.9e-9
+# the search logic's clock to output, its registers and output buffers at the slow corner (DR-8:
+# 0.3-1 ns); longer than TMAX
+CAL_DELAY = "1n"
 
 
 def t_edge(k):
@@ -102,7 +108,7 @@ def fixture(plan, supply_note, pex=False):
         ".include ../cells/sram_moncmp.sp",
         ".include ../cells/tacryn_cal_cosim.sp",
         "* the start-up search's RTL, compiled by `make rtl`, run by Icarus through d_cosim",
-        '.model tacryn_cal_rtl d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/tacryn_cal.vvp"] delay=100p)',
+        '.model tacryn_cal_rtl d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/tacryn_cal.vvp"] delay=' + CAL_DELAY + ')',
         f"* {supply_note}",
         "Vdd vdd 0 {vdd}",
         "* the bench's drivers and loads have their own supply, so the macro's current is its own",
@@ -135,23 +141,62 @@ def checkerboard(word, inverse):
 def march(reads=2):
     """The march: every word read twice after each write, so that a read that flips a cell after
     its sense amplifier has latched shows on the second read (DR-7). reads=1 types the one-read
-    variant, march_one_read.sp, which no row uses: `make dr7` runs it against a planted fault."""
-    accesses = []
+    variant, march_one_read.sp, which no row uses: `make dr7` runs it against a planted fault.
+    CE is held high with WE low from the start, so the march also holds DR-8's first access: the
+    first wordline pulse comes on the first clock edge after CAL_DONE, none before it, and CODE
+    is steady around it (first_access_errors). The deck echoes a progress line when the search
+    has settled and as each phase of the march ends."""
+    accesses, phases = [], []
     for inverse in (False, True):
+        name = "inverse" if inverse else "checkerboard"
         accesses += [("w", w, checkerboard(w, inverse)) for w in range(N)]
-        for _ in range(reads):
+        phases.append((f"write {name}", len(accesses)))
+        for n in range(reads):
             accesses += [("r", w, checkerboard(w, inverse)) for w in range(N)]
+            phases.append((f"read {n + 1} of {name}", len(accesses)))
     if reads == 2:
         plan = Plan("march", "Tacryn march: checkerboard and inverse, all 16 words, write then read twice, 50 MHz",
-                    accesses)
+                    accesses, ce_always=True)
     else:
         plan = Plan("march_one_read", "Tacryn one-read march (DR-7 test only): checkerboard and inverse, "
-                    "all 16 words, write then read once, 50 MHz", accesses)
+                    "all 16 words, write then read once, 50 MHz", accesses, ce_always=True)
     lines = fixture(plan, "the macro's supply")
+    release = t_edge(RESET_EDGE) + T / 2
+    settled = t_edge(FIRST) - T / 4
+    stops = [settled] + [t_edge(FIRST + end) - T / 4 for _, end in phases]
     lines += [".control", "set num_threads=1", *SOLVER,
-              "save v(vdd) v(clk) v(cal_done) v(cal_ok) v(code0) v(code1) v(code2) "
+              "save v(vdd) v(clk) v(cal_done) v(cal_ok) v(code0) v(code1) v(code2) v(xdut.wl0) "
               + " ".join(f"v(q{i})" for i in range(N)),
+              "* progress: the run stops at each of these times, echoes a line and resumes",
+              *[f"stop when time = {t:.7g}" for t in stops],
               f"tran {T / 200:.7g} {plan.stop:.7g} 0 {TMAX:.7g}",
+              "meas tran vsup avg v(vdd) from=0 to=1e-09",
+              "let half = vsup / 2",
+              "meas tran t_done when v(cal_done)=$&half rise=1",
+              f"let clocks = floor(t_done / {T:.7g}) - {RESET_EDGE}",
+              "let last = length(v(code0)) - 1",
+              "let code_now = (v(code0)[last] gt half) + 2 * (v(code1)[last] gt half) + 4 * (v(code2)[last] gt half)",
+              'echo "march: search settled: code $&code_now, CAL_DONE $&clocks clocks after reset release"',
+              "resume"]
+    for (name, end), t in zip(phases, stops[1:]):
+        lines += [f'echo "march: {name} done ({end} of {len(accesses)} accesses, {t * 1e6:.3f} us)"', "resume"]
+    lines += ["* DR-8: no wordline before CAL_DONE (looked for from half a period on: the start state holds",
+              "* every wordline at VDD in the operating point; the row drivers pull them low within 1 ns); the",
+              "* first wordline (word 0, CE high and WE low through the search) on the first clock edge after",
+              "* CAL_DONE, within half a period of it; CODE steady from a period before that edge to half after",
+              "meas tran t_first when v(clk)=$&half rise=1 td=$&t_done",
+              f"meas tran wl_before max v(xdut.wl0) from={T / 2:.7g} to=$&t_done",
+              "meas tran t_wl when v(xdut.wl0)=$&half rise=1 td=$&t_done",
+              "let fa_errors = (wl_before gt half)",
+              f"let fa_errors = fa_errors + ((t_wl - t_first) gt {T / 2:.7g}) + ((t_wl - t_first) lt 0)",
+              f"let t_a = t_first - {T:.7g}",
+              f"let t_b = t_first + {T / 2:.7g}",
+              "meas tran c0_pp pp v(code0) from=$&t_a to=$&t_b",
+              "meas tran c1_pp pp v(code1) from=$&t_a to=$&t_b",
+              "meas tran c2_pp pp v(code2) from=$&t_a to=$&t_b",
+              "let fa_errors = fa_errors + (c0_pp gt half / 5) + (c1_pp gt half / 5) + (c2_pp gt half / 5)",
+              'echo "search_clocks = $&clocks"',
+              'echo "first_access_errors = $&fa_errors"',
               "* a uniform time grid, so that a sample is an index; every vector below lives in its plot",
               "linearize v(vdd) " + " ".join(f"v(q{i})" for i in range(N)) + " v(cal_done) v(cal_ok) v(code0) v(code1) v(code2)",
               "let half = v(vdd)[1] / 2",
@@ -167,7 +212,7 @@ def march(reads=2):
             lines.append(f"let errors = errors + (v(q{bit})[{index}] {compare} half)")
     end = round((plan.stop - 1e-9) / (T / 200))
     lines += [f"let code = (v(code0)[{end}] gt half) + 2 * (v(code1)[{end}] gt half) + 4 * (v(code2)[{end}] gt half)",
-              f"let done = v(cal_done)[{round((t_edge(FIRST) - T / 4) / (T / 200))}] gt half",
+              f"let done = v(cal_done)[{round(settled / (T / 200))}] gt half",
               f"let cal_ok = v(cal_ok)[{end}] gt half",
               'echo "bit_errors = $&errors"',
               'echo "code = $&code"',
@@ -212,33 +257,6 @@ def read_current():
     return plan, lines
 
 
-def first_access():
-    accesses = [("r", 0, None)] * 4
-    plan = Plan("first_access", "Tacryn first access (DR-8): CE high, WE low held through the search", accesses, ce_always=True)
-    lines = fixture(plan, "the macro's supply")
-    lines += [".control", "set num_threads=1", *SOLVER,
-              "save v(vdd) v(clk) v(cal_done) v(code0) v(code1) v(code2) v(xdut.wl0)",
-              f"tran {T / 200:.7g} {plan.stop:.7g} 0 {TMAX:.7g}",
-              "meas tran vsup avg v(vdd) from=0 to=1e-09",
-              "let half = vsup / 2",
-              "meas tran t_done when v(cal_done)=$&half rise=1",
-              "meas tran t_first when v(clk)=$&half rise=1 td=$&t_done",
-              "* no wordline before CAL_DONE: looked for from half a period on (the start state holds",
-              "* every wordline at VDD in the operating point; the row drivers pull them low within 1 ns)",
-              f"meas tran wl_before max v(xdut.wl0) from={T / 2:.7g} to=$&t_done",
-              "meas tran t_wl when v(xdut.wl0)=$&half rise=1 td=$&t_done",
-              "let errors = (wl_before gt half)",
-              f"let errors = errors + ((t_wl - t_first) gt {T / 2:.7g}) + ((t_wl - t_first) lt 0)",
-              f"let t_a = t_first - {T:.7g}",
-              f"let t_b = t_first + {T / 2:.7g}",
-              "meas tran c0_pp pp v(code0) from=$&t_a to=$&t_b",
-              "meas tran c1_pp pp v(code1) from=$&t_a to=$&t_b",
-              "meas tran c2_pp pp v(code2) from=$&t_a to=$&t_b",
-              "let errors = errors + (c0_pp gt half / 5) + (c1_pp gt half / 5) + (c2_pp gt half / 5)",
-              'echo "first_access_errors = $&errors"', ".endc", ".end"]
-    return plan, lines
-
-
 def start_state(prefix):
     """.ic lines for a defined start (no cell or latch left at a metastable operating point).
     The operating point is solved with every wordline held at VDD, every BL at 0 and every BLB
@@ -256,7 +274,7 @@ def start_state(prefix):
 
 
 def main():
-    for make in (march, lambda: march(reads=1), access, read_current, first_access):
+    for make in (march, lambda: march(reads=1), access, read_current):
         plan, lines = make()
         (HERE / f"{plan.name}.sp").write_text("\n".join(lines) + "\n")
 
