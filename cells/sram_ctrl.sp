@@ -1,36 +1,10 @@
-* sram_ctrl: Tacryn control: input latches, access timing from the clock and the replica
-* bitline, underdrive code gating. Hand-written; kit sky130_fd_sc_hd cells plus one hand
-* transistor (replica-bitline precharge) and five sram_wldrv copies (the dummy UD load), so
-* cells/sram_wldrv.sp is included wherever this block is.
-*
-* Inputs. CE, WE, A0..A3, D0..D15 are taken by latches that are transparent while CLK is low
-* and close at CLK rise: they are sampled at the rise (set-up before it, hold ~0.3 ns after it)
-* and held through the high phase, in which the access runs. The decode and the go terms are
-* thus settled before the edge, and CLK rise reaches WLEN through two gates.
-* CAL_DONE has its own register, a flip-flop on the falling CLK edge (reset by RST_N): the
-* search raises CAL_DONE just after a rising edge, the register takes it at the next fall,
-* and the first access runs at the first rising edge after CAL_DONE, with CODE already steady
-* (the search sets CODE one clock before CAL_DONE).
-* GO = CE_L & CAL_DONE_R & RST_N; RGO = GO & !WE_L (read); WGO = GO & WE_L (write).
-*
-* Read (CLK rise, RGO): PRE_B rises (bitline and replica-bitline precharge off); WLEN rises;
-* UD is already CODE (it is CODE whenever no write is under way), so the row's legs are settled
-* before its WL rises. RWL rises with the row, the replica cells pull RBL; RBL below the trip
-* inverter's threshold gives TRIP: SAE rises and WLEN falls. RBL stays low until precharge, so
-* SAE and the WLEN stop hold through the high phase; CLK fall drops SAE (the sense amplifier's
-* output latch holds Q) and PRE_B (precharge returns).
-* Write (CLK rise, WGO): WRITE rises; PRE_B rises and WEN rises (the column drivers pull one
-* bitline low); UD0..2 and the dummy UD net (UDD: the same and2 and buffer kind on a copy of the
-* legs' gate load, scaled to its buffer) fall; WLEN waits for UDD low, so the row rises at the
-* full wordline; a delay line ends the pulse (write done). CLK fall ends WRITE: WEN falls, UD
-* returns to CODE ~10 ns before the next rising edge, precharge returns.
-* RST_N low: GO = 0: no wordline, PRE_B low (precharge on), WEN and SAE low, CAL_DONE_R = 0.
-*
+* sram_ctrl: Tacryn control and access timing
 * Ports: CLK RST_N CE WE A0..A3 D0..D15 CODE0..2 CAL_DONE RBL -> WLEN UD0..2 WEN PRE_B SAE
-* A_L0..A_L3 D_L0..D_L15, VDD, VSS. Kit cell ports: inputs, VGND VNB VPB VPWR, output.
+* A_L0..A_L3 D_L0..D_L15, VDD, VSS. Needs cells/sram_wldrv.sp (the dummy UD load).
 .subckt sram_ctrl CLK RST_N CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14
 + D15 CODE0 CODE1 CODE2 CAL_DONE RBL WLEN UD0 UD1 UD2 WEN PRE_B SAE A_L0 A_L1 A_L2 A_L3 D_L0 D_L1
 + D_L2 D_L3 D_L4 D_L5 D_L6 D_L7 D_L8 D_L9 D_L10 D_L11 D_L12 D_L13 D_L14 D_L15 VDD VSS
+* kit cell ports: inputs, VGND VNB VPB VPWR, output
 * ---- clock for the latches: clkbuf_8 drives 22 latch gates (~60 fF); the timing gates take
 * CLK itself, so the latches close ~0.2 ns after the gates open (the inputs' hold time)
 XCKB CLK VSS VSS VDD VDD CK sky130_fd_sc_hd__clkbuf_8
@@ -74,17 +48,16 @@ XTR2 TRIP VSS VSS VDD VDD TRIPB sky130_fd_sc_hd__inv_1
 * WRITEB = !(CLK & WGO): nand2_4 drives WEN's inverter, the UD gates and the dummy's and2
 XWRB CLK WGO VSS VSS VDD VDD WRITEB sky130_fd_sc_hd__nand2_4
 XWEN WRITEB VSS VSS VDD VDD WEN sky130_fd_sc_hd__inv_8
-* UDk = CODEk & WRITEB: and2_1 then a buffer sized to the leg load (17 rows x 1, 2, 4 units)
+* UDk = CODEk & WRITEB: and2_1 then a buffer; each UD net drives 17 rows' leg-gate inverters
 XUA0 CODE0 WRITEB VSS VSS VDD VDD UDA0 sky130_fd_sc_hd__and2_1
 XUA1 CODE1 WRITEB VSS VSS VDD VDD UDA1 sky130_fd_sc_hd__and2_1
 XUA2 CODE2 WRITEB VSS VSS VDD VDD UDA2 sky130_fd_sc_hd__and2_1
-* buf_4 for 17 units (~85 fF), buf_8 for 34, buf_16 for 68 (~0.33 pF): equal load per drive
+* buf_4, buf_8, buf_16: sized for 17, 34 and 68 leg units, the load before the legs had gate inverters
 XUB0 UDA0 VSS VSS VDD VDD UD0 sky130_fd_sc_hd__buf_4
 XUB1 UDA1 VSS VSS VDD VDD UD1 sky130_fd_sc_hd__buf_8
 XUB2 UDA2 VSS VSS VDD VDD UD2 sky130_fd_sc_hd__buf_16
-* dummy: the same and2 (CODE input high) and a buf_4 on the UD2 pins of five sram_wldrv copies
-* (SEL_B high, WL held at VSS, other legs off): 20 leg units, a heavier load per drive than
-* any real UD net (17 units per buf_4 equivalent), so UDD falls after UD0..2
+* dummy: the same and2 and a buf_4 on the UD2 pins of five idle sram_wldrv copies; the write's
+* wordline waits for UDD low (the legs' margin: doc/design.md, control)
 XUAD VDD WRITEB VSS VSS VDD VDD UDAD sky130_fd_sc_hd__and2_1
 XUBD UDAD VSS VSS VDD VDD UDD sky130_fd_sc_hd__buf_4
 XDD0 VDD VSS VSS UDD DWL0 VDD VSS sram_wldrv
@@ -94,9 +67,8 @@ XDD3 VDD VSS VSS UDD DWL3 VDD VSS sram_wldrv
 XDD4 VDD VSS VSS UDD DWL4 VDD VSS sram_wldrv
 * WRGO = WRITE & !UDD = NOR(WRITEB, UDD): the write's wordline may start
 XWGO WRITEB UDD VSS VSS VDD VDD WRGO sky130_fd_sc_hd__nor2_1
-* write done: delay line from WRGO (three dlygate4sd3_1, ~1.3 ns at ss 0 C 1.4 V); WLEN's
-* write term is WRGO & !WDL. Two cells gave a 0.85 ns wordline pulse at ss 0 C (wl_levels):
-* enough for the cell's 0.26 ns flip at fs 0 C (blk_colio) twice over, too little flat top.
+* write done: delay line from WRGO (three dlygate4sd3_1, ~1.3 ns at ss 0 C 1.4 V): the write
+* wordline's flat top; WLEN's write term is WRGO & !WDL
 XWD1 WRGO VSS VSS VDD VDD WD1 sky130_fd_sc_hd__dlygate4sd3_1
 XWD2 WD1 VSS VSS VDD VDD WD2 sky130_fd_sc_hd__dlygate4sd3_1
 XWD3 WD2 VSS VSS VDD VDD WDL sky130_fd_sc_hd__dlygate4sd3_1
@@ -104,7 +76,7 @@ XWDI WDL VSS VSS VDD VDD WDLB sky130_fd_sc_hd__inv_1
 * ---- WLEN = (CLK & RGO & !TRIP) | (WRGO & !WDL): two NAND levels from CLK;
 * nand2_4 drives the decoder's 17 NAND3 inputs (~45 fF)
 XWLR CLK RGO TRIPB VSS VSS VDD VDD WLR_B sky130_fd_sc_hd__nand3_2
-* nand2_2: it drives the nand2_4 input; a nand2_1 here took 0.6 ns from WRGO to WLEN at ss
+* nand2_2: it drives the nand2_4 input, and its delay comes out of the write pulse
 XWLW WRGO WDLB VSS VSS VDD VDD WLW_B sky130_fd_sc_hd__nand2_2
 XWLEN WLR_B WLW_B VSS VSS VDD VDD WLEN sky130_fd_sc_hd__nand2_4
 * ---- SAE = CLK & RGO & TRIP: nand3_4 and inv_12 for 16 sense amplifiers (~150 fF)

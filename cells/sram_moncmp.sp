@@ -1,18 +1,11 @@
-* sram_moncmp: Tacryn monitor comparator, NMOS-input StrongARM with a NAND set-reset latch.
-* Decides INP (the replica's stored-0 node) against INN (the ladder's mid-rail tap) on each
-* rising edge of CK; OUT = 1 when INP was above INN (the replica flipped), held until the next
-* decision. With CK low the outputs and the input pair's drains are reset to VDD and the tail
-* is off: no static current, and the latch holds.
-* After a trial INP rests near 0 V (held) or near VDD (flipped), so the decision has about
-* VDD/2 of margin: every device is small, and the NMOS inputs have VDD/2 of gate voltage on
-* the tap side at 1.4 V 0 C (a PMOS-input StrongARM with its inputs near 0.35 V
-* could not fire at 1.4 V 0 C: three PMOS in series with no headroom).
-* Ports: CK, INP, INN, OUT, VDD, VSS.
-* Junction areas: W x 0.29 um for a source or drain, perimeter 2 (W + 0.29).
+* sram_moncmp: Tacryn monitor comparator
+* Ports: CK (rise: decide) INP INN OUT (1: INP was above INN, held until the next rise) VDD VSS
 .subckt sram_moncmp CK INP INN OUT VDD VSS
+* junction areas: W x 0.29 um for a source or drain, perimeter 2 (W + 0.29)
 * tail: nfet W 1 L 0.15, on while CK is high
 XT TAIL CK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-* input pair: nfet W 1 L 0.5 (0.5 um2 each: offset a few mV against hundreds of mV of margin)
+* input pair: nfet W 1 L 0.5: NMOS for VDD/2 of gate drive on the tap side at 1.4 V 0 C;
+* 0.5 um2 each: offset a few mV against hundreds of mV of margin
 XIA XA INP TAIL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 XIB XB INN TAIL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 * cross-coupled nfet (W 0.84) on the input drains and pfet (W 0.42) to VDD; OA falls when INP

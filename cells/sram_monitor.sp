@@ -1,14 +1,6 @@
-* sram_monitor: Tacryn's replica read-disturb monitor for the start-up search. Hand-written.
-* Ports: EN WR0 TRIAL CODE0 CODE1 CODE2 STROBE CMP VDD VSS
-* One trial is a flip test: WR0 writes the replica to S0 = 0 (S1 = 1) with the full wordline;
-* TRIAL holds the wordline at the trial code with the replica bitlines at VDD; the wordline
-* drops; STROBE fires the comparator (cells/sram_moncmp.sp) on S0 against the ladder's
-* mid-rail tap. CMP = 1: S0 above the tap, the replica flipped, the code is too strong.
-* Replica: copies of the array cell's half (sram_half6t), repeated instances, no m=; every
-* device's source on VDD, VSS or a replica node (no tap feeds any device). Its skew is counts of
-* identical devices (reasons beside each group below): 6 access against 4 pull-downs on S0,
-* 6 pull-downs against 4 pull-ups on S1, a disturb stack of 12 access copies from S1 to VSS on
-* the replica wordline, and 3 clamp pairs from VDD to S1 gated by the row-select signal.
+* sram_monitor: Tacryn replica read-disturb monitor
+* Ports: EN WR0 TRIAL CODE0 CODE1 CODE2 STROBE CMP VDD VSS (CMP = 1: the replica flipped)
+* Needs cells/sram_half6t.sp, cells/sram_wldrv.sp and cells/sram_moncmp.sp.
 .subckt sram_monitor EN WR0 TRIAL CODE0 CODE1 CODE2 STROBE CMP VDD VSS
 
 * ---- control decode (kit cells) -----------------------------------------------------------
@@ -28,9 +20,8 @@ XWD SELB UD0 UD1 UD2 RWL VDD VSS sram_wldrv
 
 * ---- replica bitlines ---------------------------------------------------------------------
 * RBL0 (stored-0 side) = !WR0: low to write S0 = 0, at VDD through the trial.
-* Break-before-make: the pull-down's gate BNG = WR0 & WR0D rises late and falls at once, the
-* pull-ups' gate BPG = WR0 | WR0D rises at once and falls late (WR0D: WR0 through two kit
-* inverters), so the pull-down and the pull-ups never conduct together.
+* break-before-make gates (WR0D: WR0 delayed by two inverters): BNG = WR0 & WR0D for the
+* pull-down, BPG = WR0 | WR0D for the pull-ups, so the two never conduct together
 XDW1 WR0 VSS VSS VDD VDD WR0B1 sky130_fd_sc_hd__inv_1
 XDW2 WR0B1 VSS VSS VDD VDD WR0D sky130_fd_sc_hd__inv_1
 XBNG WR0 WR0D VSS VSS VDD VDD BNG sky130_fd_sc_hd__and2_1
@@ -61,26 +52,19 @@ XR1B VDD RWL S1 S0 S0 VDD VSS sram_half6t
 XR1C VDD RWL S1 S0 S0 VDD VSS sram_half6t
 XR1D VDD RWL S1 S0 S0 VDD VSS sram_half6t
 * stored-1 side: two pull-down-only halves (access gate VSS, pull-up gate VDD: both off).
-* Counts of 4-6 on the cell's own paths alone move the replica's flip by only about 65 mV of
-* the cell's read SNM at sf 85 C: the stack below supplies the rest of the margin.
+* The 6:4 counts move the flip by about 65 mV of cell SNM; the stack below gives the rest.
 XR1E VDD VSS S1 VDD S0 VDD VSS sram_half6t
 XR1F VDD VSS S1 VDD S0 VDD VSS sram_half6t
-* clamps: three pairs of access copies in series, VDD to S1, gated by SEL (inverters held off).
-* They hold S1 above about VDD - Vtn in the trial; near threshold they are weak cold and strong
-* hot, which cancels the stack's temperature slope (the stack alone: code 7 and CAL_OK = 0 at
-* sf 0 C, code 6 at 85 C, no mismatch). On SEL, not EN: no current once a flipped replica rests
-* with S1 low.
+* clamps: three pairs of access copies in series, VDD to S1, gated by SEL (inverters held off):
+* weak cold, strong hot, they cancel the stack's temperature slope; on SEL, so no current at rest
 XRCA VDD SEL C1 VDD VSS VDD VSS sram_half6t
 XRCB C1 SEL S1 VDD VSS VDD VSS sram_half6t
 XRCC VDD SEL C2 VDD VSS VDD VSS sram_half6t
 XRCD C2 SEL S1 VDD VSS VDD VSS sram_half6t
 XRCE VDD SEL C3 VDD VSS VDD VSS sram_half6t
 XRCF C3 SEL S1 VDD VSS VDD VSS sram_half6t
-* disturb stack: twelve access copies in series from S1 to VSS on RWL (inverters held off).
-* In the trial it pulls S1 down against the stored-1 pull-ups with a current set by the
-* wordline level: a weaker pull-up (sf, or a +|Vt| shift) flips the replica at a lower code's
-* wordline, and a deeper code relieves it as it relieves the array cell. Its length sets the
-* margin (8 in place of 12 moves the codes up by about two at sf 85 C 1.4 V).
+* disturb stack: twelve access copies in series from S1 to VSS on RWL (inverters held off):
+* pulls S1 against the stored-1 pull-ups by the wordline level; its length sets the margin
 XRS1 D1 RWL S1 VDD VSS VDD VSS sram_half6t
 XRS2 D2 RWL D1 VDD VSS VDD VSS sram_half6t
 XRS3 D3 RWL D2 VDD VSS VDD VSS sram_half6t
@@ -95,19 +79,16 @@ XRS11 D11 RWL D10 VDD VSS VDD VSS sram_half6t
 XRS12 VSS RWL D11 VDD VSS VDD VSS sram_half6t
 
 * ---- reference ladder: 4 identical res_high_po units, tap at mid-rail, enable at the bottom ---
-* units w 0.35 l 10 (about 10 kohm each, 40 kohm with the switch): 35 uA at 1.4 V, 49 uA at
-* 1.95 V while EN is high (about 40 % of the search's average at 1.4 V); the tap's source resistance
-* (about 10 kohm) with its MIM settles in under 1 ns. With EN low no current flows and the tap
-* rests at VDD (no gate floats).
+* units w 0.35 l 10 (about 10 kohm each): 35 uA at 1.4 V while EN is high; the tap settles
+* in under 1 ns with its MIM; with EN low no current flows and the tap rests at VDD
 XL1 VDD T1 VSS sky130_fd_pr__res_high_po_0p35 l=10
 XL2 T1 VREF VSS sky130_fd_pr__res_high_po_0p35 l=10
 XL3 VREF T3 VSS sky130_fd_pr__res_high_po_0p35 l=10
 XL4 T3 LB VSS sky130_fd_pr__res_high_po_0p35 l=10
 * enable: NMOS W 1 L 0.3, a few hundred ohm (under 1 % of the ladder); L 0.3 for its leakage
 XLEN LB EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-* tap capacitor (kit MIM): 4 x 4 um, about 32 fF, sized from the decision margin: S0 rests near
-* 0 or VDD, the tap at VDD/2, and the comparator's kick moves the tap by 9-44 mV (search bench,
-* every corner, 1.4 and 1.95 V), far under that margin
+* tap capacitor (kit MIM): 4 x 4 um, about 32 fF: the comparator's kick moves the tap by
+* 9-44 mV (search), far under the VDD/2 decision margin
 XCREF VREF VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * ---- comparator -----------------------------------------------------------------------------

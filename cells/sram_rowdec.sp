@@ -1,18 +1,9 @@
-* sram_rowdec: Tacryn row decoder: 4:16 decode gated by WLEN, one sram_wldrv per row and one
-* for the replica wordline RWL. Hand-written; kit sky130_fd_sc_hd cells for the logic.
-* Decode: two 2:4 predecoders (NOR2 of true/complement bits), then one NAND3 a row of
-* (A1A0 line, A3A2 line, WLEN); its output is the row's SEL_B (low = selected), which the
-* inverter driver in sram_wldrv turns into WL. RWL's SEL_B comes from the same NAND3 cell with
-* two inputs at VDD, so RWL rises with the same delay as a row, and its driver has the same legs
-* on the same UD nets: the replica column sees the read's underdriven wordline.
-* The addresses come from the control's registers and settle before WLEN rises; WLEN falls
-* before they change, so no other row glitches.
-* WLEN and UD0..UD2 are driven by the control (UD loads ~120 leg gates here).
-* Ports: A0 A1 A2 A3, WLEN, UD0 UD1 UD2, WL0..WL15, RWL, VDD, VSS.
+* sram_rowdec: Tacryn row decoder and wordline drivers
+* Ports: A0..A3, WLEN (high: a row may rise), UD0..UD2, WL0..WL15, RWL (replica), VDD, VSS
+* Needs cells/sram_wldrv.sp.
 .subckt sram_rowdec A0 A1 A2 A3 WLEN UD0 UD1 UD2 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10
 + WL11 WL12 WL13 WL14 WL15 RWL VDD VSS
-* WLEN goes straight to the 17 NAND3 inputs (~45 fF): the control drives it from a buf_8; a
-* buffer here cost 0.28 ns of the CLK to WL budget at ss 0 C.
+* WLEN goes straight to the 17 NAND3 inputs (~45 fF), driven by the control: no buffer here
 * address complements: inv_2: each drives two NOR2 inputs
 XIA0 A0 VSS VSS VDD VDD A0B sky130_fd_sc_hd__inv_2
 XIA1 A1 VSS VSS VDD VDD A1B sky130_fd_sc_hd__inv_2
@@ -45,7 +36,8 @@ XS12 P0 R3 WLEN VSS VSS VDD VDD SB12 sky130_fd_sc_hd__nand3_2
 XS13 P1 R3 WLEN VSS VSS VDD VDD SB13 sky130_fd_sc_hd__nand3_2
 XS14 P2 R3 WLEN VSS VSS VDD VDD SB14 sky130_fd_sc_hd__nand3_2
 XS15 P3 R3 WLEN VSS VSS VDD VDD SB15 sky130_fd_sc_hd__nand3_2
-* replica select: the same nand3_2 with A and B at VDD, so RWL tracks a row's timing
+* replica select: the same nand3_2 with A and B at VDD, so RWL tracks a row's timing; its
+* driver has the same legs on the same UD nets (the replica sees the read's wordline)
 XSR VDD VDD WLEN VSS VSS VDD VDD SBR sky130_fd_sc_hd__nand3_2
 * wordline drivers with the underdrive legs
 XD0 SB0 UD0 UD1 UD2 WL0 VDD VSS sram_wldrv

@@ -214,8 +214,9 @@ Runs are `signoff sim signoff/tacryn.toml BENCH --corner C --at vdd=V [--at temp
   at the end of the search. Fix: the clamps are gated by the row select.
 - **Two W 4 replica bitline pull-ups let the bitline sag 350 mV in a trial.** Fix: four W 8
   (70 mV).
-- **The PMOS-input StrongARM could not fire at 1.4 V 0 C** (R-2). Fix: `cells/sram_moncmp.sp`,
-  NMOS inputs against a mid-rail tap; `blk_moncmp` decides right at 28 crossings.
+- **The PMOS-input StrongARM could not fire at 1.4 V 0 C** (R-2). Cause: with its inputs near
+  0.35 V, three PMOS in series had no headroom. Fix: `cells/sram_moncmp.sp`, NMOS inputs against
+  a mid-rail tap; `blk_moncmp` decides right at 28 crossings.
 
 ## SNM extractor
 
