@@ -1,11 +1,7 @@
-* blk_rowdec: sram_rowdec, WLEN to WL and to RWL at codes 0 and 7. Hand-written.
-* A = 5 (row 5 selected); addresses, WLEN and UD0..2 from sky130_fd_sc_hd__buf_4 cells driven by
-* PWL sources with 200 ps edges (WLEN from a buf_8, as in the control). WL5 and RWL each carry 16 sram_cell6t (bitlines held at VDD,
-* cells start storing 0 on the BL side) and 16 x 0.5 fF of estimated wire; the other rows carry
-* a lumped 50 fF each (they stay low). WLEN rises at 1 ns, falls at 5 ns.
-* Prints, for code 0 and code 7: wlen_wl_cN_ns (WLEN 50% to WL5 at 90% of its settled high),
-* wlen_rwl_cN_ns (same for RWL), wl_high_cN_mv (settled WL5 high), wl_off_cN_ns (WLEN fall 50%
-* to WL5 below 10% of VDD), wl_other_max_mv (highest unselected wordline, WL4).
+* blk_rowdec: row decoder timing at codes 0 and 7
+* Usage: signoff sim signoff/tacryn.toml blk_rowdec --corner C --at vdd=V
+* Prints, for N = 0 and 7: wlen_wl_cN_ns, wlen_rwl_cN_ns, wl_high_cN_mv, wl_off_cN_ns,
+* wl_other_max_cN_mv (each defined beside its measure below).
 .include ../cells/sram_half6t.sp
 .include ../cells/sram_cell6t.sp
 .include ../cells/sram_wldrv.sp
@@ -14,6 +10,8 @@
 vdd vdd 0 {vdd}
 vss vss 0 0
 vbl bl 0 {vdd}
+* A = 5 (row 5 selected); addresses and UD0..2 from kit buf_4 cells, WLEN from a buf_8, all
+* driven by PWL sources with 200 ps edges; WLEN rises at 1 ns, falls at 5 ns
 va0 ia0 0 pwl(0 {vdd})
 va1 ia1 0 pwl(0 0)
 va2 ia2 0 pwl(0 {vdd})
@@ -32,6 +30,7 @@ xbu2 iu2 vss vss vdd vdd ud2 sky130_fd_sc_hd__buf_4
 xbwlen iwlen vss vss vdd vdd wlen sky130_fd_sc_hd__buf_8
 xdec a0 a1 a2 a3 wlen ud0 ud1 ud2 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13
 + wl14 wl15 rwl vdd vss sram_rowdec
+* WL5 and RWL: 16 cells each (bitlines at VDD) and 16 x 0.5 fF of estimated wire
 xc5_0 bl bl wl5 vdd vss sram_cell6t
 xc5_1 bl bl wl5 vdd vss sram_cell6t
 xc5_2 bl bl wl5 vdd vss sram_cell6t
@@ -66,6 +65,7 @@ xcr_13 bl bl rwl vdd vss sram_cell6t
 xcr_14 bl bl rwl vdd vss sram_cell6t
 xcr_15 bl bl rwl vdd vss sram_cell6t
 cwr rwl 0 8f
+* the other rows: a lumped 50 fF each (they stay low)
 cl0 wl0 0 50f
 cl1 wl1 0 50f
 cl2 wl2 0 50f
@@ -94,6 +94,8 @@ foreach code 0 7
   tran 5p 7n
   let vd = v(vdd)[0]
   let vh = 0.5*vd
+  * wl_high: settled WL5 high; wlen_wl, wlen_rwl: WLEN 50% to WL5 (RWL) at 90% of its settled
+  * high; wl_off: WLEN fall 50% to WL5 below 10% of VDD; wl_other_max: the highest of WL4
   meas tran whi avg v(wl5) from=4.5n to=4.9n
   meas tran rhi avg v(rwl) from=4.5n to=4.9n
   let w90 = 0.9*whi

@@ -1,13 +1,11 @@
-* blk_sa: sram_sa delay and hold. Hand-written.
-* Bitlines from sources through 1 kohm into 20 fF (a precharged column), BL-BLB split 100 mV
-* (the access budget's split at SAE); SAE from a sky130_fd_sc_hd__buf_4 driven by a PWL with
-* 200 ps edges; Q drives a sky130_fd_sc_hd__buf_2 input plus 10 fF.
-* Sequence: Q starts at 0; SAE pulse 1 with BL high (Q must rise); SAE falls (Q must hold); the
-* split reverses while SAE is low (Q must hold); SAE pulse 2 with BLB high (Q must fall).
+* blk_sa: sense amplifier delay and hold
+* Usage: signoff sim signoff/tacryn.toml blk_sa --corner C --at vdd=V
 * Prints sae_q_rise_ns, sae_q_fall_ns (SAE 50% to Q 50%), sae_to_q_ns (the larger),
-* hold_glitch_mv (largest move of Q away from its level while SAE is low, after each decision).
+* hold_glitch_mv (Q's largest move from its level while SAE is low, after each decision).
 .include ../cells/sram_sa.sp
 .param split=0.1
+* bitlines from sources through 1 kohm into 20 fF (a precharged column), split 100 mV (the
+* access budget's split at SAE); the split reverses at 4.5 ns, while SAE is low
 vdd vdd 0 {vdd}
 vss vss 0 0
 vbls bls 0 pwl(0 {vdd} 4.5n {vdd} 4.7n {vdd-split})
@@ -16,6 +14,8 @@ rbl bls bl 1k
 rblb blbs blb 1k
 cbl bl 0 20f
 cblb blb 0 20f
+* SAE from a kit buf_4 (PWL, 200 ps edges): pulse 1 with BL high (Q rises), pulse 2 with BLB
+* high (Q falls); Q starts at 0 and drives a kit buf_2 input plus 10 fF
 vsaein saein 0 pwl(0 0 1n 0 1.2n {vdd} 3n {vdd} 3.2n 0 7n 0 7.2n {vdd} 9n {vdd} 9.2n 0)
 xbsae saein vss vss vdd vdd sae sky130_fd_sc_hd__buf_4
 xsa bl blb sae q vdd vss sram_sa

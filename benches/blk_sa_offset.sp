@@ -1,10 +1,9 @@
-* blk_sa_offset: input-referred offset of sram_sa, one mismatch sample a run. Hand-written.
-* BLB sits at VDD - 50 mV, BL at VDD - 50 mV + vd (sources through 1 kohm into 20 fF); SAE
-* from a sky130_fd_sc_hd__buf_4 (PWL, 200 ps edges). A bisection over vd (12 steps, +-80 mV,
-* 0.04 mV resolution) finds where the decision turns; the mismatch draw persists across
-* alterparam and reset. Prints offset_mv (BL - BLB at the turn; the sign is the sample's).
+* blk_sa_offset: sense amplifier offset, one mismatch sample a run
+* Usage: signoff sim signoff/tacryn.toml blk_sa_offset --corner C --at vdd=V --samples N
+* Prints offset_mv (BL - BLB where the decision turns; the sign is the sample's).
 .include ../cells/sram_sa.sp
 .param vd=0
+* BLB at VDD - 50 mV, BL at VDD - 50 mV + vd, through 1 kohm into 20 fF; SAE from a kit buf_4
 vdd vdd 0 {vdd}
 vss vss 0 0
 vbls bls 0 {vdd-0.05+vd}
@@ -22,6 +21,8 @@ cq q 0 10f
 .save v(xsa.xo) v(xsa.xob)
 .control
 set num_threads=1
+* bisection over vd: 12 steps over +-80 mV, 0.04 mV resolution; the mismatch draw persists
+* across alterparam and reset
 set lo = -0.08
 set hi = 0.08
 repeat 12

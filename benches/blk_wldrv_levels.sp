@@ -1,10 +1,7 @@
-* blk_wldrv_levels: sram_wldrv settled WL high for codes 0..7 (DC), one driver a code.
-* Hand-written. Each driver's SEL_B and UD0..2 come from sky130_fd_sc_hd__buf_4 cells whose
-* inputs sit at a rail; each WL carries the 16 access-gate pairs of a row (sram_cell6t, bitlines
-* at VDD), so the settled level is that of a selected row on a read.
-* Prints dv_cN_mv = VDD - WL for code N, ileg_c7_ua (the crowbar of a row at code 7), and the
-* code steps dV(N) - dV(N-1): dv_step_min_mv (each code must lower the wordline, or the SAR
-* is not monotonic) and dv_step_max_mv (the coarsest step).
+* blk_wldrv_levels: wordline driver levels at codes 0..7 (DC)
+* Usage: signoff sim signoff/tacryn.toml blk_wldrv_levels --corner C --at vdd=V
+* Prints dv_cN_mv = VDD - WL at code N, dv_step_min_mv and dv_step_max_mv (the smallest and
+* largest step dV(N) - dV(N-1)), ileg_c7_ua (a row's crowbar at code 7).
 .include ../cells/sram_half6t.sp
 .include ../cells/sram_cell6t.sp
 .include ../cells/sram_wldrv.sp
@@ -12,6 +9,8 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 * bitlines held at VDD (precharged)
 vbl bl 0 {vdd}
+* one driver a code, each selected: SEL_B and UD0..2 from kit buf_4 cells with their inputs at
+* a rail; each WL carries a row's 16 cells, so the level is that of a selected row on a read
 xsel 0 vss vss vdd vdd selb sky130_fd_sc_hd__buf_4
 xu0_0 vss vss vss vdd vdd ud0_0 sky130_fd_sc_hd__buf_4
 xu0_1 vss vss vss vdd vdd ud0_1 sky130_fd_sc_hd__buf_4
@@ -200,6 +199,8 @@ let dv6 = 1000*(v(vdd)-v(wl6))
 echo "dv_c6_mv = $&dv6"
 let dv7 = 1000*(v(vdd)-v(wl7))
 echo "dv_c7_mv = $&dv7"
+* steps: the smallest must be positive (else the SAR is not monotonic), the largest is the
+* coarsest step
 let smin = dv1 - dv0
 let smax = dv1 - dv0
 let st = 0

@@ -1,24 +1,8 @@
-* wl_levels: DR-1 test. A read right after a write at CODE 7: the read's wordline must never
-* rise above its settled underdriven level (the legs are on before the row rises), and the
-* write's wordline must stay at the full level through its pulse (the legs are off first).
-* Blocks: sram_ctrl, sram_rowdec, sram_array, 16 sram_colio, 16 sram_sa (their SAE load).
-* Inputs from sky130_fd_sc_hd__buf_4 cells driven by PWL sources with 200 ps edges, on their
-* own supply; CODE fixed at 7 through buffers (no search here); CAL_DONE high from 5 ns.
-* CLK rises at 20, 40, 60, 80 ns; inputs change at CLK fall. Edge 40 ns: write row 5 with
-* D = 0xAAAA (odd bits 1); edge 60 ns: read row 5; edge 80 ns: read row 5 again.
-* Every cell starts storing 0 on its BL side, every sense latch with Q = 0 (.ic on array ports).
-* The settled read level VDD - dV(7) comes from a reference sram_wldrv in the same deck, held
-* selected with UD = 7 (its WL is the DC level of a read at code 7).
-* Prints:
-*   wl_read_excess_mv  highest WL5 from the read edge to the end of its cycle, minus the
-*                      settled read level (mV; <= 10)
-*   wl_read_headroom_mv  10 mV minus wl_read_excess_mv: room left under DR-1's bound (>= 0)
-*   wl_write_min_pct   lowest WL5 over the write pulse's flat top, as % of VDD (>= 95); the flat
-*                      top runs from 0.3 ns after WL5 rises through VDD/2 (its own rise at full
-*                      drive) to WLEN's fall through VDD/2 (write done)
-*   wl_settled_mv, wl_write_pulse_ns, clk_wl_ns (CLK to WL5 at 90% of the settled read level),
-*   wl_sae_ns, rbl_sae_ns (RBL through VDD/2 to SAE through VDD/2), sae_q_ns, clk_q_ns,
-*   bl_split_mv (BL1 - BLB1 at SAE), read_errors (bits of Q unlike D after each read, both reads)
+* wl_levels: DR-1, the wordline of a read right after a write
+* Usage: signoff sim signoff/tacryn.toml wl_levels --corner C --at vdd=V
+* Prints DR-1's wl_read_excess_mv, wl_read_headroom_mv and wl_write_min_pct, and wl_settled_mv,
+* wl_write_pulse_ns, clk_wl_ns, wl_sae_ns, rbl_sae_ns, sae_q_ns, clk_q_ns, bl_split_mv,
+* read_errors (each defined beside its measure below).
 .include ../cells/sram_half6t.sp
 .include ../cells/sram_cell6t.sp
 .include ../cells/sram_array.sp
@@ -29,13 +13,16 @@
 .include ../cells/sram_ctrl.sp
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
-* ---- inputs through buf_4
+* ---- inputs through kit buf_4 cells on their own supply, PWL sources with 200 ps edges
+* CLK rises at 20, 40, 60, 80 ns; inputs change at CLK fall. Edge 40 ns: write row 5 with
+* D = 0xAAAA; edge 60 ns: read row 5; edge 80 ns: read row 5 again. CAL_DONE high from 5 ns
 vs_clk s_clk 0 pulse(0 {vdd} 20n 200p 200p 9.8n 20n)
 xb_clk s_clk 0 0 vddb vddb clk sky130_fd_sc_hd__buf_4
 vs_rst s_rst 0 pwl(0 0 5n 0 5.2n {vdd})
 xb_rst s_rst 0 0 vddb vddb rst_n sky130_fd_sc_hd__buf_4
 vs_cd s_cd 0 pwl(0 0 5n 0 5.2n {vdd})
 xb_cd s_cd 0 0 vddb vddb cal_done sky130_fd_sc_hd__buf_4
+* CODE fixed at 7 (no search here)
 vs_code s_code 0 pwl(0 {vdd})
 xb_c0 s_code 0 0 vddb vddb code0 sky130_fd_sc_hd__buf_4
 xb_c1 s_code 0 0 vddb vddb code1 sky130_fd_sc_hd__buf_4
@@ -68,7 +55,7 @@ xb_d12 s_lo 0 0 vddb vddb d12 sky130_fd_sc_hd__buf_4
 xb_d13 s_hi 0 0 vddb vddb d13 sky130_fd_sc_hd__buf_4
 xb_d14 s_lo 0 0 vddb vddb d14 sky130_fd_sc_hd__buf_4
 xb_d15 s_hi 0 0 vddb vddb d15 sky130_fd_sc_hd__buf_4
-* ---- the blocks
+* ---- the blocks: control, decoder, array, 16 column slices, 16 sense amplifiers (SAE's load)
 xctrl clk rst_n ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 code0 code1 code2 cal_done rbl wlen ud0 ud1 ud2
 + wen pre_b sae a_l0 a_l1 a_l2 a_l3
 + d_l0 d_l1 d_l2 d_l3 d_l4 d_l5 d_l6 d_l7 d_l8 d_l9 d_l10 d_l11 d_l12 d_l13 d_l14 d_l15 vdd 0 sram_ctrl
@@ -161,6 +148,8 @@ tran 20p 90n 0 50p
 let vd = v(vdd)[0]
 let half = 0.5*vd
 * ---- write at the 40 ns edge
+* wl_write_min_pct: lowest WL5 over the write's flat top, % of VDD (DR-1: >= 95); the flat top
+* runs from 0.3 ns after WL5 rises through VDD/2 to WLEN's fall through VDD/2 (write done)
 meas tran tw50 when v(wl5)=$&half rise=1 td=40n
 meas tran twef when v(wlen)=$&half fall=1 td=40n
 meas tran tw50f when v(wl5)=$&half fall=1 td=40n
@@ -174,12 +163,15 @@ echo "wl_write_pulse_ns = $&wpw"
 meas tran wset avg v(wlref) from=60n to=70n
 let wsm = 1000*wset
 echo "wl_settled_mv = $&wsm"
+* wl_read_excess_mv: highest WL5 from the read edge to the end of its cycle, minus the settled
+* read level (DR-1: <= 10 mV)
 meas tran wmaxr max v(wl5) from=60n to=80n
 let exc = 1000*(wmaxr - wset)
 echo "wl_read_excess_mv = $&exc"
 * headroom to DR-1's bound (settled level + 10 mV): a positive figure is met
 let headroom = 10 - exc
 echo "wl_read_headroom_mv = $&headroom"
+* clk_wl_ns: CLK to WL5 at 90% of the settled read level
 meas tran tclk when v(clk)=$&half rise=1 td=59n
 let w90 = 0.9*wset
 meas tran twl90 when v(wl5)=$&w90 rise=1 td=59n
@@ -190,6 +182,7 @@ meas tran tsae when v(sae)=$&half rise=1 td=59n
 meas tran trbl when v(rbl)=$&half fall=1 td=59n
 let d2 = (tsae - twl50)*1e9
 echo "wl_sae_ns = $&d2"
+* rbl_sae_ns: RBL through VDD/2 to SAE through VDD/2
 let d3 = (tsae - trbl)*1e9
 echo "rbl_sae_ns = $&d3"
 meas tran tq1 when v(q1)=$&half rise=1 td=59n
@@ -197,11 +190,13 @@ let d4 = (tq1 - tsae)*1e9
 echo "sae_q_ns = $&d4"
 let d5 = (tq1 - tclk)*1e9
 echo "clk_q_ns = $&d5"
+* bl_split_mv: BL1 - BLB1 at SAE
 meas tran vbls find v(bl1) at=$&tsae
 meas tran vblbs find v(blb1) at=$&tsae
 let spl = 1000*(vbls - vblbs)
 echo "bl_split_mv = $&spl"
-* ---- Q after each read (79 ns, 99 ns would be past the end: second read checked at 89.9 ns)
+* ---- read_errors: bits of Q unlike D after each read (79 ns; the second read at 89.9 ns, as
+* 99 ns would be past the end)
 let errs = 0
 foreach j 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let want = ($j % 2)*vd

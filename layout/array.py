@@ -1,24 +1,8 @@
 #!/usr/bin/env python3
-"""Draws the Tacryn 16 x 16 bitcell array (gdstk): bitcell, replica column, dummy ring, well straps.
+"""array: draws the Tacryn bitcell array (gdstk).
 
-Usage: python3 layout/array.py [--out build/layout/sram_array.gds] [--name sram_array]   (prints the cell and array areas)
-
-Standard logic rules of sky130A (no areaid:ce). Units are um; x runs along the wordline, y along
-the bitline. The bitcell is two identical halves, the second turned by 180 degrees about the cell
-centre. A half is one vertical n column (pull-down, then access, the channel 0.55 wide all along)
-and the pull-up on the shared p column in the middle; its gate poly turns up beside the p column
-and is contacted by the other half's storage-node li, so the cross-coupling needs no metal.
-Rows are mirrored in y (the VSS, VDD and substrate-tap contacts on a row edge are shared) and
-columns mirrored in x (a wordline-poly contact sits on the shared column edge).
-Layers: li inside the cell; met1 carries the VSS rails on the row edges (stepping into the row
-around the VDD contact's via stack) and the wordline in the middle of the row; met2 carries BL,
-BLB and VDD along the columns. Taps: a p tap on each n column in the row edge that has no source
-contact (inside every cell); n taps in strap rows at the bottom, the middle and the top (each p
-diffusion is within 10 um of one: LU.3's 15 um). Device sizes are those of cells/sram_half6t.sp.
-Dummy ring: a row of cells on each side of every strap (wordline on VSS, bitline contacts on the
-VSS rail, so a bitline carries only its 16 cells), a column of cells on each side (bitlines on VDD;
-the left one on the row's wordline, the right one on the replica's), so every active cell has
-cells as neighbours.
+Usage: python3 layout/array.py [--out build/layout/sram_array.gds] [--name sram_array]
+Prints the cell and array areas. Units are um; x runs along the wordline, y along the bitline.
 """
 import argparse
 import os

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plots the drawn bitcell and the array (from build/layout/sram_array.gds) as small PNGs.
+"""plot: the drawn bitcell and array as small PNGs.
 
 Usage: python3 layout/plot.py [--gds build/layout/sram_array.gds]   (after make layout)
 Writes doc/plots/cell_layout.png and doc/plots/array_layout.png.
