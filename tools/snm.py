@@ -1,38 +1,13 @@
 #!/usr/bin/env python3
-"""Butterfly maximum-square static noise margin of a 6T cell (Tacryn).
+"""snm: maximum-square static noise margin of a 6T butterfly.
 
 Usage: python3 tools/snm.py NAME=FILE [NAME=FILE ...]
-
-FILE is what ngspice `wrdata FILE v(a) v(b)` writes for a DC sweep of u from 0 to VDD: four
-columns `u fA(u) u fB(u)`. fA is half A's output (QB) with u on its input (Q); fB is half B's
-output (Q) with u on its input (QB). Butterfly: curve A is (Q=u, QB=fA(u)), curve B is
-(Q=fB(u), QB=u).
-
-Method (largest axis-parallel square between two monotonic curves). With both transfer curves
-decreasing, a square fits in a lobe exactly when its two diagonal corners do, so the largest
-square lies on a 45-degree line Q - QB = c. Along such a line curve A is met at Q_A(c) (from
-u - fA(u) = c) and curve B at Q_B(c) (from fB(u) - u = c); s(c) = Q_A(c) - Q_B(c) is the side of
-the square whose diagonal joins the two points. The curves cross where s(c) = 0; a crossing
-where the loop gain fA'(Q) fB'(QB) exceeds 1 is the metastable point, the others are the
-stable states. The lobes are split at the metastable crossing c_m, not at Q = QB: a skewed
-cell's metastable point lies off the diagonal, and its largest square can lie across it.
- - fixed lobe (upper left: Q low, QB high, stored 0 on the Q/BL side), c < c_m:
-   s > 0 where the eye is open; NAME_mv = max s(c) over c < c_m.
- - other lobe (lower right), c > c_m: NAME_other_mv = max -s(c) over c > c_m.
-A read-loaded cell whose inverters have a gain under 1 mid-rail can hold a third, middle state
-between two metastable crossings; each stored value's lobe then ends at the metastable crossing
-next to it (the fixed lobe at the first, the other lobe at the last), and the middle state's
-small lobes count for neither.
-A cell with one state has no metastable crossing and one lobe closed (the curves crossed, the
-cell flips out of that state). The closed lobe reads minus the side of the square by which the
-crossed curves overlap where they come closest, which is <= 0; the lobes are then split at the
-open lobe's largest square (the closed one lies on the far side of it from the stable state).
-So a cell that flips reads <= 0, and the figure passes continuously through zero as a lobe
-closes (its statistics stay those of one near-normal quantity).
-NAME_min_mv = min of the two lobes.
-
-Blank lines and lines starting with '#' are skipped. Figures are printed in mV as `NAME_mv = x`, `NAME_other_mv = y`, `NAME_min_mv = z`. Missing,
-empty, garbled or non-monotonic input exits non-zero with a message on stderr and no figure.
+FILE: what ngspice `wrdata FILE v(a) v(b)` writes for a DC sweep of u from 0 to VDD, four
+columns `u fA(u) u fB(u)` (fA: half A's output QB with u on Q; fB: half B's output Q with u on
+QB); blank lines and lines starting with '#' are skipped. Prints, in mV, NAME_mv (the fixed
+lobe: Q low, QB high), NAME_other_mv and NAME_min_mv (the smaller). Missing, empty, garbled or
+non-monotonic input exits non-zero with a message on stderr and no figure.
+The method, and why the lobes split at the metastable crossing: doc/design.md, SNM extractor.
 """
 import sys
 
@@ -79,7 +54,11 @@ def read_butterfly(path):
 
 
 def lobes(u, fa, fb):
-    """Return (fixed, other) lobe SNM in volts for curves A (u, fa(u)) and B (fb(u), u)."""
+    """Return (fixed, other) lobe SNM in volts for curves A (u, fa(u)) and B (fb(u), u).
+
+    Along each 45-degree line Q - QB = c, s(c) = Q_A(c) - Q_B(c) is the side of the square whose
+    diagonal joins the two curves; the fixed lobe is max s(c) before the metastable crossing,
+    the other max -s(c) after it. A closed lobe reads minus the crossed curves' overlap."""
     ca = u - fa            # c along curve A; increasing while dfA/du < 1
     cb = fb - u            # c along curve B; decreasing while dfB/du < 1
     if not np.all(np.diff(ca) > 0) or not np.all(np.diff(cb) < 0):

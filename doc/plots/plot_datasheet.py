@@ -1,24 +1,12 @@
 #!/usr/bin/env python3
-"""Tacryn datasheet plots: butterflies, read SNM and wordline level against code, SNM spread.
+"""plot_datasheet: Tacryn datasheet plots from signoff sim runs.
 
 Usage: python3 doc/plots/plot_datasheet.py [--runs build/hs] [--samples 200] [--no-sim] [-j 2]
 (`make datasheet-plots`; needs `make rtl` for the monitor's search in snm_cal).
-
-It runs these benches through `signoff sim` (schematic transistors, 1.4 V), each into its own
-folder under --runs, then reads what each run wrote there (run.log, post.log, the butterfly
-files) and writes three PNGs into doc/plots/ (about 600 x 400 px):
-  wl_sf, wl_tt    signoff sim signoff/tacryn.toml blk_wldrv_levels --corner C --at vdd=1.4
-                  (C = sf, 85 C, and tt, 27 C): settled WL high of a loaded row at codes 0..7
-  snm_sf, snm_tt  signoff sim signoff/tacryn.toml snm_cell --corner C --at vdd=1.4
-                  --at wl_dv=DV0,..,DV7 (the eight levels just measured): read SNM at each code
-  cal_sf_nom      signoff sim signoff/tacryn.toml snm_cal --corner sf --at vdd=1.4 --at temp=85
-                  --samples 0: the nominal die's search and its butterflies at code 0 and at
-                  the code it reads with
-  cal_sf_mc       the same with --samples N (200 dies; about 5 minutes on 2 cores; skipped
-                  with --samples 0): read SNM at code 0 and calibrated, die by die
-Outputs: snm_butterfly.png (cal_sf_nom), snm_vs_code.png (wl_*, snm_*),
-snm_spread_sf85.png (cal_sf_mc). A missing run, file or figure, or a failed command, stops the
-script with a non-zero exit and no plot from it.
+Runs blk_wldrv_levels and snm_cell (sf 85 C, tt 27 C) and snm_cal (sf 85 C, nominal and
+--samples dies) at 1.4 V through `signoff sim`, each into its own folder under --runs, and
+writes doc/plots/snm_butterfly.png, snm_vs_code.png and snm_spread_sf85.png (600 x 400 px).
+A missing run, file or figure, or a failed command, exits non-zero with no plot from it.
 """
 import argparse
 import importlib.util
@@ -233,13 +221,22 @@ def main(argv):
     try:
         if not args.no_sim:
             for corner in ("sf", "tt"):
+                # wl_sf, wl_tt: signoff sim signoff/tacryn.toml blk_wldrv_levels --corner C
+                # --at vdd=1.4 (sf at 85 C, tt at 27 C): settled WL high of a loaded row, codes 0..7
                 sim(runs, f"wl_{corner}", "blk_wldrv_levels", corner, [], args.jobs)
                 dv = wl_levels(runs, f"wl_{corner}")
                 levels = ",".join(f"{x / 1e3:.6f}" for x in dv)
+                # snm_sf, snm_tt: signoff sim signoff/tacryn.toml snm_cell --corner C --at vdd=1.4
+                # --at wl_dv=DV0,..,DV7 (the eight levels just measured): read SNM at each code
                 sim(runs, f"snm_{corner}", "snm_cell", corner, ["--at", f"wl_dv={levels}"],
                     args.jobs)
+            # cal_sf_nom: signoff sim signoff/tacryn.toml snm_cal --corner sf --at vdd=1.4
+            # --at temp=85 --samples 0: the nominal die's search, its butterflies at code 0 and
+            # at the code it reads with
             sim(runs, "cal_sf_nom", "snm_cal", "sf", ["--at", "temp=85", "--samples", "0"],
                 args.jobs)
+            # cal_sf_mc: the same with --samples N (200 dies, about 5 minutes on 2 cores): read
+            # SNM at code 0 and calibrated, die by die
             if args.samples > 0:
                 sim(runs, "cal_sf_mc", "snm_cal", "sf",
                     ["--at", "temp=85", "--samples", str(args.samples)], args.jobs)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""plot_model: the datasheet's plot of the real-number model's access time against supply.
+"""plot_model: the model's access time against supply (datasheet plot).
 
 Reads build/model_sweeps/supply.csv, which `make model-sweeps` writes (the bench model with
 MODEL_ONLY=1 at tt 27 C, one point a supply: block runs, then the model in Icarus), and writes

@@ -1,20 +1,10 @@
 #!/usr/bin/env python3
-"""Build Tacryn's device tables for nfet_01v8 and pfet_01v8 (sky130A) from ngspice sweeps.
+"""build_tables: nfet and pfet tables for Tacryn's sizing (sky130A).
 
-Writes, beside this script (generated files; this script is their generator):
-  ids.csv    corner,type,w_um,l_um,id_ua,vth_lin_mv,vth_sat_mv,gmid_03..gmid_14
-             id_ua: drain current at |Vgs| = |Vds| = 1.4 V.
-             vth_*: constant-current threshold, |Id| = 100 nA * W/L, at |Vds| = 0.05 V (lin)
-             and 1.4 V (sat).
-             gmid_NN: gm/ID in 1/V at |Vds| = 0.7 V and |Vgs| = NN/10 V.
-  sigma.csv  corner,type,w_um,l_um,samples,seed,sigma_vth_lin_mv,sigma_vth_sat_mv,sigma_id_pct
-             one-device mismatch: a fixed-seed run of SAMPLES copies in the kit's CORNER_mm
-             section, each copy its own draw; sigma of the thresholds above and of id_ua.
-All at 1.4 V and 27 C, corners tt, sf (fast nfet, slow pfet) and fs (slow nfet, fast pfet).
-
-Runs ngspice in batch mode, one process at a time, one thread each; the mismatch runs are
-count-bounded (SAMPLES copies of each size). Takes a few minutes.
 Usage: python3 tools/sizing/build_tables.py [--samples N] [--only ids|sigma]
+Writes ids.csv (drain current, thresholds, gm/ID) and sigma.csv (one-device mismatch) beside
+this script, at 1.4 V and 27 C, corners tt, sf and fs; columns: doc/design.md, sizing tables.
+Runs ngspice in batch mode, one process of one thread at a time; takes a few minutes.
 """
 import argparse
 import csv
@@ -33,7 +23,7 @@ TYPES = ("nfet", "pfet")
 # nominal table: the widths/lengths the cells use and the range periphery and monitor may ask
 W_NOM = (0.42, 0.5, 0.64, 0.84, 1.0, 1.5, 2.0)
 L_NOM = (0.15, 0.18, 0.25, 0.3, 0.5, 1.0)
-# mismatch table: the cell's devices (nfet 1.0/0.3, pfet 0.42/0.3) and a 3 x 3 grid around them
+# mismatch table: a 3 x 3 grid around the first cut's cell devices (nfet 1.0/0.3, pfet 0.42/0.3)
 W_MM = (0.42, 1.0, 2.0)
 L_MM = (0.15, 0.3, 1.0)
 SEED = 1217
