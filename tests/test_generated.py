@@ -28,7 +28,7 @@ def test_array_pex_is_generated():
 
 
 def test_macro_benches_are_generated(tmp_path):
-    names = ["march", "access", "read_current", "first_access"]
+    names = ["march", "march_one_read", "access", "read_current"]
     before = {name: (ROOT / f"benches/{name}.sp").read_text() for name in names}
     run("benches/gen_macro.py")
     for name in names:
