@@ -78,9 +78,14 @@ check: rtl layout
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS) || status=1; exit $$status
 
 # The main job at typical: the whole macro writes and reads checkerboard and inverse after its
-# start-up search, at 1.8 V 27 C; prints bit errors and the chosen code.
+# start-up search, at 1.8 V 27 C; prints a progress line as the search settles and as each phase
+# of the march ends (from the run's log, build/typical/spec/march/tt_vdd_1.8/run.log), then bit
+# errors, the chosen code and DR-8's first-access check.
 march typical: rtl
-	$(SIGNOFF) sim $(CONFIG) march --corner tt --at vdd=1.8
+	rm -rf build/typical
+	@$(SIGNOFF) sim $(CONFIG) march --corner tt --at vdd=1.8 --out build/typical & pid=$$!; \
+	  tail -n +1 -F --pid=$$pid build/typical/spec/march/tt_vdd_1.8/run.log 2>/dev/null | grep --line-buffered '^march: '; \
+	  wait $$pid
 
 # The corner crossings (outside CI): each block's shortest bench at every process corner, 0 and
 # 85 C, 1.4 and 1.95 V, and the passives against the transistors (signoff/crossings.toml:

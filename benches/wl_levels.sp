@@ -143,6 +143,10 @@ xref rsel ru0 ru1 ru2 wlref vdd 0 sram_wldrv
 .control
 set num_threads=1
 option klu
+* device bypass: a device whose terminal voltages have not moved is not evaluated again (figures
+* within 0.05 mV and 0.1 ps of a run without it, 120 s against 142 s: signoff sim
+* signoff/tacryn.toml wl_levels --corner sf --at vdd=1.4)
+option bypass=1
 * 20 ps print step, 50 ps step ceiling (the edges take the steps that the truncation error asks)
 tran 20p 90n 0 50p
 let vd = v(vdd)[0]

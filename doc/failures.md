@@ -235,7 +235,18 @@ Runs are `signoff sim signoff/tacryn.toml BENCH --corner C --at vdd=V [--at temp
 - **`set xtrtol=7` voided the march at fs 1.4 V.** It halved a march at tt 1.8 V with the same
   answers (1588 to 944 CPU-s), but at fs 1.4 V d_cosim stopped on three time-reversal errors
   during the search (`march --corner fs --at vdd=1.4` with the option in the deck);
-  `irreversible=1` did not help. Fix: trtol stays at 1 (`ci_time` stays open).
+  `irreversible=1` did not help. Cause: d_cosim runs Icarus forward only. When Icarus's output
+  falls more than the model's `delay` (100 ps) before the end of an analog step, d_cosim cuts the
+  step back to just after that output; the truncation-error test can then reject the cut step, and
+  the next try ends before the time Icarus has already reached (the errors came at 240.38, 260.38
+  and 500.38 ns, 15 ps before Icarus's time, with xtrtol 7 and bypass as with xtrtol 7 alone).
+  The looser step control makes steps longer and so the cut, and its rejection, more frequent.
+  Fix: the d_cosim model's delay is the logic's clock-to-output, 1 ns (its registers and output
+  buffers at the slow corner, DR-8's 0.3-1 ns), and the step ceiling is 0.9 ns, below it: an
+  output then always lies ahead of the analog time and no step is cut. With xtrtol 7 and bypass
+  the march gives the same answers (fs 1.4 V: 0 bit errors, code 0; tt 1.8 V: 0, code 0; no
+  time-reversal error) in 625 and 662 s against 1494 s before (`make typical`;
+  `signoff sim signoff/tacryn.toml march --corner fs --at vdd=1.4`).
 - **A 0.5 ns step ceiling on wl_levels gave a false wordline overshoot** (headroom -33.8 mV,
   write minimum 96.85 %). Fix: a 50 ps ceiling; 540 s to 115 s with the figures within 1 mV.
 - **The port-only start state tripped first_access.** The operating point holds every wordline
