@@ -1,41 +1,24 @@
-// logic_bench: self-checking bench of the start-up search (rtl/tacryn_cal.sv) around the monitor's model.
-//
-// One search engine drives nine replica monitor models (model/tacryn_monitor_model.sv), one for each
-// flip threshold FLIP_T = 0..8; the case under test picks whose CMP the search reads. Each monitor
-// sees every WR0, TRIAL and STROBE, so each keeps its own replica state as the real one would.
-//
-// For every threshold t it checks a clean search, and searches reset after each of their clocks
-// (the last one after CAL_DONE), then run from the start:
-//   the answer: CODE = min(t, 7), CAL_OK = 0 only at t = 8;
-//   the trials: the codes of a reference SAR (3; 1 or 5; 0, 2, 4 or 6; 7 when all three flipped),
-//     and the monitor's answer at each strobe (flipped exactly when the code is below t);
-//   the protocol: each trial is WR0, GAP, TRIAL, SETTLE, STROBE, DECIDE, one clock each, with the
-//     code steady from WR0 to STROBE, WR0 before every TRIAL, STROBE after SETTLE, no two of WR0,
-//     TRIAL and STROBE at once, none of them with EN low;
-//   the end: CAL_DONE 23 clocks after reset release, 29 with the check of code 7; one more WR0 at
-//     the final code two clocks before CAL_DONE (the replica rests in the tested state); EN low
-//     one clock before CAL_DONE; CODE, CAL_OK, CAL_DONE steady and EN, WR0, TRIAL, STROBE low after;
-//   a reset in mid-search: every output at its reset value while reset is held, and the search
-//     restarts from its first trial and finishes as a clean one does.
-// Prints one line a threshold, then "cases = N" (searches checked) and "failures = N".
+// logic_bench: self-checking bench of the search logic and its test mode
 `timescale 1ns / 1ps
 
 module logic_bench;
   localparam integer HALF = 10;            // 50 MHz clock
   localparam integer LIMIT = 100;          // clocks a search may take before it counts as hung
+  localparam integer TM_CLOCKS = 3;        // test mode: reset release to CAL_DONE
   // outputs are read this long after a clock or reset edge: 1 ns for the RTL, more for a gate-level
   // netlist with unit cell delays (the routed netlist, flow/tacryn_cal/run.sh)
   parameter integer SAMPLE_NS = 1;
 
-  logic clk = 1'b0, rst_n = 1'b0;
+  logic clk = 1'b0, rst_n = 1'b0, tm = 1'b0;
+  logic [2:0] tc = 3'd0;
   logic en, wr0, trial, strobe, cal_done, cal_ok;
   logic [2:0] code;
   logic [8:0] cmps;                        // CMP of the monitor with FLIP_T = index
   integer t = 0;                           // the case under test
   wire cmp = cmps[t];
 
-  tacryn_cal dut (.clk(clk), .rst_n(rst_n), .cmp(cmp), .en(en), .wr0(wr0), .trial(trial),
-                  .strobe(strobe), .code(code), .cal_done(cal_done), .cal_ok(cal_ok));
+  tacryn_cal dut (.clk(clk), .rst_n(rst_n), .cmp(cmp), .tm(tm), .tc(tc), .en(en), .wr0(wr0),
+                  .trial(trial), .strobe(strobe), .code(code), .cal_done(cal_done), .cal_ok(cal_ok));
 
   logic_monitors mons (.en(en), .wr0(wr0), .trial(trial), .strobe(strobe), .code(code), .cmp(cmps));
 
@@ -73,18 +56,20 @@ module logic_bench;
                      {en, wr0, trial, strobe, code, cal_done, cal_ok}, when));
   endtask
 
-  // one search for threshold tt; reset_at > 0 pulls reset after that clock of the first attempt
+  // one search for threshold tt; reset_at > 0 pulls reset after that clock of the first attempt;
+  // late_tm: TM raised (TC at the complement of the answer) after the first clock, which must
+  // change nothing
   integer clocks, trials, wr0_at, trial_at, strobe_at, rest_at, codes [0:7];
   logic [2:0] wr0_code;
   logic in_trial;           // a WR0 seen whose trial has not yet been strobed
-  task automatic search(input integer tt, input integer reset_at);
+  task automatic search(input integer tt, input integer reset_at, input logic late_tm);
     integer expect_clocks, n;
     logic [2:0] final_code;
     t = tt;
     reference(tt);
     expect_clocks = (ref_trials == 4) ? 29 : 23;
-    // reset, the clock running
-    @(negedge clk) rst_n = 1'b0;
+    // reset, the clock running, TM low
+    @(negedge clk) begin rst_n = 1'b0; tm = 1'b0; tc = 3'd0; end
     #(SAMPLE_NS) check_reset_values("asserted");
     repeat (2) @(posedge clk);
     #(SAMPLE_NS) check_reset_values("held with the clock running");
@@ -94,6 +79,10 @@ module logic_bench;
     while (!cal_done && clocks < LIMIT) begin
       @(posedge clk);
       #(SAMPLE_NS) clocks = clocks + 1;
+      if (late_tm && clocks == 1) begin
+        tm = 1'b1;
+        tc = ~((tt > 7) ? 3'd7 : tt[2:0]);
+      end
       if ((^{en, wr0, trial, strobe, code, cal_done, cal_ok}) === 1'bx)
         fail($sformatf("unknown output at clock %0d", clocks));
       if ((wr0 + trial + strobe) > 1) fail($sformatf("two of WR0, TRIAL, STROBE at clock %0d", clocks));
@@ -167,12 +156,70 @@ module logic_bench;
       if (!cal_done || code !== final_code || cal_ok !== (tt <= 7)) fail("CODE, CAL_OK or CAL_DONE moved after CAL_DONE");
       if (en || wr0 || trial || strobe) fail("EN or a monitor pulse after CAL_DONE");
     end
+    tm = 1'b0;
+    tc = 3'd0;
   endtask
 
-  integer tt, k, length;
+  // test mode at code k: TM high and TC = k from before reset release. Every clock: no output
+  // unknown, EN, WR0, TRIAL and STROBE low; CODE = k and CAL_OK = 1 from one clock before
+  // CAL_DONE on, CAL_DONE TM_CLOCKS clocks after release (within the search's 23), steady after.
+  // late_change: after the first clock TM falls and TC turns to ~k, which must change nothing.
+  // reset_at > 0: reset after that clock, then the test mode again from the start.
+  integer tm_clocks;
+  task automatic test_mode(input logic [2:0] k, input integer reset_at, input logic late_change);
+    logic [2:0] before_code;
+    logic before_ok;
+    t = 0;
+    @(negedge clk) begin rst_n = 1'b0; tm = 1'b1; tc = k; end
+    #(SAMPLE_NS) check_reset_values("asserted, TM high");
+    repeat (2) @(posedge clk);
+    #(SAMPLE_NS) check_reset_values("held, TM high");
+    @(negedge clk) rst_n = 1'b1;
+    clocks = 0; before_code = 3'bx; before_ok = 1'bx;
+    while (!cal_done && clocks < LIMIT) begin
+      before_code = code;
+      before_ok = cal_ok;
+      @(posedge clk);
+      #(SAMPLE_NS) clocks = clocks + 1;
+      if (late_change && clocks == 1) begin
+        tm = 1'b0;
+        tc = ~k;
+      end
+      if ((^{en, wr0, trial, strobe, code, cal_done, cal_ok}) === 1'bx)
+        fail($sformatf("test mode %0d: unknown output at clock %0d", k, clocks));
+      if (en || wr0 || trial || strobe)
+        fail($sformatf("test mode %0d: EN or a monitor pulse at clock %0d", k, clocks));
+      if (reset_at > 0 && clocks == reset_at) begin
+        @(negedge clk) begin rst_n = 1'b0; tm = 1'b1; tc = k; end
+        #(SAMPLE_NS) check_reset_values($sformatf("test mode %0d, pulled after clock %0d", k, reset_at));
+        repeat (2) @(posedge clk);
+        @(negedge clk) rst_n = 1'b1;
+        reset_at = 0;
+        clocks = 0; before_code = 3'bx; before_ok = 1'bx;
+      end
+    end
+    cases = cases + 1;
+    tm_clocks = clocks;
+    if (!cal_done) fail($sformatf("test mode %0d: no CAL_DONE within %0d clocks", k, LIMIT));
+    if (clocks != TM_CLOCKS) fail($sformatf("test mode %0d: CAL_DONE after %0d clocks, expected %0d", k, clocks, TM_CLOCKS));
+    if (code !== k) fail($sformatf("test mode %0d: CODE %0d", k, code));
+    if (cal_ok !== 1'b1) fail($sformatf("test mode %0d: CAL_OK %b", k, cal_ok));
+    if (before_code !== k || before_ok !== 1'b1)
+      fail($sformatf("test mode %0d: CODE or CAL_OK not final one clock before CAL_DONE", k));
+    repeat (4) begin
+      @(posedge clk);
+      #(SAMPLE_NS);
+      if (!cal_done || code !== k || cal_ok !== 1'b1) fail($sformatf("test mode %0d: outputs moved after CAL_DONE", k));
+      if (en || wr0 || trial || strobe) fail($sformatf("test mode %0d: EN or a monitor pulse after CAL_DONE", k));
+    end
+    tm = 1'b0;
+    tc = 3'd0;
+  endtask
+
+  integer tt, k, length, c;
   initial begin
     for (tt = 0; tt <= 8; tt = tt + 1) begin
-      search(tt, 0);
+      search(tt, 0, 1'b0);
       if (trials == 4)
         $display("t=%0d code=%0d cal_ok=%0d clocks=%0d trials=4 order=%0d,%0d,%0d,%0d", tt, code, cal_ok,
                  clocks, codes[0], codes[1], codes[2], codes[3]);
@@ -182,7 +229,16 @@ module logic_bench;
       // the same search reset after each of its clocks (the last: a search again after CAL_DONE),
       // then finished from the start
       length = clocks;
-      for (k = 1; k <= length; k = k + 1) search(tt, k);
+      for (k = 1; k <= length; k = k + 1) search(tt, k, 1'b0);
+      // TM raised after release: the same search
+      search(tt, 0, 1'b1);
+    end
+    // test mode at every code: clean, TM and TC changed after release, reset after each clock
+    for (c = 0; c <= 7; c = c + 1) begin
+      test_mode(c[2:0], 0, 1'b0);
+      $display("tm tc=%0d code=%0d cal_ok=%0d clocks=%0d", c, code, cal_ok, tm_clocks);
+      test_mode(c[2:0], 0, 1'b1);
+      for (k = 1; k <= TM_CLOCKS; k = k + 1) test_mode(c[2:0], k, 1'b0);
     end
     $display("cases = %0d", cases);
     $display("failures = %0d", failures);

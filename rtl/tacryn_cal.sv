@@ -1,37 +1,12 @@
-// tacryn_cal: Tacryn's start-up search for the wordline-underdrive code. Synthesisable.
-//
-// After reset the search finds the SMALLEST CODE THAT DOES NOT FLIP the replica monitor
-// (sram_monitor). flip(c) is monotone: true for c below a threshold t, false from t on, with
-// t = 0..8 (t = 8: even code 7 flips).
-//
-// SAR, one answer bit a trial, MSB first. The answer a = min(t, 7); its bit b is 1 exactly when
-// flip(code) for code = (bits of a above b) with bit b = 0 and every bit below b = 1:
-//   trial 1: code 3;  trial 2: code 1 or 5;  trial 3: code 0, 2, 4 or 6.
-// Only when all three flipped (a = 7, so t is 7 or 8) a fourth trial checks code 7 itself:
-// if it flips too, CAL_OK = 0 and CODE = 7. The trial never tests "the last flipping code",
-// so the answer is never one step too weak.
-//
-// A trial is six clocks (the monitor's flip test, DR-2):
-//   WR0     full wordline, replica rewritten to S0 = 0 (the code is set at the start of WR0;
-//           the monitor holds its legs off while WR0 is high)
-//   GAP     wordline off, legs settle to the trial code
-//   TRIAL   wordline at the trial code, both replica bitlines at VDD
-//   SETTLE  wordline off, the replica settles (flipped or held)
-//   STROBE  the comparator fires; CMP is sampled at the end of this clock
-//   DECIDE  the answer bit is taken; the next trial's code is set at the end of this clock
-// Two clocks (PRE) with EN high come first, for the monitor's ladder taps to settle.
-// After the last trial one more WR0 (REST) rewrites the replica to S0 = 0, the state that the
-// trials test, so that it rests and ages in that state while the monitor is off (R-13).
-// Clocks from reset release to CAL_DONE: 2 + 3 x 6 + 3 = 23, or 29 with the check of code 7.
-// CODE is final from the REST clock on, two clocks before CAL_DONE (DR-8); EN drops one clock
-// before CAL_DONE, which then stays high until the next reset. Every output is a register
-// reset to a known value.
+// tacryn_cal: start-up code search and test mode
 `timescale 1ns / 1ps
 
 module tacryn_cal (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       cmp,       // monitor: 1 = the replica flipped (code too strong)
+    input  logic       tm,        // test mode, taken on the first clock after reset release
+    input  logic [2:0] tc,        // the test mode's code, taken with TM
     output logic       en,        // monitor enable: ladder, replica wordline, comparator clock
     output logic       wr0,       // rewrite the replica to 0 with the full wordline
     output logic       trial,     // hold the trial code's wordline
@@ -42,17 +17,17 @@ module tacryn_cal (
 );
 
   typedef enum logic [3:0] {
-    S_RESET  = 4'd0,
-    S_PRE0   = 4'd1,
+    S_RESET  = 4'd0,    // first clock after release: TM and TC taken
+    S_PRE0   = 4'd1,    // two clocks with EN high: the ladder's taps settle
     S_PRE1   = 4'd2,
-    S_WR0    = 4'd3,
-    S_GAP    = 4'd4,
-    S_TRIAL  = 4'd5,
-    S_SETTLE = 4'd6,
-    S_STROBE = 4'd7,
-    S_DECIDE = 4'd8,
-    S_REST   = 4'd9,
-    S_FINAL  = 4'd10,
+    S_WR0    = 4'd3,    // a trial, one clock each: replica rewritten to S0 = 0, full wordline
+    S_GAP    = 4'd4,    //   wordline off, legs settle to the trial code
+    S_TRIAL  = 4'd5,    //   wordline at the trial code, replica bitlines at VDD
+    S_SETTLE = 4'd6,    //   wordline off, the replica settles
+    S_STROBE = 4'd7,    //   comparator fired, CMP taken at the end
+    S_DECIDE = 4'd8,    //   answer bit taken, next code set
+    S_REST   = 4'd9,    // one more WR0 at the final code (R-13); CODE final from here
+    S_FINAL  = 4'd10,   // EN low; CAL_DONE set at its end
     S_DONE   = 4'd11
   } state_t;
 
@@ -93,8 +68,18 @@ module tacryn_cal (
     end else begin
       case (state)
         S_RESET: begin
-          en    <= 1'b1;
-          state <= S_PRE0;
+          // the first clock after reset release: TM and TC are read here only, so a change
+          // later has no effect until the next reset
+          if (tm) begin
+            // test mode: no search, the monitor stays off; CODE = TC two clocks before
+            // CAL_DONE, through the search's own last two states
+            code   <= tc;
+            cal_ok <= 1'b1;
+            state  <= S_REST;
+          end else begin
+            en    <= 1'b1;
+            state <= S_PRE0;
+          end
         end
         S_PRE0: state <= S_PRE1;
         S_PRE1: begin
@@ -151,6 +136,7 @@ module tacryn_cal (
         end
         S_REST: begin
           // the replica rewritten to S0 = 0 with the full wordline; then the monitor goes off
+          // (in test mode WR0 and EN are low already)
           wr0   <= 1'b0;
           en    <= 1'b0;
           state <= S_FINAL;

@@ -1,8 +1,6 @@
-"""Icarus test of rtl/tacryn_cal.sv (the start-up search) through tests/cases/cal_tb.sv.
+"""Icarus test of the search logic (rtl/tacryn_cal.sv) and its test mode, through tests/cases/cal_tb.sv.
 
-The bench models the replica monitor's flip threshold t = 0..8 and checks the exact code,
-CAL_OK, the trial order and length, the clock count and that no output is unknown after
-reset. A missing iverilog or vvp fails the test: it never passes silently.
+A missing iverilog or vvp fails the test: it never passes silently.
 """
 import re
 import shutil
@@ -43,3 +41,16 @@ def test_search_every_threshold(tmp_path):
         assert ok == (1 if t <= 7 else 0), f"t={t}: cal_ok {ok}"
         assert clocks <= 48, f"t={t}: {clocks} clocks"
         assert trials == (4 if t >= 7 else 3), f"t={t}: {trials} trials"
+
+
+def test_test_mode_every_code(tmp_path):
+    out = run_bench(tmp_path)
+    assert figure(out, "failures") == 0, out
+    rows = re.findall(r"^tm=1 tc=(\d) late=(\d) code=(\d) cal_ok=(\d) clocks=(\d+) monitor=(\d)$", out, re.M)
+    assert sorted((int(r[1]), int(r[0])) for r in rows) == [(late, k) for late in (0, 1) for k in range(8)], out
+    for k, late, code, ok, clocks, monitor in ((int(v) for v in r) for r in rows):
+        assert code == k, f"TM, TC={k} (late change {late}): code {code}"
+        assert ok == 1 and monitor == 0, f"TM, TC={k}: cal_ok {ok}, monitor enabled {monitor}"
+        assert clocks <= 23, f"TM, TC={k}: {clocks} clocks"
+    late = re.findall(r"^tm late t=5 code=(\d) cal_ok=(\d) clocks=(\d+)$", out, re.M)
+    assert late == [("5", "1", "23")], out

@@ -1,4 +1,4 @@
-# constraint.sdc: tacryn_cal at 50 MHz with a 5% early and late derate on cells and nets.
+# constraint.sdc: tacryn_cal at 50 MHz, 5% derate
 current_design tacryn_cal
 
 set period 20.0
@@ -12,9 +12,10 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # Inputs: CMP from the monitor's comparator latch (decided 0.5 ns after STROBE rises, a clock
-# before it is sampled) and RST_N from the macro's power-on reset; both driven by a kit buffer.
-# A fifth of the period is left outside for each, the fast side at 0.1 ns.
-set inputs [get_ports {cmp rst_n}]
+# before it is sampled), RST_N from the macro's power-on reset, TM and TC from the macro's pins
+# (taken on the first clock after reset release); each driven by a kit buffer. A fifth of the
+# period is left outside for each, the fast side at 0.1 ns.
+set inputs [get_ports {cmp rst_n tm tc[*]}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X $inputs
 set_input_delay -max [expr {0.2 * $period}] -clock clk $inputs
 set_input_delay -min 0.1 -clock clk $inputs

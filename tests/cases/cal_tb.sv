@@ -1,28 +1,20 @@
-// cal_tb: Icarus bench of rtl/tacryn_cal.sv around a model of the replica monitor.
-// For every flip threshold t = 0..8 (flip(c) = c < t, t = 8: code 7 flips too) it checks:
-//   the final code is the smallest code that does not flip (7 when none), CAL_OK = (t <= 7);
-//   every trial is WR0, then TRIAL, then STROBE, within 10 clocks, with CODE steady from
-//   WR0 to the strobe; the trial codes are the SAR's (3; 1 or 5; 0, 2, 4 or 6; 7 only when all
-//   three flipped); after the last strobe one more WR0, with EN high and the final code, so the
-//   replica rests in the tested state (R-13); reset release to CAL_DONE <= 48 clocks; CODE final
-//   and EN low one clock before CAL_DONE; no output unknown after reset.
-// (Unknown: the XOR of the outputs is x; this Icarus returns 1 from $isunknown of a known
-// concatenation.)
-// Prints one line per threshold and then "failures = N", "unknown_outputs = N".
+// cal_tb: Icarus test of the search logic and its test mode
 `timescale 1ns / 1ps
 
 module cal_tb;
-  logic clk = 1'b0, rst_n = 1'b0, cmp = 1'b0;
+  logic clk = 1'b0, rst_n = 1'b0, cmp = 1'b0, tm = 1'b0;
+  logic [2:0] tc = 3'd0;
   logic en, wr0, trial, strobe, cal_done, cal_ok;
   logic [2:0] code;
 
-  tacryn_cal dut (.clk(clk), .rst_n(rst_n), .cmp(cmp), .en(en), .wr0(wr0), .trial(trial),
-                  .strobe(strobe), .code(code), .cal_done(cal_done), .cal_ok(cal_ok));
+  tacryn_cal dut (.clk(clk), .rst_n(rst_n), .cmp(cmp), .tm(tm), .tc(tc), .en(en), .wr0(wr0),
+                  .trial(trial), .strobe(strobe), .code(code), .cal_done(cal_done), .cal_ok(cal_ok));
 
   always #10 clk = ~clk;  // 50 MHz
 
   integer failures = 0, unknown = 0;
-  integer t, n, clocks, k;
+  integer t, n, clocks, k, late;
+  logic monitor_seen;
   integer trials;                 // trials seen in this run
   integer codes [0:7];            // their codes
   integer wr0_at, trial_at;       // clock of the last WR0 and TRIAL rise
@@ -123,6 +115,56 @@ module cal_tb;
       $display("t=%0d code=%0d cal_ok=%0d clocks=%0d trials=%0d order=%0d,%0d,%0d%s", t, code, cal_ok,
                clocks, trials, codes[0], codes[1], codes[2], (trials == 4) ? ",7" : "");
     end
+    // test mode: TM high at reset release, TC = k; then the same with TM and TC changed after
+    // the first clock (late = 1), which must change nothing. CODE = k, CAL_OK = 1, the monitor
+    // never enabled, CAL_DONE within the search's 23 clocks, CODE final one clock before it.
+    t = 0;
+    for (late = 0; late <= 1; late = late + 1)
+      for (k = 0; k <= 7; k = k + 1) begin
+        rst_n = 1'b0; tm = 1'b1; tc = k;
+        repeat (3) @(posedge clk);
+        @(negedge clk) rst_n = 1'b1;
+        clocks = 0; monitor_seen = 1'b0; code_before = 3'bx;
+        for (n = 0; n < 100 && !cal_done; n = n + 1) begin
+          code_before = code;
+          @(posedge clk);
+          #1;
+          clocks = clocks + 1;
+          if (late && clocks == 1) begin tm = 1'b0; tc = ~k; end
+          if ((^{en, wr0, trial, strobe, code, cal_done, cal_ok}) === 1'bx) begin
+            unknown = unknown + 1;
+            $display("FAIL tm k=%0d: unknown output at clock %0d", k, clocks);
+          end
+          if (en || wr0 || trial || strobe) monitor_seen = 1'b1;
+        end
+        repeat (3) @(posedge clk);
+        #1;
+        if (en || wr0 || trial || strobe) monitor_seen = 1'b1;
+        if (code !== k || cal_ok !== 1'b1 || !cal_done || monitor_seen || clocks > 23 || code_before !== k) begin
+          failures = failures + 1;
+          $display("FAIL tm k=%0d late=%0d: code %0d cal_ok %b clocks %0d monitor %b", k, late, code, cal_ok,
+                   clocks, monitor_seen);
+        end
+        $display("tm=1 tc=%0d late=%0d code=%0d cal_ok=%0d clocks=%0d monitor=%0d", k, late, code, cal_ok,
+                 clocks, monitor_seen);
+        tm = 1'b0; tc = 3'd0;
+      end
+    // TM raised after release: the search as usual (threshold 5: code 5 in 23 clocks)
+    t = 5;
+    rst_n = 1'b0;
+    repeat (3) @(posedge clk);
+    @(negedge clk) rst_n = 1'b1;
+    clocks = 0;
+    for (n = 0; n < 100 && !cal_done; n = n + 1) begin
+      @(posedge clk);
+      #1;
+      clocks = clocks + 1;
+      if (clocks == 1) begin tm = 1'b1; tc = 3'd1; end
+      if (wr0) held_code = code;      // the monitor model's trial code
+    end
+    if (code !== 3'd5 || cal_ok !== 1'b1 || clocks != 23) fail("TM raised after release changed the search");
+    $display("tm late t=5 code=%0d cal_ok=%0d clocks=%0d", code, cal_ok, clocks);
+    tm = 1'b0; tc = 3'd0;
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", unknown);
     $finish;
