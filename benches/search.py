@@ -82,7 +82,8 @@ def search_deck(header, netlist, folder):
              '.model tacryn_cal_rtl d_cosim(simulation="ivlng" sim_args=["./cal_rtl.vvp"] delay=100p)']
     lines += buffer("clk", clock_pwl(stop), "clk")
     lines += buffer("rst", pwl([(0, 0), (RELEASE, 0), (RELEASE + EDGE, "{vdd}")]), "rst_n")
-    lines += ["xc clk rst_n cmp en wr0 trial strobe code0 code1 code2 cal_done cal_ok vdd vss tacryn_cal_cosim",
+    lines += buffer("tlo", "0", "tlo")   # TM and TC low: the search
+    lines += ["xc clk rst_n cmp tlo tlo tlo tlo en wr0 trial strobe code0 code1 code2 cal_done cal_ok vdd vss tacryn_cal_cosim",
               "xm en wr0 trial code0 code1 code2 strobe cmp vddm vss sram_monitor",
               "* CAL_DONE, CAL_OK, CODE each drive a kit gate input as in the macro",
               "xl0 code0 vss vss vdd vdd nc0 sky130_fd_sc_hd__inv_1",

@@ -40,7 +40,7 @@ def test_top_ports_follow_the_plan():
     line = next(line for line in text.splitlines() if line.startswith(".subckt tacryn "))
     ports = line.split()[2:]
     bus = lambda name, n: [f"{name}{i}" for i in range(n)]
-    assert ports == ["VDD", "VSS", "CLK", "RST_N", "CE", "WE", *bus("A", 4), *bus("D", 16), *bus("Q", 16),
+    assert ports == ["VDD", "VSS", "CLK", "RST_N", "TM", "TC0", "TC1", "TC2", "CE", "WE", *bus("A", 4), *bus("D", 16), *bus("Q", 16),
                      "CAL_DONE", "CAL_OK", "CODE0", "CODE1", "CODE2"]
 
 
