@@ -1,39 +1,7 @@
-"""model: Tacryn's real-number model (model/tacryn_model.sv) against the transistor access time.
+"""model: the real-number model (model/tacryn_model.sv) against the transistor access time.
 
-A command bench (signoff: command = "python3 benches/model.py"). At the corner it is run at
-(SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_TEMP) it writes its decks from $SIGNOFF_HEADER (models,
-corner) and $SIGNOFF_NETLIST (the listed cells), runs them one after the other in $SIGNOFF_DIR
-on one ngspice thread each, and
-  (a) simulates the blocks of the read path:
-      legs      dV(code) for codes 0..7 (the deck of benches/blk_wldrv_levels.sp)
-      cell      one sram_cell6t's read current at each code's wordline VDD - dV(code)
-      ctrl      sram_ctrl: CLK to WLEN, and TRIP (replica bitline inverter) to SAE; WLEN
-                loaded by 17 NAND3 inputs (the decoder's), SAE by 16 sense amplifiers, PRE_B
-                by 16 column slices
-      row       the read path from WLEN at each code: WLEN (from a kit nand2_4, as in
-                sram_ctrl) through sram_rowdec's row-select nand3_2 and sram_wldrv to WL0 and
-                to RWL; RWL to TRIP, the 4 replica halves pulling RBL into the control's
-                precharge device and trip inverters (copied as loads). The array's loads are
-                its cells (row 0's 16 and its dummy, column 0's 16, the replica column's 16
-                halves, RWL's 4 dummies), column 0's sram_colio and sram_sa, and, when the
-                listed array is extracted, its capacitors on BL0, BLB0, WL0, RWL and RBL. These
-                cells carry the loads of the whole array (whose 2,000 devices would hold about
-                3.7 GB a run) with the same delays within 3 % at tt 1.4 V.
-      cbl       the same row deck with no wordline: 5 uA for 2 ns out of a precharged bitline
-                gives its capacitance
-      sa        the deck of benches/blk_sa.sp at 100 and 1000 mV of split: SAE to Q
-      monitor   the replica's flip level (the bisection of benches/tracking.py)
-  (b) writes the parameters (tacryn_model_params.svh in $SIGNOFF_DIR);
-  (c) runs the model in Icarus (model/tacryn_model_tb.sv: benches/access.sp's sequence) and
-      takes its access time;
-  (d) runs the transistor access deck that benches/gen_macro.py types (its access(); the
-      listed cells come from $SIGNOFF_NETLIST, the top level from its own file) and takes
-      t_access_ns;
-  (e) prints model_access_ns, tran_access_ns, access_error_pct = 100 |model - tran| / tran,
-      and the main parameters (dv_codeN_mv, flip_t, code, i_read_ua, ...).
-No cache: every run makes its own simulations. MODEL_ONLY=1 in the environment skips (d) and
-the comparison (the supply and corner sweeps of `make model-sweeps`; never a row's run).
-It exits non-zero when a simulation fails or a figure is missing.
+A command bench (signoff/parts/model.toml); what it simulates and prints: doc/logic_and_model.md.
+MODEL_ONLY=1 skips the transistor access deck (make model-sweeps, never a row's run).
 """
 import math
 import os
@@ -363,7 +331,8 @@ def run_model(folder):
     done = subprocess.run(["vvp", "-n", str(vvp)], cwd=folder, capture_output=True, text=True, timeout=600)
     (folder / "model_icarus.log").write_text(done.stdout + done.stderr)
     figs = {k: float(v) for k, v in re.findall(r"^(model_\w+) = (\S+)$", done.stdout, re.M)}
-    need = {"model_access_ns", "model_code", "model_cal_ok", "model_read_errors", "model_split_mv"}
+    need = {"model_access_ns", "model_code", "model_search_code", "model_cal_ok", "model_read_errors",
+            "model_split_mv"}
     if done.returncode or need - figs.keys():
         fail(f"the model's run failed or printed no {sorted(need - figs.keys())}; see {folder / 'model_icarus.log'}")
     return figs
@@ -406,7 +375,7 @@ def transistor_access(folder, header, netlist):
     link.unlink(missing_ok=True)
     link.symlink_to(rtl)
     text, top = access_deck(folder, header, netlist)
-    return ngspice(folder, "access.sp", text, ["t_access_ns"])["t_access_ns"], top
+    return ngspice(folder, "access.sp", text, ["t_access_ns", "read_errors", "read_code"]), top
 
 
 def main():
@@ -433,18 +402,23 @@ def main():
             fail(f"parameter {key} = {p[key]} is not positive")
     write_params(folder / "tacryn_model_params.svh", p)
     m = run_model(folder)
-    code = int(m["model_code"])
+    code = int(m["model_code"])             # the code of the reads: the access deck's test code
 
     if not model_only:
-        tran, top = transistor_access(folder, header, netlist)
+        figs, top = transistor_access(folder, header, netlist)
+        tran = figs["t_access_ns"]
         if not tran > 0:
             fail(f"t_access_ns = {tran}")
+        if int(figs["read_code"]) != code:
+            fail(f"the transistor deck read at code {int(figs['read_code'])}, the model at {code}")
         print(f"model_access_ns = {m['model_access_ns']:.4f}")
         print(f"tran_access_ns = {tran:.4f}")
         print(f"access_error_pct = {100 * abs(m['model_access_ns'] - tran) / tran:.3f}")
+        print(f"tran_read_errors = {int(figs['read_errors'])}")
     else:
         print(f"model_access_ns = {m['model_access_ns']:.4f}")
-    print(f"code = {code}")
+    print(f"read_code = {code}")
+    print(f"code = {int(m['model_search_code'])}")
     print(f"cal_ok = {int(m['model_cal_ok'])}")
     print(f"flip_t = {int(m['model_flip_t'])}")
     print(f"model_read_errors = {int(m['model_read_errors'])}")

@@ -1,16 +1,13 @@
 """model_sweeps: tables of the real-number model's sweeps from `signoff sim` logs of bench model.
 
-Reads the logs of `MODEL_ONLY=1 signoff sim signoff/tacryn.toml model ...` (one line a point:
-"model CORNER vdd=V: name=value, ...") and writes a CSV and a markdown table of the model's
-access time, code and main parameters, one row a point.
-Usage: python3 benches/model_sweeps.py OUT_STEM LOG [LOG ...]   (writes OUT_STEM.csv, OUT_STEM.md)
-It exits non-zero when a log holds no point or a point lacks the model's access time.
+Usage: python3 benches/model_sweeps.py OUT_STEM LOG [LOG ...]   (writes OUT_STEM.csv, OUT_STEM.md;
+the logs of `make model-sweeps`; doc/logic_and_model.md)
 """
 import re
 import sys
 from pathlib import Path
 
-COLUMNS = ["model_access_ns", "code", "cal_ok", "flip_t", "wl_high_mv", "dv_flip_mv", "i_read_ua",
+COLUMNS = ["model_access_ns", "read_code", "code", "cal_ok", "flip_t", "wl_high_mv", "dv_flip_mv", "i_read_ua",
            "t_clk_wlen_ns", "t_wlen_rwl_ns", "t_rwl_trip_ns", "t_trip_sae_ns", "t_sae_ns", "split_mv"]
 
 

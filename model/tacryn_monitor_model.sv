@@ -1,12 +1,4 @@
-// tacryn_monitor_model: real-number model of the replica read-disturb monitor (sram_monitor).
-//
-// The replica cell is rewritten to S0 = 0 by WR0 at the full wordline. During TRIAL its
-// wordline stands at VDD - dV(code) with both replica bitlines at VDD; it flips when that level
-// is above the replica's flip level V_FLIP, that is for every code below the flip threshold
-//   FLIP_T = the smallest code c with VDD - dV(c) <= V_FLIP (8 when even code 7 flips).
-// The parent (tacryn_model) computes FLIP_T from the legs' dV table and the replica's flip
-// level, both taken from block simulations at the corner. The comparator fires on STROBE and
-// holds its decision (1 = flipped) until the next STROBE; with EN low it rests at 0.
+// tacryn_monitor_model: real-number model of the replica monitor
 `timescale 1ns / 1ps
 
 module tacryn_monitor_model #(

@@ -1,8 +1,8 @@
-"""Tests of the real-number model (model/tacryn_model.sv) and of benches/model.py's own code.
+"""Tests of the real-number model and of benches/model.py's own code.
 
-The model runs in Icarus on a hand-written parameter file whose access time is known by hand;
-the parameter and table code of benches/model.py reads known values, and fails on garbled ones.
-A missing iverilog or vvp fails the test.
+The model runs in Icarus on a hand-written parameter file whose access time is known by hand
+(the search's code, then reads at the test code 7); benches/model.py's parameter and table code
+reads known values and fails on garbled ones. A missing iverilog or vvp fails the test.
 """
 import math
 import re
@@ -43,16 +43,31 @@ def expected_access(p, code):
     return t_sae + p["t_sa_lo"] - p["tau_sa"] * math.log(min(split, 1000.0) / 100.0), split
 
 
+READ_CODE = 7    # the access deck's test code (benches/gen_macro.py access())
+
+
 @pytest.mark.parametrize("dv_flip, code", [(0.0, 0), (60.0, 2), (150.0, 5), (300.0, 7)])
 def test_model_code_and_access(tmp_path, dv_flip, code):
     p = params(dv_flip)
     m = run_model(tmp_path, p)
-    assert int(m["model_code"]) == code
+    assert int(m["model_search_code"]) == code
     assert int(m["model_cal_ok"]) == (0 if dv_flip > DV[7] else 1)
+    assert int(m["model_cal_clocks"]) == (29 if dv_flip > DV[6] else 23)
+    # the reads in test mode at code 7, whatever the search picked
+    assert int(m["model_code"]) == READ_CODE
     assert int(m["model_read_errors"]) == 0
-    want, _ = expected_access(p, code)
+    want, _ = expected_access(p, READ_CODE)
     assert m["model_access_ns"] == pytest.approx(want, abs=2e-3)
-    assert m["model_wl_high_v"] == pytest.approx(1.4 - DV[code] / 1000, abs=1e-4)
+    assert m["model_wl_high_v"] == pytest.approx(1.4 - DV[READ_CODE] / 1000, abs=1e-4)
+
+
+def test_model_reads_at_the_test_code(tmp_path):
+    # a code-dependent access: the model's figure is code 7's, not the searched code's
+    p = params(60.0, t_rwl_trip=[0.2 + 0.05 * c for c in range(8)])
+    m = run_model(tmp_path, p)
+    assert int(m["model_search_code"]) == 2
+    assert m["model_access_ns"] == pytest.approx(expected_access(p, READ_CODE)[0], abs=2e-3)
+    assert abs(m["model_access_ns"] - expected_access(p, 2)[0]) > 0.2
 
 
 def test_model_small_split_reads_x(tmp_path):
@@ -101,13 +116,13 @@ C9 BL0 VSS 100f
 
 def test_sweep_table(tmp_path):
     log = tmp_path / "a.log"
-    log.write_text("model tt vdd=1.4: model_access_ns=1.87, code=1, cal_ok=1\n"
-                   "model tt vdd=1.5: model_access_ns=1.62, code=2, cal_ok=1\n")
+    log.write_text("model tt vdd=1.4: model_access_ns=1.87, read_code=7, code=1, cal_ok=1\n"
+                   "model tt vdd=1.5: model_access_ns=1.62, read_code=7, code=2, cal_ok=1\n")
     stem = tmp_path / "out" / "supply"
     sys.argv = ["model_sweeps.py", str(stem), str(log)]
     model_sweeps.main()
     rows = stem.with_suffix(".csv").read_text().splitlines()
-    assert rows[1].startswith("tt,vdd=1.4,1.87,1,1") and rows[2].startswith("tt,vdd=1.5,1.62,2,1")
+    assert rows[1].startswith("tt,vdd=1.4,1.87,7,1,1") and rows[2].startswith("tt,vdd=1.5,1.62,7,2,1")
     bad = tmp_path / "b.log"
     bad.write_text("model ss vdd=1.4: the command of bench model exited with 1: model: row.sp failed\n")
     sys.argv = ["model_sweeps.py", str(stem), str(bad)]
@@ -130,7 +145,10 @@ def test_access_deck_takes_listed_cells(tmp_path):
     assert includes == ["header.spice", str(netlist), str(ROOT / "cells/tacryn_pex.sp")]
     assert top == ROOT / "cells/tacryn_pex.sp"
     assert "./cal_rtl.vvp" in text and "$ROOT" not in text
-    assert "t_access_ns" in text
+    assert "t_access_ns" in text and "read_errors" in text
+    # test mode at code 7: TM and TC0..2 high from t = 0, no search before the accesses
+    for pin in ("tm", "tc0", "tc1", "tc2"):
+        assert f"Vs_{pin} s_{pin} 0 pwl(0 {{vdd}})" in text
     # a block of the access deck that the bench does not list must fail, not run as a schematic
     netlist.write_text("".join(f".subckt {n} A\n.ends {n}\n" for n in listed if n != "sram_sa"))
     with pytest.raises(SystemExit):
