@@ -1,0 +1,284 @@
+# Tacryn: the search logic, its test mode, the macro benches and the model
+
+The design argument of each file named below, one section a file; the files themselves open
+with a title line. Figures name the run that made them.
+
+## rtl/tacryn_cal.sv: the start-up search and the test mode
+
+After reset the search finds the **smallest code that does not flip** the replica monitor
+(`sram_monitor`). flip(c) is monotone: true for c below a threshold t, false from t on, with
+t = 0..8 (t = 8: even code 7 flips).
+
+SAR, one answer bit a trial, MSB first. The answer a = min(t, 7); its bit b is 1 exactly when
+flip(code) for code = (bits of a above b) with bit b = 0 and every bit below b = 1:
+trial 1: code 3; trial 2: code 1 or 5; trial 3: code 0, 2, 4 or 6. Only when all three flipped
+(a = 7, so t is 7 or 8) a fourth trial checks code 7 itself: if it flips too, CAL_OK = 0 and
+CODE = 7. The trial never tests "the last flipping code", so the answer is never one step too
+weak.
+
+A trial is six clocks (the monitor's flip test, DR-2):
+
+| State | What happens |
+|---|---|
+| WR0 | full wordline, replica rewritten to S0 = 0 (the code is set at the start of WR0; the monitor holds its legs off while WR0 is high) |
+| GAP | wordline off, legs settle to the trial code |
+| TRIAL | wordline at the trial code, both replica bitlines at VDD |
+| SETTLE | wordline off, the replica settles (flipped or held) |
+| STROBE | the comparator fires; CMP is sampled at the end of this clock |
+| DECIDE | the answer bit is taken; the next trial's code is set at the end of this clock |
+
+Two clocks (PRE) with EN high come first, for the monitor's ladder taps to settle. After the
+last trial one more WR0 (REST) rewrites the replica to S0 = 0, the state that the trials test,
+so that it rests and ages in that state while the monitor is off (R-13). Clocks from reset
+release to CAL_DONE: 2 + 3 x 6 + 3 = 23, or 29 with the check of code 7. CODE is final from the
+REST clock on, two clocks before CAL_DONE (DR-8); EN drops one clock before CAL_DONE, which then
+stays high until the next reset. Every output is a register reset to a known value.
+
+**Test mode (R-17).** Inputs TM and TC[2:0] are read in one state only, the first clock after
+reset release (S_RESET). TM high there skips the search: CODE = TC and CAL_OK = 1 at the end of
+that clock, then the search's own last two states, REST (WR0 and EN already low) and FINAL, so
+CAL_DONE comes from its register three clocks after release, with CODE final two clocks before
+it, as after a search (DR-8). EN, WR0, TRIAL and STROBE stay low throughout: the monitor is never
+enabled. Since nothing else reads TM or TC, a change after that clock has no effect until the
+next reset; no extra register holds them (CODE and the state do). TM low: the search exactly as
+before, same outputs and clock count. The test mode lets the benches read at any code, code 7
+above all (the deepest code a die may pick, the slowest read), and on silicon gives SNM against
+code.
+
+## cells/tacryn_cal_cosim.sp: the d_cosim wrapper
+
+Icarus runs the compiled RTL (`build/rtl/tacryn_cal.vvp`, built by `make rtl`:
+`iverilog -g2012 -o build/rtl/tacryn_cal.vvp rtl/tacryn_cal.sv`) through the d_cosim model
+`tacryn_cal_rtl`, which the **deck** defines, since signoff puts the project's root in for `$ROOT`
+in a deck but not in a cell's file (a card in the cell reaches ngspice as "$root/..." and wins):
+
+    .model tacryn_cal_rtl d_cosim(simulation="ivlng"
+    + sim_args=["$ROOT/build/rtl/tacryn_cal.vvp"] delay=100p)
+
+delay 100 ps (a register's clock to output; the XSPICE default is 1 ns). One input vector
+`[clk rst_n cmp tm tc[2] tc[1] tc[0]]` and one output vector `[en wr0 trial strobe code[2]
+code[1] code[0] cal_done cal_ok]`, in the module's port order, a bus left index first (Verilator's
+vlnggen reorders ports; one vector each way keeps the order).
+
+Inputs: adc bridges with one threshold, VDD/2, 50 ps delay (the XSPICE default of 1 ns is not a
+gate). One threshold, no unknown band: with 0.3 / 0.7 VDD a clock edge that a time step caught in
+the band reached Icarus as 0 -> X -> 1, two rising edges, and the search ran at twice the clock
+(bench search, ff 1.4 V: 11 clocks, no WR0). Outputs: dac bridges with 100 ps edges into kit
+`sky130_fd_sc_hd__buf_2` cells, so every analog pin sees a real driver, its edge and its supply
+current. The bridges are referenced to ground: VSS is 0 V in every bench.
+
+Ports: `CLK RST_N CMP TM TC0 TC1 TC2 EN WR0 TRIAL STROBE CODE0 CODE1 CODE2 CAL_DONE CAL_OK VDD
+VSS`. Every deck that instantiates it drives TM and TC through a kit buffer: the macro's pins
+(below), and `benches/search.py`, which ties them low (one buf_4 from a 0 V source).
+
+## cells/gen_top.py: the top level, cells/tacryn.sp and cells/tacryn_pex.sp
+
+One instance of each block, and the 16 column slices (precharge/write driver and sense amplifier)
+repeated, one line each. `--pex` types the same top, named `tacryn_pex`, on `sram_array_pex`:
+the cell whose Magic extraction the access benches simulate. Pins: supplies; CLK; RST_N (low:
+idle and search reset; its rising edge starts the search, or the test mode); TM and TC0..TC2
+(test mode, taken on the first clock after reset release); CE, WE, A, D sampled at CLK rise once
+CAL_DONE is high; Q held until the next read; CAL_DONE, CAL_OK, CODE from the search or the test
+mode. Order: `VDD VSS CLK RST_N TM TC0 TC1 TC2 CE WE A0..A3 D0..D15 Q0..Q15 CAL_DONE CAL_OK
+CODE0 CODE1 CODE2`.
+
+## benches/gen_macro.py: the full-macro benches (fixture and access)
+
+Each deck is a plain ngspice deck from one fixture: the top cell, its inputs (CLK, RST_N, TM,
+TC0..2, CE, WE, A, D) through `sky130_fd_sc_hd__buf_4` cells driven by PWL sources with 200 ps
+edges, each output loaded by a `sky130_fd_sc_hd__buf_2` input and 10 fF, a 50 MHz clock, reset
+released half a period after the second clock edge, then the start-up search (d_cosim RTL) or
+the test mode, and the accesses of the bench. TM and TC are low (the search) in the march,
+read_current and first_access decks.
+
+**access** (`benches/access.sp`; rows `read_access` and `r17_read_code7`): test mode at code 7,
+the deepest code a die may pick and the slowest read, on the extracted array (`tacryn_pex` on
+`sram_array_pex`, as `read_access` names it). TM and TC = 7 stand from t = 0; CAL_DONE comes on
+the third clock edge after release, and the accesses start on the next one (the search's 460 ns
+are skipped). All 16 words are written checkerboard (even words 5555, odd words AAAA), then all
+16 read in order. `t_access_ns`: clock 50 % to the last Q bit 50 %, worst over the reads that flip
+every Q bit (reads 2 to 16; Q starts at 0, so the first read flips half of them).
+`read_errors`: Q bits read wrong, each read judged 1 ns before the next clock edge (Q holds until
+then); a run whose CODE is not 7 through the reads counts every read bit as an error, so the
+row is a read at code 7 or fails. `read_code`: CODE during the reads.
+
+## benches/model.py: the model bench
+
+A command bench (signoff: `command = "python3 benches/model.py"`). At the corner it is run at
+(SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_TEMP) it writes its decks from `$SIGNOFF_HEADER` (models,
+corner) and `$SIGNOFF_NETLIST` (the listed cells), runs them one after the other in
+`$SIGNOFF_DIR` on one ngspice thread each, and
+
+1. simulates the blocks of the read path:
+   - legs: dV(code) for codes 0..7 (the deck of `benches/blk_wldrv_levels.sp`);
+   - cell: one `sram_cell6t`'s read current at each code's wordline VDD - dV(code);
+   - ctrl: `sram_ctrl`: CLK to WLEN, and TRIP (replica bitline inverter) to SAE; WLEN loaded by
+     17 NAND3 inputs (the decoder's), SAE by 16 sense amplifiers, PRE_B by 16 column slices;
+   - row: the read path from WLEN at each code: WLEN (from a kit nand2_4, as in `sram_ctrl`)
+     through `sram_rowdec`'s row-select nand3_2 and `sram_wldrv` to WL0 and to RWL; RWL to TRIP,
+     the 4 replica halves pulling RBL into the control's precharge device and trip inverters
+     (copied as loads). The array's loads are its cells (row 0's 16 and its dummy, column 0's
+     16, the replica column's 16 halves, RWL's 4 dummies), column 0's `sram_colio` and `sram_sa`,
+     and, when the listed array is extracted, its capacitors on BL0, BLB0, WL0, RWL and RBL.
+     These cells carry the loads of the whole array (whose 2,000 devices would hold about 3.7 GB
+     a run) with the same delays within 3 % at tt 1.4 V;
+   - cbl: the same row deck with no wordline: 5 uA for 2 ns out of a precharged bitline gives its
+     capacitance;
+   - sa: the deck of `benches/blk_sa.sp` at 100 and 1000 mV of split: SAE to Q;
+   - monitor: the replica's flip level (the bisection of `benches/tracking.py`);
+2. writes the parameters (`tacryn_model_params.svh` in `$SIGNOFF_DIR`);
+3. runs the model in Icarus (`model/tacryn_model_tb.sv`): the search with TM low (the code this
+   corner's die picks), then the access deck's sequence in test mode at code 7, and takes its
+   access time;
+4. runs the transistor access deck that `benches/gen_macro.py` types (its `access()`, test mode at
+   code 7; the listed cells come from `$SIGNOFF_NETLIST`, the top level from its own file) and
+   takes `t_access_ns`; it fails if the deck's read code is not the model's, so that
+   `model_access_error` compares like with like;
+5. prints `model_access_ns`, `tran_access_ns`, `access_error_pct` = 100 |model - tran| / tran,
+   `tran_read_errors`, `read_code` (7), `code` (the search's), and the main parameters at the
+   read code (`dv_codeN_mv`, `flip_t`, `i_read_ua`, ...).
+
+No cache: every run makes its own simulations. `MODEL_ONLY=1` in the environment skips step 4 and
+the comparison (the supply and corner sweeps of `make model-sweeps`; never a row's run). It exits
+non-zero when a simulation fails or a figure is missing.
+
+## benches/model_sweeps.py: the model's sweep tables
+
+Reads the logs of `MODEL_ONLY=1 signoff sim signoff/tacryn.toml model ...` (one line a point:
+"model CORNER vdd=V: name=value, ...") and writes a CSV and a markdown table of the model's access
+time (at the read code, 7), the read code, the searched code and the main parameters, one row a
+point. It exits non-zero when a log holds no point or a point lacks the model's access time.
+
+## model/tacryn_model.sv: the real-number model
+
+Ports as `cells/tacryn.sp` (VDD and VSS are the supply pins; the supply's value is the parameter
+P_VDD of the parameter file). Every number comes from block simulations at one corner, which the
+bench (`benches/model.py`) writes into `tacryn_model_params.svh`:
+
+| Parameter | What it is |
+|---|---|
+| dv_mv(c) | wordline underdrive of code c (legs against the driver, blk_wldrv_levels) |
+| i_read_ua(c) | read current of one cell at the wordline VDD - dV(c), bitline at VDD |
+| t_wlen_wl_ns(c) | WLEN to the accessed wordline at 50 % (row decoder and driver, code c) |
+| t_wlen_rwl_ns(c) | WLEN to the replica wordline RWL at 50 % |
+| t_rwl_trip_ns(c) | RWL at 50 % to the replica bitline's trip inverter output at 50 % (4 replica cells pull RBL; same legs, so it tracks the code) |
+| T_CLK_WLEN_NS, T_TRIP_SAE_NS | CLK to WLEN, TRIP to SAE (control) |
+| C_BL_FF | a read bitline with its 16 cells, column slice and sense amplifier |
+| T_SA_LO_NS, TAU_SA_NS | sense amplifier SAE to Q at the split SA_LO_MV, and its time constant (the blk_sa deck at SA_LO_MV and SA_HI_MV) |
+| DV_FLIP_MV | the monitor's flip level: its replica flips for any underdrive below it |
+
+Equations of a read (CLK rise, CE = 1, WE = 0, after CAL_DONE):
+
+    WL high  = VDD - dV(code)
+    t_WL     = T_CLK_WLEN + t_wlen_wl(code)
+    t_SAE    = T_CLK_WLEN + t_wlen_rwl(code) + t_rwl_trip(code) + T_TRIP_SAE
+    split    = min(I_read(code) (t_SAE - t_WL) / C_BL, VDD)        (uA ns / fF = V)
+    t_SA     = T_SA_LO - TAU_SA ln(min(split, SA_HI) / SA_LO)       (held beyond SA_HI)
+    t_access = t_SAE + t_SA     (CLK edge to the last Q bit; every bit sees the same path)
+
+A split below SA_MIN_MV is a read that the sense amplifier can not trust: Q goes to X. A write
+(WE = 1) runs at the full wordline (the legs are off) and always lands in the model; its margin
+is the write_trip rows' business. Q holds between reads. Start-up: `rtl/tacryn_cal.sv` itself,
+TM and TC included, against `tacryn_monitor_model`, whose flip threshold FLIP_T = the smallest
+code c with dV(c) >= DV_FLIP_MV, 8 when none (VDD - dV(c) <= V_FLIP, the replica's flip level),
+so the model's searched code is the RTL's SAR on it, and in test mode its code is TC.
+
+## model/tacryn_model_tb.sv: the model's bench
+
+50 MHz clock (rising edges at k x 20 ns), RST_N released half a period after edge 2, the search
+with TM low (its code, CAL_OK and clocks from release to CAL_DONE are printed as
+`model_search_code`, `model_cal_ok`, `model_cal_clocks`). Then reset again with TM high and TC = 7,
+released on a falling edge, and `benches/access.sp`'s sequence from the fourth edge after release
+(CAL_DONE on the third): words 0..15 written checkerboard, then read 0..15, one access an edge,
+inputs changed at the falling edge before their clock edge. Each read is judged 1 ns before the
+next edge; the access time is the largest CLK edge to last Q change over the reads that flip every
+Q bit, as the transistor deck times it. Prints `model_access_ns`, `model_code` (7, the read code),
+`model_read_errors` (reads against the written words, and 16 if CAL_DONE or the code is wrong) and
+the last read's wordline level, split and SAE time.
+
+## model/tacryn_monitor_model.sv: the monitor's model
+
+The replica cell is rewritten to S0 = 0 by WR0 at the full wordline. During TRIAL its wordline
+stands at VDD - dV(code) with both replica bitlines at VDD; it flips when that level is above the
+replica's flip level V_FLIP, that is for every code below the flip threshold FLIP_T = the
+smallest code c with VDD - dV(c) <= V_FLIP (8 when even code 7 flips). The parent
+(`tacryn_model`) computes FLIP_T from the legs' dV table and the replica's flip level, both taken
+from block simulations at the corner. The comparator fires on STROBE and holds its decision
+(1 = flipped) until the next STROBE; with EN low it rests at 0.
+
+## benches/logic_bench.sv: the search logic's self-checking bench
+
+One search engine drives nine replica monitor models (`benches/logic_monitors.sv`), one for each
+flip threshold FLIP_T = 0..8; the case under test picks whose CMP the search reads. Each monitor
+sees every WR0, TRIAL and STROBE, so each keeps its own replica state as the real one would.
+
+For every threshold t it checks a clean search, searches reset after each of their clocks (the
+last one after CAL_DONE) then run from the start, and a search with TM raised (TC at the
+complement of the answer) after the first clock:
+
+- the answer: CODE = min(t, 7), CAL_OK = 0 only at t = 8;
+- the trials: the codes of a reference SAR (3; 1 or 5; 0, 2, 4 or 6; 7 when all three flipped),
+  and the monitor's answer at each strobe (flipped exactly when the code is below t);
+- the protocol: each trial is WR0, GAP, TRIAL, SETTLE, STROBE, DECIDE, one clock each, with the
+  code steady from WR0 to STROBE, WR0 before every TRIAL, STROBE after SETTLE, no two of WR0,
+  TRIAL and STROBE at once, none of them with EN low;
+- the end: CAL_DONE 23 clocks after reset release, 29 with the check of code 7; one more WR0 at
+  the final code two clocks before CAL_DONE; EN low one clock before CAL_DONE; CODE, CAL_OK,
+  CAL_DONE steady and EN, WR0, TRIAL, STROBE low after;
+- a reset in mid-search: every output at its reset value while reset is held, and the search
+  restarts from its first trial and finishes as a clean one does.
+
+Then the test mode at every code k = 0..7: TM high and TC = k from before release, clean; with
+TM falling and TC turning to ~k after the first clock; and reset after each of its clocks, then
+run again. Each checks: no output unknown, EN, WR0, TRIAL and STROBE low at every clock; CAL_DONE
+three clocks after release (within the search's 23); CODE = k and CAL_OK = 1 from one clock before
+CAL_DONE on; all steady, the monitor off, four clocks after. Prints one line a threshold and one
+a test code, then `cases = N` and `failures = N`. The routed netlist runs the same bench
+(`flow/tacryn_cal/run.sh`, `SAMPLE_NS` = 9 with the kit's unit-delay cell models).
+
+## benches/logic_reset.sv: the reset test
+
+Sixteen rounds from a fixed seed. Each round first drives the inputs unknown and then at random:
+CLK, RST_N, CMP, TM and TC at X, then at Z, then random values (0, 1, X, Z) and random clock edges
+for a random number of steps, so that the search's registers start unknown (round 1, as at
+power-up) or anywhere in a search (later rounds). Then RST_N falls, with the clock stopped and
+CMP, TM and TC at X, and every output bit is checked; again after five clocks with the clock
+running in reset (CMP, TM, TC random, X or Z); then RST_N rises with TM and TC at random 0 or 1
+(a pin's level: the state taken at release is what they set; an unknown TM at release leaves the
+state unknown, as it should), CMP from the monitor's model (flip threshold from the round), and
+every output bit is checked at each clock until CAL_DONE and four clocks after; after the first
+clock TM and TC go random, X or Z again, which must leave no output unknown. An output bit that
+is X or Z at a check counts once. Prints `test_mode_rounds` (rounds released with TM high),
+`checks = N` (output bits checked) and `unknown_outputs = N`.
+
+## flow/tacryn_cal/constraint.sdc: the flow's constraints
+
+50 MHz, 0.2 ns setup and 0.05 ns hold uncertainty, 5 % early and late derate on every cell and
+net. Inputs CMP (from the monitor's comparator latch, decided 0.5 ns after STROBE rises, a clock
+before it is sampled), RST_N (the macro's power-on reset), TM and TC (the macro's pins, taken on
+the first clock after reset release), each driven by a kit buf_4, with a fifth of the period
+outside and 0.1 ns on the fast side. Outputs: 10 fF each, a fifth of the period outside, none on
+the fast side.
+
+## tests/cases/cal_tb.sv and tests/test_cal_rtl.py: the search logic's pytest
+
+For every flip threshold t = 0..8 (flip(c) = c < t, t = 8: code 7 flips too) the bench checks:
+the final code is the smallest code that does not flip (7 when none), CAL_OK = (t <= 7); every
+trial is WR0, then TRIAL, then STROBE, within 10 clocks, with CODE steady from WR0 to the strobe;
+the trial codes are the SAR's; after the last strobe one more WR0 with EN high and the final code
+(R-13); reset release to CAL_DONE <= 48 clocks; CODE final and EN low one clock before CAL_DONE;
+no output unknown after reset (unknown: the XOR of the outputs is x; this Icarus returns 1 from
+`$isunknown` of a known concatenation). Then the test mode at every code, with and without TM
+and TC changed after the first clock (CODE = TC, CAL_OK = 1, the monitor never enabled, CAL_DONE
+within 23 clocks, CODE final one clock before it), and a search with TM raised after release
+(threshold 5: code 5 in 23 clocks). Prints one line a case, then `failures = N` and
+`unknown_outputs = N`; `tests/test_cal_rtl.py` reads them.
+
+## tests/test_model.py: the model's pytest
+
+The model runs in Icarus on a hand-written parameter file whose access time is known by hand: the
+search's code for four flip levels, then reads at the test code 7, whose access the test computes
+from the equations above (and, with a code-dependent replica delay, differs from the searched
+code's). The parameter and table code of `benches/model.py` reads known values and fails on
+garbled ones; the access deck that the bench builds takes the listed cells, fails on an unlisted
+block, and drives TM and TC0..2 high.
