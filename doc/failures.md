@@ -308,3 +308,16 @@ Runs are `signoff sim signoff/tacryn.toml BENCH --corner C --at vdd=V [--at temp
   that flips at the deepest level searched flips at every code.
 - **A false "no `.param split` line" error:** the check compared the deck before and after its
   rewrite, and at the deck's own 0.1 V nothing changed. Fix: the check looks for the line.
+
+## test mode (TM, TC) and the reads at code 7 (R-17)
+
+- **The model's bench judged every read against the next word** (`model_read_errors = 16` on a
+  hand-written parameter file, `python3 -m pytest tests/test_model.py`). Cause: the first cut of
+  `model/tacryn_model_tb.sv` forked each read's check (`fork check_read(checkerboard(n), ...)
+  join_none`) in a loop; Icarus evaluated the forked call's arguments once the loop had moved to
+  the next word. Fix: no fork: the next read's inputs are set at the falling edge, then the read
+  just made is judged 1 ns before the next rising edge, in sequence.
+- **The test mode's reset case after CAL_DONE ran twice** in the first `benches/logic_bench.sv`
+  with TM: a reset "after clock 4" of a three-clock test mode never fired (the loop ends at
+  CAL_DONE), so that case only repeated the clean one. Fix: resets after clocks 1 to 3, the last
+  one after CAL_DONE, as the search's cases do.
