@@ -42,7 +42,8 @@ def pwl(changes, end):
 
 
 class Plan:
-    """Accesses, one per clock edge from FIRST on: ('w', word, data), ('r', word, expected) or None."""
+    """Accesses, one per clock edge from `first` (default FIRST) on: ('w', word, data),
+    ('r', word, expected) or None."""
 
     def __init__(self, name, title, accesses, ce_always=False, first=FIRST):
         self.name, self.title, self.accesses, self.ce_always = name, title, accesses, ce_always
@@ -186,9 +187,8 @@ def access(code=7):
     over the reads that flip every Q bit; read_errors: Q bits wrong just before the next edge."""
     words = [checkerboard(w, False) for w in range(N)]
     accesses = [("w", w, words[w]) for w in range(N)] + [("r", w, words[w]) for w in range(N)]
-    plan = Plan("access", f"Tacryn read access at code {code} (test mode): every word written and read, "
-                "clock edge to the last output bit valid, extracted array", accesses,
-                first=RESET_EDGE + 1 + TM_EDGES)
+    plan = Plan("access", f"Tacryn read access and every word read at code {code} (test mode, extracted array)",
+                accesses, first=RESET_EDGE + 1 + TM_EDGES)
     lines = fixture(plan, "the macro's supply", pex=True, test_code=code)
     reads = [(edge, data) for edge, (kind, _, data) in plan.edges() if kind == "r"]
     lines += [".control", "set num_threads=1", *SOLVER,
