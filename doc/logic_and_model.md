@@ -282,3 +282,23 @@ from the equations above (and, with a code-dependent replica delay, differs from
 code's). The parameter and table code of `benches/model.py` reads known values and fails on
 garbled ones; the access deck that the bench builds takes the listed cells, fails on an unlisted
 block, and drives TM and TC0..2 high.
+
+## Reads at code 7 (R-17): figures
+
+Access deck in test mode at code 7 (every word written then read, extracted array), 1.4 V, each
+corner's temperature: `signoff sim signoff/tacryn.toml access --corner C --at vdd=1.4`. Model:
+`signoff sim signoff/tacryn.toml model --corner C --at vdd=1.4` (tt, ss); at ff, sf and fs the
+model's figure is from `MODEL_ONLY=1 signoff sim signoff/tacryn.toml model --corner C --at
+vdd=1.4` against the access deck's (the model bench runs that same deck).
+
+| Corner | t_access at code 7, ns | read_errors | Model, ns | Model error, % |
+|---|---|---|---|---|
+| tt 27 C | 2.1592 | (model bench's deck) 0 | 2.063 | 4.455 |
+| ss 0 C | **2.9167** (slowest) | 0 | 2.769 | 5.064 |
+| ff 85 C | 1.6833 | 0 | 1.632 | 3.05 |
+| sf 85 C | 2.0384 | 0 | 1.946 | 4.53 |
+| fs 0 C | 2.2554 | 0 | 2.164 | 4.05 |
+
+At ss the slowest of the 15 timed reads is word 1 (2.9167 ns); the 15 spread over 2.904-2.917
+ns. The access grows by 0.07-0.17 ns against the reads at the searched code (ss 2.7435 ns at
+code 2, ff 1.6053 at code 0, the same deck before the test mode).
