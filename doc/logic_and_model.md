@@ -293,7 +293,7 @@ vdd=1.4` against the access deck's (the model bench runs that same deck).
 
 | Corner | t_access at code 7, ns | read_errors | Model, ns | Model error, % |
 |---|---|---|---|---|
-| tt 27 C | 2.1592 | (model bench's deck) 0 | 2.063 | 4.455 |
+| tt 27 C | 2.1592 (the model bench's run of the deck) | 0 | 2.063 | 4.455 |
 | ss 0 C | **2.9167** (slowest) | 0 | 2.769 | 5.064 |
 | ff 85 C | 1.6833 | 0 | 1.632 | 3.05 |
 | sf 85 C | 2.0384 | 0 | 1.946 | 4.53 |
