@@ -28,7 +28,7 @@ def test_array_pex_is_generated():
 
 
 def test_macro_benches_are_generated(tmp_path):
-    names = ["march", "march_one_read", "access", "read_current"]
+    names = ["march", "march_one_read", "access", "read_code7", "read_current"]
     before = {name: (ROOT / f"benches/{name}.sp").read_text() for name in names}
     run("benches/gen_macro.py")
     for name in names:
@@ -40,7 +40,7 @@ def test_top_ports_follow_the_plan():
     line = next(line for line in text.splitlines() if line.startswith(".subckt tacryn "))
     ports = line.split()[2:]
     bus = lambda name, n: [f"{name}{i}" for i in range(n)]
-    assert ports == ["VDD", "VSS", "CLK", "RST_N", "CE", "WE", *bus("A", 4), *bus("D", 16), *bus("Q", 16),
+    assert ports == ["VDD", "VSS", "CLK", "RST_N", "TM", "TC0", "TC1", "TC2", "CE", "WE", *bus("A", 4), *bus("D", 16), *bus("Q", 16),
                      "CAL_DONE", "CAL_OK", "CODE0", "CODE1", "CODE2"]
 
 
