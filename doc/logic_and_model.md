@@ -53,9 +53,15 @@ Icarus runs the compiled RTL (`build/rtl/tacryn_cal.vvp`, built by `make rtl`:
 in a deck but not in a cell's file (a card in the cell reaches ngspice as "$root/..." and wins):
 
     .model tacryn_cal_rtl d_cosim(simulation="ivlng"
-    + sim_args=["$ROOT/build/rtl/tacryn_cal.vvp"] delay=100p)
+    + sim_args=["$ROOT/build/rtl/tacryn_cal.vvp"] delay=1n)
 
-delay 100 ps (a register's clock to output; the XSPICE default is 1 ns). One input vector
+delay 1 ns: the logic's clock to output, its registers and output buffers at the slow corner
+(DR-8 names 0.3-1 ns), and longer than the whole-macro decks' 0.9 ns step ceiling. d_cosim cannot
+run Icarus backwards: when Icarus's output lies more than `delay` before the end of an analog
+step, d_cosim cuts the step back to it, and a cut step that the truncation test then rejects
+lands before Icarus's time ("time reversal", which voids a run; `doc/failures.md`). With every
+step shorter than the delay no step is cut, and the macro decks can keep ngspice's default step
+control (`set xtrtol=7`). One input vector
 `[clk rst_n cmp tm tc[2] tc[1] tc[0]]` and one output vector `[en wr0 trial strobe code[2]
 code[1] code[0] cal_done cal_ok]`, in the module's port order, a bus left index first (Verilator's
 vlnggen reorders ports; one vector each way keeps the order).
