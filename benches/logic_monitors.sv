@@ -1,5 +1,6 @@
-// logic_monitors: nine replica monitor models, one for each flip threshold 0..8, for the logic benches.
+// logic_monitors: nine monitor models, flip thresholds 0..8
 //
+// One model a flip threshold t = 0..8, for the logic benches.
 // Each model (model/tacryn_monitor_model.sv) sees every EN, WR0, TRIAL, STROBE and CODE of the
 // search, so each keeps its own replica state as the real monitor would; cmp[t] is the CMP of
 // the monitor whose flip threshold is t. Used by benches/logic_bench.sv and benches/logic_reset.sv.

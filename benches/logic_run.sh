@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
-# logic_run.sh: compiles an Icarus bench of the search logic with rtl/tacryn_cal.sv (or a gate-level
-# netlist of it) and the monitor's model, runs it and passes on its figure line.
+# logic_run.sh: runs a search-logic bench in Icarus
+# Compiles benches/BENCH.sv with rtl/tacryn_cal.sv (or a gate-level netlist of it) and the monitor's
+# model, runs it and passes on its figure line.
 # Usage: benches/logic_run.sh BENCH FIGURE [NETLIST]   (benches/BENCH.sv; prints "FIGURE = N")
 # With NETLIST (sky130_fd_sc_hd cells, e.g. the flow's routed 6_final.v) the RTL is replaced by it and by
 # the kit's functional cell models at 1 ns a cell; the bench then reads outputs 9 ns after an edge.

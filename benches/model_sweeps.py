@@ -1,4 +1,6 @@
-"""model_sweeps: tables of the real-number model's sweeps from `signoff sim` logs of bench model.
+"""model_sweeps: tables of the model's sweeps
+
+From the `signoff sim` logs of bench model.
 
 Usage: python3 benches/model_sweeps.py OUT_STEM LOG [LOG ...]   (writes OUT_STEM.csv, OUT_STEM.md;
 the logs of `make model-sweeps`; doc/logic_and_model.md)

@@ -1,4 +1,6 @@
-"""Icarus test of the search logic (rtl/tacryn_cal.sv) and its test mode, through tests/cases/cal_tb.sv.
+"""Icarus test of the search logic and its test mode
+
+rtl/tacryn_cal.sv through tests/cases/cal_tb.sv.
 
 A missing iverilog or vvp fails the test: it never passes silently.
 """

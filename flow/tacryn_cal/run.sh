@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
-# run.sh: tacryn_cal through the kit's stock OpenROAD flow ($FLOW_HOME, sky130hd, 50 MHz, slow and fast
-# corners, 5% derate), routed and finished; prints violations, setup_slack_ns and hold_slack_ns, and
-# the routed netlist's figures in the logic's own Icarus benches (gate_failures, gate_unknown_outputs).
+# run.sh: the search logic through the stock OpenROAD flow
+# $FLOW_HOME, sky130hd, 50 MHz, slow and fast corners, 5% derate; routed and finished. Prints
+# violations, setup_slack_ns and hold_slack_ns, and the routed netlist's figures in the logic's own
+# Icarus benches (gate_failures, gate_unknown_outputs).
 # Usage: flow/tacryn_cal/run.sh [WORK]   (WORK defaults to $SIGNOFF_DIR, else build/flow)
 # The flow's tree is only read; everything it writes goes under WORK/orfs. Exits non-zero when a step
 # fails, a figure can't be read, or the routed netlist fails a bench.

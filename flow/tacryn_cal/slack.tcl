@@ -1,4 +1,5 @@
-# slack.tcl: the routed tacryn_cal timed one corner at a time (the flow's final database, SDC and SPEF);
+# slack.tcl: the routed search logic timed a corner at a time
+# From the flow's final database, SDC and SPEF;
 # prints the worst setup (max) and hold (min) path of each path group under "corner NAME max|min".
 # Run by run.sh in the flow's results folder, with TACRYN_LIBS = "corner liberty corner liberty ...".
 set corners {}
