@@ -15,14 +15,20 @@ FIRST = RESET_EDGE + 1 + SEARCH_EDGES   # first access edge
 TM_EDGES = 3         # test mode: CODE = TC on the first edge after reset release, CAL_DONE on the third
 N = 16
 HERE = Path(__file__).resolve().parent
-# Solver: KLU; ngspice's default step control (xtrtol 7: the XSPICE devices would cut trtol to 1,
-# which doubles a march's time) and device bypass (a device whose terminal voltages have not moved
-# is not evaluated again; most of the macro is idle at any step). Step ceiling 0.9 ns, below the
-# search logic's clock-to-output (CAL_DELAY): d_cosim cannot run Icarus backwards, and with a step
-# longer than its output delay it cuts the step back to Icarus's output; a cut step that the
-# truncation test then rejects lands before Icarus's time ("time reversal", which voids the run).
-# With every step shorter than the delay, the logic's output always lies ahead of the analog time.
-SOLVER = ["option klu", "set xtrtol=7", "option bypass=1"]
+# Solver: KLU and device bypass (a device whose terminal voltages have not moved is not evaluated
+# again; most of the macro is idle at any step). The XSPICE devices hold trtol at 1. The timing decks
+# (access, read_code7) and read_current keep it: at ss 1.4 V code 7 the access reads 2.906 ns with a
+# 0.1 ns ceiling and no bypass, 2.921 ns with these settings, 2.959 ns with xtrtol 3 and 3.56 ns (and
+# 0.5 ns of scatter from read to read) with xtrtol 7, ngspice's default: the step control must hold
+# the sense path's edges. The march is a functional bench (bit errors, code) and takes xtrtol 3
+# (about a fifth less CPU than trtol 1; doc/budget.md).
+SOLVER = ["option klu", "option bypass=1"]
+MARCH_SOLVER = SOLVER + ["set xtrtol=3"]
+# Step ceiling 0.9 ns, below the search logic's clock-to-output (CAL_DELAY): d_cosim cannot run
+# Icarus backwards, and with a step longer than its output delay it cuts the step back to Icarus's
+# output; a cut step that the truncation test then rejects lands before Icarus's time ("time
+# reversal", which voids the run). With every step shorter than the delay, the logic's output
+# always lies ahead of the analog time, whatever the step control.
 TMAX = 0.9e-9
 # the search logic's clock to output, its registers and output buffers at the slow corner (DR-8:
 # 0.3-1 ns); longer than TMAX
@@ -168,7 +174,7 @@ def march(reads=2):
     release = t_edge(RESET_EDGE) + T / 2
     settled = t_edge(FIRST) - T / 4
     stops = [settled] + [t_edge(FIRST + end) - T / 4 for _, end in phases]
-    lines += [".control", "set num_threads=1", *SOLVER,
+    lines += [".control", "set num_threads=1", *MARCH_SOLVER,
               "save v(vdd) v(clk) v(cal_done) v(cal_ok) v(code0) v(code1) v(code2) v(xdut.wl0) "
               + " ".join(f"v(q{i})" for i in range(N)),
               "* progress: the run stops at each of these times, echoes a line and resumes",
