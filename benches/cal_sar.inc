@@ -1,23 +1,9 @@
-* cal_sar.inc: the start-up search of rtl/tacryn_cal.sv, sequenced in ngspice's control language
-* on the trial of benches/cal_trial.inc, one short transient a trial. Hand-written. Included
-* (after cal_trial.inc) by benches/snm_cal.sp (one die a sample, at 0 and 85 C) and by the
-* search bench's deck sequence.sp (benches/search.py: mismatch-free, at the row's temperature,
-* printed as code_sequence), so the order that the SNM rows rely on is the order that the row
-* search_sequence_code compares with the RTL: the two cannot drift apart.
-*
-* Before this file, in a .control section of its own and before any analysis, the deck sets the
-* list `cal_temps` (e.g. set cal_temps = ( 0 85 )). After this file's .control part:
-*   code_a, ok_a   the code and CAL_OK of the search at the first temperature of the list
-*   code_b, ok_b   at the second (-1 when the list has one)
-*   trow, trow_s   the row's temperature (read before the search moves it); the deck puts it
-*                  back with option temp = $trow_s before an analysis of its own
-* and a line "trial temp T code C flip F" a trial. The option temp of the last trial stays.
-* SAR: code 3; then 1 or 5; then 0, 2, 4 or 6; then code 7 only when all three flipped (CAL_OK
-* = 0 when it flips too). Codes by alter of the sources (no reset: a reset costs about 1 s and
-* puts back the netlist's temperature).
+* cal_sar.inc: the start-up search of rtl/tacryn_cal.sv on the trial of cal_trial.inc
+* (design argument: doc/benches_sampled.md, section cal_trial.inc and cal_sar.inc)
+* Before it: set cal_temps = ( T1 [T2] ). After it: code_a ok_a (first temperature), code_b ok_b
+* (second; -1 with one), trow and trow_s (the row's temperature; the option temp of the last trial stays).
 .control
-* every vector is made here, before the first analysis, so that it lives in the const plot and
-* each trial's plot sees it (a let after an analysis makes a vector of that plot alone)
+* every vector before the first analysis (const plot: each trial's plot sees it)
 let cal_half = vddc / 2
 let code_a = -1
 let code_b = -1
@@ -69,8 +55,8 @@ foreach tc $cal_temps
     alter vc1 = $&b1
     alter vc2 = $&b2
     option temp = $tc
-    tran 0.2n 82n 0 1n
-    meas tran v_cmp find v(cmp) at=81.5n
+    tran 0.2n $trial_stop 0 $trial_max
+    meas tran v_cmp find v(cmp) at=$trial_take
     let flip = 0
     if v_cmp gt cal_half
       let flip = 1

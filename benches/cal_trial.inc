@@ -1,33 +1,17 @@
-* cal_trial.inc: one trial of Tacryn's start-up search on the monitor's transistors: the monitor,
-* its bench drivers and its written state. Hand-written. Included by benches/snm_cal.sp, by the
-* search bench's decks sequence.sp and sweep.sp (benches/search.py), so that the trial that the
-* SNM rows run is the trial that the search rows compare with the RTL.
-*
-* The including deck defines vdd, vss, the .csparam vddc = {vdd} and the monitor's supply net
-* vddm (a 0 V source from vdd, which reads the monitor's current).
-*
-* Inputs: PWL sources with 200 ps edges through kit sky130_fd_sc_hd__inv_1 cells (each source
-* is the complement of its monitor pin): a real driver and edge on every pin, 2 devices each
-* (a buf_4 has 10, and the ten buf_4 drivers of the first cut were 40% of snm_cal's devices).
-* The code nets CODE0..2 are left to the deck to load further (snm_cal's cell row driver takes
-* its UD from them, as the macro's row drivers take UD = CODE). Codes: `alter vcI` to the
-* complement of bit I times vddc.
-*
-* A trial keeps the RTL's clock (50 MHz) and order: WR0 (its written state is the operating
-* point, from the .ic, then 2 ns), GAP 20 ns (legs settle to the code), TRIAL 20 ns (wordline at
-* the code, both replica bitlines at VDD), SETTLE 20 ns, STROBE 20 ns; CMP is read at the end of
-* the strobe clock (81.5 ns), where the RTL takes it (3 ns after the strobe is too soon: at sf
-* 85 C the comparator had not yet decided a flipped replica). EN is high from the operating
-* point, as after the RTL's two PRE clocks. Run it with `tran 0.2n 82n 0 1n` (148 points a
-* trial in place of 450 at a 0.2 ns ceiling). The search bench's sweep runs the same trial at
-* a 0.2 ns ceiling: a replica that ends its trial near its flip can decide differently there
-* (no mismatch, sf 0 C 1.4 V: code 5 held at 0.2 ns, flipped at 1 ns), which the row
-* search_sequence_code would show at its points.
+* cal_trial.inc: one trial of the start-up search on the monitor's transistors
+* (design argument: doc/benches_sampled.md, section cal_trial.inc and cal_sar.inc)
+* The including deck defines vdd, vss, .csparam vddc = {vdd} and vmon (vddm, a 0 V source from vdd).
 
+* inputs through kit inv_1 cells (each source is the complement of its pin); codes: alter vcI
 ven en_a 0 0
+* WR0 from the operating point to 2 ns
 vwr wr_a 0 pwl(0 0 2n 0 2.2n {vdd})
-vtr tr_a 0 pwl(0 {vdd} 22n {vdd} 22.2n 0 42n 0 42.2n {vdd})
-vst st_a 0 pwl(0 {vdd} 62n {vdd} 62.2n 0)
+* TRIAL 5-25 ns (the RTL's 20 ns hold); the corners 25.3-26.2 ns keep TRIAL's level and only
+* force time points at 0.1 ns through the wordline's fall, where the replica leaves its middle state
+vtr tr_a 0 pwl(0 {vdd} 5n {vdd} 5.2n 0 25n 0 25.2n {vdd} 25.3n {vdd} 25.4n {vdd} 25.5n {vdd}
++ 25.6n {vdd} 25.7n {vdd} 25.8n {vdd} 25.9n {vdd} 26n {vdd} 26.1n {vdd} 26.2n {vdd})
+* STROBE from 35 ns (10 ns after the fall); CMP read at 39.5 ns
+vst st_a 0 pwl(0 {vdd} 35n {vdd} 35.2n 0)
 vc0 c0_a 0 {vdd}
 vc1 c1_a 0 {vdd}
 vc2 c2_a 0 {vdd}
@@ -41,11 +25,20 @@ xic2 c2_a vss vss vdd vdd code2 sky130_fd_sc_hd__inv_1
 xm en wr0 trial code0 code1 code2 strobe cmp vddm vss sram_monitor
 * CMP drives a kit gate input, as the logic's input bridge stands for one
 xlc cmp vss vss vdd vdd ncmp sky130_fd_sc_hd__inv_1
-* the written replica (S0 = 0 picks the state; S1 is left to the operating point, and the
-* 2 ns WR0 writes it) and an idle comparator latch
+* the written replica (S0 = 0 picks the state; the 2 ns WR0 writes S1) and an idle comparator latch
 .ic v(xm.s0)=0 v(xm.xc.qf)=0 v(xm.xc.qn)={vdd}
 * temperature probe (reads the row's temperature; no block sees it)
 btemp tprobe 0 v=temper
 rtemp tprobe 0 1meg
 .save v(cmp) v(tprobe)
 
+.control
+* KLU: the same figures as Sparse 1.3, a fifth less CPU on this deck
+option klu
+* one trial: tran 0.2n $trial_stop 0 $trial_max, then CMP at $trial_take. The 0.25 ns ceiling
+* holds the replica's growth near its metastable point (a 0.5 ns ceiling flipped trials that
+* hold); 0.1 ns through the fall by the corners of vtr above
+set trial_stop = 40n
+set trial_take = 39.5n
+set trial_max = 0.25n
+.endc

@@ -1,30 +1,6 @@
-"""search: Tacryn's start-up search on transistors against a sweep of all eight codes.
+"""search: the start-up search on transistors against a sweep of all eight codes.
 
-A command bench (signoff: command = "python3 benches/search.py"). It writes three ngspice decks
-from $SIGNOFF_HEADER (models, corner) and $SIGNOFF_NETLIST (the cells), runs them in
-$SIGNOFF_DIR, and prints:
-  code             the code that the RTL (d_cosim, build/rtl/tacryn_cal.vvp) chose with the
-                   monitor's transistors in the loop
-  code_sweep       the smallest code that does not flip the same monitor (no mismatch), each
-                   of codes 0..7 run through the trial of cal_trial.inc (7 when every code flips)
-  code_sequence    the code that snm_cal's own sequence (benches/cal_sar.inc, the SAR in
-                   ngspice's control language) picks on the same monitor at the row's temperature
-  code_error_steps |code - code_sweep|, in steps
-  sequence_error_steps  code - code_sequence, signed, in steps (row search_sequence_code)
-  search_clocks    rising clock edges from reset release to CAL_DONE
-  cal_ok, sweep_nonmonotone (codes that flip above one that held), i_off_ua (monitor supply
-  current with EN low, static: the sequence deck's operating point after its search, the code
-  found applied), i_off_rtl_ua (the RTL deck's last 100 ns, 440 ns or more after CAL_DONE,
-  which still hold the reference tap's recharge), i_peak_ua
-  (largest monitor supply current in a sweep trial or in the RTL's search, reset release to
-  CAL_DONE), i_avg_ua (monitor supply current averaged from reset release to CAL_DONE in
-  the RTL's search), kick_mv (largest move of the comparator's reference tap from 1 ns before a
-  strobe to the end of that strobe clock, sweep trials)
-It exits non-zero when a simulation fails or prints no figure.
-The RTL deck: clock 50 MHz; inputs from PWL sources (200 ps edges) through kit
-sky130_fd_sc_hd__buf_4 cells. The sweep and sequence decks run the one trial that snm_cal runs,
-benches/cal_trial.inc (its monitor, drivers and written state), and the sequence deck the SAR
-of benches/cal_sar.inc, so the search rows see what the SNM rows rely on.
+Printed figures and design argument: doc/benches_sampled.md, section search.
 """
 import os
 import re
@@ -41,9 +17,9 @@ RTL = Path("build/rtl/tacryn_cal.vvp")
 TRIAL_INC = Path("benches/cal_trial.inc")   # one trial: monitor, drivers, written state
 SAR_INC = Path("benches/cal_sar.inc")       # snm_cal's SAR sequence
 
-# the trial of cal_trial.inc: WR0 from the operating point to 2 ns, TRIAL 22-42 ns, STROBE from
-# 62 ns, CMP read at 81.5 ns (the end of the strobe clock)
-T_TRIAL, T_STROBE, T_TAKE, T_STOP = 22e-9, 62e-9, 81.5e-9, 82e-9
+# the strobe of cal_trial.inc (STROBE from 35 ns); its run and CMP's reading are the include's
+# $trial_stop, $trial_max and $trial_take
+T_STROBE = 35e-9
 
 
 def pwl(points):
@@ -92,20 +68,25 @@ def search_deck(header, netlist, folder):
               "xl4 cal_ok vss vss vdd vdd nco sky130_fd_sc_hd__inv_1",
               IC,
               ".save v(cal_done) v(cal_ok) v(code0) v(code1) v(code2) v(en) i(vmon)",
-              ".control", "set num_threads=1",
-              f"tran 0.1n {stop:.4g}",
+              ".control", "set num_threads=1", "option klu",
               "let half = vddc / 2",
+              "let t_end = 0",
+              "* the run ends 10 ns after CAL_DONE (its horizon stays MAX_CLOCKS clocks)",
+              "stop when v(cal_done) > $&half",
+              f"tran 0.1n {stop:.4g}",
+              "let t_end = time[length(time) - 1] + 10n",
+              "delete all",
+              "stop when time = $&t_end",
+              "resume",
               "meas tran t_done when v(cal_done)=$&half rise=1",
               "let at = t_done + 5n",
               "meas tran v_c0 find v(code0) at=$&at",
               "meas tran v_c1 find v(code1) at=$&at",
               "meas tran v_c2 find v(code2) at=$&at",
               "meas tran v_ok find v(cal_ok) at=$&at",
-              f"meas tran i_off avg i(vmon) from={stop - 100e-9:.4g} to={stop:.4g}",
               f"meas tran i_srch min i(vmon) from={RELEASE:.4g} to=$&t_done",
               f"meas tran i_avg avg i(vmon) from={RELEASE:.4g} to=$&t_done",
               f"let clocks = floor((t_done - {FIRST_EDGE:.4g}) / {PERIOD:.4g} + 0.5) + 1",
-              "let i_off_ua = 1e6 * abs(i_off)",
               "let i_srch_ua = 1e6 * abs(i_srch)",
               "let i_avg_ua = 1e6 * abs(i_avg)",
               'echo "rtl_v_code0 = $&v_c0"',
@@ -114,7 +95,6 @@ def search_deck(header, netlist, folder):
               'echo "rtl_v_ok = $&v_ok"',
               'echo "rtl_vdd = $&vddc"',
               'echo "rtl_clocks = $&clocks"',
-              'echo "rtl_i_off_ua = $&i_off_ua"',
               'echo "rtl_i_peak_ua = $&i_srch_ua"',
               'echo "rtl_i_avg_ua = $&i_avg_ua"',
               ".endc", ".end"]
@@ -136,12 +116,12 @@ def sweep_deck(header, netlist, folder):
              "  let b0 = (1 - cc % 2) * vddc", "  let b1 = (1 - floor(cc / 2) % 2) * vddc",
              "  let b2 = (1 - floor(cc / 4)) * vddc",
              "  alter vc0 = $&b0", "  alter vc1 = $&b1", "  alter vc2 = $&b2",
-             f"  tran 0.2n {T_STOP:.4g} 0 0.2n",
-             f"  meas tran v_cmp find v(cmp) at={T_TAKE:.4g}",
-             f"  meas tran i_min min i(vmon) from=0 to={T_TAKE:.4g}",
+             "  tran 0.2n $trial_stop 0 $trial_max",
+             "  meas tran v_cmp find v(cmp) at=$trial_take",
+             "  meas tran i_min min i(vmon) from=0 to=$trial_take",
              f"  meas tran vref0 find v(xm.vref) at={T_STROBE - 1e-9:.4g}",
-             f"  meas tran vref_hi max v(xm.vref) from={T_STROBE:.4g} to={T_TAKE:.4g}",
-             f"  meas tran vref_lo min v(xm.vref) from={T_STROBE:.4g} to={T_TAKE:.4g}",
+             f"  meas tran vref_hi max v(xm.vref) from={T_STROBE:.4g} to=$trial_take",
+             f"  meas tran vref_lo min v(xm.vref) from={T_STROBE:.4g} to=$trial_take",
              "  if vref_hi - vref0 gt kick",
              "    let kick = vref_hi - vref0",
              "  end",
@@ -239,7 +219,7 @@ def main():
     rtl = run(search_deck(header, netlist, folder), folder)
     sweep = run(sweep_deck(header, netlist, folder), folder)
     sequence = run(sequence_deck(header, netlist, folder, os.environ["SIGNOFF_TEMP"]), folder)
-    need = ({"rtl_v_code0", "rtl_v_code1", "rtl_v_code2", "rtl_v_ok", "rtl_vdd", "rtl_clocks", "rtl_i_off_ua", "rtl_i_peak_ua", "rtl_i_avg_ua"} - rtl.keys()
+    need = ({"rtl_v_code0", "rtl_v_code1", "rtl_v_code2", "rtl_v_ok", "rtl_vdd", "rtl_clocks", "rtl_i_peak_ua", "rtl_i_avg_ua"} - rtl.keys()
             | {"sweep_code", "sweep_nonmonotone", "sweep_i_peak_ua", "sweep_kick_mv"} - sweep.keys()
             | {"seq_code", "seq_ok", "seq_i_off_ua"} - sequence.keys())
     if need:
@@ -256,7 +236,6 @@ def main():
     print(f"cal_ok = {int(high['ok'])}")
     print(f"sweep_nonmonotone = {int(sweep['sweep_nonmonotone'])}")
     print(f"i_off_ua = {sequence['seq_i_off_ua']:.4g}")
-    print(f"i_off_rtl_ua = {rtl['rtl_i_off_ua']:.4g}")
     print(f"i_peak_ua = {max(sweep['sweep_i_peak_ua'], rtl['rtl_i_peak_ua']):.4g}")
     print(f"i_avg_ua = {rtl['rtl_i_avg_ua']:.4g}")
     print(f"kick_mv = {sweep['sweep_kick_mv']:.4g}")

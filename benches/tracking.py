@@ -1,15 +1,6 @@
-"""tracking: the replica's deciding wordline level against the array cell's target level (DR-3).
+"""tracking: the replica's deciding wordline level against the cell's target level.
 
-A command bench (signoff: command = "python3 benches/tracking.py"), run without mismatch at the
-ten points (5 corners x 0 and 85 C, 1.4 V; make tracking). In its own copy of the netlist the
-replica's row driver takes its supply from a bench source and its legs are off, so the trial
-of benches/cal_trial.inc runs with the replica wordline at any level: a bisection finds the
-underdrive dv_replica at which the replica stops flipping. A sweep of the cell's butterfly
-(two sram_half6t, as benches/snm_cell.sp) over the underdrive finds dv_cell, where its fixed
-lobe reaches the target SNM_TARGET (65 mV + 4 x 30 mV: mean - 4 sigma 65 mV at the 30 mV
-sigma of snm_cell's 200 samples at sf 85 C 1.4 V). The legs' dV(code) on the same netlist
-gives the local step. Prints dv_replica_mv, dv_cell_mv, track_error_mv = dv_replica -
-dv_cell, step_mv and track_error_steps. It exits non-zero when a simulation fails.
+Printed figures and design argument: doc/benches_sampled.md, section tracking.
 """
 import os
 import re
@@ -65,23 +56,23 @@ let cfull = 0
 let cdeep = 0
 let dvr = 0
 let half = vddc / 2
-* the level: full VDD through WR0, the trial level from 10 ns (before TRIAL at 22 ns)
+* the level: full VDD through WR0 (to 2.2 ns), the trial level from 2.9 ns (TRIAL from 5 ns)
 let lvl = vddc - lo
-alter @v.xm.vwlr[pwl] = [ 0 $&vddc 10n $&vddc 12n $&lvl 100n $&lvl ]
-tran 0.2n 82n 0 1n
-meas tran v_c find v(cmp) at=81.5n
+alter @v.xm.vwlr[pwl] = [ 0 $&vddc 2.4n $&vddc 2.9n $&lvl 100n $&lvl ]
+tran 0.2n $trial_stop 0 $trial_max
+meas tran v_c find v(cmp) at=$trial_take
 let cfull = v_c
 let lvl = vddc - hi
-alter @v.xm.vwlr[pwl] = [ 0 $&vddc 10n $&vddc 12n $&lvl 100n $&lvl ]
-tran 0.2n 82n 0 1n
-meas tran v_c find v(cmp) at=81.5n
+alter @v.xm.vwlr[pwl] = [ 0 $&vddc 2.4n $&vddc 2.9n $&lvl 100n $&lvl ]
+tran 0.2n $trial_stop 0 $trial_max
+meas tran v_c find v(cmp) at=$trial_take
 let cdeep = v_c
 while k < 12
   let mid = (lo + hi) / 2
   let lvl = vddc - mid
-  alter @v.xm.vwlr[pwl] = [ 0 $&vddc 10n $&vddc 12n $&lvl 100n $&lvl ]
-  tran 0.2n 82n 0 1n
-  meas tran v_c find v(cmp) at=81.5n
+  alter @v.xm.vwlr[pwl] = [ 0 $&vddc 2.4n $&vddc 2.9n $&lvl 100n $&lvl ]
+  tran 0.2n $trial_stop 0 $trial_max
+  meas tran v_c find v(cmp) at=$trial_take
   let vc = v_c
   if vc gt half
     let lo = mid
