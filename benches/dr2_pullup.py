@@ -1,19 +1,6 @@
-"""dr2_pullup: DR-2's pull-up test on the monitor and the cell, mismatch-free (command bench).
+"""dr2_pullup: DR-2's pull-up test on the monitor and the cell.
 
-A command bench (signoff: command = "python3 benches/dr2_pullup.py", cell = the blocks of
-snm_cal). It runs the die of benches/snm_cal.sp (its monitor's SAR search through
-benches/cal_trial.inc and cal_sar.inc, its cell's butterfly at the code found) at the row's
-temperature alone, twice: as the netlist is, and with every pull-up of the replica and of the
-cell 50 mV weaker. The shift is a source of dvt_pu in series with the pull-up's gate in the
-bench's own copy of sram_half6t (as benches/snm_aged.sp shifts its devices): the product's
-netlist carries no switch. Prints
-  code_base, code_shift    the code that the search picks without and with the shift
-  dr2_code_diff            code_shift - code_base (a weaker pull-up must not lower the code)
-  snm_base_mv              the cell's fixed lobe at code_base, no shift
-  snm_base_at_shift_mv     the cell, no shift, at code_shift
-  snm_shift_mv             the shifted cell at code_shift
-  snm_shift_at_base_mv     the shifted cell at code_base
-It exits non-zero when a simulation fails or prints no figure.
+Printed figures and design argument: doc/benches_sampled.md, section dr2_pullup.
 """
 import os
 import re
@@ -37,15 +24,14 @@ def shifted(netlist, dvt):
 
 
 def deck(header, netlist, temp, read_code):
-    """snm_cal's deck; temp is one search temperature (searched twice) or two ("0 85"); its
-    second sweep reads the cell at read_code in place of code 0."""
+    """snm_cal's deck; temp is one search temperature or two ("0 85"); its second sweep reads
+    the cell at read_code in place of code 0."""
     body = DECK.read_text().splitlines()[1:]
     body = [line for line in body if not line.startswith(".include ../cells/")]
     text = "\n".join(body).replace("$ROOT", str(ROOT))
-    temps = str(temp).split()
-    if len(temps) == 1:
-        temps = temps * 2
-    text = text.replace("set cal_temps = ( 0 85 )", f"set cal_temps = ( {' '.join(temps)} )")
+    if "set cal_temps = ( 0 85 )" not in text:
+        sys.exit("dr2_pullup: benches/snm_cal.sp no longer sets its search temperatures")
+    text = text.replace("set cal_temps = ( 0 85 )", f"set cal_temps = ( {temp} )")
     bits = [(1 - (read_code >> i) % 2) for i in range(3)]
     sweep2 = ("alter vc0 = $&vddc\nalter vc1 = $&vddc\nalter vc2 = $&vddc\n"
               "tran 10n $&t_ramp 0 50n\nlet u_in = v(u)\nsetscale u_in\nwrdata snm_raw.txt")
