@@ -308,3 +308,41 @@ Runs are `signoff sim signoff/tacryn.toml BENCH --corner C --at vdd=V [--at temp
   that flips at the deepest level searched flips at every code.
 - **A false "no `.param split` line" error:** the check compared the deck before and after its
   rewrite, and at the deck's own 0.1 V nothing changed. Fix: the check looks for the line.
+
+## sampled benches (snm_cal, snm_aged, the trial of cal_trial.inc)
+
+- **snm_cal's cold codes were the integration's, not the monitor's.** At sf the cold search read
+  up to four codes high (`signoff sim signoff/tacryn.toml snm_cal --corner sf --at vdd=1.4 --at
+  temp=85 --samples 40`): against a converged run of the same dies, 33 of 40 dies had another
+  code (cold code 6 where it was 2 to 5), and 13 read their cell one or two codes high, with a
+  calibrated SNM up to 25.7 mV high; at sf 0 C 20 of 24 dies were off, at ff 85 C one, at tt 0 C
+  none. With no mismatch at sf 0 C the search bench's sequence deck picked code 6 where the RTL's
+  own search picked 3 (`signoff sim signoff/tacryn.toml search --corner sf --at vdd=1.4 --at
+  temp=0`; the row runs at sf 85 C, where the two agreed). Cause: at sf most cold trials end
+  TRIAL in a middle stable state of the read-loaded replica (S0 0.55-0.72 V, S1 0.5-0.6 V), and
+  the wordline's fall decides which rail it reaches. The 1 ns ceiling took steps of several
+  regeneration time constants near the replica's metastable point, where a trapezoidal step
+  turns the growth of a small separation into an alternating sign, and stepped over the fall's
+  coupling into S0 and S1. The first cut checked that ceiling without mismatch at 85 C, where no
+  trial ends in the middle state. Fix: a 0.25 ns ceiling and time points every 0.1 ns through the
+  fall (`benches/cal_trial.inc`); the argument and the reference runs are in
+  `doc/benches_sampled.md`. The calibrated SNM at sf falls with it (200 dies, 1.4 V): 85 C
+  213.0 / 33.3 / 79.7 mV (mean / sigma / mean - 4 sigma) in place of 217.3 / 32.2 / 88.7, 0 C
+  221.5 / 32.7 / 90.6 in place of 226.6 / 31.3 / 101.6; code 0 is unchanged.
+- **`trtol` 1 at the 1 ns ceiling** still left 11 of those 40 dies off the converged codes, and a
+  0.5 ns ceiling decided 2 of 27 middle-state trials wrongly. Fix: the 0.25 ns ceiling above.
+- **Tolerances switched per phase** (`option trtol` while a transient is stopped, then `resume`)
+  did nothing: the resumed analysis keeps the tolerances it started with. Fix: one ceiling for
+  the whole trial, finer points only where PWL corners force them.
+- **Corners over the whole approach and lingering in place of a ceiling** cost more than the
+  ceiling: after each corner ngspice cuts the step to a tenth, about four points a corner (485
+  points a trial against 245). Fix: corners through the fall alone.
+- **`option bypass=1`** cut snm_cal's CPU by a quarter at the old settings, but its butterflies
+  came out non-monotonic at the 0.1 mV level (`tools/snm.py` refused them); at the new settings
+  it took more iterations for the same CPU. Not used.
+- **A 10 mV butterfly ramp throughout** read up to 0.56 mV off a 1 mV ramp. Fix: 5 mV steps through
+  0.2-0.5 VDD, where the halves fall steeply, and 14-15 mV elsewhere (as accurate as 5 mV
+  throughout, 168 points a sweep in place of 290).
+- **Dropping the bench's CMP load inverter** kept every code but moved the cell's SNM by tens of
+  mV: the mismatch is drawn instance by instance in netlist order, so every instance after a
+  dropped one draws anew and the dies change. No device is dropped before the cell.

@@ -1,0 +1,189 @@
+# Sampled benches: how they run and why
+
+The design argument of the benches that run one die a sample (`snm_cal`, `snm_aged`), of the
+trial and search that they share with `search` (`benches/cal_trial.inc`, `benches/cal_sar.inc`),
+and of the command benches built on them (`dr2_pullup`, `snm_drift`, `tracking`). Each section
+names the command that repeats its figures. History and failed attempts are in
+[`failures.md`](failures.md).
+
+## cal_trial.inc and cal_sar.inc
+
+`cal_trial.inc` is one trial of the start-up search on the monitor's transistors
+(`sram_monitor`); `cal_sar.inc` runs the SAR of `rtl/tacryn_cal.sv` on it in ngspice's control
+language. `snm_cal`, `snm_aged` (and through `snm_cal` `dr2_pullup` and `snm_drift`) include
+both; the `search` bench runs the trial of `cal_trial.inc` for its sweep of the eight codes and
+both files for its sequence deck, whose code the row `search_sequence_code` compares with the
+RTL's own search through d_cosim on the same monitor. The order that the SNM rows rely on is
+therefore the order that a row checks.
+
+**Drivers and state.** Every monitor input comes from a PWL source through a kit
+`sky130_fd_sc_hd__inv_1` (a real gate edge on every pin, two devices each; ten `buf_4` drivers
+were 40 % of the first deck's devices). The code nets CODE0..2 also feed the cell's row driver
+in `snm_cal`, as the macro's row drivers take UD = CODE. Codes change by `alter` of the sources
+(no `reset`: a reset costs about 1 s and puts back the netlist's temperature), the temperature by
+`option temp` before each analysis. Each trial starts from an operating point with `.ic` on S0
+alone (the written state; the 2 ns WR0 writes S1) and the comparator latch idle; EN is high from
+the operating point, as after the RTL's two PRE clocks.
+
+**The trial.** The RTL's order and its TRIAL hold: WR0 (operating point to 2 ns), GAP, TRIAL
+(wordline at the code, both replica bitlines at VDD, 20 ns as in the RTL), SETTLE, STROBE, CMP
+read. The phases whose physics is long over are shorter than the RTL's 20 ns clocks:
+
+| Phase | RTL | Trial | Why the shorter phase holds |
+|---|---|---|---|
+| GAP | 20 ns | 2.8 ns | RBL0's restore and the legs' gate inverters settle within 1 ns of WR0's fall; the replica rests at S0 = 0 with its wordline low |
+| SETTLE | 20 ns | 10 ns | a replica that leaves its middle state (below) reaches a rail within 4.4 ns of the wordline's fall in every one of 27 such trials of the reference set |
+| STROBE | CMP taken at the end of the clock | CMP read 4.3 ns after the strobe edge | CMP settles within 0.9 ns of the strobe in the reference set (S0 at a rail, VREF at mid-rail) |
+
+**Step control.** At sf (and at sf only, of the points checked) most cold trials and some hot
+ones do not flip or hold during TRIAL: the read-loaded replica sits at a third, middle stable
+state (S0 about 0.55-0.72 V, S1 about 0.5-0.6 V) until the wordline falls, and the fall decides
+which rail it reaches. Two things decide that outcome in a simulation:
+
+- near the replica's metastable point a small separation grows with the latch's regeneration
+  time constant; a trapezoidal step longer than about twice that constant turns the growth into
+  an alternating sign, so a long step can send the replica to the wrong rail without any large
+  local truncation error. The trial runs at a 0.25 ns step ceiling (`trial_max`); at 0.5 ns two of
+  the 27 reference trials decided wrongly, at 0.35 ns none;
+- the wordline's fall couples into S0 and S1 within a few hundred ps and sets the separation that
+  then grows. Corners of the TRIAL source every 0.1 ns from 25.3 to 26.2 ns (the same level: they
+  only force time points) resolve it.
+
+The reference for these settings is the RTL's trial timing at a 0.01 ns ceiling, `trtol` 1 and
+`reltol` 1e-4, on 27 trials that end TRIAL in the middle state (sf 0 and 85 C, 1.4 V; checked
+again with `method = gear`: the same 27 decisions, the separation 0.8 ns after the fall within
+2.1 mV). The trial as now run makes the same 27 decisions, the separation within 14 mV. On whole
+dies, the RTL's timing at a 0.05 ns ceiling with 0.02 ns points through the fall is the
+reference; against it the present trial gives the same cold and hot code on every die checked
+(40 dies at sf 85 C, 24 at sf 0 C, ff 85 C and tt 0 C, 1.4 V). KLU gives the same figures as
+Sparse 1.3 on this deck (12 dies at sf 85 C: every code and SNM figure equal) with a sixth less
+CPU.
+
+**The SAR** (`cal_sar.inc`): code 3; then 1 or 5; then 0, 2, 4 or 6; code 7 itself only when all
+three flipped (CAL_OK = 0 when it flips too). Every vector is made before the first analysis, so
+that it lives in the const plot and each trial's plot sees it.
+
+## snm_cal
+
+One die a sample (the rows `snm_cal_*`): its monitor searches at 0 C (`code_cold`) and at 85 C
+(`code_hot`), and its cell is read at the row's temperature at the smaller code (`code_read`,
+the stronger wordline and the smaller SNM: the radio calibrates at one end and reads across the
+range; architecture step 5, DR-5), and again at code 0 (`snm_raw`). One run is one die: no
+reset within the run, so the mismatch drawn for the monitor and the cell stays. Devices are
+never added to or dropped from the deck lightly: the mismatch is drawn instance by instance in
+netlist order, so a device removed before the cell changes every later draw and the dies.
+
+**Butterfly.** Two `sram_half6t` with the loop broken (half A: output QB, input Q; half B:
+output Q, input QB), the wordline from a copy of `sram_wldrv` whose UD inputs are the monitor's
+code nets, set to the code read, both bitlines at VDD. `tools/snm.py` takes the fixed lobe
+(`snm_mv`), the other lobe and the smaller of the two. The input u is a quasi-static ramp in a
+transient, not a `.dc` sweep: under signoff's `ngbehavior=hsa` a `.dc` step solves a full
+operating point (31 Newton iterations a step with the monitor in the circuit, against 2.2 for a
+ramp step). The ramp takes 5 mV a 50 ns step through 0.2-0.5 VDD, where the halves' outputs fall
+steeply, and 14-15 mV elsewhere (at 1.4 V): 168 points a sweep in place of 290 at 5 mV
+throughout, with the same error against a 0.5 mV ramp (at most 0.30 mV on the fixed lobe, eight
+dies at sf 0 C; a 10 mV ramp throughout was up to 0.56 mV off). The ramp is at most 0.3 V/us; an
+open half has tens of uA of drive into fF, so its lag is far under 0.1 mV (at 1 V/us it read up
+to 0.4 mV high). The monitor stays in the circuit, idle (WR0, TRIAL, STROBE low, EN high).
+
+**Run time.** 3.3-4.1 s of CPU a die (mean of 12 dies at each of sf 85 C, sf 0 C, ff 85 C and
+tt 0 C, 1.4 V; `ngspice -b run.sp` alone in the folders of `signoff sim signoff/tacryn.toml
+snm_cal --corner C --at vdd=1.4 --at temp=T --samples 12 -j 2`, two at a time on the shared
+machine), about what the 1 ns trial took: 0.9 s reads the kit's models and expands the netlist
+(about 250 kit transistors, each a subcircuit with its model bins), each of the 6-8 trials takes
+about 0.4 s (245 time points, 3.4 Newton iterations a point, one operating point) and each
+butterfly 0.12 s.
+
+Run: `signoff sim signoff/tacryn.toml snm_cal --corner sf --at vdd=1.4 --at temp=85 --samples
+200 -j 2`, summed up by `python3 benches/monitor_mc.py FOLDER`.
+
+## snm_aged
+
+As `snm_cal` (the monitor's search at 0 and 85 C, the cell read at the smaller code at the row's
+temperature, the same ramp), with the cell's threshold shifts after "An analytical model for read
+static noise margin including soft oxide breakdown, negative and positive bias temperature
+instabilities" (Sections 3-4): a cell that held Q = 0, QB = 1 under stress ages its pull-up
+holding the stored 1 (half A, QB side: NBTI) and its pull-down holding the stored 0 (half B, Q
+side: PBTI), the reference's PL and NR. Each shift is 10 % of the device's |Vth|
+(`tools/sizing/ids.csv`, tt, 1.4 V, 27 C, vth_lin): pfet 0.42/0.3 847 mV gives dvt_pu 85 mV;
+nfet 0.55/0.15, between 0.5/0.15 (696 mV) and 0.42/0.15 (700 mV), gives dvt_pd 70 mV. They are
+voltage sources in series with those gates (GP of half A raised, GN of half B lowered), which
+weakens both as a larger |Vth| does. Both shifts weaken the stored-0 state: the lobe with Q low
+(`snm_mv`) is the stressed state's. The same cell is swept again with the sources at 0 V (the
+mismatch persists within the run): `snm_fresh_mv` is that lobe unaged, and `aged_loss_mv =
+snm_fresh_mv - snm_mv` shows that the one-sided shift moves the stressed lobe down (row
+`aged_lobe_loss`). The monitor is not aged: it picks the code of a fresh die, the smaller
+underdrive. Run: `signoff sim signoff/tacryn.toml snm_aged --corner tt --at vdd=1.4 --samples
+200 -j 2`.
+
+## search
+
+A command bench (`command = "python3 benches/search.py"`, rows `search_code`, `search_clocks`,
+`search_sequence_code`) on one mismatch-free monitor. It writes three decks from
+`$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, runs them in `$SIGNOFF_DIR` and exits non-zero when a
+simulation fails or a figure is missing.
+
+- The RTL deck: `rtl/tacryn_cal.sv` through d_cosim (`build/rtl/tacryn_cal.vvp`) with the
+  monitor's transistors in the loop, 50 MHz, inputs from PWL sources (200 ps edges) through kit
+  `buf_4` cells. Its horizon is 48 clocks after reset release; the run stops 10 ns after CAL_DONE
+  (`stop when`, then `resume` to that time): the idle half that followed the search
+  (490-1030 ns at sf 1.4 V) took a third of the bench's CPU and fed only a second off-current
+  figure, `i_off_rtl_ua`, which held the reference tap's recharge and is no longer printed (the
+  static `i_off_ua` stays). 30.8 s to 19.3 s for the bench, every other figure equal (`signoff
+  sim signoff/tacryn.toml search --corner sf --at vdd=1.4`).
+- The sweep deck: codes 0..7 through the trial of `cal_trial.inc`, with its step settings.
+- The sequence deck: `cal_trial.inc` and `cal_sar.inc` at the row's temperature, then the
+  monitor off (EN low, the code found applied) for its static leakage.
+
+Printed: `code` (the RTL's), `code_sweep` (the smallest code that does not flip; 7 when every
+code flips), `code_sequence` (`cal_sar.inc`'s), `code_error_steps` = |code - code_sweep|,
+`sequence_error_steps` = code - code_sequence (row `search_sequence_code`), `search_clocks`
+(rising clock edges from reset release to CAL_DONE), `cal_ok`, `sweep_nonmonotone` (codes that
+flip above one that held), `i_off_ua` (monitor supply current with EN low, static, from the
+sequence deck), `i_peak_ua` (largest monitor supply current in a sweep trial or in the RTL's
+search), `i_avg_ua` (monitor supply current averaged from reset release to CAL_DONE in the RTL's
+search), `kick_mv` (largest move of the comparator's reference tap from 1 ns before a strobe to
+the CMP reading, sweep trials). With the present trial the three codes agree at every corner at
+1.4 and 1.95 V, and at sf 0 C 1.4 V (RTL, sweep and sequence all 3; the 1 ns trial's sequence
+read 6 there). Run: `signoff sim signoff/tacryn.toml search --corner sf --at vdd=1.4`.
+
+## dr2_pullup
+
+R-3 (DR-2), a command bench with the blocks of `snm_cal`, no mismatch, at sf 85 C 1.4 V (row
+`dr2_pullup_tracking`). It runs `snm_cal`'s deck with its search at the row's temperature alone,
+on the netlist as it is and on a copy in which every pull-up of the replica and of the cell is
+50 mV weaker (a source of 50 mV in series with `sram_half6t`'s pull-up gate in the bench's own
+copy of the netlist; the product's netlist carries no switch), and reads the cell at a second
+code in place of code 0. Printed: `code_base`, `code_shift` (the code that the search picks
+without and with the shift), `dr2_code_diff` = code_shift - code_base (a weaker pull-up must not
+lower the code), `snm_base_mv` (the cell's fixed lobe at code_base), `snm_base_at_shift_mv`
+(the unshifted cell at code_shift), `snm_shift_mv` (the shifted cell at code_shift),
+`snm_shift_at_base_mv`. Each run searches at the one temperature (the 1 ns bench searched it
+twice): 12.1 s to 9.4 s, the same codes (3 and 5) and the SNM figures within 0.17 mV (`signoff
+sim signoff/tacryn.toml dr2_pullup --corner sf --at vdd=1.4 --at temp=85`).
+
+## snm_drift
+
+DR-5 (`make snm_drift`): a die calibrated at 1.95 V and read at 1.4 V. It runs `snm_cal`'s deck
+twice on the same netlist and seed (through `dr2_pullup`'s runner): at 1.95 V for the smaller of
+the 0 and 85 C codes (`code_195`), and at 1.4 V for the die's own code (`code_14`, its cell at
+that code `snm_own_mv`) and the cell read at code_195 (`snm_drift_mv`); `drift_loss_mv` =
+snm_own_mv - snm_drift_mv.
+
+## tracking
+
+DR-3 (`make tracking`), without mismatch at the ten points (5 corners x 0 and 85 C, 1.4 V). In
+its own copy of the netlist the replica's row driver takes its supply from a bench source and
+its legs are off, so the trial of `cal_trial.inc` runs with the replica wordline at any level,
+set during GAP (2.4-2.9 ns); a bisection finds the underdrive `dv_replica_mv` at which the
+replica stops flipping. A sweep of the cell's butterfly (two `sram_half6t`, as `snm_cell`) over
+the underdrive finds `dv_cell_mv`, where its fixed lobe reaches the target 185 mV (65 mV + 4 x 30
+mV: mean - 4 sigma 65 mV at the 30 mV sigma of `snm_cell`'s 200 samples at sf 85 C 1.4 V). The
+legs' dV(code) on the same netlist gives the local step: `track_error_mv` = dv_replica -
+dv_cell, `step_mv`, `track_error_steps`. The trial's timing and step come from `cal_trial.inc`.
+At sf 0 C 1.4 V the forced level reads 223.2 mV (220.7 mV with the 1 ns trial), about code 6,
+where the search on the same monitor with its legs picks code 3 (`search --corner sf --at
+vdd=1.4 --at temp=0`). The forced trial and the code's trial drive the replica's wordline
+differently (a lowered driver supply against the legs pulling against the driver, through the
+hold and the fall), and at sf cold the outcome follows the fall; this bench's level is
+therefore not the level that the search tests there (open, DR-3).
