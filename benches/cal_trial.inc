@@ -6,12 +6,13 @@
 ven en_a 0 0
 * WR0 from the operating point to 2 ns
 vwr wr_a 0 pwl(0 0 2n 0 2.2n {vdd})
-* TRIAL 5-25 ns (the RTL's 20 ns hold); the corners 25.3-26.2 ns keep TRIAL's level and only
+* GAP to 8 ns (the legs' gates, RBL0 and S1 within 1 mV of their rest by 6 ns at ss and sf 0 C);
+* TRIAL 8-28 ns (the RTL's 20 ns hold); the corners 28.3-29.2 ns keep TRIAL's level and only
 * force time points at 0.1 ns through the wordline's fall, where the replica leaves its middle state
-vtr tr_a 0 pwl(0 {vdd} 5n {vdd} 5.2n 0 25n 0 25.2n {vdd} 25.3n {vdd} 25.4n {vdd} 25.5n {vdd}
-+ 25.6n {vdd} 25.7n {vdd} 25.8n {vdd} 25.9n {vdd} 26n {vdd} 26.1n {vdd} 26.2n {vdd})
-* STROBE from 35 ns (10 ns after the fall); CMP read at 39.5 ns
-vst st_a 0 pwl(0 {vdd} 35n {vdd} 35.2n 0)
+vtr tr_a 0 pwl(0 {vdd} 8n {vdd} 8.2n 0 28n 0 28.2n {vdd} 28.3n {vdd} 28.4n {vdd} 28.5n {vdd}
++ 28.6n {vdd} 28.7n {vdd} 28.8n {vdd} 28.9n {vdd} 29n {vdd} 29.1n {vdd} 29.2n {vdd})
+* STROBE from 38 ns (10 ns after the fall); CMP read at 42.5 ns
+vst st_a 0 pwl(0 {vdd} 38n {vdd} 38.2n 0)
 vc0 c0_a 0 {vdd}
 vc1 c1_a 0 {vdd}
 vc2 c2_a 0 {vdd}
@@ -33,12 +34,12 @@ rtemp tprobe 0 1meg
 .save v(cmp) v(tprobe)
 
 .control
-* KLU: the same figures as Sparse 1.3, a fifth less CPU on this deck
+* KLU: the same figures as Sparse 1.3, a sixth less CPU on this deck
 option klu
 * one trial: tran 0.2n $trial_stop 0 $trial_max, then CMP at $trial_take. The 0.25 ns ceiling
 * holds the replica's growth near its metastable point (a 0.5 ns ceiling flipped trials that
 * hold); 0.1 ns through the fall by the corners of vtr above
-set trial_stop = 40n
-set trial_take = 39.5n
+set trial_stop = 43n
+set trial_take = 42.5n
 set trial_max = 0.25n
 .endc

@@ -17,9 +17,9 @@ RTL = Path("build/rtl/tacryn_cal.vvp")
 TRIAL_INC = Path("benches/cal_trial.inc")   # one trial: monitor, drivers, written state
 SAR_INC = Path("benches/cal_sar.inc")       # snm_cal's SAR sequence
 
-# the strobe of cal_trial.inc (STROBE from 35 ns); its run and CMP's reading are the include's
+# the strobe of cal_trial.inc (STROBE from 38 ns); its run and CMP's reading are the include's
 # $trial_stop, $trial_max and $trial_take
-T_STROBE = 35e-9
+T_STROBE = 38e-9
 
 
 def pwl(points):
@@ -68,7 +68,7 @@ def search_deck(header, netlist, folder):
               "xl4 cal_ok vss vss vdd vdd nco sky130_fd_sc_hd__inv_1",
               IC,
               ".save v(cal_done) v(cal_ok) v(code0) v(code1) v(code2) v(en) i(vmon)",
-              ".control", "set num_threads=1", "option klu",
+              ".control", "set num_threads=1",
               "let half = vddc / 2",
               "let t_end = 0",
               "* the run ends 10 ns after CAL_DONE (its horizon stays MAX_CLOCKS clocks)",

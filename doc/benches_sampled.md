@@ -31,7 +31,7 @@ read. The phases whose physics is long over are shorter than the RTL's 20 ns clo
 
 | Phase | RTL | Trial | Why the shorter phase holds |
 |---|---|---|---|
-| GAP | 20 ns | 2.8 ns | RBL0's restore and the legs' gate inverters settle within 1 ns of WR0's fall; the replica rests at S0 = 0 with its wordline low |
+| GAP | 20 ns | 5.8 ns | after WR0's fall S1, RBL0, the wordline and the legs' gates reach their rest within 1 mV by 6 ns at ss and sf 0 C, 1.4 V (the last the UD2 leg gates, 5.6-5.9 ns; with a 20 ns GAP and a 0.05 ns ceiling); the replica rests at S0 = 0 with its wordline low |
 | SETTLE | 20 ns | 10 ns | a replica that leaves its middle state (below) reaches a rail within 4.4 ns of the wordline's fall in every one of 27 such trials of the reference set |
 | STROBE | CMP taken at the end of the clock | CMP read 4.3 ns after the strobe edge | CMP settles within 0.9 ns of the strobe in the reference set (S0 at a rail, VREF at mid-rail) |
 
@@ -46,7 +46,7 @@ which rail it reaches. Two things decide that outcome in a simulation:
   local truncation error. The trial runs at a 0.25 ns step ceiling (`trial_max`); at 0.5 ns two of
   the 27 reference trials decided wrongly, at 0.35 ns none;
 - the wordline's fall couples into S0 and S1 within a few hundred ps and sets the separation that
-  then grows. Corners of the TRIAL source every 0.1 ns from 25.3 to 26.2 ns (the same level: they
+  then grows. Corners of the TRIAL source every 0.1 ns from 28.3 to 29.2 ns (the same level: they
   only force time points) resolve it.
 
 The reference for these settings is the RTL's trial timing at a 0.01 ns ceiling, `trtol` 1 and
@@ -129,8 +129,10 @@ simulation fails or a figure is missing.
   (`stop when`, then `resume` to that time): the idle half that followed the search
   (490-1030 ns at sf 1.4 V) took a third of the bench's CPU and fed only a second off-current
   figure, `i_off_rtl_ua`, which held the reference tap's recharge and is no longer printed (the
-  static `i_off_ua` stays). 30.8 s to 19.3 s for the bench, every other figure equal (`signoff
-  sim signoff/tacryn.toml search --corner sf --at vdd=1.4`).
+  static `i_off_ua` stays). The bench took 35.6 s and takes 21.1 s, every other figure equal
+  (`signoff sim signoff/tacryn.toml search --corner sf --at vdd=1.4`, one after the other on the
+  shared machine). KLU, which the trial decks use, made this deck nine times slower at sf 1.95 V
+  (122 s against 13.3 s): the RTL deck keeps Sparse 1.3.
 - The sweep deck: codes 0..7 through the trial of `cal_trial.inc`, with its step settings.
 - The sequence deck: `cal_trial.inc` and `cal_sar.inc` at the row's temperature, then the
   monitor off (EN low, the code found applied) for its static leakage.
@@ -145,7 +147,9 @@ search), `i_avg_ua` (monitor supply current averaged from reset release to CAL_D
 search), `kick_mv` (largest move of the comparator's reference tap from 1 ns before a strobe to
 the CMP reading, sweep trials). With the present trial the three codes agree at every corner at
 1.4 and 1.95 V, and at sf 0 C 1.4 V (RTL, sweep and sequence all 3; the 1 ns trial's sequence
-read 6 there). Run: `signoff sim signoff/tacryn.toml search --corner sf --at vdd=1.4`.
+read 6 there), with `code_error_steps` and `sequence_error_steps` 0 at all eleven, and
+`kick_mv` 9.3-43.2 mV. Run: `signoff sim signoff/tacryn.toml search --corner sf --at
+vdd=1.4`.
 
 ## dr2_pullup
 

@@ -346,3 +346,9 @@ Runs are `signoff sim signoff/tacryn.toml BENCH --corner C --at vdd=V [--at temp
 - **Dropping the bench's CMP load inverter** kept every code but moved the cell's SNM by tens of
   mV: the mismatch is drawn instance by instance in netlist order, so every instance after a
   dropped one draws anew and the dies change. No device is dropped before the cell.
+- **KLU in search's RTL deck timed the bench out at sf 1.95 V** (122 s against 13.3 s with
+  Sparse 1.3 for the same deck; `signoff sim signoff/tacryn.toml search --corner sf --at
+  vdd=1.95`). The trial decks keep KLU (as fast or faster there); the d_cosim deck does not.
+- **A 2.8 ns GAP was short of settled.** The UD2 legs' gates were still 9-16 mV under VDD when
+  TRIAL rose at ss and sf 0 C (they reach 1 mV by 5.6-5.9 ns). No code changed, but the phase was
+  not yet over. Fix: TRIAL from 8 ns.
