@@ -3,9 +3,9 @@
 
 Usage: python3 tools/run_times.py FOLDER [FOLDER ...]   (a signoff out folder, e.g. build/signoff/tacryn)
 
-Each simulation run leaves its folder (spec/BENCH/POINT/) with run.log.cmd, written as the run
-starts, and run.log, written until it ends; the difference of their times is the run's wall time
-on one thread. Prints one line a bench: runs, summed seconds, the longest run, and the summed
+Each run leaves its folder (spec/BENCH/POINT/) with run.log.cmd (a deck) or command.log.cmd (a
+command bench), written as the run starts, and run.log or command.log, written until it ends; the
+difference of their times is the run's wall time on one thread. Prints one line a bench: runs, summed seconds, the longest run, and the summed
 seconds over 8 and over 2 parallel slots. Fails when a folder holds no run.
 """
 import sys
@@ -16,8 +16,8 @@ from pathlib import Path
 def runs(folder):
     """{bench: [seconds, ...]} for every run folder under FOLDER/spec."""
     found = defaultdict(list)
-    for cmd in Path(folder).glob("spec/*/*/run.log.cmd"):
-        log = cmd.with_name("run.log")
+    for cmd in [*Path(folder).glob("spec/*/*/run.log.cmd"), *Path(folder).glob("spec/*/*/command.log.cmd")]:
+        log = cmd.with_name(cmd.name[:-len(".cmd")])
         if log.exists():
             found[cmd.parent.parent.name].append(max(0.0, log.stat().st_mtime - cmd.stat().st_mtime))
     return found
