@@ -48,7 +48,9 @@ for b in "logic_bench failures" "logic_reset unknown_outputs"; do
   gate_figures+=("gate_$(grep -E "^$2 = [0-9]+$" <<< "$out")")
 done
 
-python3 - "$logs" "$reports" "$work/slack.log" <<'PY'
+py="$root/.venv/bin/python"   # the project's environment (make setup)
+[ -x "$py" ] || { echo "logic_flow: $py is missing (make setup)" >&2; exit 1; }
+"$py" - "$logs" "$reports" "$work/slack.log" <<'PY'
 import json, re, sys
 from pathlib import Path
 logs, reports, by_corner = Path(sys.argv[1]), Path(sys.argv[2]), Path(sys.argv[3])
