@@ -1,17 +1,11 @@
 """monitor_mc: the monitor's Monte Carlo record (DR-4, R-10, R-11), from snm_cal runs.
 
 Usage: python3 benches/monitor_mc.py DIR [DIR ...]
-Each DIR is the folder of one `signoff sim signoff/tacryn.toml snm_cal --corner C --at vdd=1.4
---at temp=T --samples N -j 3 --out DIR` run (`make monitor_mc` makes them), or DIR@POINT, the
-samples of one point of a run that holds several (a whole `signoff run`'s folder, e.g.
-build/signoff/tacryn@sf_temp_85.0_vdd_1.4): one die a sample,
-its monitor's search at 0 and 85 C, its cell read at the smaller code (snm_mv) and at code 0
-(snm_raw_mv, the fixed-code cell). For each DIR it prints the histogram of the code read, of
-the cold and the hot code, the share of dies with a search at code 7 and with CAL_OK = 0, the
-SNM's mean, sigma and mean - 4 sigma at the code read and at code 0, and the monitor's share
-of the SNM sigma (sigma at the code read against sigma at code 0). Then the monitor's area
-estimate against a quarter of the array's.
-A missing, empty or unreadable run exits non-zero.
+DIR: a `signoff sim ... snm_cal ... --out DIR` folder (`make monitor_mc`), or DIR@POINT, one
+point of a whole `signoff run`'s folder (build/signoff/tacryn@sf_temp_85.0_vdd_1.4). Prints the
+code histograms, the share at code 7 and at CAL_OK = 0, the SNM statistics at the code read and
+at code 0, the monitor's share of the SNM sigma and its area (doc/benches_sampled.md). A missing,
+empty or unreadable run exits non-zero.
 """
 import re
 import statistics

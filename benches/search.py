@@ -1,4 +1,4 @@
-"""search: the start-up search on transistors against a sweep of all eight codes.
+"""search: the start-up search against a sweep of the eight codes
 
 Printed figures and design argument: doc/benches_sampled.md, section search.
 """

@@ -1,4 +1,4 @@
-snm_aged: one die's cell aged by BTI, read at the code its own monitor picks
+snm_aged: one die's BTI-aged cell read at its own code
 * (design argument: doc/benches_sampled.md, section snm_aged; post: benches/snm_aged_post.py;
 * prints code_cold, code_hot, code_read)
 .include ../cells/sram_half6t.sp

@@ -1,4 +1,6 @@
-"""snm_aged post: the aged and the fresh butterfly of benches/snm_aged.sp, and the aged lobe's loss.
+"""snm_aged post: the aged and fresh lobes and the loss
+
+Of the butterflies that benches/snm_aged.sp writes.
 
 Runs tools/snm.py on $SIGNOFF_DIR/bfly.txt (aged: snm_mv, snm_other_mv, snm_min_mv) and
 bfly_fresh.txt (the same cell unaged: snm_fresh_mv ...), and prints aged_loss_mv = snm_fresh_mv

@@ -1,4 +1,5 @@
-snm_cal: one die's search at 0 and 85 C and its cell read at the smaller code
+snm_cal: one die's calibrated read SNM
+* Its monitor's search at 0 and 85 C, its cell read at the smaller code and at code 0.
 * (design argument: doc/benches_sampled.md, section snm_cal; post: tools/snm.py on snm_code.txt
 * and snm_raw.txt; prints code_cold, code_hot, code_read, ok_cold, ok_hot, temp_read)
 .include ../cells/sram_half6t.sp

@@ -1,4 +1,4 @@
-"""snm_drift: a die calibrated at 1.95 V and read at 1.4 V (DR-5), command bench.
+"""snm_drift: calibrated at 1.95 V, read at 1.4 V (DR-5)
 
 A command bench (signoff: command = "python3 benches/snm_drift.py", cell = the blocks of
 snm_cal), run at vdd = 1.4 with samples for a mismatch record (make snm_drift). For one die

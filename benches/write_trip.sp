@@ -1,4 +1,5 @@
-write_trip: write trip voltage of the Tacryn bitcell on the BL side, full wordline
+write_trip: the bitcell's write trip voltage
+* On the BL side, at the full wordline.
 * The cell stores 1 on the Q/BL side (Q = VDD, QB = 0), WL at VDD (writes use the full
 * wordline), BLB held at VDD. BL falls slowly from VDD to 0 (14 mV/ns: the cell settles in
 * tens of ps, so the ramp is quasi-static). vtrip_mv is the BL voltage at the instant Q

@@ -1,4 +1,7 @@
-"""Tests of tools/run_times.py: known run times, both kinds of run, an empty folder fails."""
+"""Tests of tools/run_times.py
+
+Known run times, both kinds of run, an empty folder fails.
+"""
 import os
 import subprocess
 import sys
