@@ -3,7 +3,8 @@ Tacryn design review table
 
 Every finding of the design reviews in one table: the review held before design (DR-1 to
 DR-10), the second review of the plan (cases P-1 and P-2), and the review of the first cut and
-of the revised plan (R-1 to R-14). Each row gives the failing case, its severity, the fix that
+of the revised plan (R-1 to R-14), and the review of the built specification and of the plan
+beyond it (R-15 to R-26). Each row gives the failing case, its severity, the fix that
 the design carries, the test or run that covers it, and its result with the run that made it.
 
 Severity: **high**, a binding row or the function can fail, or pass while the macro does not
@@ -208,7 +209,8 @@ clone, whose run and commit the README names. A result marked **open** is listed
        fs 1.4 V); bench limits over twice their measured times; as many sign-off jobs as memory
        holds (a whole-macro run holds 3.9 GB)
      - ``.ci/run`` prints its elapsed time
-     - **open**: as DR-9; ``xtrtol=7`` would halve the marches but voids the fs 1.4 V run
+     - superseded by R-15: the time-reversal cause is mended (``doc/failures.md``), the march runs
+       at ``xtrtol=3``, the timing decks at trtol 1
    * - R-9 files that read as a lab notebook
      - cell files with long essays and citations of scratch runs
      - low
@@ -257,3 +259,96 @@ clone, whose run and commit the README names. A result marked **open** is listed
      - ``cells/gen_array.py`` types the ring as ``layout/array.py`` draws it
      - ``signoff run signoff/array.toml``: DRC in Magic and KLayout, LVS in netgen
      - met: SIGNOFF PASS, 2220 devices and 52 ports matched (CI)
+   * - R-15 CI uses 92 % of its limit
+     - CI run 3: 6642 s of CI's 7200 s; a clean clone later took 8565 s
+     - high
+     - device bypass in every whole-macro deck; the d_cosim delay (1 ns, the logic's slow
+       clock-to-output) above the 0.9 ns step ceiling, so d_cosim never cuts a step and the
+       march can loosen its step control (``xtrtol=3``, 838 against 1351 s at tt 1.8 V); DR-8's
+       first access measured in every march (three runs fewer); access, read current and the
+       model's access in test mode (no search); bench limits at about twice their runs
+     - ``.ci/run`` prints its elapsed and CPU time; ``doc/budget.md`` sums the runs
+     - @CI_R15@
+   * - R-16 the self-timing waits for a full swing
+     - ``bl_split``: 850-1070 mV at SAE at 1.4 V (1360 and 1420 mV in ``wl_levels`` at tt and
+       sf 1.4 V)
+     - medium
+     - later work: the read path mended on the schematic (self-timing from the replica with a
+       150 mV floor and a 450 mV ceiling)
+     - own rows on the smallest and largest split (not built yet)
+     - **open**, listed as ``bl_split``
+   * - R-17 no read has run at the deepest code a die may pick
+     - read_access, the marches and the model at the mismatch-free die's code
+     - high
+     - test mode: pins TM and TC[2:0], taken once at RST_N's release; TM high skips the search
+       and holds CODE = TC (``rtl/tacryn_cal.sv``); the access, model and read-current decks run
+       at code 7
+     - ``read_access`` and ``model_access_error`` at code 7 at every corner; own row
+       ``r17_read_code7`` (every word written and read at code 7, ss 0 C 1.4 V, extracted array);
+       ``logic_bench`` and ``logic_reset`` cover TM; ``tests/test_cal_rtl.py``
+     - @CI_R17@
+   * - R-18 the monitor is marginal and over-cautious cold
+     - sf 0 C 1.4 V: the search's answer moved with the time step; cold codes 1.2-5.3 steps
+       above the cell's need
+     - high
+     - the trial of ``benches/cal_trial.inc`` at a 0.25 ns ceiling with time points through the
+       wordline's fall (the old 1 ns ceiling decided middle-state replicas by integration
+       error, ``doc/failures.md``); the replica's cold decision itself is later work
+     - ``search`` at sf 0 C 1.4 V; ``make tracking``; ``make monitor_mc`` at sf 0 C
+     - **open**, listed as ``dr3_tracking``, ``crossing_sf_0C_search``, ``r11_cold_range``
+   * - R-19 standby current is unmeasured
+     - one row driver off: 160 nA at ff 85 C 1.95 V, about 2.7 uA for seventeen
+     - medium
+     - later work: standby rows and the driver's leakage fix, on the schematic first
+     - own standby rows (not built yet)
+     - **open** (later work; not yet in the specification's rows)
+   * - R-20 only the array is drawn
+     - the row drivers, column slices and monitor are schematics
+     - medium
+     - later work: the drawn periphery at the array's pitch, each with its own configuration
+     - one row a drawn block (not built yet)
+     - **open** (later work)
+   * - R-21 a 150-300 mV split cannot hold at both ends
+     - the split spreads about 2x from ss 0 C code 7 to ff 85 C 1.95 V code 0
+     - medium
+     - the floor (>= 150 mV and 3x the amplifier's mean + 4 sigma offset) is the row; the
+       ceiling 450 mV at the fast end (later work, with R-16)
+     - rows on the smallest and largest split (not built yet)
+     - **open**, with ``bl_split``
+   * - R-22 an asynchronous RST_N cuts an access
+     - RST_N falls while a write's wordline is up at fs 0 C 1.4 V
+     - high
+     - later work: RST_N's assertion and release registered on CLK's fall for the control and
+       the search logic
+     - reset 0.5 and 1 ns after a read's and a write's edge, then read back (not built yet)
+     - **open** (later work)
+   * - R-23 the standby fix moves every code step
+     - the driver's W 5 PMOS sets every step against the legs
+     - medium
+     - later work: the fix chosen on the schematic in every copy of the driver, with
+       ``blk_wldrv_levels`` at the crossings, before the driver is drawn
+     - standby rows and ``leg_step_min``/``leg_step_max`` after the fix
+     - **open** (later work)
+   * - R-24 the CI budget does not add up
+     - 27 whole-macro transients and 2000 snm_cal dies in about 2000 s on eight slots
+     - high
+     - a budget table (``doc/budget.md``: runs x unit time, over 8 and over 2 slots, each
+       configuration) confirmed by ``.ci/run``'s printed times; first access in the march;
+       access, read current and the model's access on short test-mode decks. The device count
+       is not cut: a whole-macro run still holds 3.8 GB (5057 kit devices), so five run at once
+     - ``.ci/run``'s printed times against ``doc/budget.md``'s sums
+     - @CI_R24@
+   * - R-25 a layout key reaches every bench
+     - an extraction keyed under a block's own name reaches every bench that uses the block
+     - medium
+     - each extraction has a cell name of its own (``sram_array_pex``), instantiated only by the
+       decks whose rows name the extracted array
+     - ``tests/test_extraction_scope.py``: the schematic rows' benches simulate no extraction;
+       read_access and model_access_error simulate ``sram_array_pex`` alone
+     - met (pytest, in CI)
+   * - R-26 CI cannot pass on two cores
+     - about 41000 single-thread seconds, six hours on two cores
+     - high
+     - as R-15 and R-24; a CPU budget of 12000 s beside the 2400 s on eight cores
+     - ``.ci/run`` prints its CPU time (the shell's ``times``)
+     - @CI_R26@

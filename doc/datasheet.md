@@ -37,6 +37,8 @@ From `cells/tacryn.sp` (subcircuit `tacryn`):
 | `VDD`, `VSS` | supply | 1.4 to 1.95 V, one domain; they also tie the n-wells (`VDD`) and the substrate (`VSS`) |
 | `CLK` | in | clock, 50 MHz, 50 % duty; a rising edge starts an access |
 | `RST_N` | in | low: macro idle (bitlines precharged, no wordline, search reset, `CAL_DONE` low); its rising edge starts the start-up search |
+| `TM` | in | test mode, taken on the first `CLK` rise after `RST_N` rises and held until the next reset: 1 skips the search and reads at `CODE` = `TC`; 0 (normal use) runs the search |
+| `TC0`..`TC2` | in | the test mode's code, taken with `TM` (0 = full wordline, 7 = deepest underdrive) |
 | `CE` | in | chip enable, sampled at `CLK` rise; ignored until `CAL_DONE` is high |
 | `WE` | in | sampled at `CLK` rise: 1 = write, 0 = read |
 | `A0`..`A3` | in | word address, sampled at `CLK` rise |
@@ -63,6 +65,13 @@ those conditions.
   **29 clocks** (580 ns) when all three trials flipped and a fourth trial checks code 7
   (`rtl/tacryn_cal.sv`; `tests/test_cal_rtl.py` runs every threshold in Icarus);
 - `CODE` is final two clocks before `CAL_DONE`; the monitor's enable drops one clock before it.
+
+**Test mode.** With `TM` = 1 at the first `CLK` rise after `RST_N` rises, the macro skips the
+search: the monitor stays off, `CODE` = `TC` and `CAL_OK` = 1 from that edge, and `CAL_DONE` rises
+two clocks later (three clocks after the release), `CODE` final before it as in a search. `TM`
+and `TC` are taken once; a change later has no effect until the next reset. On silicon it gives
+the read margin and access against the code; the access and read-current figures below are taken
+in it at code 7, the deepest code a die may pick and the slowest read.
 
 **First access.** `CE`, `WE`, `A`, `D` are ignored until `CAL_DONE` is high. The control takes
 `CAL_DONE` into its own register on the falling `CLK` edge, so the first access is the one on
