@@ -246,7 +246,8 @@ Runs are `signoff sim signoff/tacryn.toml BENCH --corner C --at vdd=V [--at temp
   output then always lies ahead of the analog time and no step is cut. With xtrtol 7 and bypass
   the march gives the same answers (fs 1.4 V: 0 bit errors, code 0; tt 1.8 V: 0, code 0; no
   time-reversal error) in 625 and 662 s against 1494 s before (`make typical`;
-  `signoff sim signoff/tacryn.toml march --corner fs --at vdd=1.4`).
+  `signoff sim signoff/tacryn.toml march --corner fs --at vdd=1.4`). xtrtol 7 itself was then
+  dropped for its accuracy (below, "fourth cut").
 - **A 0.5 ns step ceiling on wl_levels gave a false wordline overshoot** (headroom -33.8 mV,
   write minimum 96.85 %). Fix: a 50 ps ceiling; 540 s to 115 s with the figures within 1 mV.
 - **The port-only start state tripped first_access.** The operating point holds every wordline
@@ -377,3 +378,46 @@ Runs are `signoff sim signoff/tacryn.toml BENCH --corner C --at vdd=V [--at temp
 - **A 2.8 ns GAP was short of settled.** The UD2 legs' gates were still 9-16 mV under VDD when
   TRIAL rose at ss and sf 0 C (they reach 1 mV by 5.6-5.9 ns). No code changed, but the phase was
   not yet over. Fix: TRIAL from 8 ns.
+
+# Fourth cut: CI within its limit, test mode
+
+## whole-macro benches and CI time
+
+- **xtrtol 7 moved the read access by 0.65 ns.** With the access deck in test mode at code 7,
+  ss 0 C 1.4 V (extracted array), xtrtol 7 gave 3.56 ns with 0.5 ns of scatter from read to read
+  (3.02 to 3.56 ns over 15 reads), where trtol 1 gives 2.92 ns within 17 ps over the same reads
+  and a 0.1 ns ceiling with no bypass 2.906 ns (`signoff sim signoff/tacryn.toml access --corner ss
+  --at vdd=1.4`, the deck's solver lines edited). xtrtol 2 read 2.949 ns, xtrtol 3 2.959 ns.
+  Cause: the looser step control lets the sense path's edges (replica bitline through the trip
+  inverter, the sense amplifier's regeneration) take steps whose error shifts the edge; the error
+  is not small or smooth. Fix: the timing decks (access, read_code7, read_current, the model's
+  access deck) keep the XSPICE default trtol 1 with device bypass (2.921 ns, 15 ps over the
+  reference); the march, a functional bench, runs at xtrtol 3 (838 s against 1351 s at trtol 1
+  and 684 s at xtrtol 7 at tt 1.8 V, all with bypass; the same answers at tt 1.8 V and fs 1.4 V).
+- **CI time, attempt 1: the whole-macro step control.** Device bypass (30 % on an idle macro,
+  15 % on wl_levels with figures within 0.05 mV), the d_cosim delay above the step ceiling (no
+  time reversal), and xtrtol 7 took a march from 1494 s to 625-662 s. The access error above
+  took the march back to xtrtol 3 (about 850 s) and the timing decks to trtol 1.
+- **CI time, attempt 2: snm_cal's trial.** The monitor trial's GAP, SETTLE and strobe phases were
+  cut to their settled physics, but the trial's 1 ns ceiling turned out to decide the cold codes
+  at sf by integration error (sampled benches, below); the converged 0.25 ns ceiling took back
+  what the cut saved: 3.5-3.9 s a die, as before (`doc/benches_sampled.md`).
+- **CI time, attempt 3: fewer and shorter runs.** DR-8's first access is measured in every
+  march (three whole-macro runs fewer); the access, read-current and model decks run in test
+  mode (no 460 ns search); the access deck is two writes and three reads, and every word at code
+  7 is one run at ss (`read_code7`). The device count is not cut: a whole-macro run holds 3.8 GB
+  (5057 kit devices, each about 0.77 MB in ngspice), so five run at once on 24 GB, and the marches
+  and `snm_cal` (about 9300 and 7400 CPU-s) stay the bulk. The result is the CI run of
+  `doc/budget.md`: `ci_time` stays open.
+
+## control
+
+- **The dummy UD net falls before UD0.** `sram_ctrl`'s write waits for UDD, a copy of the UD net
+  meant to be loaded like the slowest real one; since the legs got their own gate inverters,
+  each UD net drives 17 inverter inputs and the dummy only five, so UDD fell 19 ps before UD0
+  at sf 85 C 1.4 V (`signoff sim signoff/tacryn.toml wl_levels --corner sf --at vdd=1.4` with
+  v(xctrl.udd) and v(ud0) added to its `.save`). The write is still safe there
+  (the leg gates are off 0.61-0.74 ns before the wordline rises; `wl_levels --corner sf --at
+  vdd=1.4`: write minimum 99.96 %), but the margin is not the one designed. Open, listed as
+  `ud_dummy_load`.
+
