@@ -55,7 +55,9 @@ clone, whose run and commit the README names. A result marked **open** is listed
        deciding wordline level against the cell's level at its target (65 mV + 4 x 30 mV)
      - **open, fails** cold: 0 steps at every corner at 85 C but sf (+2.1) and at fs 0 C;
        +1.2 to +5.3 steps at tt, ss, ff, sf 0 C (the replica is over-cautious cold: ``make
-       tracking``). Listed as ``dr3_tracking``
+       tracking``). At sf 0 C the converged code trial picks 3 where the forced level reads about
+       6: the cold decision there is made as the wordline falls from the read-loaded replica's
+       middle state, which the forced level does not reproduce. Listed as ``dr3_tracking``
    * - DR-4 the monitor's own mismatch moves each die's code
      - snm_cal at sf 85 C: replica mismatch and comparator offset spread the code
      - medium
@@ -135,8 +137,9 @@ clone, whose run and commit the README names. A result marked **open** is listed
      - ``tests/test_cal_rtl.py`` (every flip threshold 0..8); own row ``search_sequence_code``
        (RTL code minus the sequence's code = 0) at every corner, 1.4 and 1.95 V
      - met at the ten row points (CI); at the crossing sf 0 C 1.4 V (not a row point) the
-       sequence reads 6 where the RTL reads 3: **open**, listed as ``crossing_sf_0C_search``
-       (``make crossings``)
+       sequence read 6 where the RTL read 3 until the trial converged (a 0.25 ns ceiling with time
+       points through the wordline's fall); now the sequence, the sweep and the RTL all read 3
+       there (``search --corner sf --at vdd=1.4 --at temp=0``)
    * - R-1 the calibration carries nothing at 1.4 V
      - snm_cal at every corner: a 9.6 um2 cell meets the margin at code 0
      - high
@@ -234,9 +237,10 @@ clone, whose run and commit the README names. A result marked **open** is listed
        ``leg_step_min`` (>= 10 mV) and ``leg_step_max`` (<= 45 mV at 1.4 V)
      - ``blk_wldrv_levels`` rows; ``make monitor_mc`` at sf: share of dies at code 7 and at
        CAL_OK = 0
-     - met at 85 C (hot codes at sf 85 C: 1-5, mean 3.19, sigma 0.53 step); **open** cold: cold
-       searches at sf reach code 7 in 15 of 200 dies (7.5 %), none at CAL_OK = 0 (the read takes
-       the hot code) (``make monitor_mc``). Listed as ``r11_cold_range``. Steps are 16-19 mV of
+     - met at 85 C (hot codes at sf 85 C: 1-5, mean 3.11, sigma 0.62 step); **open** cold: cold
+       searches at sf reach code 7 in 5 of 200 dies (2.5 %), none at CAL_OK = 0 (the read takes
+       the hot code) (``snm_cal --corner sf --at vdd=1.4 --at temp=85 --samples 200`` with the
+       converged trial, then ``benches/monitor_mc.py``). Listed as ``r11_cold_range``. Steps are 16-19 mV of
        SNM at ff's low codes (listed as ``step_snm_ff``)
    * - R-12 the aged SNM reads the wrong lobe
      - the 10 % shift lowers one state's lobe and raises the other's
@@ -295,19 +299,21 @@ clone, whose run and commit the README names. A result marked **open** is listed
        wordline's fall (the old 1 ns ceiling decided middle-state replicas by integration
        error, ``doc/failures.md``); the replica's cold decision itself is later work
      - ``search`` at sf 0 C 1.4 V; ``make tracking``; ``make monitor_mc`` at sf 0 C
-     - **open**, listed as ``dr3_tracking``, ``crossing_sf_0C_search``, ``r11_cold_range``
+     - the search at sf 0 C 1.4 V no longer moves with the step (RTL, sweep and sequence all
+       code 3; ``search --corner sf --at vdd=1.4 --at temp=0``); **open**: the cold over-caution
+       and the cold range, listed as ``dr3_tracking`` and ``r11_cold_range``
    * - R-19 standby current is unmeasured
      - one row driver off: 160 nA at ff 85 C 1.95 V, about 2.7 uA for seventeen
      - medium
      - later work: standby rows and the driver's leakage fix, on the schematic first
      - own standby rows (not built yet)
-     - **open** (later work; not yet in the specification's rows)
+     - **open**, listed as ``standby_rows`` (later work)
    * - R-20 only the array is drawn
      - the row drivers, column slices and monitor are schematics
      - medium
      - later work: the drawn periphery at the array's pitch, each with its own configuration
      - one row a drawn block (not built yet)
-     - **open** (later work)
+     - **open**, listed as ``drawn_periphery`` (later work)
    * - R-21 a 150-300 mV split cannot hold at both ends
      - the split spreads about 2x from ss 0 C code 7 to ff 85 C 1.95 V code 0
      - medium
@@ -321,14 +327,14 @@ clone, whose run and commit the README names. A result marked **open** is listed
      - later work: RST_N's assertion and release registered on CLK's fall for the control and
        the search logic
      - reset 0.5 and 1 ns after a read's and a write's edge, then read back (not built yet)
-     - **open** (later work)
+     - **open**, listed as ``reset_sync`` (later work)
    * - R-23 the standby fix moves every code step
      - the driver's W 5 PMOS sets every step against the legs
      - medium
      - later work: the fix chosen on the schematic in every copy of the driver, with
        ``blk_wldrv_levels`` at the crossings, before the driver is drawn
      - standby rows and ``leg_step_min``/``leg_step_max`` after the fix
-     - **open** (later work)
+     - **open**, listed as ``standby_rows`` (later work)
    * - R-24 the CI budget does not add up
      - 27 whole-macro transients and 2000 snm_cal dies in about 2000 s on eight slots
      - high
