@@ -272,7 +272,8 @@ clone, whose run and commit the README names. A result marked **open** is listed
        first access measured in every march (three runs fewer); access, read current and the
        model's access in test mode (no search); bench limits at about twice their runs
      - ``.ci/run`` prints its elapsed and CPU time; ``doc/budget.md`` sums the runs
-     - @CI_R15@
+     - **open**, listed as ``ci_time``: CI run 4 took 4715 s (from 8565 s on a clean clone),
+       inside CI's 7200 s but over the 2400 s budget; SIGNOFF PASS on both configurations
    * - R-16 the self-timing waits for a full swing
      - ``bl_split``: 850-1070 mV at SAE at 1.4 V (1360 and 1420 mV in ``wl_levels`` at tt and
        sf 1.4 V)
@@ -290,7 +291,9 @@ clone, whose run and commit the README names. A result marked **open** is listed
      - ``read_access`` and ``model_access_error`` at code 7 at every corner; own row
        ``r17_read_code7`` (every word written and read at code 7, ss 0 C 1.4 V, extracted array);
        ``logic_bench`` and ``logic_reset`` cover TM; ``tests/test_cal_rtl.py``
-     - @CI_R17@
+     - met (CI run 4): access at code 7 2.921 ns worst (ss), model error 5.22 % worst; every word
+       read at code 7 at ss 0 C 1.4 V with 0 errors; ``logic_bench`` 0 failures in 277 cases,
+       ``logic_reset`` 0 unknown outputs
    * - R-18 the monitor is marginal and over-cautious cold
      - sf 0 C 1.4 V: the search's answer moved with the time step; cold codes 1.2-5.3 steps
        above the cell's need
@@ -343,7 +346,8 @@ clone, whose run and commit the README names. A result marked **open** is listed
        access, read current and the model's access on short test-mode decks. The device count
        is not cut: a whole-macro run still holds 3.8 GB (5057 kit devices), so five run at once
      - ``.ci/run``'s printed times against ``doc/budget.md``'s sums
-     - @CI_R24@
+     - the table adds up to ``.ci/run``'s figures (20935 s of runs against 21435 CPU-s, CI run
+       4); **open** as ``ci_time`` and ``macro_run`` (3.8 GB a whole-macro run)
    * - R-25 a layout key reaches every bench
      - an extraction keyed under a block's own name reaches every bench that uses the block
      - medium
@@ -357,4 +361,5 @@ clone, whose run and commit the README names. A result marked **open** is listed
      - high
      - as R-15 and R-24; a CPU budget of 12000 s beside the 2400 s on eight cores
      - ``.ci/run`` prints its CPU time (the shell's ``times``)
-     - @CI_R26@
+     - **open**, listed as ``ci_time``: 21435 CPU-s (CI run 4) against 12000; on two cores the
+       runs alone need about 10470 s

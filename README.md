@@ -8,7 +8,11 @@ monitor, so each die reads with as much wordline drive as its own cells tolerate
 applies on reads only, writes use the full wordline. Supply 1.4 to 1.95 V, 0 to 85 C, corners
 tt ss ff sf fs.
 
-This is the third cut. The cell is a dense beta-1 assist cell whose full-wordline read margin
+This is the fourth cut: the third (below) with a test mode (pins `TM`, `TC[2:0]`: the search
+skipped, the code forced) in which the access, the model's access and the read current are now
+taken at code 7, the deepest code a die may pick; every word read at code 7; the monitor's trial
+in the SNM rows at a converged step; CI brought back inside its two-hour limit (4715 s, from
+8565 s) with its run times in `doc/budget.md`, though not yet inside its own 2400 s budget. The cell is a dense beta-1 assist cell whose full-wordline read margin
 falls short at the weakest read corner (sf 85 C, 1.4 V), so the calibration carries the margin
 there; every analog block is hand-written transistor SPICE; the search logic is SystemVerilog run
 inside ngspice through d_cosim; the 16 x 16 array with its replica column and dummy ring is drawn
@@ -22,7 +26,7 @@ guide is the datasheet, [`doc/datasheet.md`](doc/datasheet.md); open items stand
 ## Block diagram
 
 ```
-            CLK RST_N CE WE A[3:0] D[15:0]                      Q[15:0]  CAL_DONE CAL_OK CODE[2:0]
+            CLK RST_N TM TC[2:0] CE WE A[3:0] D[15:0]           Q[15:0]  CAL_DONE CAL_OK CODE[2:0]
               |    |   |  |   |      |                            ^          ^
         +-----v----v---v--v---v------v------+   SAE, PRE_B, WEN   |          |
         | sram_ctrl: input latches, clocking, |--------------------+---+      |
@@ -66,33 +70,37 @@ guide is the datasheet, [`doc/datasheet.md`](doc/datasheet.md); open items stand
 ### Read SNM before and after calibration (1.4 V, every corner and temperature)
 
 One die a sample, 200 fixed-seed samples a point: each die's own monitor searches at 0 and 85 C
-(the RTL's SAR order on the monitor's transistors), and its cell is read at the smaller of the
-two codes ("calibrated") and at code 0, the full wordline ("raw"). The SNM is one fixed lobe of
-the butterfly (DR-6), split at the metastable crossing (R-7). Schematic transistors, mismatch.
-Run: `signoff sim signoff/tacryn.toml snm_cal --corner C --at vdd=1.4 --at temp=T --samples 200`
-at each point, summed up by `python3 benches/monitor_mc.py FOLDER` (`make monitor_mc` does
-both); the CI run below gives the same calibrated rows.
+(the RTL's SAR order on the monitor's transistors, `benches/cal_trial.inc` and `cal_sar.inc`),
+and its cell is read at the smaller of the two codes ("calibrated") and at code 0, the full
+wordline ("raw"). The SNM is one fixed lobe of the butterfly (DR-6), split at the metastable
+crossing (R-7). Schematic transistors, mismatch. From CI run 4 (below), summed up by
+`.venv/bin/python benches/monitor_mc.py build/signoff/tacryn@C_temp_T_vdd_1.4`; one point alone:
+`signoff sim signoff/tacryn.toml snm_cal --corner C --at vdd=1.4 --at temp=T --samples 200`
+(`make monitor_mc` runs all ten). The last column is the monitor's share of the SNM's sigma
+(sigma at the code read against sigma at code 0; R-10: at most 15 %).
 
-| Corner, temperature | Raw (code 0): mean / sigma / mean - 4 sigma, mV | Calibrated: mean / sigma / mean - 4 sigma, mV | Codes read (dies a code, 0..7) | Cold search codes (0..7) |
-|---|---|---|---|---|
-| tt 0 C | 246.0 / 31.0 / 121.9 | 246.0 / 31.0 / **121.9** | 200 at 0 | 10 at 1, 163 at 2, 27 at 3 |
-| tt 85 C | 242.5 / 32.2 / 113.7 | 242.5 / 32.2 / **113.7** | 200 at 0 | as tt 0 C (the same dies) |
-| ss 0 C | 260.9 / 31.0 / 137.1 | 260.9 / 31.0 / **137.1** | 200 at 0 | 2 at 0, 86 at 1, 110 at 2, 2 at 3 |
-| ss 85 C | 261.2 / 31.8 / 133.8 | 261.2 / 31.8 / **133.8** | 200 at 0 | as ss 0 C |
-| ff 0 C | 214.4 / 30.8 / 91.1 | 216.2 / 31.3 / **90.9** | 180 at 0, 20 at 1 | 27 at 2, 170 at 3, 3 at 4 |
-| ff 85 C | 206.9 / 32.3 / 77.6 | 208.8 / 32.8 / **77.4** | 180 at 0, 20 at 1 | as ff 0 C |
-| sf 0 C | 175.3 / 29.7 / 56.3 | 226.6 / 31.3 / **101.6** | 1 at 1, 9 at 2, 143 at 3, 46 at 4, 1 at 5 | 23 at 3, 1 at 4, 58 at 5, 103 at 6, 15 at 7 |
-| sf 85 C | 170.8 / 31.0 / **46.6** (misses 50) | 217.3 / 32.2 / **88.7** | as sf 0 C | as sf 0 C |
-| fs 0 C | 308.2 / 31.4 / 182.6 | 308.2 / 31.4 / **182.6** | 200 at 0 | 200 at 0 |
-| fs 85 C | 305.0 / 32.6 / 174.6 | 305.0 / 32.6 / **174.6** | 200 at 0 | 200 at 0 |
+| Corner, temperature | Raw (code 0): mean / sigma / mean - 4 sigma, mV | Calibrated: mean / sigma / mean - 4 sigma, mV | Codes read (dies a code) | Cold search codes | Hot search codes | Monitor's share |
+|---|---|---|---|---|---|---|
+| tt 0 C | 246.0 / 31.05 / 121.9 | 246.0 / 31.05 / **121.9** | 200 at 0 | 10 at 1, 163 at 2, 27 at 3 | 200 at 0 | +0.0 % |
+| tt 85 C | 242.6 / 32.20 / 113.8 | 242.6 / 32.20 / **113.8** | 200 at 0 | 10 at 1, 163 at 2, 27 at 3 | 200 at 0 | +0.0 % |
+| ss 0 C | 260.9 / 30.97 / 137.0 | 260.9 / 30.97 / **137.0** | 200 at 0 | 2 at 0, 86 at 1, 110 at 2, 2 at 3 | 200 at 0 | +0.0 % |
+| ss 85 C | 261.2 / 31.82 / 133.9 | 261.2 / 31.82 / **133.9** | 200 at 0 | 2 at 0, 86 at 1, 110 at 2, 2 at 3 | 200 at 0 | +0.0 % |
+| ff 0 C | 214.3 / 30.82 / 91.1 | 216.2 / 31.33 / **90.9** | 180 at 0, 20 at 1 | 27 at 2, 169 at 3, 4 at 4 | 180 at 0, 20 at 1 | +1.7 % |
+| ff 85 C | 207.0 / 32.32 / 77.7 | 208.8 / 32.83 / **77.5** | 180 at 0, 20 at 1 | 27 at 2, 169 at 3, 4 at 4 | 180 at 0, 20 at 1 | +1.6 % |
+| sf 0 C | 175.2 / 29.74 / 56.2 | 221.5 / 32.73 / **90.6** | 9 at 1, 45 at 2, 112 at 3, 33 at 4, 1 at 5 | 9 at 1, 41 at 2, 45 at 3, 43 at 4, 25 at 5, 32 at 6, 5 at 7 | 2 at 1, 21 at 2, 131 at 3, 45 at 4, 1 at 5 | +10.1 % |
+| sf 85 C | 170.8 / 31.05 / **46.6** (misses 50) | 213.0 / 33.32 / **79.7** | 9 at 1, 45 at 2, 112 at 3, 33 at 4, 1 at 5 | 9 at 1, 41 at 2, 45 at 3, 43 at 4, 25 at 5, 32 at 6, 5 at 7 | 2 at 1, 21 at 2, 131 at 3, 45 at 4, 1 at 5 | +7.3 % |
+| fs 0 C | 308.2 / 31.41 / 182.6 | 308.2 / 31.41 / **182.6** | 200 at 0 | 200 at 0 | 200 at 0 | +0.0 % |
+| fs 85 C | 305.0 / 32.62 / 174.5 | 305.0 / 32.62 / **174.5** | 200 at 0 | 200 at 0 | 200 at 0 | +0.0 % |
 
 The assist cell (access = pull-down 0.55/0.15, 5.86 um2 drawn) misses the 50 mV row with the full
-wordline at sf 85 C, the weakest read; there every die's monitor picks code 1-5 (mostly 3,
-106 mV of underdrive) and the calibrated margin is 88.7 mV, 42 mV more. At sf 0 C the calibration
-adds 45 mV. At tt, ss and fs the hot search settles at code 0 (the full wordline clears the row
+wordline at sf 85 C, the weakest read; there every die's monitor picks code 1-5 (mostly 3, about
+100 mV of underdrive) and the calibrated margin is 79.7 mV, 33 mV more. At sf 0 C the calibration
+adds 34 mV. At tt, ss and fs the hot search settles at code 0 (the full wordline clears the row
 there), and at ff at code 0 or 1. The searches at 0 C are more cautious than those at 85 C
-(DR-3, open); the read takes the smaller code. The monitor adds 0 to 5 % to the SNM's sigma
-(R-10: at most 15 %).
+(DR-3, open); the read takes the smaller code. The sf rows changed in this cut: the monitor's
+trial now runs at a converged step (a 0.25 ns ceiling with time points through the wordline's
+fall), where the old 1 ns ceiling decided the cold trials at sf by integration error and read
+dies up to two codes high (sf 85 C was 88.7 mV; `doc/failures.md`, sampled benches).
 
 ### Every locked row
 
@@ -106,8 +114,8 @@ row and a sigma row of 200 fixed-seed samples.
 |---|---|---|---|---|
 | `function_typical` | 0 bits | 0 bits; code 0 | tt 1.8 V 27 C | met |
 | `function_corners` | 0 bits | 0 bits at all 10 points; codes at 1.4 / 1.95 V: tt 1/0, ss 2/0, ff 0/1, sf 3/2, fs 0/0 | 5 corners x 1.4, 1.95 V | met |
-| `read_access` | <= 8 ns | extracted array: 2.74 ns worst (ss); 2.04 tt, 1.61 ff, 1.97 sf, 2.08 fs | 1.4 V, 5 corners | met (R-6: the access deck simulates the extraction, `tacryn_pex` on `sram_array_pex`) |
-| `read_current` | <= 450 uA | 152.0 uA | tt 1.8 V 27 C | met |
+| `read_access` | <= 8 ns | extracted array, test mode at code 7: 2.921 ns worst (ss); 2.160 tt, 1.683 ff, 2.037 sf, 2.256 fs | 1.4 V, 5 corners | met |
+| `read_current` | <= 450 uA | 164.8 uA, test mode at code 7 (every leg of the row on; a die at 1.8 V picks code 0) | tt 1.8 V 27 C | met |
 | `search_code` | <= 1 step | 0 steps at all 10 points | 5 corners x 1.4, 1.95 V | met |
 | `search_clocks` | <= 64 clocks | 23 clocks at all 10 points | 5 corners x 1.4, 1.95 V | met |
 | `write_trip_tt_m4s` | >= 150 mV | 387.0 mV (mean 531.5, sigma 36.1) | tt 27 C 1.4 V | met |
@@ -115,14 +123,14 @@ row and a sigma row of 200 fixed-seed samples.
 | `write_trip_ff_m4s` | >= 150 mV | 437.7 mV (mean 581.6, sigma 36.0) | ff 85 C 1.4 V | met |
 | `write_trip_sf_m4s` | >= 150 mV | 505.3 mV (mean 643.9, sigma 34.6) | sf 85 C 1.4 V | met |
 | `write_trip_fs_m4s` | >= 150 mV | 276.2 mV (mean 421.1, sigma 36.2) | fs 0 C 1.4 V | met |
-| `snm_cal_*_m4s` (ten rows) | >= 50 mV | 77.4 mV worst (ff 85 C) to 182.6 mV; sf 85 C 88.7 mV: the table above | 5 corners x 0, 85 C, 1.4 V | met |
-| `snm_aged_m4s` (stretch) | >= 30 mV, gates nothing | 76.3 mV (mean 201.2, sigma 31.2), at each die's own code | tt 27 C 1.4 V | measured |
-| `model_access_error` | <= 15 % | 5.19 % worst (ss: model 2.601 / transistors 2.7435 ns); tt 4.69 (1.945 / 2.0406), ff 3.20 (1.554 / 1.6053), sf 4.48 (1.885 / 1.9733), fs 4.59 (1.989 / 2.0846); transistors on the extracted array | 1.4 V, 5 corners | met |
-| `logic_bench` | 0 failures | 0 failures in 228 searches (every flip threshold 0..8, clean and reset after each clock) | RTL in Icarus | met |
-| `logic_reset` | 0 outputs | 0 unknown of 6048 output bits checked | RTL in Icarus | met |
-| `logic_routed` | 0 violations | 0 (159 instances, 1255 um2 of cells) | stock OpenROAD flow, sky130hd | met |
-| `logic_setup_slack` | >= 0 ns | 12.919 ns (slow: ss 100 C 1.40 V; fast 15.101), 50 MHz, 5 % derate | flow corners slow, fast | met |
-| `logic_hold_slack` | >= 0 ns | 0.140 ns (fast: ff -40 C 1.95 V; slow 0.244) | flow corners slow, fast | met |
+| `snm_cal_*_m4s` (ten rows) | >= 50 mV | 77.5 mV worst (ff 85 C) to 182.6 mV; sf 85 C 79.7 mV: the table above | 5 corners x 0, 85 C, 1.4 V | met |
+| `snm_aged_m4s` (stretch) | >= 30 mV, gates nothing | 76.2 mV (mean 201.2, sigma 31.2), at each die's own code | tt 27 C 1.4 V | measured |
+| `model_access_error` | <= 15 % | 5.22 % worst (ss: model 2.769 / transistors 2.921 ns); tt 4.47 (2.063 / 2.160), ff 3.04 (1.632 / 1.683), sf 4.45 (1.946 / 2.037), fs 4.06 (2.164 / 2.256); both at code 7, transistors on the extracted array | 1.4 V, 5 corners | met |
+| `logic_bench` | 0 failures | 0 failures in 277 cases (every flip threshold 0..8 and every test code, clean and with a reset after each clock) | RTL in Icarus | met |
+| `logic_reset` | 0 outputs | 0 unknown of 6048 output bits checked (16 rounds, 6 of them released with TM high) | RTL in Icarus | met |
+| `logic_routed` | 0 violations | 0 (184 instances, 1434 um2 of cells) | stock OpenROAD flow, sky130hd | met |
+| `logic_setup_slack` | >= 0 ns | 11.650 ns (slow: ss 100 C 1.40 V; the worst path now starts at the `tm` input), 50 MHz, 5 % derate | flow corners slow, fast | met |
+| `logic_hold_slack` | >= 0 ns | 0.141 ns (fast: ff -40 C 1.95 V) | flow corners slow, fast | met |
 
 The project's own rows (`signoff/parts/`, `signoff/array.toml`):
 
@@ -130,41 +138,42 @@ The project's own rows (`signoff/parts/`, `signoff/array.toml`):
 |---|---|---|---|---|
 | `search_sequence_code` | = 0 steps | 0 at all 10 points | 5 corners x 1.4, 1.95 V | met |
 | `moncmp_decision` (R-2) | 0 errors | 0 at all 10 points, both temperatures in each | 5 corners x 1.4, 1.95 V | met |
-| `dr2_pullup_tracking` (R-3) | >= 0 steps | +2 steps (code 3 -> 5; the cell's nominal SNM 216.9 / 242.1 mV at those codes) | sf 85 C 1.4 V, no mismatch | met |
+| `dr2_pullup_tracking` (R-3) | >= 0 steps | +2 steps (code 3 -> 5) | sf 85 C 1.4 V, no mismatch | met |
 | `leg_step_min` (R-11) | >= 10 mV | 27.0 mV worst | 5 corners x 1.4, 1.95 V | met |
 | `leg_step_max` (R-11) | <= 45 mV | 43.1 mV worst (ff) | 5 corners x 1.4 V | met |
-| `aged_lobe_loss` (R-12) | >= 5 mV | 44.7 mV (247.4 -> 202.7 mV; the other lobe rises to 275.9) | tt 1.4 V, no mismatch | met |
-| `dr1_read_wl_headroom` | >= 0 mV | 18.86 mV (tt), 20.01 mV (sf 85 C) | tt, sf 85 C, 1.4 V, code 7 | met |
+| `aged_lobe_loss` (R-12) | >= 5 mV | 45.0 mV (247.5 -> 202.5 mV) | tt 1.4 V, no mismatch | met |
+| `dr1_read_wl_headroom` | >= 0 mV | 18.82 mV (tt), 20.05 mV (sf 85 C) | tt, sf 85 C, 1.4 V, code 7 | met |
 | `dr1_write_wl_min` | >= 95 % | 99.964 % (sf 85 C), 99.972 % (tt) | tt, sf 85 C, 1.4 V, code 7 | met |
-| `dr8_first_access` | 0 errors | 0 errors at all three points | tt 1.8 V, ss 1.4 V 0 C, ff 1.95 V 85 C | met |
-| `bl_cap` (array) | <= 20 fF | 16.40 fF worst (ss); 2220 devices and 52 ports matched in LVS, 0 DRC errors in Magic and KLayout | tt, ss, ff, extracted array | met |
+| `dr8_first_access` | 0 errors | 0 errors at all 10 points, measured in each march (CE held at a read through the search) | 5 corners x 1.4, 1.95 V | met |
+| `r17_read_code7` (R-17) | 0 errors | 0 errors: all 16 words written and read at code 7 in test mode (slowest read 2.920 ns) | ss 0 C 1.4 V, extracted array | met |
+| `bl_cap` (array) | <= 20 fF | 16.40 fF worst (ss); 0 DRC errors in Magic and KLayout, LVS matched | tt, ss, ff, extracted array | met |
 
 Planted faults, each a patch applied to a copy: `fault_circuit_1` (the UD1 and UD2 legs
-swapped, caught by `leg_step_min`), `fault_layout` (one RWL via left out, caught by LVS) and
-`fault_circuit_model` (the leg unit's NMOS drawn twice as wide in a copy of `sram_wldrv`: dV(1)
-moves from 39.3 to 57.8 mV in the model at tt and its access from 1.870 to 1.889 ns; caught by
-`leg_step_max`, 57-170 mV against 45 at every corner), `fault_logic` (the search's final code taken from the answer register one clock stale, so an odd
-answer keeps the last code that flipped the replica; caught by `logic_bench` with 153 failures,
-`signoff sim signoff/tacryn.toml logic_bench` on a patched copy).
+swapped, caught by `leg_step_min`, -102 to -166 mV against 10), `fault_layout` (one RWL via left
+out, caught by LVS), `fault_circuit_model` (the leg unit's NMOS drawn twice as wide in a copy of
+`sram_wldrv`; it moves dV(code) and so the model's access; caught by `leg_step_max`, 57-170 mV
+against 45 at every corner) and `fault_logic` (the search's final code taken from the answer
+register one clock stale, so an odd answer keeps the last code that flipped the replica; caught
+by `logic_bench` with 159 failures).
 
 The logic rows' figures: `signoff sim signoff/tacryn.toml logic_bench` (likewise `logic_reset`,
 `logic_flow`; the flow takes about a minute on two threads). The flow's routed netlist also runs
 both Icarus benches with the kit's cell models (`gate_failures = 0`, `gate_unknown_outputs = 0`).
 
-Runs that made these figures: CI run 3, `CI=true HOME= bash .ci/run` on a clean clone of commit
-e838f78 on this 8-core machine, 6642 s (54 pytest tests passed; `signoff run
-signoff/array.toml`: SIGNOFF PASS; `signoff run signoff/tacryn.toml -j 5`: SIGNOFF PASS, 36 of
-36 rows, 15 of 15 goals, 3 of 3 planted faults caught). Every figure of these tables is from it,
-and the SNM table above is the same run's; CI run 2 (commit 3c106fe) gave the same figures for
-every row that both ran, and its access times on the schematic array (2.64 ns worst, ss) are
-0.06-0.10 ns below the extracted ones. The commits after e838f78 change the README, `doc/`, the
-model's plot script and the logic benches' shared monitor module (`benches/logic_monitors.sv`;
-rerun by `make logic` and `signoff sim signoff/tacryn.toml logic_bench` (likewise `logic_reset`,
-`logic_flow`) with the same figures, and the planted logic fault still gives 153 failures).
+Runs that made these figures: **CI run 4**, `CI=true HOME= bash .ci/run` on a clean clone of
+commit 8b4a305 on this 8-core machine: 66 pytest tests passed; `signoff run signoff/array.toml`:
+SIGNOFF PASS; `signoff run signoff/tacryn.toml -j 5`: SIGNOFF PASS, 37 of 37 rows, 15 of 15
+goals, 3 of 3 planted faults caught. **CI elapsed 4715 s, CI CPU time 21435 s** (printed by
+`.ci/run`); the runs summed by bench are in `doc/budget.md`. Both are over the run's own budgets
+(2400 s on eight cores, 12000 CPU-s in all): listed as `ci_time`. Every figure of these tables
+and of the SNM table above is from CI run 4. The commits after 8b4a305 change the README,
+`doc/`, `signoff/pending` and the model's plot script (`doc/plots/plot_model.py`, with the
+datasheet's plots remade by `make datasheet-plots model-sweeps model-plots`).
 
 Only `SIGNOFF PASS` from `signoff run` is signed off. Both configurations end `SIGNOFF PASS` in
-CI run 3; the project's own open items (design-review tests that fail, budgets of the plan) stand
-in `signoff/pending`. `signoff run signoff/array.toml --release`: SIGNOFF PASS (76 s). A release
+CI run 4; the project's own open items (design-review tests that fail, budgets of the plan) stand
+in `signoff/pending`. `signoff run signoff/array.toml --release`: SIGNOFF PASS (76 s, third cut; not rerun in this
+cut). A release
 run of `signoff/tacryn.toml` runs every check (it refuses `--only`), as long as CI; it was not
 run in this cut.
 

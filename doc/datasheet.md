@@ -118,31 +118,33 @@ dies, the code is 2.0 on average against 3.1 when calibrated at 1.4 V, and the r
 own monitor searches at 0 and 85 C (the RTL's trial order on the monitor's transistors), and its
 cell is read at the smaller of the two codes ("calibrated") and at code 0, the full wordline
 ("code 0"). The SNM is one fixed lobe of the butterfly (`tools/snm.py`). Schematic transistors
-with mismatch. Run: `signoff sim signoff/tacryn.toml snm_cal --corner C --at vdd=1.4 --at temp=T
---samples 200` at each point (`make monitor_mc` runs all ten); CI runs 2 and 3 gave the same
-calibrated figures (rows `snm_cal_*`, limit mean - 4 sigma >= 50 mV).
+with mismatch. Run: CI run 4 (rows `snm_cal_*`, limit mean - 4 sigma >= 50 mV), summed up by
+`benches/monitor_mc.py`; one point alone: `signoff sim signoff/tacryn.toml snm_cal --corner C
+--at vdd=1.4 --at temp=T --samples 200` (`make monitor_mc` runs all ten).
 
 | Corner, temperature | Code 0: mean / sigma / mean - 4 sigma (mV) | Calibrated: mean / sigma / mean - 4 sigma (mV) | Codes read (dies at each code) |
 |---|---|---|---|
-| tt 0 C | 246.0 / 31.0 / 121.9 | 246.0 / 31.0 / **121.9** | 200 at 0 |
-| tt 85 C | 242.5 / 32.2 / 113.7 | 242.5 / 32.2 / **113.7** | 200 at 0 |
-| ss 0 C | 260.9 / 31.0 / 137.1 | 260.9 / 31.0 / **137.1** | 200 at 0 |
-| ss 85 C | 261.2 / 31.8 / 133.8 | 261.2 / 31.8 / **133.8** | 200 at 0 |
-| ff 0 C | 214.4 / 30.8 / 91.1 | 216.2 / 31.3 / **90.9** | 180 at 0, 20 at 1 |
-| ff 85 C | 206.9 / 32.3 / 77.6 | 208.8 / 32.8 / **77.4** | 180 at 0, 20 at 1 |
-| sf 0 C | 175.3 / 29.7 / 56.3 | 226.6 / 31.3 / **101.6** | 1 at 1, 9 at 2, 143 at 3, 46 at 4, 1 at 5 |
-| sf 85 C | 170.8 / 31.0 / 46.6 (under 50) | 217.3 / 32.2 / **88.7** | as sf 0 C (the same dies) |
-| fs 0 C | 308.2 / 31.4 / 182.6 | 308.2 / 31.4 / **182.6** | 200 at 0 |
-| fs 85 C | 305.0 / 32.6 / 174.6 | 305.0 / 32.6 / **174.6** | 200 at 0 |
+| tt 0 C | 246.0 / 31.05 / 121.9 | 246.0 / 31.05 / **121.9** | 200 at 0 |
+| tt 85 C | 242.6 / 32.20 / 113.8 | 242.6 / 32.20 / **113.8** | 200 at 0 |
+| ss 0 C | 260.9 / 30.97 / 137.0 | 260.9 / 30.97 / **137.0** | 200 at 0 |
+| ss 85 C | 261.2 / 31.82 / 133.9 | 261.2 / 31.82 / **133.9** | 200 at 0 |
+| ff 0 C | 214.3 / 30.82 / 91.1 | 216.2 / 31.33 / **90.9** | 180 at 0, 20 at 1 |
+| ff 85 C | 207.0 / 32.32 / 77.7 | 208.8 / 32.83 / **77.5** | 180 at 0, 20 at 1 |
+| sf 0 C | 175.2 / 29.74 / 56.2 | 221.5 / 32.73 / **90.6** | 9 at 1, 45 at 2, 112 at 3, 33 at 4, 1 at 5 |
+| sf 85 C | 170.8 / 31.05 / 46.6 (under 50) | 213.0 / 33.32 / **79.7** | 9 at 1, 45 at 2, 112 at 3, 33 at 4, 1 at 5 |
+| fs 0 C | 308.2 / 31.41 / 182.6 | 308.2 / 31.41 / **182.6** | 200 at 0 |
+| fs 85 C | 305.0 / 32.62 / 174.5 | 305.0 / 32.62 / **174.5** | 200 at 0 |
 
 With the full wordline the cell misses 50 mV at sf 85 C; calibrated, every point clears it, the
-least by 27.4 mV (ff 85 C, 77.4 mV). At sf the dies read at codes 1 to 5 (mostly 3, 106 mV of
-underdrive) and the calibration adds 42 to 45 mV to mean - 4 sigma; at tt, ss and fs the hot
-search settles at code 0 (the full wordline already clears the row there) and the read takes
-that code. The cold searches choose larger codes (sf: codes 3 to 7; tt: 1 to 3; ss: 0 to 3; ff:
-2 to 4; fs: 0), which a die calibrated at 0 C keeps. The monitor's own mismatch adds 0 to 5 % to
-the SNM's sigma (`make monitor_mc`): at ff, where 20 of 200 dies read at code 1, the mean rises
-by 1.8 mV and the sigma by 0.5 mV, so mean - 4 sigma moves by -0.2 mV (0 and 85 C alike).
+least by 27.5 mV (ff 85 C, 77.5 mV). At sf the dies read at codes 1 to 5 (mostly 3, about
+100 mV of underdrive) and the calibration adds 33 to 34 mV to mean - 4 sigma; at tt, ss and fs
+the hot search settles at code 0 (the full wordline already clears the row there) and the read
+takes that code. The cold searches choose larger codes (sf: codes 1 to 7, mostly 2 to 6; tt: 1
+to 3; ss: 0 to 3; ff: 2 to 4; fs: 0), which a die calibrated at 0 C keeps. The monitor's own
+mismatch adds 0 to 10 % to the SNM's sigma (+7.3 % at sf 85 C, +10.1 % at sf 0 C, +1.6 to
++1.7 % at ff; R-10 allows 15 %). The sf figures are those of the monitor's trial at a converged
+step (a 0.25 ns ceiling with time points through the wordline's fall); the earlier 1 ns ceiling
+read sf's cold trials by integration error and gave 88.7 mV at sf 85 C (`doc/failures.md`).
 
 ![Read SNM of 200 dies at sf 85 C, 1.4 V, code 0 and calibrated](plots/snm_spread_sf85.png)
 
@@ -154,8 +156,8 @@ signoff/tacryn.toml snm_cal --corner sf --at vdd=1.4 --at temp=85 --samples 200 
 ![Butterflies at code 0 and at the die's code, sf 85 C, 1.4 V](plots/snm_butterfly.png)
 
 *Read butterfly of the nominal cell (no mismatch) at sf 85 C, 1.4 V: at code 0 (172.7 mV) and
-at code 3 (216.9 mV), the code that the nominal die's search reads with (code 6 from its 0 C
-search, 3 from its 85 C search). Dashed: the fixed lobe's largest square. The wordline comes
+at code 3 (217.1 mV), the code that the nominal die's search reads with (code 3 from its 0 C
+search and from its 85 C search). Dashed: the fixed lobe's largest square. The wordline comes
 from a copy of the row driver set to the code. Schematic transistors. Made by `make
 datasheet-plots`, which runs `signoff sim signoff/tacryn.toml snm_cal --corner sf --at vdd=1.4
 --at temp=85 --samples 0 -j 2`.*
@@ -204,22 +206,25 @@ a corner, schematic transistors with mismatch. Limit: mean - 4 sigma >= 150 mV (
 
 ### Access time
 
-Clock edge to the last output bit valid, 1.4 V, whole macro after its own search (row
-`read_access`, limit 8 ns). The access deck simulates the **extracted** array (Magic's
-capacitance extraction of the drawn array, top `tacryn_pex` on the cell `sram_array_pex`) with
-the schematic periphery.
+Clock edge to the last output bit valid, 1.4 V, whole macro in test mode at **code 7**, the
+deepest code a die may pick and the slowest read (row `read_access`, limit 8 ns): two words
+written, then three reads, the last two flipping every output bit. The access deck simulates the
+**extracted** array (Magic's capacitance extraction of the drawn array, top `tacryn_pex` on the
+cell `sram_array_pex`) with the schematic periphery.
 
 | Corner | ss 0 C | tt 27 C | ff 85 C | sf 85 C | fs 0 C |
 |---|---|---|---|---|---|
-| Access, extracted array (ns), CI run 3 | **2.74** | 2.04 | 1.61 | 1.97 | 2.08 |
-| Access, schematic array typed as drawn (ns), CI run 2 | 2.64 | 1.96 | 1.55 | 1.90 | 2.00 |
-| Model (ns), CI run 3 | 2.601 | 1.945 | 1.554 | 1.885 | 1.989 |
+| Access at code 7, extracted array (ns), CI run 4 | **2.921** | 2.160 | 1.683 | 2.037 | 2.256 |
+| Access at the searched code, extracted array (ns), CI run 3 | 2.74 (code 2) | 2.04 (1) | 1.61 (0) | 1.97 (3) | 2.08 (0) |
 
-"CI run 3" is `CI=true HOME= bash .ci/run` on a clean clone of commit e838f78 (rows
-`read_access` and `model_access_error`; both configurations SIGNOFF PASS, 6642 s on 8 cores).
-One corner alone: `signoff sim signoff/tacryn.toml access --corner tt --at vdd=1.4`. The
-extraction adds 0.05-0.10 ns (its wire capacitance: a bitline with its slice and sense amplifier
-reads 22.4 fF at tt in the model's block run, 12.3 fF typed as drawn).
+"CI run 4" is `CI=true HOME= bash .ci/run` on a clean clone of commit 8b4a305 (its figures and
+times: README). One corner alone: `signoff sim signoff/tacryn.toml access --corner ss --at
+vdd=1.4` (about 2 minutes on one thread). Every word read at code 7 at ss 0 C 1.4 V (the deck
+`read_code7`: all 16 words written checkerboard, then all 16 read, extracted array): **0 read
+errors**, the slowest of the 15 reads that flip every bit 2.920 ns (row `r17_read_code7`, CI run
+4). The timing decks keep ngspice's trtol at 1 (the XSPICE setting): with xtrtol 7 the code-7
+access at ss read 3.56 ns with 0.5 ns of scatter from read to read, against 2.906 ns at a 0.1 ns
+step ceiling and 2.921 ns as run (`doc/failures.md`).
 
 ![Access time against supply, model](plots/model_access_supply.png)
 
