@@ -23,8 +23,9 @@ StrongARM comparator and switched resistor-ladder reference, and the search logi
 **Where each figure comes from.** Every figure below names its source and the run that made it:
 *schematic* (hand-written transistor netlists, junction areas on every device; the array typed
 as drawn, with its dummy ring and no wire loads), *extracted* (Magic's capacitance extraction of
-the drawn array, schematic periphery) or *model* (the real-number SystemVerilog model, `model/tacryn_model.sv`). "CI run 2" is `bash .ci/run` on a clean clone of commit 3c106fe, which runs
-`signoff run signoff/tacryn.toml` and `signoff run signoff/array.toml`; other figures name the
+the drawn array, schematic periphery) or *model* (the real-number SystemVerilog model, `model/tacryn_model.sv`). "CI run 4" is `CI=true HOME= bash .ci/run` on a clean clone of commit 8b4a305 (this cut; CI
+runs 2 and 3 were commits 3c106fe and e838f78), which runs `signoff run signoff/tacryn.toml` and
+`signoff run signoff/array.toml`; other figures name the
 `signoff sim` or `make` command that made them, run from the project's root. Mismatch figures
 are 200 fixed-seed samples; mean - 4 sigma is extrapolated from their mean and sigma.
 
@@ -249,17 +250,18 @@ delays, the bitline capacitance, the sense amplifier's delay at two splits and t
 flip level. The bench then runs the model and the transistor access deck (extracted array) and
 prints `access_error_pct` (row `model_access_error`, at most 15 %, every corner at 1.4 V).
 
-| Corner (1.4 V) | Model (ns) | Transistors, extracted array (ns) | Error | Code (model / transistor search) |
+| Corner (1.4 V) | Model (ns) | Transistors, extracted array (ns) | Error | Code read (both) / the model's own search |
 |---|---|---|---|---|
-| tt 27 C | 1.945 | 2.0406 | 4.69 % | 1 / 1 |
-| ss 0 C | 2.601 | 2.7435 | **5.19 %** | 2 / 2 |
-| ff 85 C | 1.554 | 1.6053 | 3.20 % | 0 / 0 |
-| sf 85 C | 1.885 | 1.9733 | 4.48 % | 3 / 3 |
-| fs 0 C | 1.989 | 2.0846 | 4.59 % | 0 / 0 |
+| tt 27 C | 2.063 | 2.160 | 4.47 % | 7 / 1 |
+| ss 0 C | 2.769 | 2.921 | **5.22 %** | 7 / 2 |
+| ff 85 C | 1.632 | 1.683 | 3.04 % | 7 / 0 |
+| sf 85 C | 1.946 | 2.037 | 4.45 % | 7 / 3 |
+| fs 0 C | 2.164 | 2.256 | 4.06 % | 7 / 0 |
 
-Run: CI run 3 (row `model_access_error`, at most 15 %); one corner alone: `signoff sim
-signoff/tacryn.toml model --corner tt --at vdd=1.4` (about 7 minutes on one thread; the codes
-are those of the marches at 1.4 V in the same run).
+Run: CI run 4 (row `model_access_error`, at most 15 %); one corner alone: `signoff sim
+signoff/tacryn.toml model --corner tt --at vdd=1.4` (about 3 minutes on one thread). Both sides
+read in test mode at code 7, as the access deck does; the model's search still runs first on its
+monitor model and picks the codes in the last column, the same as the marches' at 1.4 V.
 
 The model is 3-5 % fast at every corner (it reads one row's path; the transistor deck takes the
 last of 16 bits of words 5 and 10). At the moment the sense enable fires the bitline has
@@ -275,24 +277,24 @@ The search (`rtl/tacryn_cal.sv`) has its own checks, each a command bench of the
 
 | Row | Figure | Run |
 |---|---|---|
-| `logic_bench`: self-checking bench around the monitor's model, every flip threshold 0..8, a reset after each clock of the search | 0 failures in 228 searches | `signoff sim signoff/tacryn.toml logic_bench` |
-| `logic_reset`: Icarus reset test, X, Z and random inputs | 0 unknown of 6048 output bits | `signoff sim signoff/tacryn.toml logic_reset` |
-| `logic_routed`, `logic_setup_slack`, `logic_hold_slack`: the stock OpenROAD flow, sky130hd, 50 MHz, 5 % derate | 0 violations; setup 12.919 ns (slow), hold 0.140 ns (fast) | `signoff sim signoff/tacryn.toml logic_flow` (`flow/tacryn_cal/`) |
+| `logic_bench`: self-checking bench around the monitor's model, every flip threshold 0..8 and every test code, a reset after each clock of the search | 0 failures in 277 cases | `signoff sim signoff/tacryn.toml logic_bench` |
+| `logic_reset`: Icarus reset test, X, Z and random inputs (TM and TC among them) | 0 unknown of 6048 output bits | `signoff sim signoff/tacryn.toml logic_reset` |
+| `logic_routed`, `logic_setup_slack`, `logic_hold_slack`: the stock OpenROAD flow, sky130hd, 50 MHz, 5 % derate | 0 violations; setup 11.650 ns (slow), hold 0.141 ns (fast) | `signoff sim signoff/tacryn.toml logic_flow` (`flow/tacryn_cal/`) |
 
-The routed logic is 159 instances (27 flip-flops) on 1255 um2 of cells; its netlist passes the
-same bench and reset test with the kit's cell models.
+Figures of CI run 4. The routed logic is 184 instances on 1434 um2 of cells; its netlist passes
+the same bench and reset test with the kit's cell models.
 
 ### Read current, function and search
 
 | Figure | Value | Condition | Source and run |
 |---|---|---|---|
-| Continuous read current, 50 MHz, outputs toggling | **152.0 uA** (limit 450) | tt 1.8 V 27 C | schematic, CI runs 2 and 3 (row `read_current`) |
-| Checkerboard and inverse, all 16 words written, each read twice | **0 bit errors** | tt 1.8 V 27 C; every corner at 1.4 and 1.95 V | schematic, search logic in the run through d_cosim, CI runs 2 and 3 (rows `function_typical`, `function_corners`) |
-| Code chosen by the whole macro in those runs (1.4 / 1.95 V) | tt 1 / 0, ss 2 / 0, ff 0 / 1, sf 3 / 2, fs 0 / 0 | each corner's own temperature | schematic, CI runs 2 and 3 |
-| Search clocks, reset release to `CAL_DONE` | **23** (limit 64) | every corner, 1.4 and 1.95 V | schematic monitor, RTL through d_cosim, CI runs 2 and 3 (row `search_clocks`) |
+| Continuous read current, 50 MHz, outputs toggling | **164.8 uA** (limit 450) at code 7 (test mode: every leg of the selected row on; 152.0 uA at the searched code 0 in CI run 3) | tt 1.8 V 27 C | schematic, CI run 4 (row `read_current`) |
+| Checkerboard and inverse, all 16 words written, each read twice | **0 bit errors** | tt 1.8 V 27 C; every corner at 1.4 and 1.95 V | schematic, search logic in the run through d_cosim, CI runs 3 and 4 (rows `function_typical`, `function_corners`) |
+| Code chosen by the whole macro in those runs (1.4 / 1.95 V) | tt 1 / 0, ss 2 / 0, ff 0 / 1, sf 3 / 2, fs 0 / 0 | each corner's own temperature | schematic, CI runs 3 and 4 |
+| Search clocks, reset release to `CAL_DONE` | **23** (limit 64) | every corner, 1.4 and 1.95 V | schematic monitor, RTL through d_cosim, CI runs 3 and 4 (row `search_clocks`) |
 | Search code against a sweep of all eight codes on the same monitor | **0 steps** (limit 1) | every corner, 1.4 and 1.95 V | same run (row `search_code`) |
-| First access after `CAL_DONE`, inputs held at a read through the search | 0 errors | tt 1.8 V 27 C, ss 1.4 V 0 C, ff 1.95 V 85 C | schematic, CI run 3 (row `dr8_first_access`) |
-| Read right after a write at code 7: wordline headroom under `VDD - dV(7)`; write wordline minimum | 20.0 mV; 99.964 % of `VDD` at sf 85 C 1.4 V; 18.9 mV; 99.972 % at tt 1.4 V | sf 85 C and tt, 1.4 V | schematic, CI run 3 (rows `dr1_read_wl_headroom`, `dr1_write_wl_min`) |
+| First access after `CAL_DONE`, inputs held at a read through the search | 0 errors | every corner, 1.4 and 1.95 V (measured in each march) | schematic, CI run 4 (row `dr8_first_access`) |
+| Read right after a write at code 7: wordline headroom under `VDD - dV(7)`; write wordline minimum | 20.1 mV; 99.964 % of `VDD` at sf 85 C 1.4 V; 18.8 mV; 99.972 % at tt 1.4 V | sf 85 C and tt, 1.4 V | schematic, CI run 4 (rows `dr1_read_wl_headroom`, `dr1_write_wl_min`) |
 | Monitor current during the search, average / peak | 51-101 uA / 0.55-0.96 mA at 1.4 V; 133-217 uA / 1.34-2.18 mA at 1.95 V | every corner, 0 and 85 C | schematic (`make crossings`, bench `search`) |
 | Monitor current after the search (off) | up to 164 nA | ff 1.95 V 85 C, high R and C | schematic (`make crossings`) |
 
