@@ -353,14 +353,19 @@ aged cells is not measured.
 
 From `signoff/pending` at this commit, in short:
 
-- built and failing (kept as listed misses): the replica over-cautious cold (`dr3_tracking`,
-  +1.2 to +5.3 steps at 0 C); the planted deceptive read does not flip within the read pulse
-  (`dr7_deceptive_read`); at the crossing sf 0 C 1.4 V the search sequence reads 3 steps from
-  the RTL (`crossing_sf_0C_search`); cold searches at sf 85 C reach code 7 in 15 of 200 dies
-  with no spare code (`r11_cold_range`; the read takes the hot code, so no SNM row is missed);
+- built and failing (kept as listed misses): the replica over-cautious cold in the forced-level
+  measure (`dr3_tracking`, +1.2 to +5.3 steps at 0 C; at sf 0 C the converged search picks 3
+  where that measure reads about 6); the planted deceptive read does not flip within the read
+  pulse (`dr7_deceptive_read`); cold searches at sf 85 C reach code 7 in 5 of 200 dies with no
+  spare code (`r11_cold_range`; the read takes the hot code, so no SNM row is missed);
 - budgets of the plan not met (no locked row missed): the cell is 5.86 um2 against a 5 um2 target
   (`cell_area`); the monitor's current at 1.95 V (`monitor_current`); a code step worth 16-19 mV
   of SNM at ff's low codes against 15 (`step_snm_ff`); a bitline split at sense close to full
-  swing, far above the 100 mV needed, which costs read energy and time (`bl_split`); CI time
-  over its 30-minute aim (`ci_time`);
+  swing (1360-1420 mV), far above the 100 mV needed, which costs read energy and time
+  (`bl_split`); CI over its own budgets, 4715 s and 21435 CPU-s against 2400 s and 12000
+  (`ci_time`, `doc/budget.md`); a whole-macro run of 3.8 GB and 14-15 minutes against 2.8 GB
+  and 10 minutes (`macro_run`); the control's dummy UD net faster than the slowest real one
+  (`ud_dummy_load`);
+- later work: standby rows and the drivers' leakage (`standby_rows`), a reset registered on
+  the clock's fall (`reset_sync`), the drawn periphery (`drawn_periphery`);
 - not characterised: the input latches' set-up and hold.
