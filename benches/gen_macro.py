@@ -2,7 +2,7 @@
 """Types out Tacryn's full-macro benches from one fixture.
 
 Run: python3 benches/gen_macro.py   (writes benches/march.sp, march_one_read.sp, access.sp,
-read_current.sp and first_access.sp; the fixture and each deck: doc/logic_and_model.md)
+read_code7.sp and read_current.sp; the fixture and each deck: doc/logic_and_model.md)
 """
 
 from pathlib import Path

@@ -60,8 +60,9 @@ delay 1 ns: the logic's clock to output, its registers and output buffers at the
 run Icarus backwards: when Icarus's output lies more than `delay` before the end of an analog
 step, d_cosim cuts the step back to it, and a cut step that the truncation test then rejects
 lands before Icarus's time ("time reversal", which voids a run; `doc/failures.md`). With every
-step shorter than the delay no step is cut, and the macro decks can keep ngspice's default step
-control (`set xtrtol=7`). One input vector
+step shorter than the delay no step is cut, whatever the step control; the march runs at
+`set xtrtol=3`, the timing decks at the XSPICE default trtol 1 (`benches/gen_macro.py`). One
+input vector
 `[clk rst_n cmp tm tc[2] tc[1] tc[0]]` and one output vector `[en wr0 trial strobe code[2]
 code[1] code[0] cal_done cal_ok]`, in the module's port order, a bus left index first (Verilator's
 vlnggen reorders ports; one vector each way keeps the order).
@@ -94,23 +95,32 @@ Each deck is a plain ngspice deck from one fixture: the top cell, its inputs (CL
 TC0..2, CE, WE, A, D) through `sky130_fd_sc_hd__buf_4` cells driven by PWL sources with 200 ps
 edges, each output loaded by a `sky130_fd_sc_hd__buf_2` input and 10 fF, a 50 MHz clock, reset
 released half a period after the second clock edge, then the start-up search (d_cosim RTL) or
-the test mode, and the accesses of the bench. TM and TC are low (the search) in the march,
-read_current and first_access decks.
+the test mode, and the accesses of the bench. TM and TC are low (the search) in the march; the
+access, read_code7 and read_current decks run in test mode at code 7. The march holds CE high
+with WE low through the search (DR-8's first access, `first_access_errors`) and echoes a line
+as the search settles and as each of its six phases ends.
 
-**access** (`benches/access.sp`; rows `read_access` and `r17_read_code7`): test mode at code 7,
-the deepest code a die may pick and the slowest read, on the extracted array (`tacryn_pex` on
-`sram_array_pex`, as `read_access` names it). TM and TC = 7 stand from t = 0; CAL_DONE comes on
-the third clock edge after release, and the accesses start on the next one (the search's 460 ns
-are skipped). All 16 words are written checkerboard (even words 5555, odd words AAAA), then all
-16 read in order. `t_access_ns`: clock 50 % to the last Q bit 50 %, worst over the reads that flip
-every Q bit (reads 2 to 16; Q starts at 0, so the first read flips half of them).
-`read_errors`: Q bits read wrong, each read judged 1 ns before the next clock edge (Q holds until
-then); a run whose CODE is not 7 through the reads counts every read bit as an error, so the
-row is a read at code 7 or fails. `read_code`: CODE during the reads.
+**access** (`benches/access.sp`; row `read_access`, and the model bench's transistor deck):
+test mode at code 7, the deepest code a die may pick and the slowest read, on the extracted array
+(`tacryn_pex` on `sram_array_pex`, as `read_access` names it). TM and TC = 7 stand from t = 0;
+CAL_DONE comes on the third clock edge after release, and the accesses start on the next one
+(the search's 460 ns are skipped): words 5 and 10 written (AAAA, 5555), then read 5, 10, 5.
+`t_access_ns`: clock 50 % to the last Q bit 50 %, worst over the reads that flip every Q bit
+(the second and third). `read_errors`: Q bits read wrong, each read judged 1 ns before the next
+clock edge (Q holds until then); a run whose CODE is not 7 through the reads counts every read
+bit as an error. `read_code`: CODE during the reads.
+
+**read_code7** (`benches/read_code7.sp`; row `r17_read_code7`, R-17): the same fixture and
+figures with all 16 words written checkerboard (even words 5555, odd words AAAA), then all 16
+read in order; the worst access over the 15 reads that flip every bit.
+
+**read_current** (`benches/read_current.sp`; row `read_current`): test mode at code 7 (every
+leg of the selected row on, the legs' largest crowbar), two words written, then a read every
+clock with every output toggling; the supply current averaged over ten reads.
 
 ## benches/model.py: the model bench
 
-A command bench (signoff: `command = "python3 benches/model.py"`). At the corner it is run at
+A command bench (signoff: `command = ".venv/bin/python benches/model.py"`). At the corner it is run at
 (SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_TEMP) it writes its decks from `$SIGNOFF_HEADER` (models,
 corner) and `$SIGNOFF_NETLIST` (the listed cells), runs them one after the other in
 `$SIGNOFF_DIR` on one ngspice thread each, and
