@@ -118,7 +118,7 @@ underdrive. Run: `signoff sim signoff/tacryn.toml snm_aged --corner tt --at vdd=
 
 ## search
 
-A command bench (`command = "python3 benches/search.py"`, rows `search_code`, `search_clocks`,
+A command bench (`command = ".venv/bin/python benches/search.py"`, rows `search_code`, `search_clocks`,
 `search_sequence_code`) on one mismatch-free monitor. It writes three decks from
 `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, runs them in `$SIGNOFF_DIR` and exits non-zero when a
 simulation fails or a figure is missing.
