@@ -229,11 +229,11 @@ step ceiling and 2.921 ns as run (`doc/failures.md`).
 
 ![Access time against supply, model](plots/model_access_supply.png)
 
-*Access time against supply at tt 27 C, and the code the search picks, from the real-number
-model (block runs at each supply with the extraction's loads, then the model in Icarus):
-`make model-sweeps model-plots`. 1.945, 1.618, 1.385, 1.219, 1.094 and 0.960 ns at 1.4, 1.5,
-1.6, 1.7, 1.8 and 1.95 V; the search picks code 1 up to 1.5 V and code 0 from 1.6 V. The model
-row of the table above is the same target's corner sweep at 1.4 V.*
+*Read access at code 7 (test mode) against supply at tt 27 C, from the real-number model
+(block runs at each supply with the extraction's loads, then the model in Icarus): `make
+model-sweeps model-plots`. 2.063, 1.709, 1.467, 1.289, 1.155 and 1.011 ns at 1.4, 1.5, 1.6,
+1.7, 1.8 and 1.95 V; the model's own search picks code 1 up to 1.5 V and code 0 from 1.6 V. The
+model row of the table above is the same target's corner sweep at 1.4 V.*
 
 ### Real-number model
 
