@@ -233,7 +233,7 @@ step ceiling and 2.921 ns as run (`doc/failures.md`).
 (block runs at each supply with the extraction's loads, then the model in Icarus): `make
 model-sweeps model-plots`. 2.063, 1.709, 1.467, 1.289, 1.155 and 1.011 ns at 1.4, 1.5, 1.6,
 1.7, 1.8 and 1.95 V; the model's own search picks code 1 up to 1.5 V and code 0 from 1.6 V. The
-model row of the table above is the same target's corner sweep at 1.4 V.*
+model column of the table below is the same target's corner sweep at 1.4 V.*
 
 ### Real-number model
 
