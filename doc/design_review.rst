@@ -102,9 +102,10 @@ clone, whose run and commit the README names. A result marked **open** is listed
      - high
      - CODE final two clocks before CAL_DONE (R-13 added the rest WR0); ``sram_ctrl`` takes
        CAL_DONE by its own register
-     - ``benches/first_access.sp``; own row ``dr8_first_access`` at tt, ss, ff
-     - met in design runs: 0 errors at tt, ss and ff (``first_access --corner tt,ss,ff``, first
-       leg design); CI run 2 (README) runs the three points
+     - the march holds CE = 1, WE = 0 through the search and checks the first access
+       (``benches/march.sp``, ``first_access_errors``); own row ``dr8_first_access`` at every
+       corner, 1.4 and 1.95 V (ff 1.95 V 85 C and ss 1.4 V 0 C among them)
+     - met: 0 errors at all 10 points (CI run 4)
    * - DR-9 CI time
      - a whole ``signoff run`` on 8 cores
      - medium

@@ -19,7 +19,7 @@ monitor and periphery as committed there).
 | bitcell | `write_trip` (nominal) | 418 mV (fs 0 C) to 643 mV at 1.4 V; 808-1037 mV at 1.95 V | mean - 4 sigma >= 150 mV with mismatch | met (nominal; mismatch in the rows) |
 | bitcell | `snm_cell` (full wordline, nominal) | fixed lobe 173 mV (sf 85 C) to 309 mV at 1.4 V; 157-332 mV at 1.95 V | - | recorded |
 | monitor comparator | `blk_moncmp` | 0 wrong decisions of a held and a flipped replica, 0 and 85 C | row `moncmp_decision` = 0 | met at all 28 points |
-| monitor and search | `search` | RTL code = sweep code = sequence code at 27 of 28 points; monitor average current 51-101 uA at 1.4 V, 133-217 uA at 1.95 V; peak 0.55-0.96 / 1.34-2.18 mA; off up to 164 nA (ff_highrc 85 C 1.95 V) | rows `search_code` <= 1, `search_sequence_code` = 0; budgets 100 uA, 1 mA, 100 nA | **one miss**: sf 0 C 1.4 V, RTL 3, sweep 4, sequence 6 (`search_sequence_code` -3); listed as `crossing_sf_0C_search`. Currents over budget at 1.95 V: listed as `monitor_current` |
+| monitor and search | `search` | RTL code = sweep code = sequence code at 27 of 28 points; monitor average current 51-101 uA at 1.4 V, 133-217 uA at 1.95 V; peak 0.55-0.96 / 1.34-2.18 mA; off up to 164 nA (ff_highrc 85 C 1.95 V) | rows `search_code` <= 1, `search_sequence_code` = 0; budgets 100 uA, 1 mA, 100 nA | **one miss** in that run: sf 0 C 1.4 V, RTL 3, sweep 4, sequence 6 (`search_sequence_code` -3), which the trial's 1 ns step ceiling made; with the converged trial (0.25 ns, `benches/cal_trial.inc`) RTL, sweep and sequence all read 3 there (`signoff sim signoff/tacryn.toml search --corner sf --at vdd=1.4 --at temp=0`; the other crossings not rerun). Currents over budget at 1.95 V: listed as `monitor_current` |
 | control | `wl_levels` | - | rows `dr1_*` | **not run** at the crossings: a deck with the whole array, about 3.9 GB and 2-4 minutes a point; its rows run in CI at tt and sf 85 C 1.4 V, and the design run at ss 0 C 1.4 V is in the review table |
 
 The passives' crossings move only the blocks with kit resistors and capacitors: the monitor's
