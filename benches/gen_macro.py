@@ -10,9 +10,10 @@ from pathlib import Path
 T = 20e-9            # 50 MHz clock period
 EDGE = 200e-12       # input edge, 0-100 %
 RESET_EDGE = 2       # RST_N rises half a period after this clock edge
-SEARCH_EDGES = 32    # clock edges allowed for the search (it takes 22, or 28 with the check of code 7; limit 64)
+SEARCH_EDGES = 32    # clock edges allowed for the search (it takes 23, or 29 with the check of code 7; limit 64)
 FIRST = RESET_EDGE + 1 + SEARCH_EDGES   # first access edge
 TM_EDGES = 3         # test mode: CODE = TC on the first edge after reset release, CAL_DONE on the third
+TM_FIRST = RESET_EDGE + 1 + TM_EDGES   # first access edge in test mode
 N = 16
 HERE = Path(__file__).resolve().parent
 # Solver: KLU and device bypass (a device whose terminal voltages have not moved is not evaluated
@@ -171,7 +172,6 @@ def march(reads=2):
         plan = Plan("march_one_read", "Tacryn one-read march (DR-7 test only): checkerboard and inverse, "
                     "all 16 words, write then read once, 50 MHz", accesses, ce_always=True)
     lines = fixture(plan, "the macro's supply")
-    release = t_edge(RESET_EDGE) + T / 2
     settled = t_edge(FIRST) - T / 4
     stops = [settled] + [t_edge(FIRST + end) - T / 4 for _, end in phases]
     lines += [".control", "set num_threads=1", *MARCH_SOLVER,
@@ -254,7 +254,7 @@ def read_code7(code=7):
 def test_mode_reads(name, title, accesses, code):
     """A deck in test mode at `code` on the extracted array (tacryn_pex): the accesses from the
     third clock edge after reset release, then the access time and the read errors."""
-    plan = Plan(name, title, accesses, first=RESET_EDGE + 1 + TM_EDGES)
+    plan = Plan(name, title, accesses, first=TM_FIRST)
     lines = fixture(plan, "the macro's supply", pex=True, test_code=code)
     reads = [(edge, data) for edge, (kind, _, data) in plan.edges() if kind == "r"]
     lines += [".control", "set num_threads=1", *SOLVER,
@@ -303,7 +303,7 @@ def read_current(code=7):
     averaged over ten reads, from the third read on."""
     accesses = [("w", 0, 0x5555), ("w", 1, 0xAAAA)] + [("r", i % 2, 0x5555 if i % 2 == 0 else 0xAAAA) for i in range(12)]
     plan = Plan("read_current", f"Tacryn continuous read current at 50 MHz, code {code} (test mode): reads every clock, "
-                "outputs toggling", accesses, first=RESET_EDGE + 1 + TM_EDGES)
+                "outputs toggling", accesses, first=TM_FIRST)
     lines = fixture(plan, "the macro's supply; its current is the figure", test_code=code)
     start, stop = t_edge(plan.first + 4), t_edge(plan.first + 14)
     lines += [".control", "set num_threads=1", *SOLVER, "save i(vdd) v(clk)",
