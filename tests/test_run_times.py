@@ -41,6 +41,14 @@ def test_longer_run_first(tmp_path):
     assert out[3].split()[:3] == ["a_short", "1", "10"]
 
 
+def test_a_run_without_its_log_fails(tmp_path):
+    make_run(tmp_path, "march", "tt", 600)
+    (tmp_path / "spec/march/tt/run.log").unlink()
+    done = subprocess.run([sys.executable, str(ROOT / "tools/run_times.py"), str(tmp_path)],
+                          capture_output=True, text=True)
+    assert done.returncode != 0 and "did not finish" in done.stderr
+
+
 def test_an_empty_folder_fails(tmp_path):
     done = subprocess.run([sys.executable, str(ROOT / "tools/run_times.py"), str(tmp_path)],
                           capture_output=True, text=True)

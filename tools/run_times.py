@@ -5,8 +5,9 @@ Usage: python3 tools/run_times.py FOLDER [FOLDER ...]   (a signoff out folder, e
 
 Each run leaves its folder (spec/BENCH/POINT/) with run.log.cmd (a deck) or command.log.cmd (a
 command bench), written as the run starts, and run.log or command.log, written until it ends; the
-difference of their times is the run's wall time on one thread. Prints one line a bench: runs, summed seconds, the longest run, and the summed
-seconds over 8 and over 2 parallel slots. Fails when a folder holds no run.
+difference of their times is the run's wall time on one thread. Prints one line a bench: runs,
+summed seconds, the longest run, and the summed seconds over 8 and over 2 parallel slots. Fails
+when a folder holds no run, or a run folder has no log (the run did not finish).
 """
 import sys
 from collections import defaultdict
@@ -18,8 +19,9 @@ def runs(folder):
     found = defaultdict(list)
     for cmd in [*Path(folder).glob("spec/*/*/run.log.cmd"), *Path(folder).glob("spec/*/*/command.log.cmd")]:
         log = cmd.with_name(cmd.name[:-len(".cmd")])
-        if log.exists():
-            found[cmd.parent.parent.name].append(max(0.0, log.stat().st_mtime - cmd.stat().st_mtime))
+        if not log.exists():
+            raise SystemExit(f"run_times: {cmd.parent} has no {log.name}: the run did not finish")
+        found[cmd.parent.parent.name].append(max(0.0, log.stat().st_mtime - cmd.stat().st_mtime))
     return found
 
 
