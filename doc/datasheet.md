@@ -368,4 +368,5 @@ From `signoff/pending` at this commit, in short:
   (`ud_dummy_load`);
 - later work: standby rows and the drivers' leakage (`standby_rows`), a reset registered on
   the clock's fall (`reset_sync`), the drawn periphery (`drawn_periphery`);
-- not characterised: the input latches' set-up and hold.
+- not built yet: re-calibration with the data kept, byte write, read and write energy, the input
+  latches' set-up and hold, the 1.2 V figures (`modes`).
