@@ -167,8 +167,11 @@ goals, 3 of 3 planted faults caught. **CI elapsed 4715 s, CI CPU time 21435 s** 
 `.ci/run`); the runs summed by bench are in `doc/budget.md`. Both are over the run's own budgets
 (2400 s on eight cores, 12000 CPU-s in all): listed as `ci_time`. Every figure of these tables
 and of the SNM table above is from CI run 4. The commits after 8b4a305 change the README,
-`doc/`, `signoff/pending` and the model's plot script (`doc/plots/plot_model.py`, with the
-datasheet's plots remade by `make datasheet-plots model-sweeps model-plots`).
+`doc/`, `signoff/pending`, the model's plot script (`doc/plots/plot_model.py`, with the
+datasheet's plots remade by `make datasheet-plots model-sweeps model-plots`), `read_code7`'s time
+limit (18 minutes, twice its 512 s run), `tools/run_times.py` (a run without its log fails) and
+`benches/gen_macro.py` (one constant, one unused line; `make netlists` types the same decks);
+after them pytest passed (67 tests), and the whole CI was not rerun to its end.
 
 Only `SIGNOFF PASS` from `signoff run` is signed off. Both configurations end `SIGNOFF PASS` in
 CI run 4; the project's own open items (design-review tests that fail, budgets of the plan) stand
