@@ -116,7 +116,10 @@ def ctrl(folder, header, netlist):
               "* through the replica cells) through 1 kohm onto 15 fF",
               "vs_rbl s_rbl 0 pwl(0 {vdd} 6.8n {vdd} 7.8n 0)", "rrbl s_rbl rbl 1k", "crbl rbl 0 15f",
               "xctrl clk rst_n ce we 0 0 0 0 " + " ".join(["0"] * N) + " 0 0 0 cal_done rbl wlen ud0 ud1 ud2 wen pre_b sae "
-              + " ".join(f"al{i}" for i in range(4)) + " " + " ".join(f"dl{i}" for i in range(N)) + " vdd 0 sram_ctrl",
+              + " ".join(f"al{i}" for i in range(4)) + " " + " ".join(f"dl{i}" for i in range(N)) + " rst_s vdd 0 sram_ctrl",
+              "* the reset synchronizer starts released (RST_S = 1: each kit dfrtn_1's master latch node at 0),",
+              "* the CAL_DONE register at 0 (master at VDD): it takes CAL_DONE at the fall at 4 ns",
+              ".ic v(xctrl.xrs1.a_543_47#)=0 v(xctrl.xrs2.a_543_47#)=0 v(xctrl.xrcd.a_543_47#)={vdd}",
               "* WLEN: the decoder's 17 nand3_2 inputs (row 0 and RWL selected), each output on a driver's 11 fF",
               ]
     for i in range(17):

@@ -58,7 +58,10 @@ xb_d15 s_hi 0 0 vddb vddb d15 sky130_fd_sc_hd__buf_4
 * ---- the blocks: control, decoder, array, 16 column slices, 16 sense amplifiers (SAE's load)
 xctrl clk rst_n ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 code0 code1 code2 cal_done rbl wlen ud0 ud1 ud2
 + wen pre_b sae a_l0 a_l1 a_l2 a_l3
-+ d_l0 d_l1 d_l2 d_l3 d_l4 d_l5 d_l6 d_l7 d_l8 d_l9 d_l10 d_l11 d_l12 d_l13 d_l14 d_l15 vdd 0 sram_ctrl
++ d_l0 d_l1 d_l2 d_l3 d_l4 d_l5 d_l6 d_l7 d_l8 d_l9 d_l10 d_l11 d_l12 d_l13 d_l14 d_l15 rst_s vdd 0 sram_ctrl
+* the control's reset synchronizer starts released (RST_S = 1: master latch node of each kit
+* dfrtn_1 at 0) and its CAL_DONE register at 0 (master at VDD), which takes CAL_DONE at 30 ns
+.ic v(xctrl.xrs1.a_543_47#)=0 v(xctrl.xrs2.a_543_47#)=0 v(xctrl.xrcd.a_543_47#)={vdd}
 xdec a_l0 a_l1 a_l2 a_l3 wlen ud0 ud1 ud2 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vdd 0 sram_rowdec
 xarr bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15

@@ -1,9 +1,10 @@
 * sram_ctrl: Tacryn control and access timing
 * Ports: CLK RST_N CE WE A0..A3 D0..D15 CODE0..2 CAL_DONE RBL -> WLEN UD0..2 WEN PRE_B SAE
-* A_L0..A_L3 D_L0..D_L15, VDD, VSS. Needs cells/sram_wldrv.sp (the dummy UD load).
+* A_L0..A_L3 D_L0..D_L15 RST_S (RST_N taken on CLK's fall: the search logic's reset), VDD, VSS.
+* Needs cells/sram_wldrv.sp (the dummy UD load).
 .subckt sram_ctrl CLK RST_N CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14
 + D15 CODE0 CODE1 CODE2 CAL_DONE RBL WLEN UD0 UD1 UD2 WEN PRE_B SAE A_L0 A_L1 A_L2 A_L3 D_L0 D_L1
-+ D_L2 D_L3 D_L4 D_L5 D_L6 D_L7 D_L8 D_L9 D_L10 D_L11 D_L12 D_L13 D_L14 D_L15 VDD VSS
++ D_L2 D_L3 D_L4 D_L5 D_L6 D_L7 D_L8 D_L9 D_L10 D_L11 D_L12 D_L13 D_L14 D_L15 RST_S VDD VSS
 * kit cell ports: inputs, VGND VNB VPB VPWR, output
 * ---- clock for the latches: clkbuf_8 drives 22 latch gates (~60 fF); the timing gates take
 * CLK itself, so the latches close ~0.2 ns after the gates open (the inputs' hold time)
@@ -31,12 +32,18 @@ XLD12 D12 CK VSS VSS VDD VDD D_L12 sky130_fd_sc_hd__dlxtn_1
 XLD13 D13 CK VSS VSS VDD VDD D_L13 sky130_fd_sc_hd__dlxtn_1
 XLD14 D14 CK VSS VSS VDD VDD D_L14 sky130_fd_sc_hd__dlxtn_1
 XLD15 D15 CK VSS VSS VDD VDD D_L15 sky130_fd_sc_hd__dlxtn_1
-* ---- CAL_DONE register: falling-edge flip-flop with reset
-XRCD CLK CAL_DONE RST_N VSS VSS VDD VDD CALD sky130_fd_sc_hd__dfrtn_1
+* ---- reset synchronizer (R-22): RST_N is asynchronous at the pin; two falling-edge flip-flops
+* (their own reset tied off) take it, so RST_S moves only just after CLK's fall, when every
+* wordline is down (a read's ends at TRIP, a write's at the write-done delay); the second flop
+* gives the first a low phase to settle a metastable sample
+XRS1 CLK RST_N VDD VSS VSS VDD VDD RS1 sky130_fd_sc_hd__dfrtn_1
+XRS2 CLK RS1 VDD VSS VSS VDD VDD RST_S sky130_fd_sc_hd__dfrtn_1
+* ---- CAL_DONE register: falling-edge flip-flop, reset by RST_S (just after a fall)
+XRCD CLK CAL_DONE RST_S VSS VSS VDD VDD CALD sky130_fd_sc_hd__dfrtn_1
 * ---- go terms, settled while CLK is low
 XIWE WE_L VSS VSS VDD VDD WEB_L sky130_fd_sc_hd__inv_1
-XGR CE_L CALD RST_N WEB_L VSS VSS VDD VDD RGO sky130_fd_sc_hd__and4_1
-XGW CE_L CALD RST_N WE_L VSS VSS VDD VDD WGO sky130_fd_sc_hd__and4_1
+XGR CE_L CALD RST_S WEB_L VSS VSS VDD VDD RGO sky130_fd_sc_hd__and4_1
+XGW CE_L CALD RST_S WE_L VSS VSS VDD VDD WGO sky130_fd_sc_hd__and4_1
 XGA RGO WGO VSS VSS VDD VDD GO sky130_fd_sc_hd__or2_1
 * ---- replica bitline: precharge PMOS (as a column's, W 1.0 L 0.15), trip inverters
 XPRBL RBL PRE_B VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1

@@ -1,7 +1,8 @@
 * tacryn_cal_cosim: start-up search and test mode through d_cosim
 * The deck defines the d_cosim model tacryn_cal_rtl (build/rtl/tacryn_cal.vvp, `make rtl`), as
 * signoff puts in $ROOT in a deck only; doc/logic_and_model.md gives the card and the reasons.
-.subckt tacryn_cal_cosim CLK RST_N CMP TM TC0 TC1 TC2 EN WR0 TRIAL STROBE CODE0 CODE1 CODE2 CAL_DONE
+* RST_S: the reset, in the macro the control's synchronized RST_S (the RTL's port rst_n).
+.subckt tacryn_cal_cosim CLK RST_S CMP TM TC0 TC1 TC2 EN WR0 TRIAL STROBE CODE0 CODE1 CODE2 CAL_DONE
 + CAL_OK VDD VSS
 
 * one threshold at VDD/2, no unknown band (a clock edge caught in a band counted twice); 50 ps, a gate's delay
@@ -11,7 +12,7 @@
 + t_rise=100p t_fall=100p)
 
 * one input vector and one output vector, in the module's port order, a bus left index first
-AIN [CLK RST_N CMP TM TC2 TC1 TC0] [d_clk d_rst_n d_cmp d_tm d_tc2 d_tc1 d_tc0] cal_adc
+AIN [CLK RST_S CMP TM TC2 TC1 TC0] [d_clk d_rst_n d_cmp d_tm d_tc2 d_tc1 d_tc0] cal_adc
 ACAL [d_clk d_rst_n d_cmp d_tm d_tc2 d_tc1 d_tc0]
 + [d_en d_wr0 d_trial d_strobe d_code2 d_code1 d_code0 d_done d_ok] tacryn_cal_rtl
 AOUT [d_en d_wr0 d_trial d_strobe d_code2 d_code1 d_code0 d_done d_ok]
