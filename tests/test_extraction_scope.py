@@ -10,7 +10,7 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-SCHEMATIC_ROWS = {"function_typical", "function_corners", "read_current", "search_code", "search_clocks",
+SCHEMATIC_ROWS = {"function_typical", "function_corners", "read_current", "search_code", "search_clocks", "recal_errors",
                   "write_trip_tt_mean", "snm_cal_sf_85C_mean", "snm_aged_mean"}
 EXTRACTED_ROWS = {"read_access", "model_access_error"}
 

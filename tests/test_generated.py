@@ -28,7 +28,7 @@ def test_array_pex_is_generated():
 
 
 def test_macro_benches_are_generated(tmp_path):
-    names = ["march", "march_one_read", "access", "read_code7", "read_current"]
+    names = ["march", "march_one_read", "access", "read_code7", "read_current", "recal"]
     before = {name: (ROOT / f"benches/{name}.sp").read_text() for name in names}
     run("benches/gen_macro.py")
     for name in names:
@@ -51,3 +51,29 @@ def test_no_multiplier_on_own_subcircuits():
             words = [word for word in line.split() if "=" not in word]
             if line[:1].lower() == "x" and not words[-1].startswith("sky130_fd_pr__"):
                 assert not any(word.lower().startswith("m=") for word in line.split()), f"{path.name}: {line}"
+
+
+def test_recal_resets_cut_the_right_accesses():
+    """R-22's deck: RST_N falls 0.5 and 1 ns after a read's and a write's clock edge, rises in a
+    high phase (never near the falling edges that the synchronizer samples), and each case's word
+    is read back on the first edge after its search."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    import gen_macro as g
+    plan, lines = g.recal()
+    pwl = next(line for line in lines if line.startswith("Vs_rst")).split("pwl(")[1].rstrip(")").split()
+    points = [(float(t), v) for t, v in zip(pwl[::2], pwl[1::2])]
+    falls = [t for (t, v), (_, w) in zip(points, points[1:]) if v == "{vdd}" and w == "0"]
+    rises = [t for (t, v), (_, w) in zip(points, points[1:]) if v == "0" and w == "{vdd}"]
+    edges = dict(plan.edges())
+    cases = []
+    for t in falls:
+        edge = round((t - 1.5e-9) / g.T)       # the clock edge just before (delays of 0.5 and 1 ns)
+        cases.append((edges[edge][0], round((t - g.t_edge(edge)) * 1e10) / 10))
+    assert cases == [("r", 0.5), ("r", 1.0), ("w", 0.5), ("w", 1.0)]
+    for t in rises:                              # a quarter period into a high phase
+        assert abs((t % g.T) - g.T / 4) < 1e-12
+    for (kind, word, data, _), t in zip(g.RECAL_CASES, falls):
+        edge = round((t - 1.5e-9) / g.T)
+        back = edge + 1 + g.SYNC_EDGES + g.SEARCH_CLOCKS
+        assert all(edges[e] is None for e in range(edge + 1, back)), "an access during the search"
+        assert edges[back][:2] == ("r", word)
