@@ -34,10 +34,19 @@ module tacryn_model (
   endfunction
   localparam integer FLIP_T = flip_threshold(DV_FLIP_MV);
 
-  // ---- start-up search or test mode: the RTL itself on the monitor model
+  // ---- reset synchronizer (as sram_ctrl's XRS1, XRS2): RST_N taken on two falling clock edges,
+  // so the reset reaches the search and the accesses only just after a fall, when no wordline is up;
+  // both start in reset, as after two falling edges with RST_N low
+  logic rs1 = 1'b0, rst_s = 1'b0;
+  always @(negedge CLK) begin
+    rs1   <= RST_N;
+    rst_s <= rs1;
+  end
+
+  // ---- start-up search or test mode: the RTL itself on the monitor model, reset by RST_S
   logic en, wr0, trial, strobe, cmp, cal_done, cal_ok;
   logic [2:0] code;
-  tacryn_cal u_cal (.clk(CLK), .rst_n(RST_N), .cmp(cmp), .tm(TM), .tc(TC), .en(en), .wr0(wr0),
+  tacryn_cal u_cal (.clk(CLK), .rst_n(rst_s), .cmp(cmp), .tm(TM), .tc(TC), .en(en), .wr0(wr0),
                     .trial(trial), .strobe(strobe), .code(code), .cal_done(cal_done), .cal_ok(cal_ok));
   tacryn_monitor_model #(.FLIP_T(FLIP_T)) u_mon (.en(en), .wr0(wr0), .trial(trial),
                                                  .strobe(strobe), .code(code), .cmp(cmp));
@@ -45,10 +54,11 @@ module tacryn_model (
   assign CAL_OK   = cal_ok;
   assign CODE     = code;
 
-  // ---- control: CAL_DONE taken on the falling clock edge (as sram_ctrl), accesses after it
+  // ---- control: CAL_DONE taken on the falling clock edge (as sram_ctrl), reset by RST_S;
+  // accesses after it
   logic cald = 1'b0;
-  always @(negedge CLK or negedge RST_N)
-    if (!RST_N) cald <= 1'b0;
+  always @(negedge CLK or negedge rst_s)
+    if (!rst_s) cald <= 1'b0;
     else        cald <= cal_done;
 
   logic [15:0] mem [0:15];
@@ -58,7 +68,7 @@ module tacryn_model (
   real wl_high_v, t_wl_ns, t_sae_ns, split_mv, t_sa_ns, t_access_ns;
 
   always @(posedge CLK) begin
-    if (RST_N && cald && CE) begin
+    if (rst_s && cald && CE) begin
       if (WE) begin
         mem[A] <= D;                                   // full wordline: the write lands
       end else begin

@@ -1,4 +1,4 @@
-// tacryn_model_tb: the model's search, then benches/access.sp's sequence at code 7
+// tacryn_model_tb: the model's search, reads at code 7, a re-calibration
 `timescale 1ns / 1ps
 
 module tacryn_model_tb;
@@ -26,12 +26,14 @@ module tacryn_model_tb;
   end
 
   real t_edge, t_last, worst;
-  integer errors = 0, clocks = 0, n;
-  logic counting = 1'b0;               // the search's clocks, reset release to CAL_DONE
-  logic [2:0] search_code;
+  real wl_high_v, split_mv, t_sae_ns;  // the last read at READ_CODE
+  integer errors = 0, clocks = 0, release_clocks = 0, recal_errors = 0, n;
+  logic counting = 1'b0;               // the search's clocks to CAL_DONE: from RST_S's release, and from RST_N's
+  logic [2:0] search_code, read_code, recal_code;
   logic search_ok;
   logic [15:0] prev;
-  always @(posedge clk) if (counting && rst_n && !cal_done) clocks = clocks + 1;
+  always @(posedge clk) if (counting && dut.rst_s && !cal_done) clocks = clocks + 1;
+  always @(posedge clk) if (counting && rst_n && !cal_done) release_clocks = release_clocks + 1;
   always @(q) t_last = $realtime;
 
   task automatic access(input logic w, input [3:0] word, input [15:0] data);
@@ -54,15 +56,18 @@ module tacryn_model_tb;
   initial begin
     worst = 0.0;
     t_last = 0.0;
-    // the search (TM low): the code that this corner's die would pick
-    repeat (2) @(posedge clk);
-    #(T / 2) begin rst_n = 1'b1; counting = 1'b1; end
+    // the search (TM low): the code that this corner's die would pick. RST_N low through two
+    // falling edges, released a quarter period after edge 3 (as benches/gen_macro.py's fixture)
+    repeat (3) @(posedge clk);
+    #(T / 4) begin rst_n = 1'b1; counting = 1'b1; end
+    @(posedge dut.rst_s);
     for (n = 0; n < 100 && !cal_done; n = n + 1) @(posedge clk);
     #1 begin search_code = code; search_ok = cal_ok; counting = 1'b0; end
-    // test mode at READ_CODE: reset with TM and TC set, released on a falling edge
-    @(negedge clk) begin rst_n = 1'b0; tm = 1'b1; tc = READ_CODE; end
-    repeat (2) @(posedge clk);
-    @(negedge clk) rst_n = 1'b1;
+    // test mode at READ_CODE: RST_N low with TM and TC set through one falling edge, released a
+    // quarter period after the next rising edge; CAL_DONE on the third edge after RST_S's release
+    @(posedge clk) #(T / 4) begin rst_n = 1'b0; tm = 1'b1; tc = READ_CODE; end
+    @(posedge clk) #(T / 4) rst_n = 1'b1;
+    @(posedge dut.rst_s);
     repeat (TM_EDGES) @(posedge clk);
     // every word written checkerboard, then every word read
     for (n = 0; n < 16; n = n + 1) begin
@@ -81,16 +86,34 @@ module tacryn_model_tb;
     end
     repeat (2) @(posedge clk);
     if (!cal_done || code !== READ_CODE) errors = errors + 16;
+    read_code = code;
+    wl_high_v = dut.wl_high_v; split_mv = dut.split_mv; t_sae_ns = dut.t_sae_ns;
+    // re-calibration (R-22): RST_N low 0.5 ns after a write's clock edge, TM low; the write lands
+    // (the reset is taken on the falling edges), the search reruns, every word is read back
+    access(1'b1, 4'd3, 16'h0F0F); @(posedge clk);
+    #0.5 begin rst_n = 1'b0; tm = 1'b0; end
+    @(negedge clk) begin ce = 1'b0; we = 1'b0; end
+    @(posedge clk) #(T / 4) rst_n = 1'b1;
+    @(posedge dut.rst_s);
+    for (n = 0; n < 100 && !cal_done; n = n + 1) @(posedge clk);
+    recal_code = code;
+    for (n = 0; n < 16; n = n + 1) begin
+      access(1'b0, n[3:0], 16'h0); @(posedge clk);
+      #(T / 2 - 1.0) if (q !== ((n == 3) ? 16'h0F0F : checkerboard(n))) recal_errors = recal_errors + 1;
+    end
     $display("model_access_ns = %0.4f", worst);
-    $display("model_code = %0d", code);
+    $display("model_code = %0d", read_code);
     $display("model_search_code = %0d", search_code);
     $display("model_cal_ok = %0d", search_ok);
     $display("model_cal_clocks = %0d", clocks);
+    $display("model_release_clocks = %0d", release_clocks);
+    $display("model_recal_code = %0d", recal_code);
+    $display("model_recal_errors = %0d", recal_errors);
     $display("model_read_errors = %0d", errors);
     $display("model_flip_t = %0d", dut.FLIP_T);
-    $display("model_wl_high_v = %0.4f", dut.wl_high_v);
-    $display("model_split_mv = %0.2f", dut.split_mv);
-    $display("model_t_sae_ns = %0.4f", dut.t_sae_ns);
+    $display("model_wl_high_v = %0.4f", wl_high_v);
+    $display("model_split_mv = %0.2f", split_mv);
+    $display("model_t_sae_ns = %0.4f", t_sae_ns);
     $finish;
   end
 endmodule

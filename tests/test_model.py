@@ -53,6 +53,12 @@ def test_model_code_and_access(tmp_path, dv_flip, code):
     assert int(m["model_search_code"]) == code
     assert int(m["model_cal_ok"]) == (0 if dv_flip > DV[7] else 1)
     assert int(m["model_cal_clocks"]) == (29 if dv_flip > DV[6] else 23)
+    # from RST_N's release at the pin, a quarter period after an edge: the synchronizer's two
+    # falling edges put the search's first clock two edges later (one edge more than the search's own)
+    assert int(m["model_release_clocks"]) == int(m["model_cal_clocks"]) + 1
+    # a reset 0.5 ns after a write's edge: the write lands, the search reruns, every word reads back
+    assert int(m["model_recal_errors"]) == 0
+    assert int(m["model_recal_code"]) == code
     # the reads in test mode at code 7, whatever the search picked
     assert int(m["model_code"]) == READ_CODE
     assert int(m["model_read_errors"]) == 0
