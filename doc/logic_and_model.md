@@ -34,6 +34,12 @@ release to CAL_DONE: 2 + 3 x 6 + 3 = 23, or 29 with the check of code 7. CODE is
 REST clock on, two clocks before CAL_DONE (DR-8); EN drops one clock before CAL_DONE, which then
 stays high until the next reset. Every output is a register reset to a known value.
 
+**Reset.** The RTL's reset `rst_n` is asynchronous. In the macro it is not the pin RST_N but the
+control's RST_S: RST_N taken by two falling-edge flip-flops (`cells/sram_ctrl.sp`, R-22), so it
+falls and rises only just after CLK's fall, half a period before the next rising edge (the
+recovery time is met by the same margin), and a reset never lands in the high phase, where the
+accesses run. Its section below ("Reset and re-calibration") gives the latencies.
+
 **Test mode (R-17).** Inputs TM and TC[2:0] are read in one state only, the first clock after
 reset release (S_RESET). TM high there skips the search: CODE = TC and CAL_OK = 1 at the end of
 that clock, then the search's own last two states, REST (WR0 and EN already low) and FINAL, so
@@ -74,8 +80,8 @@ the band reached Icarus as 0 -> X -> 1, two rising edges, and the search ran at 
 `sky130_fd_sc_hd__buf_2` cells, so every analog pin sees a real driver, its edge and its supply
 current. The bridges are referenced to ground: VSS is 0 V in every bench.
 
-Ports: `CLK RST_N CMP TM TC0 TC1 TC2 EN WR0 TRIAL STROBE CODE0 CODE1 CODE2 CAL_DONE CAL_OK VDD
-VSS`. Every deck that instantiates it drives TM and TC through a kit buffer: the macro's pins
+Ports: `CLK RST_S CMP TM TC0 TC1 TC2 EN WR0 TRIAL STROBE CODE0 CODE1 CODE2 CAL_DONE CAL_OK VDD
+VSS`; RST_S, the reset into the RTL's `rst_n`, is the control's synchronized reset in the macro. Every deck that instantiates it drives TM and TC through a kit buffer: the macro's pins
 (below), and `benches/search.py`, which ties them low (one buf_4 from a 0 V source).
 
 ## cells/gen_top.py: the top level, cells/tacryn.sp and cells/tacryn_pex.sp
@@ -83,8 +89,9 @@ VSS`. Every deck that instantiates it drives TM and TC through a kit buffer: the
 One instance of each block, and the 16 column slices (precharge/write driver and sense amplifier)
 repeated, one line each. `--pex` types the same top, named `tacryn_pex`, on `sram_array_pex`:
 the cell whose Magic extraction the access benches simulate. Pins: supplies; CLK; RST_N (low:
-idle and search reset; its rising edge starts the search, or the test mode); TM and TC0..TC2
-(test mode, taken on the first clock after reset release); CE, WE, A, D sampled at CLK rise once
+idle and search reset; its rising edge starts the search, or the test mode; the control takes it
+on CLK's fall and hands it on as RST_S, the search logic's reset); TM and TC0..TC2
+(test mode, taken on the first clock after RST_S's release); CE, WE, A, D sampled at CLK rise once
 CAL_DONE is high; Q held until the next read; CAL_DONE, CAL_OK, CODE from the search or the test
 mode. Order: `VDD VSS CLK RST_N TM TC0 TC1 TC2 CE WE A0..A3 D0..D15 Q0..Q15 CAL_DONE CAL_OK
 CODE0 CODE1 CODE2`.
@@ -93,22 +100,36 @@ CODE0 CODE1 CODE2`.
 
 Each deck is a plain ngspice deck from one fixture: the top cell, its inputs (CLK, RST_N, TM,
 TC0..2, CE, WE, A, D) through `sky130_fd_sc_hd__buf_4` cells driven by PWL sources with 200 ps
-edges, each output loaded by a `sky130_fd_sc_hd__buf_2` input and 10 fF, a 50 MHz clock, reset
-released half a period after the second clock edge, then the start-up search (d_cosim RTL) or
-the test mode, and the accesses of the bench. TM and TC are low (the search) in the march; the
+edges, each output loaded by a `sky130_fd_sc_hd__buf_2` input and 10 fF, a 50 MHz clock, RST_N
+low through the first two falling edges (the power-up rule) and released a quarter period after
+the third rising edge (`RESET_EDGE`), in the high phase, away from the falling edges on which the
+control takes it; RST_S rises on the second fall after that, and the search (d_cosim RTL) or the
+test mode starts on edge 5 (`SEARCH_START`), then the accesses of the bench. The start state
+holds the synchronizer's two flip-flops in reset (an `.ic` on each kit dfrtn_1's master latch
+node), as two falling edges with RST_N low leave them. TM and TC are low (the search) in the march; the
 access, read_code7 and read_current decks run in test mode at code 7. The march holds CE high
 with WE low through the search (DR-8's first access, `first_access_errors`) and echoes a line
-as the search settles and as each of its six phases ends.
+as the search settles and as each of its six phases ends. Its `search_clocks` counts rising edges
+from the first after RST_S's rise to CAL_DONE's, both counted (the RTL's own count, as the row
+`search_clocks` takes it from `benches/search.py`): 23; `release_clocks` counts them from RST_N's
+release at the pin: 24 in this fixture (24 or 25 by where in the cycle RST_N rises). The march
+keeps its length: the first access on edge 35, 30 edges after the search's first (29 at most).
 
 **access** (`benches/access.sp`; row `read_access`, and the model bench's transistor deck):
 test mode at code 7, the deepest code a die may pick and the slowest read, on the extracted array
 (`tacryn_pex` on `sram_array_pex`, as `read_access` names it). TM and TC = 7 stand from t = 0;
-CAL_DONE comes on the third clock edge after release, and the accesses start on the next one
-(the search's 460 ns are skipped): words 5 and 10 written (AAAA, 5555), then read 5, 10, 5.
+CAL_DONE comes on the third clock edge after RST_S's release (edge 7), and the accesses start on
+the next one, `TM_FIRST` = 8 (the search's 460 ns are skipped; the synchronizer adds two clocks): words 5 and 10 written (AAAA, 5555), then read 5, 10, 5.
 `t_access_ns`: clock 50 % to the last Q bit 50 %, worst over the reads that flip every Q bit
 (the second and third). `read_errors`: Q bits read wrong, each read judged 1 ns before the next
 clock edge (Q holds until then); a run whose CODE is not 7 through the reads counts every read
-bit as an error. `read_code`: CODE during the reads.
+bit as an error. `read_code`: CODE during the reads. Then every wordline against CLK's fall
+(R-22: the control takes the reset on that edge, so every pulse must end before it), on a uniform
+grid after the measures above: `wl_end_read_ns` and `wl_end_write_ns`, the latest time after a
+clock edge (at the source) with an array wordline above VDD/2 on a read and on a write (the
+write's pulse ends at the write-done delay line, the read's at TRIP); `clk_fall_ns`, CLK's fall at
+the macro pin, timed the same way; `wl_fall_margin_ns`, the smaller gap; `wl_clk_low_ns`, the time
+with a wordline up while CLK is low. read_code7 prints the same.
 
 **read_code7** (`benches/read_code7.sp`; row `r17_read_code7`, R-17): the same fixture and
 figures with all 16 words written checkerboard (even words 5555, odd words AAAA), then all 16
@@ -197,20 +218,27 @@ A split below SA_MIN_MV is a read that the sense amplifier can not trust: Q goes
 is the write_trip rows' business. Q holds between reads. Start-up: `rtl/tacryn_cal.sv` itself,
 TM and TC included, against `tacryn_monitor_model`, whose flip threshold FLIP_T = the smallest
 code c with dV(c) >= DV_FLIP_MV, 8 when none (VDD - dV(c) <= V_FLIP, the replica's flip level),
-so the model's searched code is the RTL's SAR on it, and in test mode its code is TC.
+so the model's searched code is the RTL's SAR on it, and in test mode its code is TC. Reset: as
+the control, RST_N passes two registers on CLK's falling edges (`rs1`, `rst_s`, both starting in
+reset) and `rst_s` resets the RTL and the CAL_DONE register and gates the accesses, so an access
+whose edge came before the reset was taken lands whole.
 
 ## model/tacryn_model_tb.sv: the model's bench
 
-50 MHz clock (rising edges at k x 20 ns), RST_N released half a period after edge 2, the search
-with TM low (its code, CAL_OK and clocks from release to CAL_DONE are printed as
-`model_search_code`, `model_cal_ok`, `model_cal_clocks`). Then reset again with TM high and TC = 7,
-released on a falling edge, and `benches/access.sp`'s sequence from the fourth edge after release
-(CAL_DONE on the third): words 0..15 written checkerboard, then read 0..15, one access an edge,
+50 MHz clock (rising edges at k x 20 ns), RST_N released a quarter period after edge 3 (as the
+decks), the search with TM low (its code and CAL_OK, `model_search_code` and `model_cal_ok`; its
+clocks to CAL_DONE from RST_S's release, `model_cal_clocks`, and from RST_N's,
+`model_release_clocks`). Then RST_N low a quarter period after an edge, through one falling edge,
+with TM high and TC = 7, and `benches/access.sp`'s sequence from the fourth edge after RST_S's
+release (CAL_DONE on the third): words 0..15 written checkerboard, then read 0..15, one access an edge,
 inputs changed at the falling edge before their clock edge. Each read is judged 1 ns before the
 next edge; the access time is the largest CLK edge to last Q change over the reads that flip every
 Q bit, as the transistor deck times it. Prints `model_access_ns`, `model_code` (7, the read code),
 `model_read_errors` (reads against the written words, and 16 if CAL_DONE or the code is wrong) and
-the last read's wordline level, split and SAE time.
+the last read's wordline level, split and SAE time at code 7. Then a re-calibration (R-22): word 3
+written 0F0F with RST_N low 0.5 ns after that write's edge and TM low, released a quarter period
+after the next edge; the search reruns and every word is read back (`model_recal_code`,
+`model_recal_errors`: the words read wrong).
 
 ## model/tacryn_monitor_model.sv: the monitor's model
 
