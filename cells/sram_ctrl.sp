@@ -35,7 +35,7 @@ XLD15 D15 CK VSS VSS VDD VDD D_L15 sky130_fd_sc_hd__dlxtn_1
 * ---- reset synchronizer (R-22): RST_N is asynchronous at the pin; two falling-edge flip-flops
 * (their own reset tied off) take it, so RST_S moves only just after CLK's fall, when every
 * wordline is down (a read's ends at TRIP, a write's at the write-done delay); the second flop
-* gives the first a low phase to settle a metastable sample
+* gives the first a whole period to settle a metastable sample
 XRS1 CLK RST_N VDD VSS VSS VDD VDD RS1 sky130_fd_sc_hd__dfrtn_1
 XRS2 CLK RS1 VDD VSS VSS VDD VDD RST_S sky130_fd_sc_hd__dfrtn_1
 * ---- CAL_DONE register: falling-edge flip-flop, reset by RST_S (just after a fall)
