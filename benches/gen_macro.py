@@ -385,7 +385,8 @@ def recal():
     low; the search reruns (SEARCH_CLOCKS) and the first access after it reads the case's word back.
     At the end every word is read. bit_errors: Q bits read wrong over every read (the cut reads, whose
     access completes, included; a read before CAL_DONE counts 16); cut_read_errors: the cut reads'
-    share; code_after_N: CODE at each read-back; wl_reset_ns, wl_search_ns: time with an array
+    share; case_errors_N: case N's share (its cut read, its read-back); final_errors: the last 16
+    reads' share; code_after_N: CODE at each read-back; wl_reset_ns, wl_search_ns: time with an array
     wordline above VDD/2 while RST_S is low and while the control's CAL_DONE register is low; and
     wl_timing's figures. Echoes a line as each search settles."""
     mem = {w: 0 for w in range(N)}
@@ -438,6 +439,8 @@ def recal():
               "let half = v(vdd)[1] / 2",
               "let errors = 0",
               "let cut_errors = 0",
+              "let final_errors = 0",
+              *[f"let case_errors_{n + 1} = 0" for n in range(len(checks))],
               "* each read judged 1 ns before the next clock edge (Q holds until the next read); CAL_DONE",
               "* low just before a read-back edge counts the read as 16 errors"]
     for edge, access_ in plan.edges():
@@ -449,8 +452,13 @@ def recal():
         lines.append(f"let errors = errors + {total}")
         if edge in cut:
             lines.append(f"let cut_errors = cut_errors + {total}")
+            lines.append(f"let case_errors_{cut.index(edge) + 1} = case_errors_{cut.index(edge) + 1} + {total}")
         if edge in checks:
-            lines.append(f"let errors = errors + 16 * (v(cal_done)[{round((t_edge(edge) - 1e-9) / step)}] lt half)")
+            early = f"16 * (v(cal_done)[{round((t_edge(edge) - 1e-9) / step)}] lt half)"
+            lines.append(f"let errors = errors + {early}")
+            lines.append(f"let case_errors_{checks.index(edge) + 1} = case_errors_{checks.index(edge) + 1} + {total} + {early}")
+        if edge > checks[-1]:
+            lines.append(f"let final_errors = final_errors + {total}")
     for n, edge in enumerate(checks):
         i = round((t_edge(edge) - 1e-9) / step)
         lines += [f"let code_after_{n + 1} = (v(code0)[{i}] gt half) + 2 * (v(code1)[{i}] gt half) + 4 * (v(code2)[{i}] gt half)",
@@ -463,6 +471,8 @@ def recal():
               f"let wl_search_ns = mean(wlon * (v(xdut.xctrl.cald) lt half)) * length(time) * {step:.7g} * 1e9",
               'echo "bit_errors = $&errors"',
               'echo "cut_read_errors = $&cut_errors"',
+              *[f'echo "case_errors_{n + 1} = $&case_errors_{n + 1}"' for n in range(len(checks))],
+              'echo "final_errors = $&final_errors"',
               'echo "wl_reset_ns = $&wl_reset_ns"',
               'echo "wl_search_ns = $&wl_search_ns"',
               *wl_timing(step), ".endc", ".end"]

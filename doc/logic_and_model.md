@@ -346,3 +346,73 @@ vdd=1.4` against the access deck's (the model bench runs that same deck).
 At ss the slowest of the 15 timed reads is word 1 (2.9167 ns); the 15 spread over 2.904-2.917
 ns. The access grows by 0.07-0.17 ns against the reads at the searched code (ss 2.7435 ns at
 code 2, ff 1.6053 at code 0, the same deck before the test mode).
+
+## Reset and re-calibration (R-22)
+
+**Why.** RST_N used to feed the control's go terms and its CAL_DONE register's reset directly,
+and the search logic's asynchronous reset. A reset in the high phase then cut the access under
+way: WGO and RGO fell at once, so a write's WEN and wordline dropped part-way (a part-written
+word), a read's SAE never fired (Q kept the last read's data), and the search logic's reset
+dropped CODE, so UD fell to code 0 under a read's wordline (code 0 misses 50 mV of SNM at sf 85 C).
+
+**The synchronizer.** `cells/sram_ctrl.sp` takes RST_N with two kit `dfrtn_1` flip-flops on CLK's
+falling edge (XRS1, XRS2; their own reset tied off). Their output RST_S drives the go terms
+(and4 XGR, XGW), the CAL_DONE register's reset (XRCD) and, through the top and the d_cosim
+wrapper, the search logic's `rst_n`. RST_S moves only a clock-to-output after CLK's fall, when
+every wordline is down and the next rising edge is half a period away: an access whose edge came
+before the reset was taken runs whole, and the code cannot change under a read. The second
+flip-flop gives a metastable sample of the first a whole period to settle.
+
+**Every wordline ends before CLK's fall.** The read's wordline ends at TRIP, the write's at the
+write-done delay line (three dlygate4sd3_1 after the UD wait); neither waits for CLK's fall, which
+only ends the phase. The decks print the latest wordline time after a clock edge against CLK's fall
+at the macro pin (`wl_timing` in `benches/gen_macro.py`; edges at the source, 0.1 ns grid in recal,
+0.05 ns in access):
+
+| Run | Read WL ends, ns | Write WL ends, ns | CLK falls, ns | Margin, ns | WL up with CLK low |
+|---|---|---|---|---|---|
+| `signoff sim signoff/tacryn.toml recal --corner fs --at vdd=1.4` (0 C) | 2.0 | 4.1 | 10.4 | 6.3 | 0 |
+| `signoff sim signoff/tacryn.toml recal --corner sf --at vdd=1.4` (85 C) | 1.9 | 4.5 | 10.4 | 5.9 | 0 |
+
+A write's pulse thus ends 4-5 ns into a 10 ns high phase at 1.4 V; it could outlast the high
+phase only with a high phase shorter than about 5 ns (a clock above about 100 MHz at 50 % duty),
+outside the specification's 50 MHz.
+
+**Latencies (50 MHz, the pin's RST_N).** Assertion: RST_S falls on the second falling edge after
+RST_N falls, 1 to 2 clocks later; the accesses on the one or two rising edges in between still run
+whole (hold CE low from RST_N's fall if they are not wanted). A low level that spans one falling
+edge (with the flip-flop's set-up and hold) is taken and holds RST_S low for one clock, which
+resets the search and the CAL_DONE register. Release: RST_S rises on the second falling edge after
+RST_N rises; the search's first clock (TM and TC taken) is the next rising edge, and CAL_DONE comes
+23 clocks later counting that one (29 with the check of code 7): the 24th or 25th rising edge after
+RST_N's rise (30th or 31st). The clock must run while RST_N is low: at power-up the two flip-flops
+start unknown, so RST_N must be low across at least two falling edges before it rises; later, one
+falling edge is enough. With the clock stopped no reset is taken.
+
+**Re-calibration with the data kept.** A rising edge of RST_N after power-up reruns the search;
+the array keeps its data, because the control's CAL_DONE register is held low from RST_S's fall
+until the new CAL_DONE (no array wordline rises, whatever CE does) and the search writes only the
+monitor's replica. `benches/recal.sp` (`recal()` in `benches/gen_macro.py`; row `recal_errors`,
+fs and sf at 1.4 V) powers up in test mode at code 7 (no search), writes words 0 and 15 (5555,
+AAAA; the other words hold 0 from the start state), then lowers TM and runs four cases: a read of
+word 0 with RST_N low 0.5 ns after its edge, a read of word 15 with RST_N low 1 ns after, writes
+of FFFF into words 1 and 2 (every bit flips) with RST_N low 0.5 and 1 ns after. RST_N stays low
+across one falling edge and rises a quarter period into the next clock; the search reruns, and
+the first access after CAL_DONE reads the case's word back; at the end every word is read. The
+reads are judged 1 ns before the next edge; a read-back before CAL_DONE counts 16 errors. It
+prints `bit_errors` (every read, the cut ones included), `cut_read_errors`, `code_after_N` (CODE
+at each read-back), `wl_reset_ns` and `wl_search_ns` (time with an array wordline above VDD/2
+while RST_S is low, and while the control's CAL_DONE register is low), the wordline timing above,
+and a progress line as each search settles. About 135 clocks: 615 s at fs, 598 s at sf on one
+thread (two runs at once).
+
+| Run | bit_errors | cut_read_errors | Codes after the four searches | wl_reset_ns | wl_search_ns |
+|---|---|---|---|---|---|
+| `recal --corner fs --at vdd=1.4` | **0** | 0 | 0, 0, 0, 0 | 0 | 0 |
+| `recal --corner sf --at vdd=1.4` | **0** | 0 | 3, 3, 3, 3 | 0 | 0 |
+
+**Before the fix.** The same deck on the control before it (XRCD, XGR and XGW on RST_N and the
+search logic's reset on RST_N: those four lines of `cells/sram_ctrl.sp` and `cells/tacryn.sp`
+turned back, on a copy): at fs 1.4 V, 56 errors: 24 in the two cut reads (both kept the previous
+read's Q) and 32 in the read-backs (neither cut write of FFFF landed), and an array wordline up
+for 1.6 ns with the CAL_DONE register already reset.
