@@ -421,3 +421,22 @@ Runs are `signoff sim signoff/tacryn.toml BENCH --corner C --at vdd=V [--at temp
   vdd=1.4`: write minimum 99.96 %), but the margin is not the one designed. Open, listed as
   `ud_dummy_load`.
 
+
+## reset and re-calibration (R-22)
+
+- **A reset cut the access under way.** RST_N fed the control's go terms and the CAL_DONE
+  register's reset directly, and the search logic's asynchronous reset. `benches/recal.sp` (resets
+  0.5 and 1 ns after a read's and a write's clock edge, a search after each) on a copy with those
+  four connections turned back to RST_N: 56 errors at fs 1.4 V (24 in the two cut reads, whose SAE
+  never fired, so Q kept the last read's data; 32 in the read-backs of the cut writes), 40 at sf
+  1.4 V (8 in the cut reads, 32 in the read-backs), and an array wordline up for 1.6-1.7 ns after
+  the CAL_DONE register had been reset. Cause: the reset reached the control and the search
+  logic in the high phase, where the access runs. Fix: two falling-edge flip-flops in the control
+  (RST_S) for the go terms, the CAL_DONE register and the search logic's reset; every wordline
+  ends 4-5 ns before CLK's fall. The same deck: 0 errors at fs and sf 1.4 V
+  (`signoff sim signoff/tacryn.toml recal --corner fs --at vdd=1.4`, and sf).
+- **The fixture released RST_N on CLK's falling edge.** The decks raised RST_N half a period after
+  a rising edge, with the same 200 ps edge and buffer as CLK's fall: a synchronizer sampling on
+  that fall would have raced it. The fixture now raises RST_N a quarter period into a high phase,
+  after two falling edges low (the power-up rule), and the start state holds the synchronizer's
+  flip-flops in reset.
