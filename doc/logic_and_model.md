@@ -347,6 +347,10 @@ At ss the slowest of the 15 timed reads is word 1 (2.9167 ns); the 15 spread ove
 ns. The access grows by 0.07-0.17 ns against the reads at the searched code (ss 2.7435 ns at
 code 2, ff 1.6053 at code 0, the same deck before the test mode).
 
+With R-22's reset synchronizer (the accesses two clocks later, on edge 8) the same commands give
+t_access 2.1623 ns at tt (the model bench's run; model 2.070 ns, 4.27 %), 2.930 at ss, 1.6887 at
+ff, 2.0423 at sf and 2.2617 at fs, read_errors 0 at each: within 0.5 % of the table.
+
 ## Reset and re-calibration (R-22)
 
 **Why.** RST_N used to feed the control's go terms and its CAL_DONE register's reset directly,
@@ -373,8 +377,16 @@ at the macro pin (`wl_timing` in `benches/gen_macro.py`; edges at the source, 0.
 |---|---|---|---|---|---|
 | `signoff sim signoff/tacryn.toml recal --corner fs --at vdd=1.4` (0 C) | 2.0 | 4.1 | 10.4 | 6.3 | 0 |
 | `signoff sim signoff/tacryn.toml recal --corner sf --at vdd=1.4` (85 C) | 1.9 | 4.5 | 10.4 | 5.9 | 0 |
+| `signoff sim signoff/tacryn.toml access --corner tt --at vdd=1.4` (27 C; the model bench's run) | 2.05 | 4.4 | 10.4 | 6.0 | 0 |
+| `access --corner ss --at vdd=1.4` (0 C) | 2.8 | 3.9 | 10.5 | 6.6 | 0 |
+| `access --corner ff --at vdd=1.4` (85 C) | 1.6 | 3.25 | 10.35 | 7.1 | 0 |
+| `access --corner sf --at vdd=1.4` (85 C) | 1.95 | 4.4 | 10.4 | 6.0 | 0 |
+| `access --corner fs --at vdd=1.4` (0 C) | 2.15 | 4.0 | 10.4 | 6.4 | 0 |
 
-A write's pulse thus ends 4-5 ns into a 10 ns high phase at 1.4 V; it could outlast the high
+The access deck reads at code 7 (test mode), the recal deck at the searched code. The write's
+pulse ends latest at sf 85 C (4.4-4.5 ns) and tt 27 C (4.4 ns); at ss 0 C it ends at 3.9 ns (the
+slow corner's hot end, ss 85 C, is not run). A write's pulse thus ends 3-5 ns into a 10 ns high
+phase at 1.4 V; it could outlast the high
 phase only with a high phase shorter than about 5 ns (a clock above about 100 MHz at 50 % duty),
 outside the specification's 50 MHz.
 
