@@ -428,9 +428,9 @@ Runs are `signoff sim signoff/tacryn.toml BENCH --corner C --at vdd=V [--at temp
   register's reset directly, and the search logic's asynchronous reset. `benches/recal.sp` (resets
   0.5 and 1 ns after a read's and a write's clock edge, a search after each) on a copy with those
   four connections turned back to RST_N: 56 errors at fs 1.4 V (24 in the two cut reads, whose SAE
-  never fired, so Q kept the last read's data; 32 in the read-backs of the cut writes), 40 at sf
-  1.4 V (8 in the cut reads, 32 in the read-backs), and an array wordline up for 1.6-1.7 ns after
-  the CAL_DONE register had been reset. Cause: the reset reached the control and the search
+  never fired, so Q kept the last read's data; 32 from the write cut 0.5 ns after its edge, which
+  never landed; the one cut 1 ns after landed), 40 at sf 1.4 V (8 in the cut reads, 32 in the
+  read-backs), and an array wordline up for 1.6-1.7 ns after the CAL_DONE register had been reset. Cause: the reset reached the control and the search
   logic in the high phase, where the access runs. Fix: two falling-edge flip-flops in the control
   (RST_S) for the go terms, the CAL_DONE register and the search logic's reset; every wordline
   ends 4-5 ns before CLK's fall. The same deck: 0 errors at fs and sf 1.4 V

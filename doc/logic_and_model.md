@@ -425,6 +425,10 @@ thread (two runs at once).
 
 **Before the fix.** The same deck on the control before it (XRCD, XGR and XGW on RST_N and the
 search logic's reset on RST_N: those four lines of `cells/sram_ctrl.sp` and `cells/tacryn.sp`
-turned back, on a copy): at fs 1.4 V, 56 errors: 24 in the two cut reads (both kept the previous
-read's Q) and 32 in the read-backs (neither cut write of FFFF landed), and an array wordline up
-for 1.6 ns with the CAL_DONE register already reset.
+turned back, on a copy): at fs 1.4 V, 56 errors, and an array wordline up for 1.6 ns with the
+CAL_DONE register already reset. By case: the read 0.5 ns after its edge, 8 (its SAE never fired:
+Q kept the last read's 0000 against 5555); the read 1 ns after, 16 (Q kept 5555 against AAAA); the
+write 0.5 ns after, 16 in its read-back and 16 in the last reads (the FFFF never landed: word 1
+read 0000); the write 1 ns after, 0 (its wordline ran on for 1.6 ns after the reset, long enough at
+fs 0 C). At sf 1.4 V (the deck before its per-case lines), 40 errors: 8 in the cut reads and 32 in
+the read-backs.
