@@ -415,13 +415,13 @@ reads are judged 1 ns before the next edge; a read-back before CAL_DONE counts 1
 prints `bit_errors` (every read, the cut ones included), `cut_read_errors`, `code_after_N` (CODE
 at each read-back), `wl_reset_ns` and `wl_search_ns` (time with an array wordline above VDD/2
 while RST_S is low, and while the control's CAL_DONE register is low), the wordline timing above,
-and a progress line as each search settles. About 135 clocks: 615 s at fs, 598 s at sf on one
-thread (two runs at once).
+and a progress line as each search settles. 135 clocks: 598-662 s on one thread at fs and sf
+(four runs, two at once, on a shared machine), 3.9 GB.
 
 | Run | bit_errors | cut_read_errors | Codes after the four searches | wl_reset_ns | wl_search_ns |
 |---|---|---|---|---|---|
-| `recal --corner fs --at vdd=1.4` | **0** | 0 | 0, 0, 0, 0 | 0 | 0 |
-| `recal --corner sf --at vdd=1.4` | **0** | 0 | 3, 3, 3, 3 | 0 | 0 |
+| `recal --corner fs --at vdd=1.4` | **0** (0 in each case and in the last 16 reads) | 0 | 0, 0, 0, 0 | 0 | 0 |
+| `recal --corner sf --at vdd=1.4` | **0** (0 in each case and in the last 16 reads) | 0 | 3, 3, 3, 3 | 0 | 0 |
 
 **Before the fix.** The same deck on the control before it (XRCD, XGR and XGW on RST_N and the
 search logic's reset on RST_N: those four lines of `cells/sram_ctrl.sp` and `cells/tacryn.sp`
