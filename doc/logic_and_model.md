@@ -432,3 +432,12 @@ write 0.5 ns after, 16 in its read-back and 16 in the last reads (the FFFF never
 read 0000); the write 1 ns after, 0 (its wordline ran on for 1.6 ns after the reset, long enough at
 fs 0 C). At sf 1.4 V (the deck before its per-case lines), 40 errors: 8 in the cut reads and 32 in
 the read-backs.
+
+**The other benches after the change** (each command as named, 1.4 V unless said): `march --corner fs`
+0 bit errors, code 0, DR-8's first access 0 errors, `search_clocks` 23 (from RST_S's release),
+`release_clocks` 24 (from RST_N's), 899 s; `read_code7 --corner ss` 0 errors, slowest read 2.9345
+ns (2.920 before), 589 s; `read_current --corner tt --at vdd=1.8` 166.06 uA (164.8 before: the two
+flip-flops' clock inputs); `wl_levels --corner tt` and `--corner sf` (DR-1): read headroom 19.44
+and 19.88 mV, write minimum 99.963 and 99.962 % (18.82 / 20.05 mV and 99.972 / 99.964 % before);
+`model --corner tt` 4.27 % (model 2.070, transistors 2.1623 ns), search_clocks 23; `logic_bench`
+0 failures in 277 cases, `logic_reset` 0 unknown of 6048 (the RTL is unchanged).
