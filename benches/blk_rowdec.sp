@@ -28,7 +28,10 @@ xbu0 iu0 vss vss vdd vdd ud0 sky130_fd_sc_hd__buf_4
 xbu1 iu1 vss vss vdd vdd ud1 sky130_fd_sc_hd__buf_4
 xbu2 iu2 vss vss vdd vdd ud2 sky130_fd_sc_hd__buf_4
 xbwlen iwlen vss vss vdd vdd wlen sky130_fd_sc_hd__buf_8
-xdec a0 a1 a2 a3 wlen ud0 ud1 ud2 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13
+* the replica row's select, low while WLEN is high (in the macro the control drives it ahead of
+* WLEN; here one kit inverter, so wlen_rwl includes its delay)
+xbrs wlen vss vss vdd vdd rsel_b sky130_fd_sc_hd__inv_4
+xdec a0 a1 a2 a3 wlen rsel_b ud0 ud1 ud2 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13
 + wl14 wl15 rwl vdd vss sram_rowdec
 * WL5 and RWL: 16 cells each (bitlines at VDD) and 16 x 0.5 fF of estimated wire
 xc5_0 bl bl wl5 vdd vss sram_cell6t

@@ -57,9 +57,9 @@ xb_d14 s_lo 0 0 vddb vddb d14 sky130_fd_sc_hd__buf_4
 xb_d15 s_hi 0 0 vddb vddb d15 sky130_fd_sc_hd__buf_4
 * ---- the blocks: control, decoder, array, 16 column slices, 16 sense amplifiers (SAE's load)
 xctrl clk rst_n ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 code0 code1 code2 cal_done rbl wlen ud0 ud1 ud2
-+ wen pre_b sae a_l0 a_l1 a_l2 a_l3
++ wen pre_b sae rsel_b a_l0 a_l1 a_l2 a_l3
 + d_l0 d_l1 d_l2 d_l3 d_l4 d_l5 d_l6 d_l7 d_l8 d_l9 d_l10 d_l11 d_l12 d_l13 d_l14 d_l15 vdd 0 sram_ctrl
-xdec a_l0 a_l1 a_l2 a_l3 wlen ud0 ud1 ud2 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vdd 0 sram_rowdec
+xdec a_l0 a_l1 a_l2 a_l3 wlen rsel_b ud0 ud1 ud2 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vdd 0 sram_rowdec
 xarr bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl rbl vdd 0 sram_array
@@ -139,7 +139,7 @@ xref rsel ru0 ru1 ru2 wlref vdd 0 sram_wldrv
 .ic v(wl0)={vdd} v(wl1)={vdd} v(wl2)={vdd} v(wl3)={vdd} v(wl4)={vdd} v(wl5)={vdd} v(wl6)={vdd} v(wl7)={vdd} v(wl8)={vdd} v(wl9)={vdd} v(wl10)={vdd} v(wl11)={vdd} v(wl12)={vdd} v(wl13)={vdd} v(wl14)={vdd} v(wl15)={vdd}
 .ic v(bl0)=0 v(blb0)={vdd} v(bl1)=0 v(blb1)={vdd} v(bl2)=0 v(blb2)={vdd} v(bl3)=0 v(blb3)={vdd} v(bl4)=0 v(blb4)={vdd} v(bl5)=0 v(blb5)={vdd} v(bl6)=0 v(blb6)={vdd} v(bl7)=0 v(blb7)={vdd} v(bl8)=0 v(blb8)={vdd} v(bl9)=0 v(blb9)={vdd} v(bl10)=0 v(blb10)={vdd} v(bl11)=0 v(blb11)={vdd} v(bl12)=0 v(blb12)={vdd} v(bl13)=0 v(blb13)={vdd} v(bl14)=0 v(blb14)={vdd} v(bl15)=0 v(blb15)={vdd}
 .ic v(xsa0.qi)=0 v(xsa1.qi)=0 v(xsa2.qi)=0 v(xsa3.qi)=0 v(xsa4.qi)=0 v(xsa5.qi)=0 v(xsa6.qi)=0 v(xsa7.qi)=0 v(xsa8.qi)=0 v(xsa9.qi)=0 v(xsa10.qi)=0 v(xsa11.qi)=0 v(xsa12.qi)=0 v(xsa13.qi)=0 v(xsa14.qi)=0 v(xsa15.qi)=0
-.save v(vdd) v(clk) v(wl5) v(wl4) v(wlen) v(wlref) v(sae) v(rbl) v(bl1) v(blb1) v(ud2) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+.save v(rwl) v(xctrl.trip) v(xctrl.sae_b) v(vdd) v(clk) v(wl5) v(wl4) v(wlen) v(wlref) v(sae) v(rbl) v(bl1) v(blb1) v(ud2) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 .control
 set num_threads=1
 option klu

@@ -24,9 +24,9 @@ def main():
         f".subckt {top} {ports}",
         "* control: input registers, self-timing from the replica bitline, UD = CODE except during a write",
         f"Xctrl CLK RST_N CE WE {bus('A', 4)} {bus('D', N)} CODE0 CODE1 CODE2 CAL_DONE RBL WLEN UD0 UD1 UD2 "
-        f"WEN PRE_B SAE {bus('A_L', 4)} {bus('D_L', N)} VDD VSS sram_ctrl",
+        f"WEN PRE_B SAE RSEL_B {bus('A_L', 4)} {bus('D_L', N)} VDD VSS sram_ctrl",
         "* row decoder, wordline drivers with underdrive legs, replica wordline driver",
-        f"Xdec {bus('A_L', 4)} WLEN UD0 UD1 UD2 {bus('WL', N)} RWL VDD VSS sram_rowdec",
+        f"Xdec {bus('A_L', 4)} WLEN RSEL_B UD0 UD1 UD2 {bus('WL', N)} RWL VDD VSS sram_rowdec",
         "* 16 x 16 bitcells and the replica column",
         f"Xarr {bus('BL', N)} {bus('BLB', N)} {bus('WL', N)} RWL RBL VDD VSS {array}",
         "* column slices: precharge-equalize with write driver, and a StrongARM sense amplifier",

@@ -1,8 +1,8 @@
 * sram_ctrl: Tacryn control and access timing
 * Ports: CLK RST_N CE WE A0..A3 D0..D15 CODE0..2 CAL_DONE RBL -> WLEN UD0..2 WEN PRE_B SAE
-* A_L0..A_L3 D_L0..D_L15, VDD, VSS. Needs cells/sram_wldrv.sp (the dummy UD load).
+* RSEL_B (the replica row's select, low: RWL up) A_L0..A_L3 D_L0..D_L15, VDD, VSS. Needs cells/sram_wldrv.sp (the dummy UD load).
 .subckt sram_ctrl CLK RST_N CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14
-+ D15 CODE0 CODE1 CODE2 CAL_DONE RBL WLEN UD0 UD1 UD2 WEN PRE_B SAE A_L0 A_L1 A_L2 A_L3 D_L0 D_L1
++ D15 CODE0 CODE1 CODE2 CAL_DONE RBL WLEN UD0 UD1 UD2 WEN PRE_B SAE RSEL_B A_L0 A_L1 A_L2 A_L3 D_L0 D_L1
 + D_L2 D_L3 D_L4 D_L5 D_L6 D_L7 D_L8 D_L9 D_L10 D_L11 D_L12 D_L13 D_L14 D_L15 VDD VSS
 * kit cell ports: inputs, VGND VNB VPB VPWR, output
 * ---- clock for the latches: clkbuf_8 drives 22 latch gates (~60 fF); the timing gates take
@@ -43,6 +43,10 @@ XPRBL RBL PRE_B VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=
 * trip: inv_2 on RBL (threshold near VDD/2; the replica cell count sets the bitline split
 * there; inv_2 so TRIP drives the SAE nand3_4 with a sharp edge), a second inv_1 for the WLEN stop
 XTR1 RBL VSS VSS VDD VDD TRIP sky130_fd_sc_hd__inv_2
+* replica bitline load: NMOS gate W 0.42 L 1.0 (about 4 fF), part of the load that a bitline
+* carries in its slice (amplifier input gate, slice drains) and RBL does not; with the RWL load
+* in the decoder it sets the split's floor at ss (doc/design.md, control)
+XCRBL VSS RBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
 XTR2 TRIP VSS VSS VDD VDD TRIPB sky130_fd_sc_hd__inv_1
 * ---- write start and the dummy UD net
 * WRITEB = !(CLK & WGO): nand2_4 drives WEN's inverter, the UD gates and the dummy's and2
@@ -73,9 +77,14 @@ XWD1 WRGO VSS VSS VDD VDD WD1 sky130_fd_sc_hd__dlygate4sd3_1
 XWD2 WD1 VSS VSS VDD VDD WD2 sky130_fd_sc_hd__dlygate4sd3_1
 XWD3 WD2 VSS VSS VDD VDD WDL sky130_fd_sc_hd__dlygate4sd3_1
 XWDI WDL VSS VSS VDD VDD WDLB sky130_fd_sc_hd__inv_1
-* ---- WLEN = (CLK & RGO & !TRIP) | (WRGO & !WDL): two NAND levels from CLK;
-* nand2_4 drives the decoder's 17 NAND3 inputs (~45 fF)
-XWLR CLK RGO TRIPB VSS VSS VDD VDD WLR_B sky130_fd_sc_hd__nand3_2
+* ---- replica row select: RSEL_B = !(CLK & RGO & !TRIP), one gate from CLK to the replica
+* driver's SEL_B, so RWL leads the rows (two gates and a NAND3 from CLK) by about the trip-to-SAE
+* delay; reads only; the trip ends it (RBL stays low until precharge)
+XRWS CLK RGO TRIPB VSS VSS VDD VDD RSEL_B sky130_fd_sc_hd__nand3_2
+* ---- WLEN = (CLK & RGO & !SAE) | (WRGO & !WDL): two NAND levels from CLK; the read's row
+* stops on SAE, as the trip now comes before the row is up; nand2_4 drives 16 NAND3 inputs
+XSAB SAE VSS VSS VDD VDD SAEB sky130_fd_sc_hd__inv_1
+XWLR CLK RGO SAEB VSS VSS VDD VDD WLR_B sky130_fd_sc_hd__nand3_2
 * nand2_2: it drives the nand2_4 input, and its delay comes out of the write pulse
 XWLW WRGO WDLB VSS VSS VDD VDD WLW_B sky130_fd_sc_hd__nand2_2
 XWLEN WLR_B WLW_B VSS VSS VDD VDD WLEN sky130_fd_sc_hd__nand2_4

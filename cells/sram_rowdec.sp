@@ -1,9 +1,10 @@
 * sram_rowdec: Tacryn row decoder and wordline drivers
-* Ports: A0..A3, WLEN (high: a row may rise), UD0..UD2, WL0..WL15, RWL (replica), VDD, VSS
+* Ports: A0..A3, WLEN (high: a row may rise), RSEL_B (low: the replica row rises), UD0..UD2,
+* WL0..WL15, RWL (replica), VDD, VSS
 * Needs cells/sram_wldrv.sp.
-.subckt sram_rowdec A0 A1 A2 A3 WLEN UD0 UD1 UD2 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10
+.subckt sram_rowdec A0 A1 A2 A3 WLEN RSEL_B UD0 UD1 UD2 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10
 + WL11 WL12 WL13 WL14 WL15 RWL VDD VSS
-* WLEN goes straight to the 17 NAND3 inputs (~45 fF), driven by the control: no buffer here
+* WLEN goes straight to the 16 NAND3 inputs (~42 fF), driven by the control: no buffer here
 * address complements: inv_2: each drives two NOR2 inputs
 XIA0 A0 VSS VSS VDD VDD A0B sky130_fd_sc_hd__inv_2
 XIA1 A1 VSS VSS VDD VDD A1B sky130_fd_sc_hd__inv_2
@@ -36,9 +37,6 @@ XS12 P0 R3 WLEN VSS VSS VDD VDD SB12 sky130_fd_sc_hd__nand3_2
 XS13 P1 R3 WLEN VSS VSS VDD VDD SB13 sky130_fd_sc_hd__nand3_2
 XS14 P2 R3 WLEN VSS VSS VDD VDD SB14 sky130_fd_sc_hd__nand3_2
 XS15 P3 R3 WLEN VSS VSS VDD VDD SB15 sky130_fd_sc_hd__nand3_2
-* replica select: the same nand3_2 with A and B at VDD, so RWL tracks a row's timing; its
-* driver has the same legs on the same UD nets (the replica sees the read's wordline)
-XSR VDD VDD WLEN VSS VSS VDD VDD SBR sky130_fd_sc_hd__nand3_2
 * wordline drivers with the underdrive legs
 XD0 SB0 UD0 UD1 UD2 WL0 VDD VSS sram_wldrv
 XD1 SB1 UD0 UD1 UD2 WL1 VDD VSS sram_wldrv
@@ -56,5 +54,12 @@ XD12 SB12 UD0 UD1 UD2 WL12 VDD VSS sram_wldrv
 XD13 SB13 UD0 UD1 UD2 WL13 VDD VSS sram_wldrv
 XD14 SB14 UD0 UD1 UD2 WL14 VDD VSS sram_wldrv
 XD15 SB15 UD0 UD1 UD2 WL15 VDD VSS sram_wldrv
-XDR SBR UD0 UD1 UD2 RWL VDD VSS sram_wldrv
+* replica row: selected by the control's RSEL_B, which leads WLEN and this decoder's NAND3, so
+* RWL rises before the rows (doc/design.md, control); the same driver, legs and UD nets, so
+* the replica sees the read's underdriven wordline
+XDR RSEL_B UD0 UD1 UD2 RWL VDD VSS sram_wldrv
+* replica wordline load: NMOS gate W 2.0 L 1.0 (about 17 fF), so RWL rises like a row's
+* wordline (a row carries 32 access gates and 17 fF of wire, RWL 12 gates and 7 fF); a faster
+* RWL started the replica ahead of the bitline where Vt is a large part of VDD (ss 0 C)
+XCRWL VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 .ends sram_rowdec
