@@ -103,9 +103,9 @@ def buffered(name, level, node, cell_name="sky130_fd_sc_hd__buf_4"):
 
 
 def ctrl(folder, header, netlist):
-    """sram_ctrl alone: CLK to WLEN on a read, TRIP to SAE when RBL falls."""
+    """sram_ctrl alone: CLK to WLEN and to RSEL_B on a read, TRIP to SAE when RBL falls."""
     t_read = 6e-9
-    lines = ["model: control timing, CLK to WLEN and TRIP to SAE (sram_ctrl; its next stages as loads)",
+    lines = ["model: control timing, CLK to WLEN and RSEL_B, TRIP to SAE (sram_ctrl; its next stages as loads)",
              f".include {header}", f".include {netlist}",
              "vdd vdd 0 {vdd}", "vbuf vddb 0 {vdd}",
              "* clock: rises at 2 ns (CAL_DONE not yet taken: no access), falls at 4 ns (taken), the read at 6 ns"]
@@ -115,32 +115,37 @@ def ctrl(folder, header, netlist):
     lines += ["* the replica bitline: precharged, then pulled down in 1 ns from 6.8 ns (a read's RBL",
               "* through the replica cells) through 1 kohm onto 15 fF",
               "vs_rbl s_rbl 0 pwl(0 {vdd} 6.8n {vdd} 7.8n 0)", "rrbl s_rbl rbl 1k", "crbl rbl 0 15f",
-              "xctrl clk rst_n ce we 0 0 0 0 " + " ".join(["0"] * N) + " 0 0 0 cal_done rbl wlen ud0 ud1 ud2 wen pre_b sae "
+              "xctrl clk rst_n ce we 0 0 0 0 " + " ".join(["0"] * N) + " 0 0 0 cal_done rbl wlen ud0 ud1 ud2 wen pre_b sae rsel_b "
               + " ".join(f"al{i}" for i in range(4)) + " " + " ".join(f"dl{i}" for i in range(N)) + " vdd 0 sram_ctrl",
-              "* WLEN: the decoder's 17 nand3_2 inputs (row 0 and RWL selected), each output on a driver's 11 fF",
+              "* WLEN: the decoder's 16 nand3_2 inputs (row 0 selected), each output on a driver's 11 fF;",
+              "* RSEL_B: the replica row driver's gates (11 fF)",
+              "crsb rsel_b 0 11f",
               ]
-    for i in range(17):
-        sel = "vdd" if i in (0, 16) else "0"
+    for i in range(16):
+        sel = "vdd" if i == 0 else "0"
         lines += [f"xlw{i} {sel} vdd wlen 0 0 vdd vdd sb{i} sky130_fd_sc_hd__nand3_2", f"csb{i} sb{i} 0 11f"]
     lines += ["* SAE: 16 sense amplifiers (bitlines 100 mV apart); PRE_B: 16 column slices",
               "vblb blbl 0 {vdd-0.1}"]
     for i in range(N):
         lines += [f"xsa{i} vdd blbl sae q{i} vdd 0 sram_sa", f"xco{i} vdd vdd pre_b wen dl{i} vdd 0 sram_colio"]
-    lines += [".save v(clk) v(wlen) v(xctrl.trip) v(sae) v(rbl) v(vddb)",
+    lines += [".save v(clk) v(wlen) v(rsel_b) v(xctrl.trip) v(sae) v(rbl) v(vddb)",
               ".control", "set num_threads=1", "option klu",
               "tran 5p 9n 0 50p",
               "meas tran vsup find v(vddb) at=1n",
               "let half = vsup / 2",
               f"meas tran tclk when v(clk)=$&half rise=1 td={t_read - 2e-9:.4g}",
               "meas tran twlen when v(wlen)=$&half rise=1 td=$&tclk",
+              "meas tran trsel when v(rsel_b)=$&half fall=1 td=$&tclk",
               "meas tran ttrip when v(xctrl.trip)=$&half rise=1 td=$&tclk",
               "meas tran tsae when v(sae)=$&half rise=1 td=$&tclk",
               "let t_clk_wlen_ns = 1e9 * (twlen - tclk)",
+              "let t_clk_rsel_ns = 1e9 * (trsel - tclk)",
               "let t_trip_sae_ns = 1e9 * (tsae - ttrip)",
               'echo "t_clk_wlen_ns = $&t_clk_wlen_ns"',
+              'echo "t_clk_rsel_ns = $&t_clk_rsel_ns"',
               'echo "t_trip_sae_ns = $&t_trip_sae_ns"',
               ".endc", ".end"]
-    return ngspice(folder, "ctrl.sp", "\n".join(lines) + "\n", ["t_clk_wlen_ns", "t_trip_sae_ns"])
+    return ngspice(folder, "ctrl.sp", "\n".join(lines) + "\n", ["t_clk_wlen_ns", "t_clk_rsel_ns", "t_trip_sae_ns"])
 
 
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
@@ -172,27 +177,32 @@ def array_caps(netlist_text):
 
 
 def row_deck(header, netlist, vdd, codes, caps, cbl=False, t_trip_sae=0.0):
-    """The read path from WLEN: the decoder's NAND3 and the row driver for row 0 and for RWL, as
-    sram_rowdec has them, with the array's loads on WL0, RWL, BL0/BLB0 and RBL in cells."""
-    lines = ["model: row path, WLEN to WL0 and RWL, RWL to TRIP (decoder gate, sram_wldrv, array loads)"
+    """The read path: WLEN through the decoder's NAND3 and row 0's driver, RSEL_B (the control's
+    nand3_2) through the replica row's driver, as sram_rowdec has them, with the array's loads on
+    WL0, RWL, BL0/BLB0 and RBL in cells."""
+    lines = ["model: row path, WLEN to WL0, RSEL_B to RWL, RWL to TRIP (decoder gate, sram_wldrv, array loads)"
              if not cbl else "model: a read bitline's capacitance (no wordline, 5 uA for 2 ns)",
              f".include {header}", f".include {netlist}",
              "vdd vdd 0 {vdd}", "vbuf vddb 0 {vdd}"]
     wlr = f"pwl(0 {{vdd}} {T_PRE:.4g} {{vdd}} {T_PRE + 0.2e-9:.4g} 0)" if not cbl else "{vdd}"
     lines += ["* WLEN from a kit nand2_4 as in sram_ctrl (its other input, the write term, high)"]
     lines += buffered("wlr", wlr, "wlr_b") + ["xwlen wlr_b vdd 0 0 vdd vdd wlen sky130_fd_sc_hd__nand2_4"]
+    lines += ["* RSEL_B from a kit nand3_2 as in sram_ctrl, here on WLEN (only its edge into the replica"]
+    lines += ["* driver counts: t_rsel_rwl runs from RSEL_B)"]
+    lines += ["xrws wlen vdd vdd 0 0 vdd vdd rsel_b sky130_fd_sc_hd__nand3_2"]
     lines += ["* PRE_B from a kit inv_8 as in sram_ctrl: precharge until T_PRE"]
     lines += buffered("pre", f"pwl(0 {{vdd}} {T_PRE:.4g} {{vdd}} {T_PRE + 0.2e-9:.4g} 0)", "pre_n")
     lines += ["xpri pre_n 0 0 vdd vdd pre_b sky130_fd_sc_hd__inv_8",
               "* UD0..2 from buffers sized as sram_ctrl's (buf_4, buf_8, buf_16); their inputs set the code"]
     for k in range(3):
         lines += buffered(f"u{k}", "0", f"ud{k}", K_SOURCES[k])
-    lines += ["* sram_rowdec's row select: nand3_2 of two predecoded lines and WLEN, 17 on WLEN; row 0",
-              "* and RWL selected (address 0), the other 15 with a predecoded line low",
-              "xs0 vdd vdd wlen 0 0 vdd vdd sb0 sky130_fd_sc_hd__nand3_2",
-              "xsr vdd vdd wlen 0 0 vdd vdd sbr sky130_fd_sc_hd__nand3_2"]
+    lines += ["* sram_rowdec's row select: nand3_2 of two predecoded lines and WLEN, 16 on WLEN; row 0",
+              "* selected (address 0), the other 15 with a predecoded line low",
+              "xs0 vdd vdd wlen 0 0 vdd vdd sb0 sky130_fd_sc_hd__nand3_2"]
     lines += [f"xs{i} 0 vdd wlen 0 0 vdd vdd sbx{i} sky130_fd_sc_hd__nand3_2" for i in range(1, 16)]
-    lines += ["xd0 sb0 ud0 ud1 ud2 wl0 vdd 0 sram_wldrv", "xdr sbr ud0 ud1 ud2 rwl vdd 0 sram_wldrv",
+    lines += ["xd0 sb0 ud0 ud1 ud2 wl0 vdd 0 sram_wldrv", "xdr rsel_b ud0 ud1 ud2 rwl vdd 0 sram_wldrv",
+              "* RWL's load in sram_rowdec (NMOS gate W 2.0 L 1.0)",
+              "xcrwl 0 rwl 0 0 sky130_fd_pr__nfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1",
               "* WL0's load: the 16 cells of row 0 (column 0 read, the others on precharged bitlines) and",
               "* the dummy column's cell; column 0's other 15 cells with their wordlines low"]
     cells = ["xc0 bl0 blb0 wl0 vdd 0 sram_cell6t"]
@@ -207,7 +217,8 @@ def row_deck(header, netlist, vdd, codes, caps, cbl=False, t_trip_sae=0.0):
     lines += ["* column 0's slice (write driver off) and sense amplifier (SAE low) as loads",
               "xcol0 bl0 blb0 pre_b 0 0 vdd 0 sram_colio", "xsa0 bl0 blb0 0 q0 vdd 0 sram_sa",
               "* the replica bitline's loads in sram_ctrl: its precharge PMOS (W 1.0 L 0.15), the trip",
-              "* inv_2, the inv_1 and the SAE nand3_4 behind it",
+              "* inv_2, the inv_1 and the SAE nand3_4 behind it, its load (NMOS gate W 0.42 L 1.0)",
+              "xcrbl 0 rbl 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1",
               "xprbl rbl pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1",
               "xtr1 rbl 0 0 vdd vdd trip sky130_fd_sc_hd__inv_2",
               "xtr2 trip 0 0 vdd vdd tripb sky130_fd_sc_hd__inv_1",
@@ -218,7 +229,7 @@ def row_deck(header, netlist, vdd, codes, caps, cbl=False, t_trip_sae=0.0):
     if cbl:
         lines += [f"icbl bl0 0 pwl(0 0 {T_CBL[0]:.4g} 0 {T_CBL[0] + 0.1e-9:.4g} {I_CBL:.4g} "
                   f"{T_CBL[1]:.4g} {I_CBL:.4g} {T_CBL[1] + 0.1e-9:.4g} 0)"]
-    lines += [".save v(wlen) v(wl0) v(rwl) v(trip) v(rbl) v(bl0) v(blb0) v(vddb)",
+    lines += [".save v(wlen) v(rsel_b) v(wl0) v(rwl) v(trip) v(rbl) v(bl0) v(blb0) v(vddb)",
               ".control", "set num_threads=1", "option klu"]
     if cbl:
         lines += [f"tran 10p {T_STOP:.4g} 0 50p",
@@ -233,6 +244,7 @@ def row_deck(header, netlist, vdd, codes, caps, cbl=False, t_trip_sae=0.0):
                   f"meas tran vbl0 find v(bl0) at={T_PRE:.4g}", f"meas tran vrbl0 find v(rbl) at={T_PRE:.4g}",
                   f"meas tran twlen when v(wlen)=$&half rise=1 {td}",
                   f"meas tran twl when v(wl0)=$&half rise=1 {td}",
+                  f"meas tran trsel when v(rsel_b)=$&half fall=1 {td}",
                   f"meas tran trwl when v(rwl)=$&half rise=1 {td}",
                   f"meas tran ttrip when v(trip)=$&half rise=1 {td}",
                   "meas tran vtrip find v(rbl) at=$&ttrip",
@@ -240,11 +252,11 @@ def row_deck(header, netlist, vdd, codes, caps, cbl=False, t_trip_sae=0.0):
                   "* the read column's split when SAE would rise (TRIP + the control's TRIP to SAE)",
                   f"let tsae = ttrip + {t_trip_sae * 1e-9:.5g}",
                   "meas tran vbl find v(bl0) at=$&tsae", "meas tran vblb find v(blb0) at=$&tsae",
-                  f"let a{c} = 1e9 * (twl - twlen)", f"let b{c} = 1e9 * (trwl - twlen)",
+                  f"let a{c} = 1e9 * (twl - twlen)", f"let b{c} = 1e9 * (trwl - trsel)",
                   f"let t{c} = 1e9 * (ttrip - trwl)", f"let v{c} = 1000 * vtrip",
                   f"let w{c} = 1000 * (vsup - wlmax)", f"let s{c} = 1000 * abs(vblb - vbl)",
                   f"let p{c} = 1000 * (vsup - min(vbl0, vrbl0))",
-                  f'echo "t_wlen_wl_c{c}_ns = $&a{c}"', f'echo "t_wlen_rwl_c{c}_ns = $&b{c}"',
+                  f'echo "t_wlen_wl_c{c}_ns = $&a{c}"', f'echo "t_rsel_rwl_c{c}_ns = $&b{c}"',
                   f'echo "t_rwl_trip_c{c}_ns = $&t{c}"', f'echo "v_trip_c{c}_mv = $&v{c}"',
                   f'echo "wl_under_c{c}_mv = $&w{c}"', f'echo "split_block_c{c}_mv = $&s{c}"',
                   f'echo "precharge_short_c{c}_mv = $&p{c}"']
@@ -256,7 +268,7 @@ def row(folder, header, netlist, vdd, t_trip_sae):
     array, caps = array_caps(Path(netlist).read_text())
     text = row_deck(header, netlist, vdd, range(8), caps, t_trip_sae=t_trip_sae)
     need = [f"{n}_c{c}_{u}" for c in range(8) for n, u in
-            (("t_wlen_wl", "ns"), ("t_wlen_rwl", "ns"), ("t_rwl_trip", "ns"), ("v_trip", "mv"),
+            (("t_wlen_wl", "ns"), ("t_rsel_rwl", "ns"), ("t_rwl_trip", "ns"), ("v_trip", "mv"),
              ("split_block", "mv"), ("precharge_short", "mv"))]
     figs = ngspice(folder, "row.sp", text, need)
     for c in range(8):
@@ -306,6 +318,7 @@ def write_params(path, p):
             f"// corner {p['corner']}, {p['vdd']} V, {p['temp']} C; array cell {p['array']}",
             f"localparam real P_VDD = {p['vdd']:.6g};",
             f"localparam real T_CLK_WLEN_NS = {p['t_clk_wlen']:.6g};",
+            f"localparam real T_CLK_RSEL_NS = {p['t_clk_rsel']:.6g};",
             f"localparam real T_TRIP_SAE_NS = {p['t_trip_sae']:.6g};",
             f"localparam real C_BL_FF = {p['c_bl']:.6g};",
             f"localparam real SA_LO_MV = {1000 * SPLITS[0]:.6g};",
@@ -314,7 +327,7 @@ def write_params(path, p):
             f"localparam real TAU_SA_NS = {p['tau_sa']:.6g};",
             f"localparam real DV_FLIP_MV = {p['dv_flip']:.6g};",
             table("dv_mv", "mV", p["dv"]), table("i_read_ua", "uA", p["i_read"]),
-            table("t_wlen_wl_ns", "ns", p["t_wlen_wl"]), table("t_wlen_rwl_ns", "ns", p["t_wlen_rwl"]),
+            table("t_wlen_wl_ns", "ns", p["t_wlen_wl"]), table("t_rsel_rwl_ns", "ns", p["t_rsel_rwl"]),
             table("t_rwl_trip_ns", "ns", p["t_rwl_trip"])]
     path.write_text("\n".join(text) + "\n")
 
@@ -392,12 +405,13 @@ def main():
     dv_flip, flips_full, flips_deep = monitor(folder, header, netlist, vdd)
 
     p = {"corner": os.environ.get("SIGNOFF_CORNER", "?"), "vdd": vdd, "temp": os.environ.get("SIGNOFF_TEMP", "?"),
-         "array": array, "t_clk_wlen": timing["t_clk_wlen_ns"], "t_trip_sae": timing["t_trip_sae_ns"],
+         "array": array, "t_clk_wlen": timing["t_clk_wlen_ns"],
+         "t_clk_rsel": timing["t_clk_rsel_ns"], "t_trip_sae": timing["t_trip_sae_ns"],
          "c_bl": c_bl, "t_sa_lo": t_sa_lo, "tau_sa": tau_sa, "dv_flip": dv_flip, "dv": dv, "i_read": i_read,
          "t_wlen_wl": [rowf[f"t_wlen_wl_c{c}_ns"] for c in range(8)],
-         "t_wlen_rwl": [rowf[f"t_wlen_rwl_c{c}_ns"] for c in range(8)],
+         "t_rsel_rwl": [rowf[f"t_rsel_rwl_c{c}_ns"] for c in range(8)],
          "t_rwl_trip": [rowf[f"t_rwl_trip_c{c}_ns"] for c in range(8)]}
-    for key in ("t_clk_wlen", "t_trip_sae", "c_bl", "t_sa_lo"):
+    for key in ("t_clk_wlen", "t_clk_rsel", "t_trip_sae", "c_bl", "t_sa_lo"):
         if not p[key] > 0:
             fail(f"parameter {key} = {p[key]} is not positive")
     write_params(folder / "tacryn_model_params.svh", p)
@@ -434,7 +448,8 @@ def main():
     print(f"split_mv = {m['model_split_mv']:.1f}")
     print(f"c_bl_ff = {c_bl:.2f}")
     print(f"t_clk_wlen_ns = {timing['t_clk_wlen_ns']:.4f}")
-    print(f"t_wlen_rwl_ns = {p['t_wlen_rwl'][code]:.4f}")
+    print(f"t_clk_rsel_ns = {timing['t_clk_rsel_ns']:.4f}")
+    print(f"t_rsel_rwl_ns = {p['t_rsel_rwl'][code]:.4f}")
     print(f"t_rwl_trip_ns = {p['t_rwl_trip'][code]:.4f}")
     print(f"v_trip_mv = {rowf[f'v_trip_c{code}_mv']:.1f}")
     print(f"t_trip_sae_ns = {timing['t_trip_sae_ns']:.4f}")

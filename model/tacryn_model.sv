@@ -64,8 +64,9 @@ module tacryn_model (
       end else begin
         wl_high_v = P_VDD - dv_mv(code) / 1000.0;      // WL high = VDD - dV(code)
         t_wl_ns   = T_CLK_WLEN_NS + t_wlen_wl_ns(code);  // t_WL = T_CLK_WLEN + t_wlen_wl(code)
-        // t_SAE = T_CLK_WLEN + t_wlen_rwl(code) + t_rwl_trip(code) + T_TRIP_SAE (replica timing)
-        t_sae_ns  = T_CLK_WLEN_NS + t_wlen_rwl_ns(code) + t_rwl_trip_ns(code) + T_TRIP_SAE_NS;
+        // t_SAE = T_CLK_RSEL + t_rsel_rwl(code) + t_rwl_trip(code) + T_TRIP_SAE (replica timing:
+        // the replica row starts one gate from CLK, ahead of the rows)
+        t_sae_ns  = T_CLK_RSEL_NS + t_rsel_rwl_ns(code) + t_rwl_trip_ns(code) + T_TRIP_SAE_NS;
         // split = I_read(code) (t_SAE - t_WL) / C_BL  (uA ns / fF = V), at most VDD
         split_mv  = 1000.0 * i_read_ua(code) * (t_sae_ns - t_wl_ns) / C_BL_FF;
         if (split_mv > 1000.0 * P_VDD) split_mv = 1000.0 * P_VDD;   // the bitline stops at VSS

@@ -22,10 +22,10 @@ DV = [0.0, 40.0, 76.0, 110.0, 142.0, 172.0, 201.0, 229.0]
 
 
 def params(dv_flip, i_read=60.0, t_rwl_trip=(0.2,) * 8):
-    p = {"corner": "tt", "vdd": 1.4, "temp": 27, "array": "sram_array", "t_clk_wlen": 0.4,
+    p = {"corner": "tt", "vdd": 1.4, "temp": 27, "array": "sram_array", "t_clk_wlen": 0.4, "t_clk_rsel": 0.15,
          "t_trip_sae": 0.3, "c_bl": 12.0, "t_sa_lo": 0.7, "tau_sa": 0.03, "dv_flip": dv_flip,
          "dv": DV, "i_read": [i_read - 2 * c for c in range(8)], "t_wlen_wl": [0.3] * 8,
-         "t_wlen_rwl": [0.25 + 0.01 * c for c in range(8)], "t_rwl_trip": list(t_rwl_trip)}
+         "t_rsel_rwl": [0.25 + 0.01 * c for c in range(8)], "t_rwl_trip": list(t_rwl_trip)}
     return p
 
 
@@ -38,7 +38,7 @@ def run_model(tmp_path, p):
 
 def expected_access(p, code):
     t_wl = p["t_clk_wlen"] + p["t_wlen_wl"][code]
-    t_sae = p["t_clk_wlen"] + p["t_wlen_rwl"][code] + p["t_rwl_trip"][code] + p["t_trip_sae"]
+    t_sae = p["t_clk_rsel"] + p["t_rsel_rwl"][code] + p["t_rwl_trip"][code] + p["t_trip_sae"]
     split = min(1000 * p["i_read"][code] * (t_sae - t_wl) / p["c_bl"], 1400.0)
     return t_sae + p["t_sa_lo"] - p["tau_sa"] * math.log(min(split, 1000.0) / 100.0), split
 

@@ -46,10 +46,9 @@ same array under the name of the cell whose Magic extraction the access bench si
   room for a cell at -4 sigma. A tt 1.4 V transient of the array alone (ideal 0.1 ns WL and RWL
   edges, WL high at VDD - dV; a design deck, not kept) gave a split of 222, 214, 210 and 206 mV
   at the RBL crossing for dV = 0, 0.2, 0.3 and 0.4 V (the replica slows as RBL falls: a ratio of
-  about 3.2), and a bitline of 14.6 fF near VDD. In the control the sense amplifier fires
-  later than the crossing, after the trip inverter and the SAE drivers: `wl_levels --corner tt
-  --at vdd=1.4` gives RBL to SAE 0.50 ns and a split of 1360 mV at SAE (`rbl_sae_ns`,
-  `bl_split_mv`).
+  about 3.2), and a bitline of 14.6 fF near VDD. The control starts the replica row
+  ahead of the rows by about the trip-to-SAE delay, so the split at SAE is 176-420 mV over the
+  corners, codes 0 and 7 and both supplies (Control, self-timing).
 - The dummy ring as `layout/array.py` draws it (LVS matches it; the extraction brings the wire
   capacitance): a dummy row on each side of the array's two halves (rows 0..7 and 8..15, with an
   n-tap strap row between them), `XD<d>_<column>`, wordline and bitlines on VSS (its bitline
@@ -135,12 +134,12 @@ self-contained: the row decoder, the control's dummy load and the monitor includ
 
 Two 2:4 predecoders (NOR2 of true and complement address bits) and one NAND3 a row of (A1A0
 line, A3A2 line, WLEN); its output is the row's SEL_B (low = selected), which the inverter in
-`sram_wldrv` turns into WL. RWL's SEL_B comes from the same NAND3 cell with two inputs at VDD,
-so RWL rises with a row's delay, and its driver has the same legs on the same UD nets: the
-replica column sees the read's underdriven wordline. The addresses come from the control's
-latches and settle before WLEN rises; WLEN falls before they change, so no other row glitches.
-The control drives WLEN straight into the 17 NAND3 inputs (about 45 fF), and each of UD0..UD2
-into the 17 drivers' leg-gate inverters.
+`sram_wldrv` turns into WL. RWL's SEL_B is the control's RSEL_B, one gate from CLK, so RWL leads
+the rows (Control, self-timing); its driver has the same legs on the same UD nets, so the replica
+column sees the read's underdriven wordline, and an NMOS gate (W 2.0 L 1.0) loads RWL like a row.
+The addresses come from the control's latches and settle before WLEN rises; WLEN falls before
+they change, so no other row glitches. The control drives WLEN straight into the 16 NAND3 inputs
+(about 42 fF), and each of UD0..UD2 into the 17 drivers' leg-gate inverters.
 
 `blk_rowdec --corner ss --at vdd=1.4`: WLEN to WL 0.45 ns (code 0) and 0.58 ns (code 7), to RWL
 0.44 and 0.57 ns; settled high 1179 mV at code 7; off 0.40 ns; the highest unselected
@@ -199,12 +198,14 @@ block is.
   the first access runs at the first rising edge after CAL_DONE, with CODE already steady (the
   search sets CODE one clock before CAL_DONE).
 - GO = CE_L & CAL_DONE_R & RST_N; RGO = GO & !WE_L (read); WGO = GO & WE_L (write).
-- Read (CLK rise, RGO): PRE_B rises (bitline and replica-bitline precharge off); WLEN rises; UD
-  is already CODE (it is CODE whenever no write is under way), so the row's legs are settled
-  before its WL rises. RWL rises with the row and the replica cells pull RBL; RBL below the trip
-  inverter's threshold gives TRIP: SAE rises and WLEN falls. RBL stays low until precharge, so
-  SAE and the WLEN stop hold through the high phase; CLK fall drops SAE (the sense amplifier's
-  output latch holds Q) and PRE_B (precharge returns).
+- Read (CLK rise, RGO): PRE_B rises (bitline and replica-bitline precharge off); RSEL_B falls
+  one gate after CLK, and the replica row's driver raises RWL; WLEN rises two gates after CLK,
+  and the row's NAND3 and driver raise its WL. UD is already CODE (it is CODE whenever no write is
+  under way), so both drivers' legs are settled before either wordline rises. The four replica
+  cells pull RBL; RBL below the trip inverter's threshold gives TRIP, which ends RWL and fires SAE;
+  SAE ends WLEN, so the row falls. RBL stays low until precharge, so SAE and both stops hold
+  through the high phase; CLK fall drops SAE (the sense amplifier's output latch holds Q) and
+  PRE_B (precharge returns). A write raises no RWL (RSEL_B needs RGO).
 - Write (CLK rise, WGO): WRITE rises; PRE_B and WEN rise (the column drivers pull one bitline
   low); UD0..2 and the dummy UD net UDD fall; WLEN waits for UDD low, so the row rises at the
   full wordline; a delay line ends the pulse (write done). CLK fall ends WRITE: WEN falls, UD
@@ -226,6 +227,58 @@ block is.
   lowest point over the flat top 99.97 % of VDD; the read's wordline 8.9 mV under its settled
   level (headroom 18.9 mV against DR-1's 10 mV); CLK to WL 0.86 ns, RBL to SAE 0.50 ns, SAE to
   Q 0.65 ns, CLK to Q 1.99 ns; no read error.
+
+### Self-timing: the replica technique
+
+The sense amplifier needs a split of a few times its offset (`blk_sa_offset`: mean 0.2 mV, sigma
+8.7-8.8 mV at ss and fs 0 C 1.4 V, 40 samples), while a 16-cell bitline falls at 1-5 V/ns across
+the corners, codes and supplies. So the time from the row's rise to SAE must follow the cell's
+current, not a gate delay. The replica column (K = 4 half-cells on RWL, 16 drains on RBL, the
+array's own devices and wire) gives that time: RBL falls about K times as fast as a read bitline,
+so when it has fallen to the trip inverter's threshold a bitline has split by about
+(VDD - Vtrip) / K, at every corner. The gates from RBL's crossing to SAE (trip inverter inv_2,
+nand3_4, inv_12 into 16 amplifiers, about 0.5 ns at tt 1.4 V and 0.69-0.74 ns at ss 0 C) would
+add their own delay times the bitline's slope; the previous cut, RWL with the rows, gave 1360 mV
+at tt 1.4 V (`wl_levels`, RBL to SAE 0.50 ns).
+
+As in Amrutur and Horowitz ("A replica technique for wordline and sense control in low-power
+SRAMs", IEEE JSSC 1998), the replica path starts earlier by about those gates' delay:
+
+- RSEL_B = !(CLK & RGO & !TRIP), one nand3_2 from CLK straight to the replica driver's SEL_B (a
+  port of the decoder), while a row waits for XWLR, XWLEN (nand2_4 into 16 NAND3 inputs) and its
+  NAND3: RWL leads the row by two NAND stages (before RWL had its load, below: 0.52-0.53 ns at
+  tt 1.4 V and 0.73-0.75 ns at ss 0 C 1.4 V, against 0.50 and 0.69-0.74 ns from RBL's crossing to
+  SAE, in `read_path` with RWL, RBL and TRIP measured). Lead and chain are both kit gates, so they
+  scale together with corner and supply, and what is left between the row and SAE is the
+  replica's discharge. The replica row keeps its `sram_wldrv` on the UD nets, so it sees
+  the read's code. TRIP ends RWL (RBL stays low until precharge): no leg crowbar in the replica row
+  after the trip, and none in writes.
+- The row stops on SAE (WLEN's read term CLK & RGO & !SAE, SAEB from an inv_1 on SAE), since
+  TRIP now comes before the row is up.
+- RWL's load: an NMOS gate W 2.0 L 1.0 (about 17 fF) in the decoder, so RWL rises like a row's
+  wordline (a row carries 32 access gates and 17 fF of wire, RWL 12 gates and 7 fF in the
+  extraction). Without it RWL rose faster than the row, and where Vt is a large part of VDD (ss
+  0 C 1.4 V) the replica started well ahead of the bitline: 52 mV at code 0 (`doc/failures.md`).
+- RBL's load: an NMOS gate W 0.42 L 1.0 (about 4 fF) in the control, a part of the load that a
+  bitline carries in its slice (the amplifier's input gate, the slice's drains) and RBL does not.
+
+The split at SAE, from the reduced read path (`read_path --corner C --at vdd=V`, every corner
+at its temperature, codes 0 and 7; `signoff sim signoff/tacryn.toml read_path --at
+vdd=1.4,1.95 -j 2`):
+
+| Corner | 1.4 V code 0 / code 7, mV | WL to SAE, ns | 1.95 V code 0 / code 7, mV | WL to SAE, ns |
+|---|---|---|---|---|
+| tt 27 C | 210.0 / 255.4 | 0.127 / 0.219 | 395.5 / 374.9 | 0.077 / 0.105 |
+| ss 0 C | **176.3** / 231.9 | 0.153 / 0.298 | 400.2 / 392.9 | 0.090 / 0.129 |
+| ff 85 C | 227.2 / 255.9 | 0.100 / 0.149 | 379.3 / 366.0 | 0.067 / 0.085 |
+| sf 85 C | 248.9 / 258.2 | 0.117 / 0.167 | **420.3** / 404.2 | 0.081 / 0.099 |
+| fs 0 C | 233.1 / 281.4 | 0.163 / 0.307 | 363.7 / 348.2 | 0.078 / 0.117 |
+
+Floor 176.3 mV (ss 0 C 1.4 V, code 0; the fast replica at code 0 makes code 0 the lower one at
+1.4 V), ceiling 420.3 mV (sf 85 C 1.95 V, code 0); 176.3 mV is 5.0 times the amplifier's |mean| +
+4 sigma at ss (35.0 mV) and 233.1 mV 6.6 times at fs (35.3 mV). The splits at 1.95 V are 1.6-2.2
+times those at 1.4 V: the replica's share grows with VDD - Vtrip, so the supply, not the corner,
+spends most of the 3:1 room between 150 and 450 mV.
 
 ## Monitor (`cells/sram_monitor.sp`)
 

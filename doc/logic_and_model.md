@@ -176,9 +176,9 @@ bench (`benches/model.py`) writes into `tacryn_model_params.svh`:
 | dv_mv(c) | wordline underdrive of code c (legs against the driver, blk_wldrv_levels) |
 | i_read_ua(c) | read current of one cell at the wordline VDD - dV(c), bitline at VDD |
 | t_wlen_wl_ns(c) | WLEN to the accessed wordline at 50 % (row decoder and driver, code c) |
-| t_wlen_rwl_ns(c) | WLEN to the replica wordline RWL at 50 % |
+| t_rsel_rwl_ns(c) | RSEL_B (the control's replica row select, falling) to the replica wordline RWL at 50 % |
 | t_rwl_trip_ns(c) | RWL at 50 % to the replica bitline's trip inverter output at 50 % (4 replica cells pull RBL; same legs, so it tracks the code) |
-| T_CLK_WLEN_NS, T_TRIP_SAE_NS | CLK to WLEN, TRIP to SAE (control) |
+| T_CLK_WLEN_NS, T_CLK_RSEL_NS, T_TRIP_SAE_NS | CLK to WLEN, CLK to RSEL_B, TRIP to SAE (control) |
 | C_BL_FF | a read bitline with its 16 cells, column slice and sense amplifier |
 | T_SA_LO_NS, TAU_SA_NS | sense amplifier SAE to Q at the split SA_LO_MV, and its time constant (the blk_sa deck at SA_LO_MV and SA_HI_MV) |
 | DV_FLIP_MV | the monitor's flip level: its replica flips for any underdrive below it |
@@ -187,7 +187,7 @@ Equations of a read (CLK rise, CE = 1, WE = 0, after CAL_DONE):
 
     WL high  = VDD - dV(code)
     t_WL     = T_CLK_WLEN + t_wlen_wl(code)
-    t_SAE    = T_CLK_WLEN + t_wlen_rwl(code) + t_rwl_trip(code) + T_TRIP_SAE
+    t_SAE    = T_CLK_RSEL + t_rsel_rwl(code) + t_rwl_trip(code) + T_TRIP_SAE
     split    = min(I_read(code) (t_SAE - t_WL) / C_BL, VDD)        (uA ns / fF = V)
     t_SA     = T_SA_LO - TAU_SA ln(min(split, SA_HI) / SA_LO)       (held beyond SA_HI)
     t_access = t_SAE + t_SA     (CLK edge to the last Q bit; every bit sees the same path)
