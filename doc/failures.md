@@ -421,3 +421,32 @@ Runs are `signoff sim signoff/tacryn.toml BENCH --corner C --at vdd=V [--at temp
   vdd=1.4`: write minimum 99.96 %), but the margin is not the one designed. Open, listed as
   `ud_dummy_load`.
 
+
+# Self-timing: the split at SAE (R-16, R-21)
+
+- **The replica waited for a full swing.** With RWL selected with the rows, `wl_levels --corner
+  tt --at vdd=1.4` gave a split of 1360 mV at SAE (BLB1 down to 0.116 V): RBL crossed VDD/2 67 ps
+  after the row, then 0.50 ns of gates (trip inverter, nand3_4, inv_12) let a 16-cell bitline fall
+  on. Cause: the replica's own time was small against the gates after it. Fix: the replica row is
+  selected one gate from CLK (RSEL_B, the control's nand3_2), two NAND stages ahead of the rows,
+  and the row stops on SAE (doc/design.md, control: self-timing).
+- **Attempt 1, the lead alone, undershot at ss 0 C.** `read_path --corner ss --at vdd=1.4`: 52 mV
+  at code 0 and 107 mV at code 7 (tt 78 / 139 mV, fs 0 C 112 / 191 mV, ff 1.95 V 214-239 mV).
+  Cause: RWL carries 12 access gates and 7 fF of wire against a row's 32 gates and 17 fF, so with
+  the same driver it rose faster than the row, and at ss 0 C, where Vt is a large part of VDD, the
+  replica started its discharge well before the bitline did. Fix: an NMOS gate W 2.0 L 1.0 on RWL
+  in the decoder (RWL rises like a row) and W 0.42 L 1.0 on RBL in the control: floor 176.3 mV
+  (ss 1.4 V code 0), ceiling 420.3 mV (sf 1.95 V code 0) over the ten points. A larger RWL load
+  (W 3.0) gave 235 mV at ss but 439 mV at ff 1.95 V; W 1.0 on RBL with W 2.0 on RWL 228 and 444 mV
+  (design runs of `read_path` with the widths as parameters, not kept).
+- **The reduced read path on the extracted array was not reduced.** `read_path` with the whole
+  `sram_array_pex` (its replica column) held 3.4 GB and ran over 3 minutes at tt 1.4 V (the kit's
+  models cost about 0.8 MB a device; the array is 2220 of them). Fix: of the array only row 5,
+  columns 1 and 2 and the replica column, schematic cells with the extraction's wire on each net
+  (summed from `sram_array_pex`'s capacitors), the other 14 columns as one lumped pair: 38-40 s a
+  point, and its access at ss 1.4 V code 7 (2.332 ns) within 0.1 % of the whole macro's on the
+  extracted array (2.330 ns, `access --corner ss --at vdd=1.4`).
+- **`wl_levels`' split is not the row's.** On the schematic array, which has no wire, the split is
+  383 mV at tt and 415 mV at sf 85 C (1.4 V, code 7), where `read_path`, with the extraction's wire
+  on the bitlines, RBL and RWL, gives 255 and 258 mV: the bitline without wire falls faster than the
+  replica tracks. The split rows run on `read_path`; `wl_levels` keeps its figure for DR-1's read.
