@@ -139,7 +139,7 @@ xref rsel ru0 ru1 ru2 wlref vdd 0 sram_wldrv
 .ic v(wl0)={vdd} v(wl1)={vdd} v(wl2)={vdd} v(wl3)={vdd} v(wl4)={vdd} v(wl5)={vdd} v(wl6)={vdd} v(wl7)={vdd} v(wl8)={vdd} v(wl9)={vdd} v(wl10)={vdd} v(wl11)={vdd} v(wl12)={vdd} v(wl13)={vdd} v(wl14)={vdd} v(wl15)={vdd}
 .ic v(bl0)=0 v(blb0)={vdd} v(bl1)=0 v(blb1)={vdd} v(bl2)=0 v(blb2)={vdd} v(bl3)=0 v(blb3)={vdd} v(bl4)=0 v(blb4)={vdd} v(bl5)=0 v(blb5)={vdd} v(bl6)=0 v(blb6)={vdd} v(bl7)=0 v(blb7)={vdd} v(bl8)=0 v(blb8)={vdd} v(bl9)=0 v(blb9)={vdd} v(bl10)=0 v(blb10)={vdd} v(bl11)=0 v(blb11)={vdd} v(bl12)=0 v(blb12)={vdd} v(bl13)=0 v(blb13)={vdd} v(bl14)=0 v(blb14)={vdd} v(bl15)=0 v(blb15)={vdd}
 .ic v(xsa0.qi)=0 v(xsa1.qi)=0 v(xsa2.qi)=0 v(xsa3.qi)=0 v(xsa4.qi)=0 v(xsa5.qi)=0 v(xsa6.qi)=0 v(xsa7.qi)=0 v(xsa8.qi)=0 v(xsa9.qi)=0 v(xsa10.qi)=0 v(xsa11.qi)=0 v(xsa12.qi)=0 v(xsa13.qi)=0 v(xsa14.qi)=0 v(xsa15.qi)=0
-.save v(rwl) v(xctrl.trip) v(xctrl.sae_b) v(vdd) v(clk) v(wl5) v(wl4) v(wlen) v(wlref) v(sae) v(rbl) v(bl1) v(blb1) v(ud2) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+.save v(vdd) v(clk) v(wl5) v(wl4) v(wlen) v(wlref) v(sae) v(rbl) v(bl1) v(blb1) v(ud2) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 .control
 set num_threads=1
 option klu
@@ -194,7 +194,9 @@ let d4 = (tq1 - tsae)*1e9
 echo "sae_q_ns = $&d4"
 let d5 = (tq1 - tclk)*1e9
 echo "clk_q_ns = $&d5"
-* bl_split_mv: BL1 - BLB1 at SAE
+* bl_split_mv: BL1 - BLB1 at SAE, on the schematic array, which has no wire, so the bitline falls
+* faster than the drawn one's (tt 1.4 V, code 7: 383 mV here, 255 mV in read_path); the split's
+* rows run on read_path, which carries the extraction's wire
 meas tran vbls find v(bl1) at=$&tsae
 meas tran vblbs find v(blb1) at=$&tsae
 let spl = 1000*(vbls - vblbs)

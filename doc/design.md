@@ -223,10 +223,12 @@ block is.
   top.
 - Write done: three dlygate4sd3_1 (about 1.3 ns at ss 0 C 1.4 V). The pulse must cover the
   cell's flip at fs 0 C (0.23 ns, `blk_colio --corner fs --at vdd=1.4`) and leave the flat top
-  that DR-1 measures. `wl_levels --corner tt --at vdd=1.4`: write wordline pulse 2.48 ns, its
-  lowest point over the flat top 99.97 % of VDD; the read's wordline 8.9 mV under its settled
-  level (headroom 18.9 mV against DR-1's 10 mV); CLK to WL 0.86 ns, RBL to SAE 0.50 ns, SAE to
-  Q 0.65 ns, CLK to Q 1.99 ns; no read error.
+  that DR-1 measures. `wl_levels --corner tt --at vdd=1.4`: write wordline pulse 2.46 ns, its
+  lowest point over the flat top 99.96 % of VDD; the read's wordline 1.3 mV under its settled
+  level (headroom 11.3 mV against DR-1's 10 mV; the row now stops on SAE, later than it stopped on
+  TRIP, so it comes closer to its settled level: 18.8 mV of headroom before); CLK to WL 0.85 ns,
+  WL to SAE 0.17 ns, SAE to Q 0.65 ns, CLK to Q 1.58 ns (1.99 ns before); no read error. At sf
+  85 C (`--corner sf`): headroom 13.4 mV (20.1 before), write minimum 99.96 %, CLK to Q 1.48 ns.
 
 ### Self-timing: the replica technique
 
