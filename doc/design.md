@@ -352,7 +352,21 @@ stand beside the sources and measures in the deck.
 - `blk_sa`: bitlines through 1 kohm into 20 fF, split 100 mV (the access budget's split at
   SAE); two decisions, and the split reversed while SAE is low.
 - `blk_sa_offset`: a 12-step bisection over the split (+-80 mV, 0.04 mV resolution), one
-  mismatch draw a run (it persists across `alterparam` and `reset`).
+  mismatch draw a run (it persists across `alterparam` and `reset`). Rows `sa_offset_ss_*` and
+  `sa_offset_fs_*`: mean and sigma of 40 draws at the split's floor corners, ss and fs 0 C 1.4 V
+  (`blk_sa_offset --corner ss,fs --at vdd=1.4 --samples 40`: mean 0.22 and 0.24 mV, sigma 8.69
+  and 8.77 mV), and goals that hold the floor at 3 (|mean| + 4 sigma) at each.
+- `read_path` (R-16, R-21): the reduced read path: the control and the decoder whole; of the array
+  row 5, columns 1 and 2 (the read columns, storing 1 and 0) and the replica column, as
+  `cells/gen_array.py` types them, each net with the wire that Magic's extraction of the drawn
+  array puts on it (a bitline 9.9 fF, a wordline 16.9 fF, RWL 6.9 fF, RBL 8.8 fF, summed from its
+  capacitors); the other 14 columns' row-5 cells, slices and amplifiers on one lumped pair, so
+  WL5, PRE_B and SAE carry their whole loads. CODE from a source; one read at code 0, then
+  (`reset`, a second transient) at code 7; trtol 1 as the macro's timing decks. 38-40 s a point on
+  one thread. At ss 1.4 V its code-7 access, 2.332 ns, is within 0.1 % of the whole macro's on the
+  extracted array (2.330 ns, `access --corner ss --at vdd=1.4`). Rows `bl_split_floor` (>= 150 mV)
+  and `bl_split_ceiling` (<= 450 mV) at every corner, 1.4 and 1.95 V; `bl_split_floor_ss` and
+  `_fs` at the floor's corners for the goals against the amplifier's offset; `read_path_errors`.
 - `blk_moncmp`: two monitors with EN high and the replica wordline off, one holding S0 = 0 and
   one S0 = VDD, each comparator's latch started the other way, so only a decision gives the
   right CMP; read at 40 ns, where the RTL takes it, at 0 and 85 C.
