@@ -141,9 +141,10 @@ The addresses come from the control's latches and settle before WLEN rises; WLEN
 they change, so no other row glitches. The control drives WLEN straight into the 16 NAND3 inputs
 (about 42 fF), and each of UD0..UD2 into the 17 drivers' leg-gate inverters.
 
-`blk_rowdec --corner ss --at vdd=1.4`: WLEN to WL 0.45 ns (code 0) and 0.58 ns (code 7), to RWL
-0.44 and 0.57 ns; settled high 1179 mV at code 7; off 0.40 ns; the highest unselected
-wordline 0.21 mV.
+`blk_rowdec --corner ss --at vdd=1.4`: WLEN to WL 0.46 ns (code 0) and 0.58 ns (code 7); to RWL
+0.37 and 0.50 ns, through a kit inv_4 on WLEN that stands in for the control's RSEL_B (in the
+macro RSEL_B comes one gate from CLK, ahead of WLEN); settled high 1179 mV at code 7; off
+0.41 ns; the highest unselected wordline 0.20 mV.
 
 ## Column I/O (`cells/sram_colio.sp`)
 
