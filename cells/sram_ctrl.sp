@@ -40,8 +40,9 @@ XGW CE_L CALD RST_N WE_L VSS VSS VDD VDD WGO sky130_fd_sc_hd__and4_1
 XGA RGO WGO VSS VSS VDD VDD GO sky130_fd_sc_hd__or2_1
 * ---- replica bitline: precharge PMOS (as a column's, W 1.0 L 0.15), trip inverters
 XPRBL RBL PRE_B VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-* trip: inv_2 on RBL (threshold near VDD/2; the replica cell count sets the bitline split
-* there; inv_2 so TRIP drives the SAE nand3_4 with a sharp edge), a second inv_1 for the WLEN stop
+* trip: inv_2 on RBL (threshold near VDD/2, so the replica's share of the split is about
+* VDD/2 over K; a PMOS-strong, high-threshold trip took ss 1.4 V to 34 mV: doc/failures.md;
+* inv_2 so TRIP drives the SAE nand3_4 with a sharp edge), an inv_1 for the replica row's stop
 XTR1 RBL VSS VSS VDD VDD TRIP sky130_fd_sc_hd__inv_2
 * replica bitline load: NMOS gate W 0.42 L 1.0 (about 4 fF), part of the load that a bitline
 * carries in its slice (amplifier input gate, slice drains) and RBL does not; with the RWL load

@@ -450,3 +450,9 @@ Runs are `signoff sim signoff/tacryn.toml BENCH --corner C --at vdd=V [--at temp
   383 mV at tt and 415 mV at sf 85 C (1.4 V, code 7), where `read_path`, with the extraction's wire
   on the bitlines, RBL and RWL, gives 255 and 258 mV: the bitline without wire falls faster than the
   replica tracks. The split rows run on `read_path`; `wl_levels` keeps its figure for DR-1's read.
+- **Attempt 2, a high-threshold trip inverter for the supply.** The splits at 1.95 V are 1.6-2.2
+  times those at 1.4 V (the replica's share follows VDD - Vtrip, Vtrip near VDD/2), so the
+  ceiling (420.3 mV, sf 85 C 1.95 V) has 30 mV of room. A PMOS-strong trip inverter (PMOS W 2.0
+  L 0.15, NMOS W 0.42 L 0.5; threshold about VDD - |Vtp|) took sf 1.95 V to 306-329 mV but ss 1.4 V
+  code 0 to 34 mV (`read_path --corner sf --at vdd=1.95`, `--corner ss --at vdd=1.4`, the widths as
+  parameters; not kept): at ss 0 C 1.4 V little is left of VDD - |Vtp|. The kit inv_2 stays.
