@@ -185,7 +185,7 @@ inverter.
 
 ## Control (`cells/sram_ctrl.sp`)
 
-Kit `sky130_fd_sc_hd` cells, one hand transistor (the replica bitline's precharge) and five
+Kit `sky130_fd_sc_hd` cells, two hand transistors (the replica bitline's precharge and its load) and five
 `sram_wldrv` copies (the dummy UD load), so `cells/sram_wldrv.sp` is included wherever this
 block is.
 
