@@ -10,7 +10,7 @@ import sys
 from pathlib import Path
 
 COLUMNS = ["model_access_ns", "read_code", "code", "cal_ok", "flip_t", "wl_high_mv", "dv_flip_mv", "i_read_ua",
-           "t_clk_wlen_ns", "t_wlen_rwl_ns", "t_rwl_trip_ns", "t_trip_sae_ns", "t_sae_ns", "split_mv"]
+           "t_clk_wlen_ns", "t_clk_rsel_ns", "t_rsel_rwl_ns", "t_rwl_trip_ns", "t_trip_sae_ns", "t_sae_ns", "split_mv"]
 
 
 def points(text):

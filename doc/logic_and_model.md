@@ -128,10 +128,12 @@ corner) and `$SIGNOFF_NETLIST` (the listed cells), runs them one after the other
 1. simulates the blocks of the read path:
    - legs: dV(code) for codes 0..7 (the deck of `benches/blk_wldrv_levels.sp`);
    - cell: one `sram_cell6t`'s read current at each code's wordline VDD - dV(code);
-   - ctrl: `sram_ctrl`: CLK to WLEN, and TRIP (replica bitline inverter) to SAE; WLEN loaded by
-     17 NAND3 inputs (the decoder's), SAE by 16 sense amplifiers, PRE_B by 16 column slices;
-   - row: the read path from WLEN at each code: WLEN (from a kit nand2_4, as in `sram_ctrl`)
-     through `sram_rowdec`'s row-select nand3_2 and `sram_wldrv` to WL0 and to RWL; RWL to TRIP,
+   - ctrl: `sram_ctrl`: CLK to WLEN, CLK to RSEL_B (the replica row's select), and TRIP (replica
+     bitline inverter) to SAE; WLEN loaded by 16 NAND3 inputs (the decoder's), RSEL_B by the
+     replica driver's gates, SAE by 16 sense amplifiers, PRE_B by 16 column slices;
+   - row: the read path at each code: WLEN (from a kit nand2_4, as in `sram_ctrl`) through
+     `sram_rowdec`'s row-select nand3_2 and `sram_wldrv` to WL0; RSEL_B (a kit nand3_2, as in
+     `sram_ctrl`) through the replica row's `sram_wldrv` and its load to RWL; RWL to TRIP,
      the 4 replica halves pulling RBL into the control's precharge device and trip inverters
      (copied as loads). The array's loads are its cells (row 0's 16 and its dummy, column 0's
      16, the replica column's 16 halves, RWL's 4 dummies), column 0's `sram_colio` and `sram_sa`,
