@@ -57,12 +57,12 @@ xb_d14 s_lo 0 0 vddb vddb d14 sky130_fd_sc_hd__buf_4
 xb_d15 s_hi 0 0 vddb vddb d15 sky130_fd_sc_hd__buf_4
 * ---- the blocks: control, decoder, array, 16 column slices, 16 sense amplifiers (SAE's load)
 xctrl clk rst_n ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 code0 code1 code2 cal_done rbl wlen ud0 ud1 ud2
-+ wen pre_b sae a_l0 a_l1 a_l2 a_l3
++ wen pre_b sae rsel_b a_l0 a_l1 a_l2 a_l3
 + d_l0 d_l1 d_l2 d_l3 d_l4 d_l5 d_l6 d_l7 d_l8 d_l9 d_l10 d_l11 d_l12 d_l13 d_l14 d_l15 rst_s vdd 0 sram_ctrl
 * the control's reset synchronizer starts released (RST_S = 1: master latch node of each kit
 * dfrtn_1 at 0) and its CAL_DONE register at 0 (master at VDD), which takes CAL_DONE at 30 ns
 .ic v(xctrl.xrs1.a_543_47#)=0 v(xctrl.xrs2.a_543_47#)=0 v(xctrl.xrcd.a_543_47#)={vdd}
-xdec a_l0 a_l1 a_l2 a_l3 wlen ud0 ud1 ud2 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vdd 0 sram_rowdec
+xdec a_l0 a_l1 a_l2 a_l3 wlen rsel_b ud0 ud1 ud2 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vdd 0 sram_rowdec
 xarr bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl rbl vdd 0 sram_array
@@ -197,7 +197,9 @@ let d4 = (tq1 - tsae)*1e9
 echo "sae_q_ns = $&d4"
 let d5 = (tq1 - tclk)*1e9
 echo "clk_q_ns = $&d5"
-* bl_split_mv: BL1 - BLB1 at SAE
+* bl_split_mv: BL1 - BLB1 at SAE, on the schematic array, which has no wire, so the bitline falls
+* faster than the drawn one's (tt 1.4 V, code 7: 383 mV here, 255 mV in read_path); the split's
+* rows run on read_path, which carries the extraction's wire
 meas tran vbls find v(bl1) at=$&tsae
 meas tran vblbs find v(blb1) at=$&tsae
 let spl = 1000*(vbls - vblbs)

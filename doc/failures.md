@@ -422,6 +422,8 @@ Runs are `signoff sim signoff/tacryn.toml BENCH --corner C --at vdd=V [--at temp
   `ud_dummy_load`.
 
 
+# Fifth cut: the read path mended on the schematic
+
 ## reset and re-calibration (R-22)
 
 - **A reset cut the access under way.** RST_N fed the control's go terms and the CAL_DONE
@@ -440,3 +442,38 @@ Runs are `signoff sim signoff/tacryn.toml BENCH --corner C --at vdd=V [--at temp
   that fall would have raced it. The fixture now raises RST_N a quarter period into a high phase,
   after two falling edges low (the power-up rule), and the start state holds the synchronizer's
   flip-flops in reset.
+
+## self-timing: the split at SAE (R-16, R-21)
+
+- **The replica waited for a full swing.** With RWL selected with the rows, `wl_levels --corner
+  tt --at vdd=1.4` gave a split of 1360 mV at SAE (BLB1 down to 0.116 V): RBL crossed VDD/2 67 ps
+  after the row, then 0.50 ns of gates (trip inverter, nand3_4, inv_12) let a 16-cell bitline fall
+  on. Cause: the replica's own time was small against the gates after it. Fix: the replica row is
+  selected one gate from CLK (RSEL_B, the control's nand3_2), two NAND stages ahead of the rows,
+  and the row stops on SAE (doc/design.md, control: self-timing).
+- **Attempt 1, the lead alone, undershot at ss 0 C.** `read_path --corner ss --at vdd=1.4`: 52 mV
+  at code 0 and 107 mV at code 7 (tt 78 / 139 mV, fs 0 C 112 / 191 mV, ff 1.95 V 214-239 mV).
+  Cause: RWL carries 12 access gates and 7 fF of wire against a row's 32 gates and 17 fF, so with
+  the same driver it rose faster than the row, and at ss 0 C, where Vt is a large part of VDD, the
+  replica started its discharge well before the bitline did. Fix: an NMOS gate W 2.0 L 1.0 on RWL
+  in the decoder (RWL rises like a row) and W 0.42 L 1.0 on RBL in the control: floor 176.3 mV
+  (ss 1.4 V code 0), ceiling 420.3 mV (sf 1.95 V code 0) over the ten points. A larger RWL load
+  (W 3.0) gave 235 mV at ss but 439 mV at ff 1.95 V; W 1.0 on RBL with W 2.0 on RWL 228 and 444 mV
+  (design runs of `read_path` with the widths as parameters, not kept).
+- **The reduced read path on the extracted array was not reduced.** `read_path` with the whole
+  `sram_array_pex` (its replica column) held 3.4 GB and ran over 3 minutes at tt 1.4 V (the kit's
+  models cost about 0.8 MB a device; the array is 2220 of them). Fix: of the array only row 5,
+  columns 1 and 2 and the replica column, schematic cells with the extraction's wire on each net
+  (summed from `sram_array_pex`'s capacitors), the other 14 columns as one lumped pair: 38-40 s a
+  point, and its access at ss 1.4 V code 7 (2.332 ns) within 0.1 % of the whole macro's on the
+  extracted array (2.330 ns, `access --corner ss --at vdd=1.4`).
+- **`wl_levels`' split is not the row's.** On the schematic array, which has no wire, the split is
+  383 mV at tt and 415 mV at sf 85 C (1.4 V, code 7), where `read_path`, with the extraction's wire
+  on the bitlines, RBL and RWL, gives 255 and 258 mV: the bitline without wire falls faster than the
+  replica tracks. The split rows run on `read_path`; `wl_levels` keeps its figure for DR-1's read.
+- **Attempt 2, a high-threshold trip inverter for the supply.** The splits at 1.95 V are 1.6-2.2
+  times those at 1.4 V (the replica's share follows VDD - Vtrip, Vtrip near VDD/2), so the
+  ceiling (420.3 mV, sf 85 C 1.95 V) has 30 mV of room. A PMOS-strong trip inverter (PMOS W 2.0
+  L 0.15, NMOS W 0.42 L 0.5; threshold about VDD - |Vtp|) took sf 1.95 V to 306-329 mV but ss 1.4 V
+  code 0 to 34 mV (`read_path --corner sf --at vdd=1.95`, `--corner ss --at vdd=1.4`, the widths as
+  parameters; not kept): at ss 0 C 1.4 V little is left of VDD - |Vtp|. The kit inv_2 stays.
