@@ -132,6 +132,16 @@ monitor_mc: rtl layout
 	    -j 3 --out build/monitor_mc/$${c}_$${t} > build/monitor_mc_$${c}_$${t}.log 2>&1 || exit 1; done
 	$(PYTHON) benches/monitor_mc.py $(foreach p,$(MC_POINTS),build/monitor_mc/$(subst :,_,$(p)))
 
+# R-18: the monitor's cold code at sf 0 C 1.4 V over 200 dies (snm_cal, two runs at a time, about
+# 6 minutes): its mean + 4 sigma must stay at or under 7, so that CAL_OK = 0 remains a defect flag.
+# The summary is build/monitor-mc.txt; the target fails when the point misses.
+.PHONY: monitor-mc
+monitor-mc: rtl
+	rm -rf build/monitor-mc
+	$(SIGNOFF) sim $(CONFIG) snm_cal --corner sf --at vdd=1.4 --at temp=0 --samples 200 -j 2 \
+	  --out build/monitor-mc > build/monitor-mc.log 2>&1 || { tail -5 build/monitor-mc.log; exit 1; }
+	set -o pipefail; $(PYTHON) benches/monitor_mc.py --cold-limit 7 build/monitor-mc | tee build/monitor-mc.txt
+
 # DR-3: the replica's deciding wordline level against the array cell's target level, no
 # mismatch, ten points (5 corners x 0 and 85 C, 1.4 V); prints one line a point.
 TRACK_POINTS ?= tt:0 tt:85 ss:0 ss:85 ff:0 ff:85 sf:0 sf:85 fs:0 fs:85

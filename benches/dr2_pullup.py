@@ -14,12 +14,19 @@ DECK = ROOT / "benches/snm_cal.sp"
 
 
 def shifted(netlist, dvt):
-    """The netlist with a gate-series source on sram_half6t's pull-up (dvt > 0: weaker PMOS)."""
+    """The netlist with a gate-series source on every replica and cell pull-up (dvt > 0: weaker PMOS)."""
     text = Path(netlist).read_text()
     new, n = re.subn(r"^(XPU\s+Q\s+)GP(\s+VDD\s+VDD\s+sky130_fd_pr__pfet_01v8.*)$",
                      rf"VDVT GPS GP {dvt}\n\1GPS\2", text, flags=re.M | re.I)
     if n < 1:
         sys.exit("dr2_pullup: no sram_half6t pull-up in the netlist")
+    # the monitor's stored-0 halves are device copies (their pull-downs' sources on PS): the same
+    # shift on their pull-ups, one source on the shared gate net S1
+    new, m = re.subn(r"^(XR0[A-D]PU\s+S0\s+)S1(\s+VDD\s+VDD\s+sky130_fd_pr__pfet_01v8.*)$",
+                     r"\1S1PU\2", new, flags=re.M | re.I)
+    if m != 4:
+        sys.exit(f"dr2_pullup: {m} of the monitor's four stored-0 pull-ups found")
+    new = re.sub(r"^(XR0APU\s)", rf"VDVTM S1PU S1 {dvt}\n\1", new, count=1, flags=re.M | re.I)
     return new
 
 

@@ -1,11 +1,12 @@
 """monitor_mc: the monitor's Monte Carlo record (DR-4, R-10, R-11), from snm_cal runs.
 
-Usage: python3 benches/monitor_mc.py DIR [DIR ...]
+Usage: python3 benches/monitor_mc.py [--cold-limit N] DIR [DIR ...]
 DIR: a `signoff sim ... snm_cal ... --out DIR` folder (`make monitor_mc`), or DIR@POINT, one
 point of a whole `signoff run`'s folder (build/signoff/tacryn@sf_temp_85.0_vdd_1.4). Prints the
 code histograms, the share at code 7 and at CAL_OK = 0, the SNM statistics at the code read and
 at code 0, the monitor's share of the SNM sigma and its area (doc/benches_sampled.md). A missing,
-empty or unreadable run exits non-zero.
+empty or unreadable run exits non-zero; so does, with --cold-limit N (R-18: 7), a cold code whose
+mean + 4 sigma exceeds N.
 """
 import re
 import statistics
@@ -49,6 +50,9 @@ def report(folder):
         hist = [sum(1 for x in d if int(x[key]) == c) for c in range(8)]
         print(f"{key} histogram 0..7: {' '.join(map(str, hist))}  (mean {statistics.mean(x[key] for x in d):.2f},"
               f" sigma {statistics.stdev(x[key] for x in d):.2f} step)")
+    cold = [x["code_cold"] for x in d]
+    cold_m4 = statistics.mean(cold) + 4 * statistics.stdev(cold)
+    print(f"code_cold mean + 4 sigma: {cold_m4:.2f}")
     at7 = sum(1 for x in d if x["code_cold"] == 7 or x["code_hot"] == 7)
     nok = sum(1 for x in d if x["ok_cold"] < 1 or x["ok_hot"] < 1)
     print(f"dies with a search at code 7: {at7} of {n} ({100 * at7 / n:.1f} %)")
@@ -60,6 +64,7 @@ def report(folder):
     excess = (s * s - sr * sr) ** 0.5 if s > sr else 0.0
     print(f"monitor's share of the SNM sigma: sigma ratio {s / sr:.3f} ({100 * (s / sr - 1):+.1f} %),"
           f" excess in quadrature {excess:.2f} mV")
+    return cold_m4
 
 
 def mos_area(text):
@@ -99,11 +104,18 @@ def area():
 
 
 def main(argv):
+    limit = None
+    if argv[:1] == ["--cold-limit"]:
+        limit, argv = float(argv[1]), argv[2:]
     if not argv:
-        sys.exit("usage: python3 benches/monitor_mc.py DIR [DIR ...]")
-    for folder in argv:
-        report(folder)
+        sys.exit("usage: python3 benches/monitor_mc.py [--cold-limit N] DIR [DIR ...]")
+    worst = max(report(folder) for folder in argv)
     area()
+    if limit is not None:
+        verdict = "met" if worst <= limit else "MISSED"
+        print(f"R-18: cold code mean + 4 sigma {worst:.2f} against {limit:g}: {verdict}")
+        if worst > limit:
+            sys.exit(1)
 
 
 if __name__ == "__main__":

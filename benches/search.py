@@ -68,7 +68,7 @@ def search_deck(header, netlist, folder):
               "xl3 cal_done vss vss vdd vdd ncd sky130_fd_sc_hd__inv_1",
               "xl4 cal_ok vss vss vdd vdd nco sky130_fd_sc_hd__inv_1",
               IC,
-              ".save v(cal_done) v(cal_ok) v(code0) v(code1) v(code2) v(en) i(vmon)",
+              ".save v(cal_done) v(cal_ok) v(code0) v(code1) v(code2) v(en) i(vmon) v(strobe) v(xm.s0)",
               ".control", "set num_threads=1",
               "let half = vddc / 2",
               "let t_end = 0",
@@ -98,65 +98,81 @@ def search_deck(header, netlist, folder):
               'echo "rtl_clocks = $&clocks"',
               'echo "rtl_i_peak_ua = $&i_srch_ua"',
               'echo "rtl_i_avg_ua = $&i_avg_ua"',
+              "* S0 at each strobe of the search (R-18), read by search.py",
+              "wrdata rtl_s0.txt v(strobe) v(xm.s0)",
               ".endc", ".end"]
     path = folder / "search.sp"
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
-def sweep_deck(header, netlist, folder):
+def sweep_deck(header, netlist, folder, temps):
+    """Codes 0..7 through cal_trial.inc at each temperature of temps (the row's first): the code
+    that holds, and S0 at each strobe (R-18)."""
     lines = ["search: codes 0..7 through the trial of benches/cal_trial.inc on the same monitor",
              COMMON.format(header=header, netlist=netlist),
              f".include {TRIAL_INC.resolve()}",
-             ".save i(vmon) v(xm.vref)",
+             ".save i(vmon) v(xm.vref) v(xm.s0)",
              ".control", "set num_threads=1",
              "let code_sweep = -1", "let held = 0", "let nonmono = 0", "let ipk = 0", "let kick = 0",
-             "let cc = 0", "let b0 = 0", "let b1 = 0", "let b2 = 0",
-             "while cc < 8",
-             "  * the sources are the complements of the code's bits (inverter drivers)",
-             "  let b0 = (1 - cc % 2) * vddc", "  let b1 = (1 - floor(cc / 2) % 2) * vddc",
-             "  let b2 = (1 - floor(cc / 4)) * vddc",
-             "  alter vc0 = $&b0", "  alter vc1 = $&b1", "  alter vc2 = $&b2",
-             "  tran 0.2n $trial_stop 0 $trial_max",
-             "  meas tran v_cmp find v(cmp) at=$trial_take",
-             "  meas tran i_min min i(vmon) from=0 to=$trial_take",
-             f"  meas tran vref0 find v(xm.vref) at={T_STROBE - 1e-9:.4g}",
-             f"  meas tran vref_hi max v(xm.vref) from={T_STROBE:.4g} to=$trial_take",
-             f"  meas tran vref_lo min v(xm.vref) from={T_STROBE:.4g} to=$trial_take",
-             "  if vref_hi - vref0 gt kick",
-             "    let kick = vref_hi - vref0",
-             "  end",
-             "  if vref0 - vref_lo gt kick",
-             "    let kick = vref0 - vref_lo",
-             "  end",
-             "  let flip = 0",
-             "  if v_cmp gt vddc / 2",
-             "    let flip = 1",
-             "  end",
-             "  if abs(i_min) gt ipk",
-             "    let ipk = abs(i_min)",
-             "  end",
-             "  if flip eq 0",
-             "    if code_sweep lt 0",
-             "      let code_sweep = cc",
+             "let cc = 0", "let b0 = 0", "let b1 = 0", "let b2 = 0", "let kt = 0", "let s0m = vddc",
+             "let s0d = 0",
+             f"foreach tc {' '.join(str(t) for t in temps)}",
+             "  let cc = 0", "  let code_sweep = -1", "  let held = 0", "  let nonmono = 0",
+             "  while cc < 8",
+             "    * the sources are the complements of the code's bits (inverter drivers)",
+             "    let b0 = (1 - cc % 2) * vddc", "    let b1 = (1 - floor(cc / 2) % 2) * vddc",
+             "    let b2 = (1 - floor(cc / 4)) * vddc",
+             "    alter vc0 = $&b0", "    alter vc1 = $&b1", "    alter vc2 = $&b2",
+             "    option temp = $tc",
+             "    tran 0.2n $trial_stop 0 $trial_max",
+             "    meas tran v_cmp find v(cmp) at=$trial_take",
+             f"    meas tran s0_st find v(xm.s0) at={T_STROBE:.4g}",
+             "    meas tran i_min min i(vmon) from=0 to=$trial_take",
+             f"    meas tran vref0 find v(xm.vref) at={T_STROBE - 1e-9:.4g}",
+             f"    meas tran vref_hi max v(xm.vref) from={T_STROBE:.4g} to=$trial_take",
+             f"    meas tran vref_lo min v(xm.vref) from={T_STROBE:.4g} to=$trial_take",
+             "    if vref_hi - vref0 gt kick",
+             "      let kick = vref_hi - vref0",
              "    end",
-             "    let held = 1",
-             "  else",
-             "    if held eq 1",
-             "      let nonmono = nonmono + 1",
+             "    if vref0 - vref_lo gt kick",
+             "      let kick = vref0 - vref_lo",
              "    end",
+             "    let s0d = abs(s0_st - vddc / 2)",
+             "    if s0d lt s0m",
+             "      let s0m = s0d",
+             "    end",
+             "    let flip = 0",
+             "    if v_cmp gt vddc / 2",
+             "      let flip = 1",
+             "    end",
+             "    if abs(i_min) gt ipk",
+             "      let ipk = abs(i_min)",
+             "    end",
+             "    if flip eq 0",
+             "      if code_sweep lt 0",
+             "        let code_sweep = cc",
+             "      end",
+             "      let held = 1",
+             "    else",
+             "      if held eq 1",
+             "        let nonmono = nonmono + 1",
+             "      end",
+             "    end",
+             '    echo "sweep temp $tc code $&cc flip $&flip s0_strobe $&s0_st"',
+             "    let cc = cc + 1",
              "  end",
-             '  echo "sweep code $&cc flip $&flip"',
-             "  let cc = cc + 1",
-             "end",
-             "if code_sweep lt 0",
-             "  let code_sweep = 7",
+             "  if code_sweep lt 0",
+             "    let code_sweep = 7",
+             "  end",
+             '  echo "sweep_result $tc $&code_sweep $&nonmono"',
+             "  let kt = kt + 1",
              "end",
              "let i_peak_ua = 1e6 * ipk",
              "let kick_mv = 1000 * kick",
+             "let s0m_v = s0m",
              'echo "sweep_kick_mv = $&kick_mv"',
-             'echo "sweep_code = $&code_sweep"',
-             'echo "sweep_nonmonotone = $&nonmono"',
+             'echo "sweep_s0_margin_v = $&s0m_v"',
              'echo "sweep_i_peak_ua = $&i_peak_ua"',
              ".endc", ".end"]
     path = folder / "sweep.sp"
@@ -197,8 +213,19 @@ def sequence_deck(header, netlist, folder, temp):
     return path
 
 
-def run(deck, folder):
-    """Run one deck; its figures as a dict. Any ngspice error ends the bench."""
+def s0_at_strobes(path, vdd):
+    """S0 at each rising edge of STROBE (VDD/2) in the RTL deck's wrdata (time, strobe, time, s0)."""
+    rows = [[float(x) for x in line.split()] for line in path.read_text().splitlines() if line.strip()]
+    out = []
+    for a, b in zip(rows, rows[1:]):
+        if a[1] < vdd / 2 <= b[1]:
+            f = (vdd / 2 - a[1]) / (b[1] - a[1])
+            out.append(a[3] + f * (b[3] - a[3]))
+    return out
+
+
+def run(deck, folder, raw=False):
+    """Run one deck; its figures as a dict (its output with raw). Any ngspice error ends the bench."""
     log = deck.with_suffix(".log")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=1800)
     log.write_text(done.stdout + done.stderr)
@@ -206,6 +233,8 @@ def run(deck, folder):
               if re.match(r"\s*(Error|.*\berror\b)", line, re.I) or "failed" in line.lower() and "meas" in line.lower()]
     if done.returncode or errors:
         sys.exit(f"search: {deck.name} failed: {errors[:3] or done.returncode}; see {log}")
+    if raw:
+        return done.stdout
     return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M)}
 
 
@@ -218,15 +247,25 @@ def main():
     link.unlink(missing_ok=True)
     link.symlink_to(RTL.resolve())
     rtl = run(search_deck(header, netlist, folder), folder)
-    sweep = run(sweep_deck(header, netlist, folder), folder)
+    row_temp = float(os.environ["SIGNOFF_TEMP"])
+    temps = [row_temp] + [t for t in (0.0, 85.0) if t != row_temp]
+    sweep_log = run(sweep_deck(header, netlist, folder, [f"{t:g}" for t in temps]), folder, raw=True)
+    sweep = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", sweep_log, re.M)}
+    results = {float(t): (int(float(c)), int(float(n)))
+               for t, c, n in re.findall(r"^sweep_result (\S+) (\S+) (\S+)$", sweep_log, re.M)}
     sequence = run(sequence_deck(header, netlist, folder, os.environ["SIGNOFF_TEMP"]), folder)
     need = ({"rtl_v_code0", "rtl_v_code1", "rtl_v_code2", "rtl_v_ok", "rtl_vdd", "rtl_clocks", "rtl_i_peak_ua", "rtl_i_avg_ua"} - rtl.keys()
-            | {"sweep_code", "sweep_nonmonotone", "sweep_i_peak_ua", "sweep_kick_mv"} - sweep.keys()
+            | {"sweep_i_peak_ua", "sweep_kick_mv", "sweep_s0_margin_v"} - sweep.keys()
+            | {f"sweep_result at {t:g} C" for t in temps if t not in results}
             | {"seq_code", "seq_ok", "seq_i_off_ua"} - sequence.keys())
     if need:
         sys.exit(f"search: no figure {sorted(need)}")
-    high = {name: rtl[f"rtl_v_{name}"] > rtl["rtl_vdd"] / 2 for name in ("code0", "code1", "code2", "ok")}
-    code, code_sweep = high["code0"] + 2 * high["code1"] + 4 * high["code2"], int(sweep["sweep_code"])
+    vdd = rtl["rtl_vdd"]
+    strobes = s0_at_strobes(folder / "rtl_s0.txt", vdd)
+    if len(strobes) < 3:
+        sys.exit(f"search: {len(strobes)} strobes in the RTL's search (at least 3)")
+    high = {name: rtl[f"rtl_v_{name}"] > vdd / 2 for name in ("code0", "code1", "code2", "ok")}
+    code, (code_sweep, nonmono) = high["code0"] + 2 * high["code1"] + 4 * high["code2"], results[row_temp]
     print(f"code = {code}")
     print(f"code_sweep = {code_sweep}")
     code_sequence = int(sequence["seq_code"])
@@ -235,7 +274,16 @@ def main():
     print(f"sequence_error_steps = {code - code_sequence}")
     print(f"search_clocks = {int(rtl['rtl_clocks'])}")
     print(f"cal_ok = {int(high['ok'])}")
-    print(f"sweep_nonmonotone = {int(sweep['sweep_nonmonotone'])}")
+    print(f"sweep_nonmonotone = {nonmono}")
+    # R-18: the mismatch-free monitor's code at both temperature ends, and how clearly the
+    # replica rests flipped or held at the strobe: |S0 - VDD/2| over every sweep trial (eight
+    # codes at each temperature) and every trial of the RTL's own search, in % of VDD
+    print(f"code_cold = {results[0.0][0]}")
+    print(f"code_hot = {results[85.0][0]}")
+    print(f"code_cold_minus_hot = {results[0.0][0] - results[85.0][0]}")
+    rtl_margin = min(abs(v - vdd / 2) for v in strobes)
+    print(f"s0_strobe_rtl_pct = {100 * rtl_margin / vdd:.2f}")
+    print(f"s0_strobe_margin_pct = {100 * min(rtl_margin, sweep['sweep_s0_margin_v']) / vdd:.2f}")
     print(f"i_off_ua = {sequence['seq_i_off_ua']:.4g}")
     print(f"i_peak_ua = {max(sweep['sweep_i_peak_ua'], rtl['rtl_i_peak_ua']):.4g}")
     print(f"i_avg_ua = {rtl['rtl_i_avg_ua']:.4g}")

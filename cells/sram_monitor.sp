@@ -6,8 +6,6 @@
 * ---- control decode (kit cells) -----------------------------------------------------------
 * SELB low = replica row selected: EN & (WR0 | TRIAL)
 XSEL WR0 TRIAL EN VSS VSS VDD VDD SELB sky130_fd_sc_hd__o21ai_1
-* SEL: high while the replica row is selected, at full VDD (the clamps' gate)
-XSELI SELB VSS VSS VDD VDD SEL sky130_fd_sc_hd__inv_1
 * legs: UDi = CODEi & EN & !WR0 (full wordline for the write, code otherwise)
 XUD0 WR0 CODE0 EN VSS VSS VDD VDD UD0 sky130_fd_sc_hd__and3b_1
 XUD1 WR0 CODE1 EN VSS VSS VDD VDD UD1 sky130_fd_sc_hd__and3b_1
@@ -38,11 +36,20 @@ XBLN RBL0 BNG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 
 * RBL1 (stored-1 side) is VDD itself: it holds S1 high in the write and is at VDD in the trial.
 
 * ---- replica cell ---------------------------------------------------------------------------
-* stored-0 side: four full halves (gates on S1)
-XR0A RBL0 RWL S0 S1 S1 VDD VSS sram_half6t
-XR0B RBL0 RWL S0 S1 S1 VDD VSS sram_half6t
-XR0C RBL0 RWL S0 S1 S1 VDD VSS sram_half6t
-XR0D RBL0 RWL S0 S1 S1 VDD VSS sram_half6t
+* stored-0 side: four halves drawn as device copies of sram_half6t (access, pull-down, pull-up,
+* the same W, L and junctions), so that their pull-downs' sources can sit on PS, not VSS
+XR0AAX RBL0 RWL S0 VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68 nf=1
+XR0APD S0 S1 PS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68 nf=1
+XR0APU S0 S1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+XR0BAX RBL0 RWL S0 VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68 nf=1
+XR0BPD S0 S1 PS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68 nf=1
+XR0BPU S0 S1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+XR0CAX RBL0 RWL S0 VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68 nf=1
+XR0CPD S0 S1 PS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68 nf=1
+XR0CPU S0 S1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+XR0DAX RBL0 RWL S0 VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68 nf=1
+XR0DPD S0 S1 PS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68 nf=1
+XR0DPU S0 S1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
 * stored-0 side: two access-only halves (pull-up gate VDD, pull-down gate VSS: both off)
 XR0E RBL0 RWL S0 VDD VSS VDD VSS sram_half6t
 XR0F RBL0 RWL S0 VDD VSS VDD VSS sram_half6t
@@ -52,31 +59,28 @@ XR1B VDD RWL S1 S0 S0 VDD VSS sram_half6t
 XR1C VDD RWL S1 S0 S0 VDD VSS sram_half6t
 XR1D VDD RWL S1 S0 S0 VDD VSS sram_half6t
 * stored-1 side: two pull-down-only halves (access gate VSS, pull-up gate VDD: both off).
-* The 6:4 counts move the flip by about 65 mV of cell SNM; the stack below gives the rest.
+* The 6:4 counts move the flip by about 65 mV of cell SNM; the degeneration below gives the rest.
 XR1E VDD VSS S1 VDD S0 VDD VSS sram_half6t
 XR1F VDD VSS S1 VDD S0 VDD VSS sram_half6t
-* clamps: three pairs of access copies in series, VDD to S1, gated by SEL (inverters held off):
-* weak cold, strong hot, they cancel the stack's temperature slope; on SEL, so no current at rest
-XRCA VDD SEL C1 VDD VSS VDD VSS sram_half6t
-XRCB C1 SEL S1 VDD VSS VDD VSS sram_half6t
-XRCC VDD SEL C2 VDD VSS VDD VSS sram_half6t
-XRCD C2 SEL S1 VDD VSS VDD VSS sram_half6t
-XRCE VDD SEL C3 VDD VSS VDD VSS sram_half6t
-XRCF C3 SEL S1 VDD VSS VDD VSS sram_half6t
-* disturb stack: twelve access copies in series from S1 to VSS on RWL (inverters held off):
-* pulls S1 against the stored-1 pull-ups by the wordline level; its length sets the margin
-XRS1 D1 RWL S1 VDD VSS VDD VSS sram_half6t
-XRS2 D2 RWL D1 VDD VSS VDD VSS sram_half6t
-XRS3 D3 RWL D2 VDD VSS VDD VSS sram_half6t
-XRS4 D4 RWL D3 VDD VSS VDD VSS sram_half6t
-XRS5 D5 RWL D4 VDD VSS VDD VSS sram_half6t
-XRS6 D6 RWL D5 VDD VSS VDD VSS sram_half6t
-XRS7 D7 RWL D6 VDD VSS VDD VSS sram_half6t
-XRS8 D8 RWL D7 VDD VSS VDD VSS sram_half6t
-XRS9 D9 RWL D8 VDD VSS VDD VSS sram_half6t
-XRS10 D10 RWL D9 VDD VSS VDD VSS sram_half6t
-XRS11 D11 RWL D10 VDD VSS VDD VSS sram_half6t
-XRS12 VSS RWL D11 VDD VSS VDD VSS sram_half6t
+* degeneration of the stored-0 pull-downs: access copies from PS to VSS. The read current through
+* the pull-downs raises PS and so S0, a series noise source at the pull-downs as the SNM is
+* defined, set by a ratio of nfets (access against pull-down and degeneration), so it keeps the
+* cell's slope in temperature and supply (doc/design.md, Monitor). Eight in parallel on the
+* mid-rail tap, near threshold at 1.4 V (their conductance rises hot), and two pairs in series on
+* the 3/4 tap, above threshold (theirs falls hot): the mix cancels the slope at 1.4 V. The count
+* sets the margin; with EN low the taps rest at VDD and no current flows in a held replica.
+XDG1 PS VREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68 nf=1
+XDG2 PS VREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68 nf=1
+XDG3 PS VREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68 nf=1
+XDG4 PS VREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68 nf=1
+XDG5 PS VREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68 nf=1
+XDG6 PS VREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68 nf=1
+XDG7 PS VREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68 nf=1
+XDG8 PS VREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68 nf=1
+XDT1A PS T1 PT1 VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68 nf=1
+XDT1B PT1 T1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68 nf=1
+XDT2A PS T1 PT2 VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68 nf=1
+XDT2B PT2 T1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68 nf=1
 
 * ---- reference ladder: 4 identical res_high_po units, tap at mid-rail, enable at the bottom ---
 * units w 0.35 l 10 (about 10 kohm each): 35 uA at 1.4 V while EN is high; the tap settles
