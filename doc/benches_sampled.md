@@ -35,10 +35,11 @@ read. The phases whose physics is long over are shorter than the RTL's 20 ns clo
 | SETTLE | 20 ns | 10 ns | a replica that leaves its middle state (below) reaches a rail within 4.4 ns of the wordline's fall in every one of 27 such trials of the reference set |
 | STROBE | CMP taken at the end of the clock | CMP read 4.3 ns after the strobe edge | CMP settles within 0.9 ns of the strobe in the reference set (S0 at a rail, VREF at mid-rail) |
 
-**Step control.** At sf (and at sf only, of the points checked) most cold trials and some hot
-ones do not flip or hold during TRIAL: the read-loaded replica sits at a third, middle stable
-state (S0 about 0.55-0.72 V, S1 about 0.5-0.6 V) until the wordline falls, and the fall decides
-which rail it reaches. Two things decide that outcome in a simulation:
+**Step control.** With the first cut's monitor (a disturb stack and clamps on S1; R-18), at sf
+(and at sf only, of the points checked) most cold trials and some hot ones did not flip or hold
+during TRIAL: the read-loaded replica sits at a third, middle stable
+state (S0 about 0.55-0.72 V, S1 about 0.5-0.6 V) until the wordline fell, and the fall decided
+which rail it reached. Two things decide such an outcome in a simulation:
 
 - near the replica's metastable point a small separation grows with the latch's regeneration
   time constant; a trapezoidal step longer than about twice that constant turns the growth into
@@ -55,7 +56,24 @@ again with `method = gear`: the same 27 decisions, the separation 0.8 ns after t
 2.1 mV). The trial as now run makes the same 27 decisions, the separation within 14 mV. On whole
 dies, the RTL's timing at a 0.05 ns ceiling with 0.02 ns points through the fall is the
 reference; against it the present trial gives the same cold and hot code on every die checked
-(40 dies at sf 85 C, 24 at sf 0 C, ff 85 C and tt 0 C, 1.4 V). KLU gives the same figures as
+(40 dies at sf 85 C, 24 at sf 0 C, ff 85 C and tt 0 C, 1.4 V).
+
+**The R-18 monitor.** Since the disturb is a degeneration of the stored-0 pull-downs
+(`doc/design.md`, Monitor), no stack pulls S1 and no clamp holds it up, and the middle state is
+gone except where the read-loaded replica leaves its held state at sf 0 C: there codes 0 and 1
+(no mismatch) end TRIAL in the loaded flipped state (S0 0.77 V, S1 0.53 V; at code 1 S1 creeps
+down through TRIAL, 1.33 V at 12 ns and 0.90 V at 20 ns), which regenerates to the flipped rail,
+and code 2 ends clearly held (S0 0.45 V, S1 1.36 V). The codes of that mismatch-free monitor are
+the same at step ceilings of 0.02, 0.1, 0.25, 0.5 and 1 ns at sf 0 and 85 C 1.4 V, ff 0 C 1.4 V
+and ff 85 C 1.95 V (design runs of the trial with the ceiling changed; not kept). With mismatch,
+24 dies at sf 0 C 1.4 V (`snm_cal --samples 24`, samples 1-24 of the 200 of `make monitor-mc`)
+against the reference trial (a 0.05 ns ceiling, 0.02 ns points through the fall, in a copy of the
+tree): 23 of 24 give the same cold and hot codes; die 22's cold trial at code 1 flips at the
+0.25 ns ceiling and holds in the reference (cold code 2 against 1; it reads at 2 against 1, the
+cautious side). With a 1 ns ceiling 23 of 24 agree as well (die 17's cold code 4 against 3),
+where the first cut's monitor moved 20 of 24 (`doc/failures.md`). The 0.25 ns ceiling stays.
+
+KLU gives the same figures as
 Sparse 1.3 on this deck (12 dies at sf 85 C: every code and SNM figure equal) with a sixth less
 CPU.
 
@@ -133,23 +151,34 @@ simulation fails or a figure is missing.
   (`signoff sim signoff/tacryn.toml search --corner sf --at vdd=1.4`, one after the other on the
   shared machine). KLU, which the trial decks use, made this deck nine times slower at sf 1.95 V
   (122 s against 13.3 s): the RTL deck keeps Sparse 1.3.
-- The sweep deck: codes 0..7 through the trial of `cal_trial.inc`, with its step settings.
+- The sweep deck: codes 0..7 through the trial of `cal_trial.inc`, with its step settings, at
+  the row's temperature and at 0 and 85 C (R-18: one run covers both ends of the temperature
+  range; 16 or 24 trials, about 4 s more than the eight of one temperature).
 - The sequence deck: `cal_trial.inc` and `cal_sar.inc` at the row's temperature, then the
   monitor off (EN low, the code found applied) for its static leakage.
 
-Printed: `code` (the RTL's), `code_sweep` (the smallest code that does not flip; 7 when every
-code flips), `code_sequence` (`cal_sar.inc`'s), `code_error_steps` = |code - code_sweep|,
-`sequence_error_steps` = code - code_sequence (row `search_sequence_code`), `search_clocks`
-(rising clock edges from reset release to CAL_DONE), `cal_ok`, `sweep_nonmonotone` (codes that
-flip above one that held), `i_off_ua` (monitor supply current with EN low, static, from the
-sequence deck), `i_peak_ua` (largest monitor supply current in a sweep trial or in the RTL's
-search), `i_avg_ua` (monitor supply current averaged from reset release to CAL_DONE in the RTL's
-search), `kick_mv` (largest move of the comparator's reference tap from 1 ns before a strobe to
-the CMP reading, sweep trials). With the present trial the three codes agree at every corner at
-1.4 and 1.95 V, and at sf 0 C 1.4 V (RTL, sweep and sequence all 3; the 1 ns trial's sequence
-read 6 there), with `code_error_steps` and `sequence_error_steps` 0 at all eleven, and
-`kick_mv` 9.3-43.2 mV. Run: `signoff sim signoff/tacryn.toml search --corner sf --at
-vdd=1.4`.
+Printed: `code` (the RTL's), `code_sweep` (the smallest code that does not flip at the row's
+temperature; 7 when every code flips), `code_sequence` (`cal_sar.inc`'s), `code_error_steps` =
+|code - code_sweep|, `sequence_error_steps` = code - code_sequence (row `search_sequence_code`),
+`search_clocks` (rising clock edges from reset release to CAL_DONE), `cal_ok`,
+`sweep_nonmonotone` (codes that flip above one that held, at the row's temperature), `code_cold`
+and `code_hot` (the sweep's code at 0 and at 85 C) and `code_cold_minus_hot` (row
+`monitor_cold_hot_code`, within one step), `s0_strobe_rtl_pct` (the smallest |S0 - VDD/2| at a
+rising STROBE edge of the RTL's own search, in % of VDD, from the deck's `wrdata` of STROBE and
+S0) and `s0_strobe_margin_pct` (the smaller of that and the same at the strobe of every sweep
+trial at every temperature: row `monitor_strobe_margin`, at least 25 %), `i_off_ua` (monitor
+supply current with EN low, static, from the sequence deck), `i_peak_ua` (largest monitor supply
+current in a sweep trial or in the RTL's search), `i_avg_ua` (monitor supply current averaged
+from reset release to CAL_DONE in the RTL's search), `kick_mv` (largest move of the comparator's
+reference tap from 1 ns before a strobe to the CMP reading, sweep trials).
+
+With the R-18 monitor, `signoff sim signoff/tacryn.toml search --corner tt,ss,ff,sf,fs --at
+vdd=1.4,1.95 -j 2` (about 20 s a run): RTL, sweep and sequence agree at all ten points
+(`code_error_steps` and `sequence_error_steps` 0), 23 clocks, codes at the row's temperature tt
+0 / 1, ss 0 / 0, ff 0 / 3, sf 2 / 4, fs 0 / 0 (1.4 / 1.95 V); `code_cold_minus_hot` 0 at 1.4 V
+and -1 to 0 at 1.95 V; S0 at a rail at every strobe (`s0_strobe_margin_pct` 50 at all ten);
+`kick_mv` 11.6-38.2 mV; `i_avg_ua` 37.9-62.7 at 1.4 V and 90.9-173 at 1.95 V, `i_peak_ua`
+365-737 and 1126-1664, `i_off_ua` up to 0.164 (ff 1.95 V, the row driver copy's PMOS).
 
 ## dr2_pullup
 
@@ -185,9 +214,13 @@ the underdrive finds `dv_cell_mv`, where its fixed lobe reaches the target 185 m
 mV: mean - 4 sigma 65 mV at the 30 mV sigma of `snm_cell`'s 200 samples at sf 85 C 1.4 V). The
 legs' dV(code) on the same netlist gives the local step: `track_error_mv` = dv_replica -
 dv_cell, `step_mv`, `track_error_steps`. The trial's timing and step come from `cal_trial.inc`.
-At sf 0 C 1.4 V the forced level reads 223.2 mV (220.7 mV with the 1 ns trial), about code 6,
-where the search on the same monitor with its legs picks code 3 (`search --corner sf --at
-vdd=1.4 --at temp=0`). The forced trial and the code's trial drive the replica's wordline
-differently (a lowered driver supply against the legs pulling against the driver, through the
-hold and the fall), and at sf cold the outcome follows the fall; this bench's level is
-therefore not the level that the search tests there (open, DR-3).
+With the R-18 monitor (`make tracking`): the replica's level is within 0.002 step of the
+cell's at tt, ss, ff and fs at 0 and 85 C (both at code 0: the cell's fixed lobe clears 185 mV
+with the full wordline there, and the replica holds at the full wordline); at sf the replica
+decides at 55.2 mV (0 C) and 51.4 mV (85 C) against the cell's 19.1 and 29.6 mV, +0.93 and
++0.62 step (steps 38.8 and 35.4 mV). The forced level and the code's trial now agree: at sf 0 C
+the forced level (55 mV) lies between codes 1 and 2, and the search picks 2 (`search --corner
+sf --at vdd=1.4 --at temp=0`). (The first cut's monitor: +1.2 to +5.3 steps at 0 C, +2.1 at sf
+85 C, and a forced level of 223 mV at sf 0 C where the search picked 3.) DR-3's quarter step is
+met at four corners of five; at sf the replica stays cautious by 0.6-0.9 step, which the SNM
+rows' margin at sf uses (`snm_cal` at sf 85 C: 69.5 mV against 50).

@@ -19,12 +19,15 @@ monitor and periphery as committed there).
 | bitcell | `write_trip` (nominal) | 418 mV (fs 0 C) to 643 mV at 1.4 V; 808-1037 mV at 1.95 V | mean - 4 sigma >= 150 mV with mismatch | met (nominal; mismatch in the rows) |
 | bitcell | `snm_cell` (full wordline, nominal) | fixed lobe 173 mV (sf 85 C) to 309 mV at 1.4 V; 157-332 mV at 1.95 V | - | recorded |
 | monitor comparator | `blk_moncmp` | 0 wrong decisions of a held and a flipped replica, 0 and 85 C | row `moncmp_decision` = 0 | met at all 28 points |
-| monitor and search | `search` | RTL code = sweep code = sequence code at 27 of 28 points; monitor average current 51-101 uA at 1.4 V, 133-217 uA at 1.95 V; peak 0.55-0.96 / 1.34-2.18 mA; off up to 164 nA (ff_highrc 85 C 1.95 V) | rows `search_code` <= 1, `search_sequence_code` = 0; budgets 100 uA, 1 mA, 100 nA | **one miss** in that run: sf 0 C 1.4 V, RTL 3, sweep 4, sequence 6 (`search_sequence_code` -3), which the trial's 1 ns step ceiling made; with the converged trial (0.25 ns, `benches/cal_trial.inc`) RTL, sweep and sequence all read 3 there (`signoff sim signoff/tacryn.toml search --corner sf --at vdd=1.4 --at temp=0`; the other crossings not rerun). Currents over budget at 1.95 V: listed as `monitor_current` |
+| monitor and search | `search` | with the R-18 monitor (`signoff sim signoff/crossings.toml search --corner tt,ss,ff,sf,fs,ss_lowrc,ff_highrc --at vdd=1.4,1.95 --at temp=0,85 -j 2`, rerun on its own): RTL code = sweep code = sequence code at all 28 points; codes 0 to 2 at 1.4 V, 0 to 4 at 1.95 V; cold minus hot code -1 to 0; S0 at a rail at every strobe (`s0_strobe_margin_pct` 50); monitor average current 37.9-62.7 uA at 1.4 V, 90.9-173 uA at 1.95 V; peak 0.37-0.80 / 1.04-1.91 mA; off up to 164 nA (ff 85 C 1.95 V); kick 11.6-38.2 mV | rows `search_sequence_code` = 0, `monitor_strobe_margin` >= 25 %, `monitor_cold_hot_code` within 1 step; budgets 100 uA, 1 mA, 100 nA | met at all 28 points (the first cut's monitor missed `search_sequence_code` at sf 0 C 1.4 V with the 1 ns trial, `doc/failures.md`). Currents over budget at 1.95 V: listed as `monitor_current` |
 | control | `wl_levels` | - | rows `dr1_*` | **not run** at the crossings: a deck with the whole array, about 3.9 GB and 2-4 minutes a point; its rows run in CI at tt and sf 85 C 1.4 V, and the design run at ss 0 C 1.4 V is in the review table |
 
 The passives' crossings move only the blocks with kit resistors and capacitors: the monitor's
-res_high_po ladder and its MIM. There the codes stay put (ss 0 C 1.4 V: code 2 with high and
-with low values; ff 85 C 1.95 V: code 1 with low and with high values) and the search's
-average current moves by about 10 % (65.4 against 73.6 uA at ss 0 C 1.4 V; 196.7 against
-186.0 uA at ff 85 C 1.95 V). The blocks built of transistors and kit cells alone read the same
+res_high_po ladder and its MIM. There the codes stay put (first cut: ss 0 C 1.4 V code 2 with
+high and with low values, ff 85 C 1.95 V code 1 with low and with high values; R-18 monitor: ss
+85 C 1.95 V code 1 with high values and 0 with low, the ss boundary lying there within a code's
+reach of the resistors' spread; the other ss points code 0 with either set; ff 85 C 1.95 V code
+3 with either set) and the search's
+average current moves by about 10 % (first cut: 65.4 against 73.6 uA at ss 0 C 1.4 V; 196.7
+against 186.0 uA at ff 85 C 1.95 V). The blocks built of transistors and kit cells alone read the same
 with either set.

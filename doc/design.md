@@ -235,22 +235,35 @@ wordline drops; STROBE fires the comparator (`cells/sram_moncmp.sp`) on S0 again
 mid-rail tap. CMP = 1: S0 above the tap, the replica flipped, the code is too strong. The SAR in
 `rtl/tacryn_cal.sv` looks for the smallest code that does not flip it.
 
-The replica is copies of the array cell's half (`sram_half6t`), repeated instances, no `m=`;
-every device's source is on VDD, VSS or a replica node (no tap feeds any device). Its skew is
-counts of identical devices:
+The replica is copies of the array cell's half: `sram_half6t` instances, and on the stored-0
+side device copies of it (the same W, L and junctions), no `m=`; every device's source is on
+VDD, VSS or a replica node, and the ladder's taps drive gates only. Its skew is counts of
+identical devices:
 
 - 6 access copies against 4 pull-downs on S0, 6 pull-downs against 4 pull-ups on S1. Counts of
   4-6 on the cell's own paths alone move the replica's flip by only about 65 mV of the cell's
-  read SNM at sf 85 C: the disturb stack supplies the rest of the margin.
-- The disturb stack, twelve access copies in series from S1 to VSS on RWL (inverters held off),
-  pulls S1 down in the trial against the stored-1 pull-ups with a current set by the wordline
-  level: a weaker pull-up (sf, or a +|Vt| shift) flips the replica at a lower code's wordline,
-  and a deeper code relieves it as it relieves the array cell. Its length sets the margin: 8 in
-  place of 12 moved the codes up by about two at sf 85 C 1.4 V (a design run, not kept).
-- Three clamp pairs, access copies in series from VDD to S1, gated by SEL, hold S1 above about
-  VDD - Vtn in the trial; near threshold they are weak cold and strong hot, which cancels the
-  stack's temperature slope. They hang on SEL, not EN, so no current flows once a flipped
-  replica rests with S1 low.
+  read SNM at sf 85 C: a series noise source supplies the rest of the margin.
+- The noise source is a degeneration of the four stored-0 pull-downs: their sources sit on a
+  node PS, tied to VSS through access copies. In the trial the read current through the
+  pull-downs raises PS and with it S0, which is how the SNM itself is defined (a series source
+  at the inverter), and the amount is a ratio of nfets (the access devices' current against
+  the pull-down and degeneration conductance), as the cell's own read bump is. A deeper code
+  lowers the read current and relieves the replica as it relieves the cell; a weaker pull-up
+  (sf, or a +|Vt| shift) lowers the trip of the stored-1 side and flips it at a lower code.
+- The degeneration's gates set its slope in temperature and supply. Eight copies in parallel
+  have their gates on the mid-rail tap (0.7 V at 1.4 V, near threshold: their conductance
+  rises hot, so the replica leans cold) and two series pairs on the 3/4 tap (above threshold:
+  their conductance falls hot, so it leans hot); the mix cancels at 1.4 V, where the SNM rows
+  bind. The forced-level bisection of `benches/tracking.py` puts the replica's flip at sf 1.4 V
+  at 55 mV of underdrive at 0 C and 51 mV at 85 C (sixteen on the mid-rail tap alone: 79 and
+  42 mV; `doc/failures.md`, R-18). The taps are ratios of VDD, so the noise source grows with
+  the supply much as the read current does. The count sets the margin: more copies, a smaller
+  source, smaller codes.
+- The first cut's disturb (twelve access copies in series from S1 to VSS on RWL, with three
+  clamp pairs from VDD to S1) pulled S1 with strongly driven nfets against the stored-1 pfets:
+  cold it picked two or three codes more than hot at tt, ss and ff 1.4 V, and at sf 0 C the
+  clamps held S1 up into a middle state in which the wordline's fall, not the disturb, decided
+  codes 0-5. Both are gone (`doc/failures.md`, R-18).
 - The replica bitline RBL0 (stored-0 side) is !WR0: low to write S0 = 0, at VDD through the
   trial; RBL1 is VDD itself. Its pull-ups, 4 x W 8, hold RBL0 within 70 mV of VDD against six
   access copies at code 0 (sf 85 C 1.4 V): a bitline that sags hides part of the disturb, most
@@ -259,13 +272,33 @@ counts of identical devices:
   WR0 & WR0D rises late and falls at once, the pull-ups' gate BPG = WR0 | WR0D rises at once
   and falls late (WR0D: WR0 through two kit inverters), so the two never conduct together.
 - The reference ladder: four `res_high_po` units w 0.35 l 10 (about 10 kohm each, 40 kohm with
-  the switch), the tap at mid-rail, the enable NMOS at the bottom: 35 uA at 1.4 V and 49 uA at
-  1.95 V while EN is high (about 40 % of the search's average at 1.4 V). The tap's source
-  resistance (about 10 kohm) with its MIM settles in under 1 ns. With EN low no current flows
-  and the tap rests at VDD (no gate floats).
+  the switch), the comparator's tap at mid-rail, the enable NMOS at the bottom: 35 uA at 1.4 V
+  and 49 uA at 1.95 V while EN is high (about 40 % of the search's average at 1.4 V). The tap's
+  source resistance (about 10 kohm) with its MIM settles in under 1 ns. With EN low no current
+  flows and the taps rest at VDD (no gate floats; the degeneration is then fully on, and a held
+  replica draws no current through it).
 - The tap's MIM, 4 x 4 um (about 32 fF), is sized from the decision margin: S0 rests near 0 or
-  VDD and the tap at VDD/2, and the comparator's kick moves the tap by 9-44 mV (`kick_mv` of
-  `search --corner C --at vdd=V`, every corner, 1.4 and 1.95 V), far under that margin.
+  VDD and the tap at VDD/2, and the comparator's kick and the degeneration gates' coupling move
+  the tap by 11.6-38.2 mV (`kick_mv` of `search --corner C --at vdd=V`, every corner, 1.4 and 1.95 V),
+  far under that margin.
+
+Without mismatch the monitor's codes, 0 C / 85 C (`search --corner C --at vdd=V`, figures
+`code_cold`, `code_hot`; the sweep of the eight codes at each temperature):
+
+| Supply | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| 1.4 V | 0 / 0 | 0 / 0 | 0 / 0 | 2 / 2 | 0 / 0 |
+| 1.95 V | 1 / 1 | 0 / 1 | 2 / 3 | 3 / 4 | 0 / 0 |
+
+(The first cut's, 1.4 V: tt 2/0, ss 2/0, ff 3/0, sf 3/3, fs 0/0.) At every strobe of those
+sweeps and of the RTL's own search S0 rests at a rail: `s0_strobe_margin_pct`, the smallest
+|S0 - VDD/2| in % of VDD, is 50 % at every corner and supply (rows `monitor_strobe_margin`,
+at least 25 %, and `monitor_cold_hot_code`, within one step). A trial that leaves the held state
+at sf 0 C 1.4 V ends TRIAL in the read-loaded flipped state (S0 0.77 V, S1 0.53 V at codes 0
+and 1), which regenerates to the flipped rail after the wordline's fall at every step ceiling
+tried (0.02 to 1 ns); code 2 ends clearly held (S1 1.36 V). Over 200 dies at sf 0 C 1.4 V
+(`make monitor-mc`) the cold codes have mean 2.12 and sigma 0.85 step (mean + 4 sigma 5.51,
+against 7), the hot ones 2.06 and 0.75.
 
 ## Monitor comparator (`cells/sram_moncmp.sp`)
 

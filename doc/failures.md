@@ -421,3 +421,54 @@ Runs are `signoff sim signoff/tacryn.toml BENCH --corner C --at vdd=V [--at temp
   vdd=1.4`: write minimum 99.96 %), but the margin is not the one designed. Open, listed as
   `ud_dummy_load`.
 
+
+# R-18: the monitor decides cleanly cold
+
+Design runs of the monitor's trial (`benches/cal_trial.inc`, no mismatch, codes 0..7 at 0 and
+85 C) are repeated by `signoff sim signoff/tacryn.toml search --corner C --at vdd=V`, which now
+prints `code_cold`, `code_hot` and the strobe margin; the scratch decks that tried the variants
+below are not kept.
+
+- **The disturb stack made the replica far more cautious cold than the cell.** The twelve-device
+  stack on RWL with three clamp pairs picked, cold against hot at 1.4 V: tt 2/0, ss 2/0, ff 3/0,
+  sf 3/3, while the cell's own read margin is nearly flat in temperature (code 0 at sf: 175.3 mV
+  at 0 C, 170.8 mV at 85 C, mean of 200 dies). At sf 0 C every code from 0 to 5 ended TRIAL in
+  the read-loaded replica's middle state (S0 0.59-0.77 V, S1 0.53-0.56 V), so the wordline's
+  fall, not the disturb, decided codes 0-5: the cold code moved with the time step, and over 200
+  dies its sigma was 1.55 steps (mean + 4 sigma 10, R-11's cold range). Cause: the stack is
+  twelve strongly driven nfets (gate at RWL) pulling S1 against the stored-1 pfets; cold the
+  nfets gain mobility while the slow pfets lose overdrive. The clamps did not cancel it: without
+  them tt and ff kept the same codes (sf 0 C went to 6, cleanly). They held S1 up where it
+  should have fallen and so made the middle state. Fix: no stack, no clamps (and no SEL
+  inverter); the disturb is a degeneration of the stored-0 pull-downs' sources (node PS),
+  a ratio of nfets like the cell's own read ratio.
+- **Attempt 1, a diode-connected copy under a shorter stack** (1-6 copies on RWL over 1-2
+  diode-connected copies): the replica held at every code at tt and sf. The diode's drop took
+  the stack's pull away as S1 fell.
+- **Attempt 2, degeneration with its gates at VDD or at the 3/4 tap.** Temperature slope of the
+  right sign at 1.4 V but too steep hot, and far too steep in supply: one device on the 3/4 tap
+  picked sf 3/4 (cold/hot) at 1.4 V and 7/7 at 1.95 V (code 7 flipped: CAL_OK = 0); two picked
+  ff 3/5 at 1.95 V. Cause: the read current grows with the supply while an nfet with its gate at
+  3/4 VDD drops its conductance hot (mobility).
+- **Attempt 3, sixteen on the mid-rail tap alone.** Codes within a step at every corner,
+  temperature and supply without mismatch (sf 2/2 at both supplies), but near threshold their
+  conductance rises hot, so the replica leaned cold: forced-level boundaries (the bisection of
+  `benches/tracking.py`) at sf 1.4 V 79 mV cold against 42 mV hot, and over 200 dies at sf 0 C
+  cold codes of mean 2.60 and sigma 1.02 step (mean + 4 sigma 6.67, just inside 7), hot 1.76 and
+  0.84; calibrated SNM mean - 4 sigma 70.3 mV at sf 0 C and 60.9 mV at sf 85 C (`signoff sim
+  signoff/tacryn.toml snm_cal --corner sf --at vdd=1.4 --at temp=T --samples 200` on that
+  netlist). Fix: the mix of the two, eight on the mid-rail tap and two series pairs on the
+  3/4 tap, whose slopes cancel at 1.4 V (sf boundaries 55 mV cold, 51 mV hot).
+  With the mix, over 200 dies at sf 0 C 1.4 V (`make monitor-mc`): cold codes mean 2.12, sigma
+  0.85 step (mean + 4 sigma 5.51 against R-18's 7; the stack's were 3.75, 1.55 and 10), hot
+  2.06 and 0.75; calibrated SNM mean - 4 sigma 78.6 mV at sf 0 C and 69.5 mV at sf 85 C.
+- **Open: the replica stays cautious at sf.** DR-3's forced-level measure (`make tracking`) is
+  within 0.002 step of the cell at tt, ss, ff and fs, but +0.93 step at sf 0 C and +0.62 at sf
+  85 C (was up to +5.3). Matching sf within a quarter step would take the replica to lean hot by
+  about 10 mV more than the mix does, and would spend the SNM margin at sf that the monitor's own
+  spread uses; not tried in this cut.
+- **One boundary die in 24 still moves with the step.** At sf 0 C, die 22 of `make monitor-mc`
+  flips its cold trial at code 1 at the 0.25 ns ceiling and holds it at 0.05 ns (cold code 2
+  against 1; it reads at the more cautious code). Its trial sits at the replica's threshold,
+  where the flip creeps through TRIAL; the first cut's monitor moved 20 of 24 dies between a
+  1 ns and a converged ceiling, this one 2 of 24 (dies 17 and 22; `doc/benches_sampled.md`).
