@@ -110,10 +110,14 @@ snm_cal --corner C --at vdd=1.4 --at temp=T --samples 12 -j 2`, two at a time on
 machine), about what the 1 ns trial took: 0.9 s reads the kit's models and expands the netlist
 (about 250 kit transistors, each a subcircuit with its model bins), each of the 6-8 trials takes
 about 0.4 s (245 time points, 3.4 Newton iterations a point, one operating point) and each
-butterfly 0.12 s.
+butterfly 0.12 s. With the R-18 monitor (44 kit transistors fewer: no stack, clamps or SEL
+inverter; twelve degeneration devices more): 3.25 s of CPU a die, signoff's own work included
+(the user time of `signoff sim signoff/tacryn.toml snm_cal --corner ss --at vdd=1.4 --at
+temp=85 --samples 200 -j 2`, 650.8 s for 200 dies).
 
 Run: `signoff sim signoff/tacryn.toml snm_cal --corner sf --at vdd=1.4 --at temp=85 --samples
-200 -j 2`, summed up by `python3 benches/monitor_mc.py FOLDER`.
+200 -j 2`, summed up by `.venv/bin/python benches/monitor_mc.py FOLDER`; R-18's point (sf 0 C
+1.4 V, cold code mean + 4 sigma <= 7) is `make monitor-mc`.
 
 ## snm_aged
 
