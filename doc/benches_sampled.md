@@ -119,6 +119,22 @@ Run: `signoff sim signoff/tacryn.toml snm_cal --corner sf --at vdd=1.4 --at temp
 200 -j 2`, summed up by `.venv/bin/python benches/monitor_mc.py FOLDER`; R-18's point (sf 0 C
 1.4 V, cold code mean + 4 sigma <= 7) is `make monitor-mc`.
 
+**With the R-18 monitor** (200 dies a point, 1.4 V: `signoff sim signoff/tacryn.toml snm_cal
+--corner C --at vdd=1.4 --at temp=T --samples 200 -j 2`, summed up by `benches/monitor_mc.py`),
+calibrated read SNM mean / sigma / mean - 4 sigma in mV, and the codes read:
+
+| Point | Calibrated | Codes read (0..7) | Cold codes | Hot codes |
+|---|---|---|---|---|
+| tt 0 C / 85 C | 243.6 / 29.12 / 127.1; 240.2 / 30.18 / 119.5 | 200 at 0 | 200 at 0 | 200 at 0 |
+| ss 0 C / 85 C | 258.5 / 29.07 / 142.2; 258.8 / 29.83 / 139.4 | 200 at 0 | 200 at 0 | 200 at 0 |
+| ff 0 C / 85 C | 218.4 / 30.80 / 95.2; 211.0 / 32.06 / 82.8 | 132, 67, 1 at 0-2 | 115, 81, 4 at 0-2 | 131, 68, 1 at 0-2 |
+| sf 0 C / 85 C | 205.9 / 31.84 / 78.6; 198.8 / 32.33 / 69.5 | 11, 36, 98, 53, 2 at 0-4 | 9, 30, 93, 64, 4 at 0-4 (mean 2.12, sigma 0.85) | 2, 42, 99, 55, 2 at 0-4 (mean 2.06, sigma 0.75) |
+| fs 0 C / 85 C | 305.7 / 29.41 / 188.1; 302.5 / 30.50 / 180.5 | 200 at 0 | 200 at 0 | 200 at 0 |
+
+No die searched to code 7 or ended at CAL_OK = 0; the monitor's share of the SNM sigma is 13.7 %
+at sf 0 C, 10.8 % at sf 85 C, 5.9-6.5 % at ff. The dies are not those of the first cut's runs:
+the mismatch is drawn instance by instance and the monitor now has other devices before the cell.
+
 ## snm_aged
 
 As `snm_cal` (the monitor's search at 0 and 85 C, the cell read at the smaller code at the row's
