@@ -53,11 +53,10 @@ clone, whose run and commit the README names. A result marked **open** is listed
        ``sram_wlleg`` units; the replica's row driver an identical ``sram_wldrv``
      - ``make tracking`` (``benches/tracking.py``): ten points, no mismatch, the replica's
        deciding wordline level against the cell's level at its target (65 mV + 4 x 30 mV)
-     - **open, fails** cold: 0 steps at every corner at 85 C but sf (+2.1) and at fs 0 C;
-       +1.2 to +5.3 steps at tt, ss, ff, sf 0 C (the replica is over-cautious cold: ``make
-       tracking``). At sf 0 C the converged code trial picks 3 where the forced level reads about
-       6: the cold decision there is made as the wordline falls from the read-loaded replica's
-       middle state, which the forced level does not reproduce. Listed as ``dr3_tracking``
+     - **open, fails** at sf only: within 0.002 step at tt, ss, ff and fs, 0 and 85 C; +0.93
+       step at sf 0 C and +0.62 at sf 85 C (``make tracking``, was +1.2 to +5.3 cold with the
+       disturb stack). With the R-18 monitor the forced level and the code trial agree. Listed as
+       ``dr3_tracking``
    * - DR-4 the monitor's own mismatch moves each die's code
      - snm_cal at sf 85 C: replica mismatch and comparator offset spread the code
      - medium
@@ -65,9 +64,10 @@ clone, whose run and commit the README names. A result marked **open** is listed
        against a mid-rail tap (decision margin about VDD/2); each snm_cal sample carries its own
        monitor and cell
      - ``make monitor_mc`` (``benches/monitor_mc.py`` over 200-sample snm_cal runs)
-     - met: the monitor adds 0 to 5.1 % to the SNM sigma at the ten points (200 dies each; sf 0 C
-       5.1 %, sf 85 C 3.7 %, ff 1.6 %, tt, ss, fs 0 %, where every die reads at code 0)
-       (``make monitor_mc``); code histograms in its print and in the README
+     - met: with the R-18 monitor the monitor's share of the SNM sigma is 13.7 % at sf 0 C,
+       10.8 % at sf 85 C, 5.9-6.5 % at ff, 0 at tt, ss and fs, where every die reads at code 0
+       (200 dies a point, ``snm_cal`` summed by ``benches/monitor_mc.py``; code histograms in
+       ``doc/benches_sampled.md``)
    * - DR-5 calibrated once, read across 0-85 C
      - power-up at 0 C, reads at 85 C (tt, sf, 1.4 V)
      - medium
@@ -229,7 +229,7 @@ clone, whose run and commit the README names. A result marked **open** is listed
      - the spread is budgeted in the total SNM sigma (the monitor adds <= 15 %); six and four
        copies
      - ``make monitor_mc``
-     - met: -0.2 to +5 % (DR-4)
+     - met: under 15 % at every point, 13.7 % at sf 0 C with the R-18 monitor (DR-4)
    * - R-11 the code range runs out at sf 85 C 1.4 V
      - raw 18 mV needs about seven 10 mV steps
      - high
@@ -238,11 +238,10 @@ clone, whose run and commit the README names. A result marked **open** is listed
        ``leg_step_min`` (>= 10 mV) and ``leg_step_max`` (<= 45 mV at 1.4 V)
      - ``blk_wldrv_levels`` rows; ``make monitor_mc`` at sf: share of dies at code 7 and at
        CAL_OK = 0
-     - met at 85 C (hot codes at sf 85 C: 1-5, mean 3.11, sigma 0.62 step); **open** cold: cold
-       searches at sf reach code 7 in 5 of 200 dies (2.5 %), none at CAL_OK = 0 (the read takes
-       the hot code) (``snm_cal --corner sf --at vdd=1.4 --at temp=85 --samples 200`` with the
-       converged trial, then ``benches/monitor_mc.py``). Listed as ``r11_cold_range``. Steps are 16-19 mV of
-       SNM at ff's low codes (listed as ``step_snm_ff``)
+     - met: with the R-18 monitor the cold codes at sf 0 C 1.4 V have mean 2.12 and sigma 0.85
+       step over 200 dies (mean + 4 sigma 5.51 against 7; hot 2.06 and 0.75), none at code 7 and
+       none at CAL_OK = 0 (``make monitor-mc``). Steps are 16-19 mV of SNM at ff's low codes
+       (listed as ``step_snm_ff``)
    * - R-12 the aged SNM reads the wrong lobe
      - the 10 % shift lowers one state's lobe and raises the other's
      - low
@@ -276,13 +275,20 @@ clone, whose run and commit the README names. A result marked **open** is listed
      - **open**, listed as ``ci_time``: CI run 4 took 4715 s (from 8565 s on a clean clone),
        inside CI's 7200 s but over the 2400 s budget; SIGNOFF PASS on both configurations
    * - R-16 the self-timing waits for a full swing
-     - ``bl_split``: 850-1070 mV at SAE at 1.4 V (1360 and 1420 mV in ``wl_levels`` at tt and
-       sf 1.4 V)
+     - ``bl_split``: 1360 and 1420 mV at SAE in ``wl_levels`` at tt and sf 1.4 V (RBL crossed
+       VDD/2 67 ps after the row, then 0.50 ns of gates to SAE)
      - medium
-     - later work: the read path mended on the schematic (self-timing from the replica with a
-       150 mV floor and a 450 mV ceiling)
-     - own rows on the smallest and largest split (not built yet)
-     - **open**, listed as ``bl_split``
+     - the replica technique: the replica row is selected one gate from CLK (``RSEL_B``), two
+       NAND stages ahead of the rows, so the gates from the trip to SAE run while the row rises;
+       RWL and RBL loaded like a row and a bitline; the read's row stops on SAE
+       (``doc/design.md``, self-timing)
+     - ``benches/read_path.sp`` (reduced read path, wire from the extraction): rows
+       ``bl_split_floor``, ``bl_split_ceiling``, ``read_path_errors``, ``bl_split_floor_ss`` and
+       ``_fs`` against the amplifier's offset rows ``sa_offset_*`` (40 draws) in four goals
+     - met: 176-281 mV at 1.4 V and 348-420 mV at 1.95 V over the five corners and codes 0 and 7
+       (``read_path --at vdd=1.4,1.95``); the floor 5.0x the offset's |mean| + 4 sigma at ss and
+       6.6x at fs (``blk_sa_offset --corner ss,fs --at vdd=1.4 --samples 40``); access at ss
+       2.330 ns, was 2.921 (``access --corner ss --at vdd=1.4``); CI: see the README
    * - R-17 no read has run at the deepest code a die may pick
      - read_access, the marches and the model at the mismatch-free die's code
      - high
@@ -299,13 +305,17 @@ clone, whose run and commit the README names. A result marked **open** is listed
      - sf 0 C 1.4 V: the search's answer moved with the time step; cold codes 1.2-5.3 steps
        above the cell's need
      - high
-     - the trial of ``benches/cal_trial.inc`` at a 0.25 ns ceiling with time points through the
-       wordline's fall (the old 1 ns ceiling decided middle-state replicas by integration
-       error, ``doc/failures.md``); the replica's cold decision itself is later work
-     - ``search`` at sf 0 C 1.4 V; ``make tracking``; ``make monitor_mc`` at sf 0 C
-     - the search at sf 0 C 1.4 V no longer moves with the step (RTL, sweep and sequence all
-       code 3; ``search --corner sf --at vdd=1.4 --at temp=0``); **open**: the cold over-caution
-       and the cold range, listed as ``dr3_tracking`` and ``r11_cold_range``
+     - the trial at a 0.25 ns ceiling (fourth cut); then the disturb stack and clamps replaced by
+       a degeneration of the replica's stored-0 pull-downs (eight access copies on the mid-rail
+       tap, two series pairs on the 3/4 tap, whose temperature slopes cancel), a ratio of nfets
+       like the cell's read ratio (``doc/design.md``, monitor)
+     - rows ``monitor_strobe_margin`` (S0 at every STROBE of the search at least VDD/4 from
+       VDD/2) and ``monitor_cold_hot_code`` (-1 to 1), from ``search`` at 0 and 85 C in each run;
+       ``make monitor-mc`` (sf 0 C 1.4 V, 200 dies); ``make tracking``
+     - met: S0 50 % of VDD from mid-rail at every strobe of the 28 crossing points
+       (``signoff sim signoff/crossings.toml search``); cold minus hot -1 to 0 steps at every
+       corner, 1.4 and 1.95 V; cold code mean + 4 sigma 5.51 (``make monitor-mc``); the
+       over-caution at sf (+0.93 step cold) stays open as ``dr3_tracking``
    * - R-19 standby current is unmeasured
      - one row driver off: 160 nA at ff 85 C 1.95 V, about 2.7 uA for seventeen
      - medium
@@ -321,17 +331,25 @@ clone, whose run and commit the README names. A result marked **open** is listed
    * - R-21 a 150-300 mV split cannot hold at both ends
      - the split spreads about 2x from ss 0 C code 7 to ff 85 C 1.95 V code 0
      - medium
-     - the floor (>= 150 mV and 3x the amplifier's mean + 4 sigma offset) is the row; the
-       ceiling 450 mV at the fast end (later work, with R-16)
-     - rows on the smallest and largest split (not built yet)
-     - **open**, with ``bl_split``
+     - the floor (>= 150 mV and 3x the amplifier's |mean| + 4 sigma offset) is the row, the
+       ceiling 450 mV; gate delays cancelled by the early replica row (R-16), so the split follows
+       the replica's discharge; a high-threshold trip was tried and dropped (ss 34 mV,
+       ``doc/failures.md``)
+     - rows ``bl_split_floor`` and ``bl_split_ceiling`` at every corner, 1.4 and 1.95 V, codes 0
+       and 7 (``read_path``)
+     - met: floor 176.3 mV (ss 0 C 1.4 V, code 0), ceiling 420.3 mV (sf 85 C 1.95 V, code 0),
+       30 mV of room (``read_path --at vdd=1.4,1.95``)
    * - R-22 an asynchronous RST_N cuts an access
      - RST_N falls while a write's wordline is up at fs 0 C 1.4 V
      - high
-     - later work: RST_N's assertion and release registered on CLK's fall for the control and
-       the search logic
-     - reset 0.5 and 1 ns after a read's and a write's edge, then read back (not built yet)
-     - **open**, listed as ``reset_sync`` (later work)
+     - two falling-edge kit flip-flops in ``sram_ctrl`` (XRS1, XRS2) take RST_N; their RST_S
+       drives the go terms, the CAL_DONE register and the search logic's reset; every wordline
+       ends at least 5.9 ns before CLK's fall at 1.4 V (``access`` at the five corners)
+     - ``benches/recal.sp``, row ``recal_errors`` (fs and sf, 1.4 V): reads and writes cut 0.5
+       and 1 ns after their edge, a search after each, read-backs, then every word read
+     - met: 0 errors at fs 0 C and sf 85 C 1.4 V, codes 0 and 3 after each search, no array
+       wordline up in reset or during the search (``recal --corner fs --at vdd=1.4``, and sf);
+       the same deck on the old control gave 56 errors at fs and 40 at sf
    * - R-23 the standby fix moves every code step
      - the driver's W 5 PMOS sets every step against the legs
      - medium

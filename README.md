@@ -8,11 +8,14 @@ monitor, so each die reads with as much wordline drive as its own cells tolerate
 applies on reads only, writes use the full wordline. Supply 1.4 to 1.95 V, 0 to 85 C, corners
 tt ss ff sf fs.
 
-This is the fourth cut: the third (below) with a test mode (pins `TM`, `TC[2:0]`: the search
-skipped, the code forced) in which the access, the model's access and the read current are now
-taken at code 7, the deepest code a die may pick; every word read at code 7; the monitor's trial
-in the SNM rows at a converged step; CI brought back inside its two-hour limit (4715 s, from
-8565 s) with its run times in `doc/budget.md`, though not yet inside its own 2400 s budget. The cell is a dense beta-1 assist cell whose full-wordline read margin
+This is the fifth cut: the fourth (a test mode, pins `TM`, `TC[2:0]`, that forces the code;
+CI inside its two-hour limit, run times in `doc/budget.md`) with the read path mended on the
+schematic. The sense enable follows a replica row started ahead of the rows (the replica
+technique), so the bitline split at sense is 150-450 mV at every corner, supply and code in
+place of a full swing; `RST_N` is taken on the clock's falling edge, so a reset never cuts an
+access and a later reset re-calibrates with the data kept; the monitor's disturb is a
+degeneration of the replica's stored-0 pull-downs, which decides cleanly at 0 C and tracks the
+cell in temperature (cold and hot codes within a step). The cell is a dense beta-1 assist cell whose full-wordline read margin
 falls short at the weakest read corner (sf 85 C, 1.4 V), so the calibration carries the margin
 there; every analog block is hand-written transistor SPICE; the search logic is SystemVerilog run
 inside ngspice through d_cosim; the 16 x 16 array with its replica column and dummy ring is drawn
@@ -29,9 +32,9 @@ guide is the datasheet, [`doc/datasheet.md`](doc/datasheet.md); open items stand
             CLK RST_N TM TC[2:0] CE WE A[3:0] D[15:0]           Q[15:0]  CAL_DONE CAL_OK CODE[2:0]
               |    |   |  |   |      |                            ^          ^
         +-----v----v---v--v---v------v------+   SAE, PRE_B, WEN   |          |
-        | sram_ctrl: input latches, clocking, |--------------------+---+      |
-        | self-timing (WLEN at CLK rise,      |                        |      |
-        | off at SAE or write done)           |<--- RBL (replica BL)   |      |
+        | sram_ctrl: input latches, RST_N     |--------------------+---+      |
+        | synchronizer, self-timing (replica  |                        |      |
+        | row first, WLEN off at SAE / done)  |<--- RBL (replica BL)   |      |
         +--+--------------+----------+--------+                        |      |
            | A_L, WLEN, UD| D_L, WEN | PRE_B                           |      |
   +--------v---------+  +-v----------v----------------------+  +-------+------+-----+
@@ -46,7 +49,7 @@ guide is the datasheet, [`doc/datasheet.md`](doc/datasheet.md); open items stand
   +--------+---------------------------+      +--------------------------------------+
   | tacryn_cal (SystemVerilog, d_cosim |<-CMP-| sram_monitor: replica 6T cell of the  |
   | in ngspice): reset -> SAR search   |----->| array's own devices skewed by counts, |
-  | over CODE -> rest WR0 -> CAL_DONE  | EN,  | disturb stack, a sram_wldrv copy,     |
+  | over CODE -> rest WR0 -> CAL_DONE  | EN,  | degenerated pull-downs, sram_wldrv,   |
   +------------------------------------+ WR0, | res_high_po mid-rail tap, sram_moncmp |
                                         TRIAL,| NMOS StrongARM; all off after search  |
                                         STROBE+--------------------------------------+
@@ -57,11 +60,11 @@ guide is the datasheet, [`doc/datasheet.md`](doc/datasheet.md); open items stand
 | bitcell | `cells/sram_half6t.sp`, `cells/sram_cell6t.sp` | beta-1 assist cell: access = pull-down nfet 0.55/0.15, pull-up pfet 0.42/0.30; the read margin comes from the underdrive code, the write from the full wordline |
 | array | `cells/sram_array.sp` (typed out by `cells/gen_array.py`), `layout/array.py` | 256 cells, replica column of 16 half-cells (k = 4 on RWL), ring of dummy cells; drawn with gdstk under the logic rules (cell 3.29 x 1.78 um = 5.86 um2, array 63.57 x 40.22 um), simulated as Magic's capacitance extraction |
 | wordline driver | `cells/sram_wldrv.sp` | inverter driver, underdrive legs of 1, 2 and 4 identical `sram_wlleg` units (NMOS 0.42/1.5 and PMOS 0.42/0.2 in parallel), local gate inverters |
-| row decoder | `cells/sram_rowdec.sp` | NOR2 predecode, NAND3 per row gated by WLEN, 16 row drivers and the replica row's |
+| row decoder | `cells/sram_rowdec.sp` | NOR2 predecode, NAND3 per row gated by WLEN, 16 row drivers; the replica row's driver selected by the control's `RSEL_B`, ahead of the rows, with a load like a row's |
 | column I/O | `cells/sram_colio.sp` | precharge-equalize, two-NMOS write stacks |
 | sense amplifier | `cells/sram_sa.sp` | NMOS-input StrongARM, NOR set-reset output latch |
-| control | `cells/sram_ctrl.sp` | kit sky130_fd_sc_hd cells: input latches, CAL_DONE register, replica-timed SAE, UD gating and write timing |
-| monitor | `cells/sram_monitor.sp`, `cells/sram_moncmp.sp` | replica flip-test monitor (copies of the cell's half, 6:4 counts on both sides, a disturb stack of 12 access copies, 3 clamp pairs), 4-unit res_high_po ladder with a mid-rail tap and a 4 x 4 um MIM, NMOS-input StrongARM comparator |
+| control | `cells/sram_ctrl.sp` | kit sky130_fd_sc_hd cells: input latches, RST_N synchronizer (two falling-edge flip-flops, `RST_S`), CAL_DONE register, the replica row's select one gate from CLK, replica-timed SAE (the row stops on it), UD gating and write timing |
+| monitor | `cells/sram_monitor.sp`, `cells/sram_moncmp.sp` | replica flip-test monitor (copies of the cell's half, 6:4 counts on both sides, the stored-0 pull-downs degenerated by access copies: eight on the mid-rail tap, two series pairs on the 3/4 tap), 4-unit res_high_po ladder with a mid-rail tap and a 4 x 4 um MIM, NMOS-input StrongARM comparator |
 | search logic | `rtl/tacryn_cal.sv`, `cells/tacryn_cal_cosim.sp` | SAR for the smallest code that does not flip the replica, then one more WR0 so the replica rests in the tested state; d_cosim wrapper with kit buffers |
 | top | `cells/tacryn.sp` (typed out by `cells/gen_top.py`) | the macro |
 

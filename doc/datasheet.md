@@ -37,8 +37,8 @@ From `cells/tacryn.sp` (subcircuit `tacryn`):
 |---|---|---|
 | `VDD`, `VSS` | supply | 1.4 to 1.95 V, one domain; they also tie the n-wells (`VDD`) and the substrate (`VSS`) |
 | `CLK` | in | clock, 50 MHz, 50 % duty; a rising edge starts an access |
-| `RST_N` | in | low: macro idle (bitlines precharged, no wordline, search reset, `CAL_DONE` low); its rising edge starts the start-up search |
-| `TM` | in | test mode, taken on the first `CLK` rise after `RST_N` rises and held until the next reset: 1 skips the search and reads at `CODE` = `TC`; 0 (normal use) runs the search |
+| `RST_N` | in | asynchronous at the pin, taken on `CLK`'s falling edge by two flip-flops (`RST_S`, below); low: macro idle (bitlines precharged, no wordline, search reset, `CAL_DONE` low); its release starts the search, which keeps the data (re-calibration) |
+| `TM` | in | test mode, taken on the first `CLK` rise after the reset's release (below) and held until the next reset: 1 skips the search and reads at `CODE` = `TC`; 0 (normal use) runs the search |
 | `TC0`..`TC2` | in | the test mode's code, taken with `TM` (0 = full wordline, 7 = deepest underdrive) |
 | `CE` | in | chip enable, sampled at `CLK` rise; ignored until `CAL_DONE` is high |
 | `WE` | in | sampled at `CLK` rise: 1 = write, 0 = read |
@@ -55,19 +55,42 @@ those conditions.
 
 ## Operation and timing
 
-**Power-up.** Hold `RST_N` low while `VDD` ramps, keep `CLK` running, and release `RST_N` once
-`VDD` is within 1.4 to 1.95 V. The search then runs on its own:
+**Power-up.** Hold `RST_N` low while `VDD` ramps, keep `CLK` running (at least two falling
+edges with `RST_N` low), and release `RST_N` once `VDD` is within 1.4 to 1.95 V. The search then
+runs on its own:
 
 - 2 clocks with the monitor's ladder on, then one trial of 6 clocks for each code bit, most
   significant first (rewrite the replica with the full wordline, hold the trial code's
   wordline, release, strobe the comparator, decide), then 3 clocks: one more rewrite, so that
   the replica rests in the state the trials test, the monitor off, and `CAL_DONE`;
-- `CAL_DONE` rises after **23 clocks** from the release of `RST_N` (460 ns at 50 MHz), or after
-  **29 clocks** (580 ns) when all three trials flipped and a fourth trial checks code 7
+- `CAL_DONE` rises **23 clocks** after the reset's release reaches the logic (460 ns at 50 MHz),
+  the 24th or 25th rising edge after `RST_N` rises; **29 clocks** (580 ns) when all three
+  trials flipped and a fourth trial checks code 7
   (`rtl/tacryn_cal.sv`; `tests/test_cal_rtl.py` runs every threshold in Icarus);
 - `CODE` is final two clocks before `CAL_DONE`; the monitor's enable drops one clock before it.
 
-**Test mode.** With `TM` = 1 at the first `CLK` rise after `RST_N` rises, the macro skips the
+**Reset and re-calibration.** `RST_N` may change at any time: the control takes it on `CLK`'s
+falling edge through two flip-flops (`RST_S`, which also resets the search logic), so a reset
+acts only between accesses, never on a wordline that is up or on the code during a read. Every
+wordline ends 3-5 ns into the 10 ns high phase at 1.4 V (`access` at the five corners, `recal`
+at fs and sf), so a write pulse could outlast the high phase only above about 100 MHz.
+
+- *Entering reset*: the macro is in reset from the second falling edge after `RST_N` falls (1-2
+  clocks); accesses on the rising edges before it still run whole (hold `CE` low from `RST_N`'s
+  fall if they are not wanted). `CAL_DONE` falls about 1 ns after that falling edge. With the
+  clock stopped no reset is taken.
+- *Leaving reset*: `TM` and `TC` are taken on the first rising edge after the second falling
+  edge after `RST_N` rises; keep them steady until then. After power-up, a low level across one
+  falling edge (meeting a kit `dfrtn_1`'s set-up and hold) is enough for a reset.
+- *Re-calibration*: a release of `RST_N` after power-up with `TM` = 0 reruns the search and keeps
+  the data: no array wordline rises from the reset until `CAL_DONE`; only the monitor's replica
+  is written. Use it after a change of supply range or temperature region. Test: a pattern
+  written, then a read and a write each cut by a reset 0.5 ns and 1 ns after their edge, a
+  search after each, every word read back: 0 errors at fs 0 C and sf 85 C, 1.4 V (row
+  `recal_errors`: `signoff sim signoff/tacryn.toml recal --corner fs --at vdd=1.4`, and sf; the
+  same deck on a control fed RST_N directly gave 56 and 40 errors).
+
+**Test mode.** With `TM` = 1 at the first `CLK` rise after the reset's release, the macro skips the
 search: the monitor stays off, `CODE` = `TC` and `CAL_OK` = 1 from that edge, and `CAL_DONE` rises
 two clocks later (three clocks after the release), `CODE` final before it as in a search. `TM`
 and `TC` are taken once; a change later has no effect until the next reset. On silicon it gives
@@ -87,7 +110,10 @@ are not characterised yet). Each access runs in the high phase:
 
 - *read* (`CE` = 1, `WE` = 0): precharge off, the row's wordline rises to `VDD - dV(CODE)` (the
   legs are already at `CODE`, since the underdrive is applied whenever no write is under way),
-  the replica column's bitline fires the sense amplifiers, the wordline drops, and `Q` is valid
+  the replica row, started one gate after the edge and ahead of the rows, discharges the replica
+  bitline, which fires the sense amplifiers at a bitline split of 176-281 mV at 1.4 V and
+  348-420 mV at 1.95 V (every corner, codes 0 and 7; at least 5 times the sense amplifier's
+  |mean| + 4 sigma offset), the wordline drops at the sense enable, and `Q` is valid
   one access time after the edge; the `CLK` fall returns precharge and `Q` holds;
 - *write* (`CE` = 1, `WE` = 1): the legs turn off, the wordline rises to the full `VDD` once
   they are off, the write drivers pull one bitline of each column low, and a delay line ends
@@ -97,7 +123,7 @@ are not characterised yet). Each access runs in the high phase:
 It holds from 0 to 85 C: the SNM table below reads each die at the smaller of the codes that its
 search finds at 0 and at 85 C, so a die calibrated at either end and read at either end is
 covered. The supply is taken as regulated: after a change of supply range, pulse `RST_N` to
-search again. A die calibrated at 1.95 V and read at 1.4 V keeps less margin: at sf 85 C, 50
+search again (the data are kept). A die calibrated at 1.95 V and read at 1.4 V keeps less margin: at sf 85 C, 50
 dies, the code is 2.0 on average against 3.1 when calibrated at 1.4 V, and the read SNM mean -
 4 sigma at 1.4 V is 89.4 mV against 105.7 mV (schematic, mismatch; `make snm_drift`).
 

@@ -194,11 +194,15 @@ block is.
   after it, behind the clock buffer, which is their hold time) and held through the high phase,
   in which the access runs. The decode and the go terms are
   thus settled before the edge, and CLK rise reaches WLEN through two gates.
-- CAL_DONE has its own register, a flip-flop on the falling CLK edge (reset by RST_N): the
+- CAL_DONE has its own register, a flip-flop on the falling CLK edge (reset by RST_S): the
   search raises CAL_DONE just after a rising edge, the register takes it at the next fall, and
   the first access runs at the first rising edge after CAL_DONE, with CODE already steady (the
   search sets CODE one clock before CAL_DONE).
-- GO = CE_L & CAL_DONE_R & RST_N; RGO = GO & !WE_L (read); WGO = GO & WE_L (write).
+- RST_N is taken by two falling-edge kit flip-flops (XRS1, XRS2, their own resets tied off):
+  their output RST_S moves only just after CLK's fall, when every wordline is down, and resets
+  the go terms, the CAL_DONE register and the search logic (`doc/logic_and_model.md`, reset and
+  re-calibration).
+- GO = CE_L & CAL_DONE_R & RST_S; RGO = GO & !WE_L (read); WGO = GO & WE_L (write).
 - Read (CLK rise, RGO): PRE_B rises (bitline and replica-bitline precharge off); RSEL_B falls
   one gate after CLK, and the replica row's driver raises RWL; WLEN rises two gates after CLK,
   and the row's NAND3 and driver raise its WL. UD is already CODE (it is CODE whenever no write is
@@ -211,7 +215,7 @@ block is.
   low); UD0..2 and the dummy UD net UDD fall; WLEN waits for UDD low, so the row rises at the
   full wordline; a delay line ends the pulse (write done). CLK fall ends WRITE: WEN falls, UD
   returns to CODE about 10 ns before the next rising edge, and precharge returns.
-- RST_N low: GO = 0: no wordline, PRE_B low (precharge on), WEN and SAE low, CAL_DONE_R = 0.
+- RST_S low (RST_N taken on two falling edges): GO = 0: no wordline, PRE_B low (precharge on), WEN and SAE low, CAL_DONE_R = 0.
 - The UD buffers (buf_4, buf_8, buf_16) and the dummy UD net were sized when the UD nets drove
   the leg units' gates: 17, 34 and 68 units, equal load per drive, and the dummy's and2 (its
   CODE input high) and buf_4 on the UD2 pins of five `sram_wldrv` copies (SEL_B high, WL held at
