@@ -285,10 +285,10 @@ clone, whose run and commit the README names. A result marked **open** is listed
      - ``benches/read_path.sp`` (reduced read path, wire from the extraction): rows
        ``bl_split_floor``, ``bl_split_ceiling``, ``read_path_errors``, ``bl_split_floor_ss`` and
        ``_fs`` against the amplifier's offset rows ``sa_offset_*`` (40 draws) in four goals
-     - met: 176-281 mV at 1.4 V and 348-420 mV at 1.95 V over the five corners and codes 0 and 7
-       (``read_path --at vdd=1.4,1.95``); the floor 5.0x the offset's |mean| + 4 sigma at ss and
-       6.6x at fs (``blk_sa_offset --corner ss,fs --at vdd=1.4 --samples 40``); access at ss
-       2.330 ns, was 2.921 (``access --corner ss --at vdd=1.4``); CI: see the README
+     - met (CI run 5): 181-283 mV at 1.4 V and 359-421 mV at 1.95 V over the five corners and
+       codes 0 and 7; the floor 5.2x the offset's |mean| + 4 sigma at ss (mean 0.22, sigma
+       8.69 mV) and 6.5x at fs; access at ss 2.332 ns, was 2.921 (CI run 4); the goals
+       ``split_over_sa_offset_*`` 76.2 to 124.4 mV over their bound
    * - R-17 no read has run at the deepest code a die may pick
      - read_access, the marches and the model at the mismatch-free die's code
      - high
@@ -337,8 +337,8 @@ clone, whose run and commit the README names. A result marked **open** is listed
        ``doc/failures.md``)
      - rows ``bl_split_floor`` and ``bl_split_ceiling`` at every corner, 1.4 and 1.95 V, codes 0
        and 7 (``read_path``)
-     - met: floor 176.3 mV (ss 0 C 1.4 V, code 0), ceiling 420.3 mV (sf 85 C 1.95 V, code 0),
-       30 mV of room (``read_path --at vdd=1.4,1.95``)
+     - met (CI run 5): floor 181.2 mV (ss 0 C 1.4 V, code 0), ceiling 420.6 mV (sf 85 C 1.95 V,
+       code 0), 29 mV of room
    * - R-22 an asynchronous RST_N cuts an access
      - RST_N falls while a write's wordline is up at fs 0 C 1.4 V
      - high
@@ -347,7 +347,7 @@ clone, whose run and commit the README names. A result marked **open** is listed
        ends at least 5.9 ns before CLK's fall at 1.4 V (``access`` at the five corners)
      - ``benches/recal.sp``, row ``recal_errors`` (fs and sf, 1.4 V): reads and writes cut 0.5
        and 1 ns after their edge, a search after each, read-backs, then every word read
-     - met: 0 errors at fs 0 C and sf 85 C 1.4 V, codes 0 and 3 after each search, no array
+     - met (CI run 5): 0 errors at fs 0 C and sf 85 C 1.4 V, codes 0 and 2 after each search, no array
        wordline up in reset or during the search (``recal --corner fs --at vdd=1.4``, and sf);
        the same deck on the old control gave 56 errors at fs and 40 at sf
    * - R-23 the standby fix moves every code step

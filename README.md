@@ -76,7 +76,7 @@ One die a sample, 200 fixed-seed samples a point: each die's own monitor searche
 (the RTL's SAR order on the monitor's transistors, `benches/cal_trial.inc` and `cal_sar.inc`),
 and its cell is read at the smaller of the two codes ("calibrated") and at code 0, the full
 wordline ("raw"). The SNM is one fixed lobe of the butterfly (DR-6), split at the metastable
-crossing (R-7). Schematic transistors, mismatch. From CI run 4 (below), summed up by
+crossing (R-7). Schematic transistors, mismatch. From CI run 5 (below), summed up by
 `.venv/bin/python benches/monitor_mc.py build/signoff/tacryn@C_temp_T_vdd_1.4`; one point alone:
 `signoff sim signoff/tacryn.toml snm_cal --corner C --at vdd=1.4 --at temp=T --samples 200`
 (`make monitor_mc` runs all ten). The last column is the monitor's share of the SNM's sigma
@@ -84,26 +84,29 @@ crossing (R-7). Schematic transistors, mismatch. From CI run 4 (below), summed u
 
 | Corner, temperature | Raw (code 0): mean / sigma / mean - 4 sigma, mV | Calibrated: mean / sigma / mean - 4 sigma, mV | Codes read (dies a code) | Cold search codes | Hot search codes | Monitor's share |
 |---|---|---|---|---|---|---|
-| tt 0 C | 246.0 / 31.05 / 121.9 | 246.0 / 31.05 / **121.9** | 200 at 0 | 10 at 1, 163 at 2, 27 at 3 | 200 at 0 | +0.0 % |
-| tt 85 C | 242.6 / 32.20 / 113.8 | 242.6 / 32.20 / **113.8** | 200 at 0 | 10 at 1, 163 at 2, 27 at 3 | 200 at 0 | +0.0 % |
-| ss 0 C | 260.9 / 30.97 / 137.0 | 260.9 / 30.97 / **137.0** | 200 at 0 | 2 at 0, 86 at 1, 110 at 2, 2 at 3 | 200 at 0 | +0.0 % |
-| ss 85 C | 261.2 / 31.82 / 133.9 | 261.2 / 31.82 / **133.9** | 200 at 0 | 2 at 0, 86 at 1, 110 at 2, 2 at 3 | 200 at 0 | +0.0 % |
-| ff 0 C | 214.3 / 30.82 / 91.1 | 216.2 / 31.33 / **90.9** | 180 at 0, 20 at 1 | 27 at 2, 169 at 3, 4 at 4 | 180 at 0, 20 at 1 | +1.7 % |
-| ff 85 C | 207.0 / 32.32 / 77.7 | 208.8 / 32.83 / **77.5** | 180 at 0, 20 at 1 | 27 at 2, 169 at 3, 4 at 4 | 180 at 0, 20 at 1 | +1.6 % |
-| sf 0 C | 175.2 / 29.74 / 56.2 | 221.5 / 32.73 / **90.6** | 9 at 1, 45 at 2, 112 at 3, 33 at 4, 1 at 5 | 9 at 1, 41 at 2, 45 at 3, 43 at 4, 25 at 5, 32 at 6, 5 at 7 | 2 at 1, 21 at 2, 131 at 3, 45 at 4, 1 at 5 | +10.1 % |
-| sf 85 C | 170.8 / 31.05 / **46.6** (misses 50) | 213.0 / 33.32 / **79.7** | 9 at 1, 45 at 2, 112 at 3, 33 at 4, 1 at 5 | 9 at 1, 41 at 2, 45 at 3, 43 at 4, 25 at 5, 32 at 6, 5 at 7 | 2 at 1, 21 at 2, 131 at 3, 45 at 4, 1 at 5 | +7.3 % |
-| fs 0 C | 308.2 / 31.41 / 182.6 | 308.2 / 31.41 / **182.6** | 200 at 0 | 200 at 0 | 200 at 0 | +0.0 % |
-| fs 85 C | 305.0 / 32.62 / 174.5 | 305.0 / 32.62 / **174.5** | 200 at 0 | 200 at 0 | 200 at 0 | +0.0 % |
+| tt 0 C | 243.6 / 29.12 / 127.1 | 243.6 / 29.12 / **127.1** | 200 at 0 | 200 at 0 | 200 at 0 | +0.0 % |
+| tt 85 C | 240.2 / 30.18 / 119.5 | 240.2 / 30.18 / **119.5** | 200 at 0 | 200 at 0 | 200 at 0 | +0.0 % |
+| ss 0 C | 258.5 / 29.07 / 142.2 | 258.5 / 29.07 / **142.2** | 200 at 0 | 200 at 0 | 200 at 0 | +0.0 % |
+| ss 85 C | 258.8 / 29.83 / 139.4 | 258.8 / 29.83 / **139.4** | 200 at 0 | 200 at 0 | 200 at 0 | +0.0 % |
+| ff 0 C | 212.0 / 28.91 / 96.4 | 218.4 / 30.80 / **95.2** | 132 at 0, 67 at 1, 1 at 2 | 115 at 0, 81 at 1, 4 at 2 | 131 at 0, 68 at 1, 1 at 2 | +6.5 % |
+| ff 85 C | 204.6 / 30.29 / 83.4 | 211.0 / 32.06 / **82.8** | 132 at 0, 67 at 1, 1 at 2 | 115 at 0, 81 at 1, 4 at 2 | 131 at 0, 68 at 1, 1 at 2 | +5.9 % |
+| sf 0 C | 173.1 / 28.00 / 61.1 | 205.9 / 31.84 / **78.6** | 11 at 0, 36 at 1, 98 at 2, 53 at 3, 2 at 4 | 9 at 0, 30 at 1, 93 at 2, 64 at 3, 4 at 4 | 2 at 0, 42 at 1, 99 at 2, 55 at 3, 2 at 4 | +13.7 % |
+| sf 85 C | 168.6 / 29.19 / 51.9 | 198.8 / 32.33 / **69.5** | 11 at 0, 36 at 1, 98 at 2, 53 at 3, 2 at 4 | 9 at 0, 30 at 1, 93 at 2, 64 at 3, 4 at 4 | 2 at 0, 42 at 1, 99 at 2, 55 at 3, 2 at 4 | +10.8 % |
+| fs 0 C | 305.7 / 29.41 / 188.1 | 305.7 / 29.41 / **188.1** | 200 at 0 | 200 at 0 | 200 at 0 | +0.0 % |
+| fs 85 C | 302.5 / 30.50 / 180.5 | 302.5 / 30.50 / **180.5** | 200 at 0 | 200 at 0 | 200 at 0 | +0.0 % |
 
-The assist cell (access = pull-down 0.55/0.15, 5.86 um2 drawn) misses the 50 mV row with the full
-wordline at sf 85 C, the weakest read; there every die's monitor picks code 1-5 (mostly 3, about
-100 mV of underdrive) and the calibrated margin is 79.7 mV, 33 mV more. At sf 0 C the calibration
-adds 34 mV. At tt, ss and fs the hot search settles at code 0 (the full wordline clears the row
-there), and at ff at code 0 or 1. The searches at 0 C are more cautious than those at 85 C
-(DR-3, open); the read takes the smaller code. The sf rows changed in this cut: the monitor's
-trial now runs at a converged step (a 0.25 ns ceiling with time points through the wordline's
-fall), where the old 1 ns ceiling decided the cold trials at sf by integration error and read
-dies up to two codes high (sf 85 C was 88.7 mV; `doc/failures.md`, sampled benches).
+The assist cell (access = pull-down 0.55/0.15, 5.86 um2 drawn) sits at the 50 mV row with the
+full wordline at sf 85 C, the weakest read: 51.9 mV over these 200 dies, 46.6 mV over CI run 4's
+(the mismatch is drawn instance by instance, and the monitor's new devices come before the cell,
+so the dies differ). There every die's monitor picks code 0-4 (mostly 2) and the calibrated margin
+is 69.5 mV; at sf 0 C the calibration adds 17.5 mV. At tt, ss and fs the searches settle at code 0
+(the full wordline clears the row there), at ff at code 0-2. The searches at 0 and 85 C now agree
+within a step (R-18: the monitor's disturb is a degeneration of the replica's stored-0
+pull-downs, in place of a disturb stack that was over-cautious cold); at sf 0 C the cold codes
+have mean 2.12 and sigma 0.85 step, mean + 4 sigma 5.51 against 7 (`make monitor-mc`), where CI
+run 4's reached code 7 in 5 of 200 dies. The calibrated margins fell where the cold searches had
+been over-cautious: sf 85 C from 79.7 to 69.5 mV, sf 0 C from 90.6 to 78.6 mV; the read takes the
+smaller code, as before.
 
 ### Every locked row
 
@@ -115,10 +118,10 @@ row and a sigma row of 200 fixed-seed samples.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| `function_typical` | 0 bits | 0 bits; code 0 | tt 1.8 V 27 C | met |
-| `function_corners` | 0 bits | 0 bits at all 10 points; codes at 1.4 / 1.95 V: tt 1/0, ss 2/0, ff 0/1, sf 3/2, fs 0/0 | 5 corners x 1.4, 1.95 V | met |
-| `read_access` | <= 8 ns | extracted array, test mode at code 7: 2.921 ns worst (ss); 2.160 tt, 1.683 ff, 2.037 sf, 2.256 fs | 1.4 V, 5 corners | met |
-| `read_current` | <= 450 uA | 164.8 uA, test mode at code 7 (every leg of the row on; a die at 1.8 V picks code 0) | tt 1.8 V 27 C | met |
+| `function_typical` | 0 bits | 0 bits; code 1 | tt 1.8 V 27 C | met |
+| `function_corners` | 0 bits | 0 bits at all 10 points; codes at 1.4 / 1.95 V: tt 0/1, ss 0/0, ff 0/3, sf 2/4, fs 0/0 | 5 corners x 1.4, 1.95 V | met |
+| `read_access` | <= 8 ns | extracted array, test mode at code 7: 2.332 ns worst (ss); 1.734 tt, 1.346 ff, 1.609 sf, 1.848 fs (CI run 4: 2.921 worst) | 1.4 V, 5 corners | met |
+| `read_current` | <= 450 uA | 158.6 uA, test mode at code 7 (every leg of the row on; a die at 1.8 V picks code 1) | tt 1.8 V 27 C | met |
 | `search_code` | <= 1 step | 0 steps at all 10 points | 5 corners x 1.4, 1.95 V | met |
 | `search_clocks` | <= 64 clocks | 23 clocks at all 10 points | 5 corners x 1.4, 1.95 V | met |
 | `write_trip_tt_m4s` | >= 150 mV | 387.0 mV (mean 531.5, sigma 36.1) | tt 27 C 1.4 V | met |
@@ -126,14 +129,14 @@ row and a sigma row of 200 fixed-seed samples.
 | `write_trip_ff_m4s` | >= 150 mV | 437.7 mV (mean 581.6, sigma 36.0) | ff 85 C 1.4 V | met |
 | `write_trip_sf_m4s` | >= 150 mV | 505.3 mV (mean 643.9, sigma 34.6) | sf 85 C 1.4 V | met |
 | `write_trip_fs_m4s` | >= 150 mV | 276.2 mV (mean 421.1, sigma 36.2) | fs 0 C 1.4 V | met |
-| `snm_cal_*_m4s` (ten rows) | >= 50 mV | 77.5 mV worst (ff 85 C) to 182.6 mV; sf 85 C 79.7 mV: the table above | 5 corners x 0, 85 C, 1.4 V | met |
-| `snm_aged_m4s` (stretch) | >= 30 mV, gates nothing | 76.2 mV (mean 201.2, sigma 31.2), at each die's own code | tt 27 C 1.4 V | measured |
-| `model_access_error` | <= 15 % | 5.22 % worst (ss: model 2.769 / transistors 2.921 ns); tt 4.47 (2.063 / 2.160), ff 3.04 (1.632 / 1.683), sf 4.45 (1.946 / 2.037), fs 4.06 (2.164 / 2.256); both at code 7, transistors on the extracted array | 1.4 V, 5 corners | met |
+| `snm_cal_*_m4s` (ten rows) | >= 50 mV | 69.5 mV worst (sf 85 C) to 188.1 mV: the table above | 5 corners x 0, 85 C, 1.4 V | met |
+| `snm_aged_m4s` (stretch) | >= 30 mV, gates nothing | 81.5 mV (mean 198.7, sigma 29.3), at each die's own code | tt 27 C 1.4 V | measured |
+| `model_access_error` | <= 15 % | 2.385 % worst (ss: model 2.276 / transistors 2.332 ns); tt 1.338 (1.711 / 1.734), ff 0.059 (1.345 / 1.346), sf 0.770 (1.597 / 1.609), fs 0.953 (1.830 / 1.848); both at code 7, transistors on the extracted array | 1.4 V, 5 corners | met |
 | `logic_bench` | 0 failures | 0 failures in 277 cases (every flip threshold 0..8 and every test code, clean and with a reset after each clock) | RTL in Icarus | met |
 | `logic_reset` | 0 outputs | 0 unknown of 6048 output bits checked (16 rounds, 6 of them released with TM high) | RTL in Icarus | met |
 | `logic_routed` | 0 violations | 0 (184 instances, 1434 um2 of cells) | stock OpenROAD flow, sky130hd | met |
-| `logic_setup_slack` | >= 0 ns | 11.650 ns (slow: ss 100 C 1.40 V; the worst path now starts at the `tm` input), 50 MHz, 5 % derate | flow corners slow, fast | met |
-| `logic_hold_slack` | >= 0 ns | 0.141 ns (fast: ff -40 C 1.95 V) | flow corners slow, fast | met |
+| `logic_setup_slack` | >= 0 ns | 8.833 ns (slow corner; `rst_n` now arrives from the control's falling-edge synchronizer, half a period plus 1 ns), 50 MHz, 5 % derate | flow corners slow, fast | met |
+| `logic_hold_slack` | >= 0 ns | 0.153 ns (fast: ff -40 C 1.95 V) | flow corners slow, fast | met |
 
 The project's own rows (`signoff/parts/`, `signoff/array.toml`):
 
@@ -141,14 +144,21 @@ The project's own rows (`signoff/parts/`, `signoff/array.toml`):
 |---|---|---|---|---|
 | `search_sequence_code` | = 0 steps | 0 at all 10 points | 5 corners x 1.4, 1.95 V | met |
 | `moncmp_decision` (R-2) | 0 errors | 0 at all 10 points, both temperatures in each | 5 corners x 1.4, 1.95 V | met |
-| `dr2_pullup_tracking` (R-3) | >= 0 steps | +2 steps (code 3 -> 5) | sf 85 C 1.4 V, no mismatch | met |
+| `dr2_pullup_tracking` (R-3) | >= 0 steps | 0 steps (the cell loses 11.8 mV, under a step) | sf 85 C 1.4 V, no mismatch | met |
 | `leg_step_min` (R-11) | >= 10 mV | 27.0 mV worst | 5 corners x 1.4, 1.95 V | met |
 | `leg_step_max` (R-11) | <= 45 mV | 43.1 mV worst (ff) | 5 corners x 1.4 V | met |
 | `aged_lobe_loss` (R-12) | >= 5 mV | 45.0 mV (247.5 -> 202.5 mV) | tt 1.4 V, no mismatch | met |
-| `dr1_read_wl_headroom` | >= 0 mV | 18.82 mV (tt), 20.05 mV (sf 85 C) | tt, sf 85 C, 1.4 V, code 7 | met |
-| `dr1_write_wl_min` | >= 95 % | 99.964 % (sf 85 C), 99.972 % (tt) | tt, sf 85 C, 1.4 V, code 7 | met |
+| `dr1_read_wl_headroom` | >= 0 mV | 10.61 mV (tt), 11.71 mV (sf 85 C); the row now stops at SAE, closer to its settled level | tt, sf 85 C, 1.4 V, code 7 | met |
+| `dr1_write_wl_min` | >= 95 % | 99.970 % (sf 85 C), 99.969 % (tt) | tt, sf 85 C, 1.4 V, code 7 | met |
 | `dr8_first_access` | 0 errors | 0 errors at all 10 points, measured in each march (CE held at a read through the search) | 5 corners x 1.4, 1.95 V | met |
-| `r17_read_code7` (R-17) | 0 errors | 0 errors: all 16 words written and read at code 7 in test mode (slowest read 2.920 ns) | ss 0 C 1.4 V, extracted array | met |
+| `r17_read_code7` (R-17) | 0 errors | 0 errors: all 16 words written and read at code 7 in test mode (slowest read 2.335 ns) | ss 0 C 1.4 V, extracted array | met |
+| `bl_split_floor` (R-16, R-21) | >= 150 mV | 181.2 mV (ss 0 C 1.4 V, code 0); at 1.4 V 181-283 mV, at 1.95 V 359-421 mV over the corners and codes 0 and 7 | 5 corners x 1.4, 1.95 V, reduced read path | met |
+| `bl_split_ceiling` (R-21) | <= 450 mV | 420.6 mV (sf 85 C 1.95 V, code 0) | 5 corners x 1.4, 1.95 V, reduced read path | met |
+| `read_path_errors` | 0 errors | 0 at all 10 points, codes 0 and 7 | 5 corners x 1.4, 1.95 V | met |
+| `bl_split_floor_ss`, `_fs` with `sa_offset_*` (R-16) | floor >= 3 x (\|mean\| + 4 sigma) | floor 181.2 mV (ss), 228.9 mV (fs) against 3 x (\|mean\| + 4 sigma) of the amplifier's offset over 40 draws: four goals met, figures below | ss 0 C, fs 0 C, 1.4 V | met |
+| `recal_errors` (R-22) | 0 errors | 0: reads and writes cut by a reset 0.5 and 1 ns after their edge, a search after each, every word read back; codes 0 (fs) and 2 (sf) after each search | fs 0 C, sf 85 C, 1.4 V | met |
+| `monitor_strobe_margin` (R-18) | >= 25 % of VDD | 50 % at every point: S0 rests at a rail at every strobe of the RTL's search and of the 0 and 85 C code sweeps | 5 corners x 1.4, 1.95 V, at 0 and 85 C | met |
+| `monitor_cold_hot_code` (R-18) | -1 to 1 | -1 to 0: 0 at every corner at 1.4 V; -1 at ss, ff and sf at 1.95 V | 5 corners x 1.4, 1.95 V | met |
 | `bl_cap` (array) | <= 20 fF | 16.40 fF worst (ss); 0 DRC errors in Magic and KLayout, LVS matched | tt, ss, ff, extracted array | met |
 
 Planted faults, each a patch applied to a copy: `fault_circuit_1` (the UD1 and UD2 legs
@@ -163,21 +173,17 @@ The logic rows' figures: `signoff sim signoff/tacryn.toml logic_bench` (likewise
 `logic_flow`; the flow takes about a minute on two threads). The flow's routed netlist also runs
 both Icarus benches with the kit's cell models (`gate_failures = 0`, `gate_unknown_outputs = 0`).
 
-Runs that made these figures: **CI run 4**, `CI=true HOME= bash .ci/run` on a clean clone of
-commit 8b4a305 on this 8-core machine: 66 pytest tests passed; `signoff run signoff/array.toml`:
-SIGNOFF PASS; `signoff run signoff/tacryn.toml -j 5`: SIGNOFF PASS, 37 of 37 rows, 15 of 15
-goals, 3 of 3 planted faults caught. **CI elapsed 4715 s, CI CPU time 21435 s** (printed by
+Runs that made these figures: **CI run 5**, `CI=true HOME= bash .ci/run` on a clean clone of
+commit f894da2 on this 8-core machine: 70 pytest tests passed; `signoff run signoff/array.toml`:
+SIGNOFF PASS; `signoff run signoff/tacryn.toml -j 5`: SIGNOFF PASS, every row met, 19 of 19
+goals, 3 of 3 planted faults caught. **CI elapsed 5379 s, CI CPU time 25342 s** (printed by
 `.ci/run`); the runs summed by bench are in `doc/budget.md`. Both are over the run's own budgets
 (2400 s on eight cores, 12000 CPU-s in all): listed as `ci_time`. Every figure of these tables
-and of the SNM table above is from CI run 4. The commits after 8b4a305 change the README,
-`doc/`, `signoff/pending`, the model's plot script (`doc/plots/plot_model.py`, with the
-datasheet's plots remade by `make datasheet-plots model-sweeps model-plots`), `read_code7`'s time
-limit (18 minutes, twice its 512 s run), `tools/run_times.py` (a run without its log fails) and
-`benches/gen_macro.py` (one constant, one unused line; `make netlists` types the same decks);
-after them pytest passed (67 tests), and the whole CI was not rerun to its end.
+and of the SNM table above is from CI run 5; the commits after f894da2 change only the README,
+`doc/` and `signoff/pending`.
 
 Only `SIGNOFF PASS` from `signoff run` is signed off. Both configurations end `SIGNOFF PASS` in
-CI run 4; the project's own open items (design-review tests that fail, budgets of the plan) stand
+CI run 5; the project's own open items (design-review tests that fail, budgets of the plan) stand
 in `signoff/pending`. `signoff run signoff/array.toml --release`: SIGNOFF PASS (76 s, third cut; not rerun in this
 cut). A release
 run of `signoff/tacryn.toml` runs every check (it refuses `--only`), as long as CI; it was not
@@ -215,7 +221,8 @@ SNM plots, `doc/plots/plot_datasheet.py`, about 10 minutes with its 200-die run)
 (the search logic's Icarus bench and reset test), `make flow` (the logic through the stock
 OpenROAD flow), `make tables` (the sizing tables, about 10
 minutes). Recorded runs outside CI: `make crossings` (doc/crossings.md), `make monitor_mc`
-(200 dies of the monitor at each corner and temperature, DR-4, R-10, R-11), `make tracking`
+(200 dies of the monitor at each corner and temperature, DR-4, R-10, R-11), `make monitor-mc`
+(R-18: the cold code at sf 0 C 1.4 V over 200 dies, fails above mean + 4 sigma 7), `make tracking`
 (DR-3), `make snm_drift` (DR-5), `make dr7` (DR-7's planted deceptive read).
 While designing, one bench at one corner:
 `signoff sim signoff/tacryn.toml BENCH --corner ss --at vdd=1.4 [--samples N]`.
@@ -233,7 +240,10 @@ build/signoff/tacryn` (the budget table, `doc/budget.md`).
 - `model/`: the real-number SystemVerilog model of the macro and of its replica monitor.
 - `benches/`: plain ngspice decks, one for each transistor row, and block benches (`blk_*`);
   `benches/gen_macro.py` types out the full-macro decks (march, access and read_code7 on the
-  extracted array in test mode at code 7, read_current); `search.py`, `dr2_pullup.py`,
+  extracted array in test mode at code 7, read_current, and recal: resets cutting a read and a
+  write, a search after each, the data read back); `read_path.sp` is the reduced read path (one
+  row, two columns, the replica column and the control, with the extraction's wire) for the
+  split at sense; `search.py`, `dr2_pullup.py`,
   `tracking.py`, `snm_drift.py` are command benches; `logic_bench.sv`, `logic_reset.sv`
   (with `logic_run.sh`) are the search logic's self-checking bench and reset test; `cal_trial.inc` and `cal_sar.inc` are the
   monitor trial and the SAR order shared by `snm_cal` and `search`; `monitor_mc.py` sums up the

@@ -23,8 +23,8 @@ StrongARM comparator and switched resistor-ladder reference, and the search logi
 **Where each figure comes from.** Every figure below names its source and the run that made it:
 *schematic* (hand-written transistor netlists, junction areas on every device; the array typed
 as drawn, with its dummy ring and no wire loads), *extracted* (Magic's capacitance extraction of
-the drawn array, schematic periphery) or *model* (the real-number SystemVerilog model, `model/tacryn_model.sv`). "CI run 4" is `CI=true HOME= bash .ci/run` on a clean clone of commit 8b4a305 (this cut; CI
-runs 2 and 3 were commits 3c106fe and e838f78), which runs `signoff run signoff/tacryn.toml` and
+the drawn array, schematic periphery) or *model* (the real-number SystemVerilog model, `model/tacryn_model.sv`). "CI run 5" is `CI=true HOME= bash .ci/run` on a clean clone of commit f894da2 (this cut; CI
+runs 2, 3 and 4 were commits 3c106fe, e838f78 and 8b4a305), which runs `signoff run signoff/tacryn.toml` and
 `signoff run signoff/array.toml`; other figures name the
 `signoff sim` or `make` command that made them, run from the project's root. Mismatch figures
 are 200 fixed-seed samples; mean - 4 sigma is extrapolated from their mean and sigma.
@@ -111,9 +111,9 @@ are not characterised yet). Each access runs in the high phase:
 - *read* (`CE` = 1, `WE` = 0): precharge off, the row's wordline rises to `VDD - dV(CODE)` (the
   legs are already at `CODE`, since the underdrive is applied whenever no write is under way),
   the replica row, started one gate after the edge and ahead of the rows, discharges the replica
-  bitline, which fires the sense amplifiers at a bitline split of 176-281 mV at 1.4 V and
-  348-420 mV at 1.95 V (every corner, codes 0 and 7; at least 5 times the sense amplifier's
-  |mean| + 4 sigma offset), the wordline drops at the sense enable, and `Q` is valid
+  bitline, which fires the sense amplifiers at a bitline split of 181-283 mV at 1.4 V and
+  359-421 mV at 1.95 V (every corner, codes 0 and 7, CI run 5; at least 5 times the sense
+  amplifier's |mean| + 4 sigma offset), the wordline drops at the sense enable, and `Q` is valid
   one access time after the edge; the `CLK` fall returns precharge and `Q` holds;
 - *write* (`CE` = 1, `WE` = 1): the legs turn off, the wordline rises to the full `VDD` once
   they are off, the write drivers pull one bitline of each column low, and a delay line ends
@@ -125,7 +125,8 @@ search finds at 0 and at 85 C, so a die calibrated at either end and read at eit
 covered. The supply is taken as regulated: after a change of supply range, pulse `RST_N` to
 search again (the data are kept). A die calibrated at 1.95 V and read at 1.4 V keeps less margin: at sf 85 C, 50
 dies, the code is 2.0 on average against 3.1 when calibrated at 1.4 V, and the read SNM mean -
-4 sigma at 1.4 V is 89.4 mV against 105.7 mV (schematic, mismatch; `make snm_drift`).
+4 sigma at 1.4 V is 89.4 mV against 105.7 mV (schematic, mismatch; `make snm_drift`, run on the
+third cut's monitor and not rerun with the R-18 monitor).
 
 ## Operating conditions
 
@@ -145,33 +146,33 @@ dies, the code is 2.0 on average against 3.1 when calibrated at 1.4 V, and the r
 own monitor searches at 0 and 85 C (the RTL's trial order on the monitor's transistors), and its
 cell is read at the smaller of the two codes ("calibrated") and at code 0, the full wordline
 ("code 0"). The SNM is one fixed lobe of the butterfly (`tools/snm.py`). Schematic transistors
-with mismatch. Run: CI run 4 (rows `snm_cal_*`, limit mean - 4 sigma >= 50 mV), summed up by
+with mismatch. Run: CI run 5 (rows `snm_cal_*`, limit mean - 4 sigma >= 50 mV), summed up by
 `benches/monitor_mc.py`; one point alone: `signoff sim signoff/tacryn.toml snm_cal --corner C
 --at vdd=1.4 --at temp=T --samples 200` (`make monitor_mc` runs all ten).
 
 | Corner, temperature | Code 0: mean / sigma / mean - 4 sigma (mV) | Calibrated: mean / sigma / mean - 4 sigma (mV) | Codes read (dies at each code) |
 |---|---|---|---|
-| tt 0 C | 246.0 / 31.05 / 121.9 | 246.0 / 31.05 / **121.9** | 200 at 0 |
-| tt 85 C | 242.6 / 32.20 / 113.8 | 242.6 / 32.20 / **113.8** | 200 at 0 |
-| ss 0 C | 260.9 / 30.97 / 137.0 | 260.9 / 30.97 / **137.0** | 200 at 0 |
-| ss 85 C | 261.2 / 31.82 / 133.9 | 261.2 / 31.82 / **133.9** | 200 at 0 |
-| ff 0 C | 214.3 / 30.82 / 91.1 | 216.2 / 31.33 / **90.9** | 180 at 0, 20 at 1 |
-| ff 85 C | 207.0 / 32.32 / 77.7 | 208.8 / 32.83 / **77.5** | 180 at 0, 20 at 1 |
-| sf 0 C | 175.2 / 29.74 / 56.2 | 221.5 / 32.73 / **90.6** | 9 at 1, 45 at 2, 112 at 3, 33 at 4, 1 at 5 |
-| sf 85 C | 170.8 / 31.05 / 46.6 (under 50) | 213.0 / 33.32 / **79.7** | 9 at 1, 45 at 2, 112 at 3, 33 at 4, 1 at 5 |
-| fs 0 C | 308.2 / 31.41 / 182.6 | 308.2 / 31.41 / **182.6** | 200 at 0 |
-| fs 85 C | 305.0 / 32.62 / 174.5 | 305.0 / 32.62 / **174.5** | 200 at 0 |
+| tt 0 C | 243.6 / 29.12 / 127.1 | 243.6 / 29.12 / **127.1** | 200 at 0 |
+| tt 85 C | 240.2 / 30.18 / 119.5 | 240.2 / 30.18 / **119.5** | 200 at 0 |
+| ss 0 C | 258.5 / 29.07 / 142.2 | 258.5 / 29.07 / **142.2** | 200 at 0 |
+| ss 85 C | 258.8 / 29.83 / 139.4 | 258.8 / 29.83 / **139.4** | 200 at 0 |
+| ff 0 C | 212.0 / 28.91 / 96.4 | 218.4 / 30.80 / **95.2** | 132 at 0, 67 at 1, 1 at 2 |
+| ff 85 C | 204.6 / 30.29 / 83.4 | 211.0 / 32.06 / **82.8** | 132 at 0, 67 at 1, 1 at 2 |
+| sf 0 C | 173.1 / 28.00 / 61.1 | 205.9 / 31.84 / **78.6** | 11 at 0, 36 at 1, 98 at 2, 53 at 3, 2 at 4 |
+| sf 85 C | 168.6 / 29.19 / 51.9 | 198.8 / 32.33 / **69.5** | 11 at 0, 36 at 1, 98 at 2, 53 at 3, 2 at 4 |
+| fs 0 C | 305.7 / 29.41 / 188.1 | 305.7 / 29.41 / **188.1** | 200 at 0 |
+| fs 85 C | 302.5 / 30.50 / 180.5 | 302.5 / 30.50 / **180.5** | 200 at 0 |
 
-With the full wordline the cell misses 50 mV at sf 85 C; calibrated, every point clears it, the
-least by 27.5 mV (ff 85 C, 77.5 mV). At sf the dies read at codes 1 to 5 (mostly 3, about
-100 mV of underdrive) and the calibration adds 33 to 34 mV to mean - 4 sigma; at tt, ss and fs
-the hot search settles at code 0 (the full wordline already clears the row there) and the read
-takes that code. The cold searches choose larger codes (sf: codes 1 to 7, mostly 2 to 6; tt: 1
-to 3; ss: 0 to 3; ff: 2 to 4; fs: 0), which a die calibrated at 0 C keeps. The monitor's own
-mismatch adds 0 to 10 % to the SNM's sigma (+7.3 % at sf 85 C, +10.1 % at sf 0 C, +1.6 to
-+1.7 % at ff; R-10 allows 15 %). The sf figures are those of the monitor's trial at a converged
-step (a 0.25 ns ceiling with time points through the wordline's fall); the earlier 1 ns ceiling
-read sf's cold trials by integration error and gave 88.7 mV at sf 85 C (`doc/failures.md`).
+With the full wordline the cell sits at the limit at sf 85 C (51.9 mV over these 200 dies; 46.6
+mV over CI run 4's, whose mismatch draws differed); calibrated, every point clears it, the least
+by 19.5 mV (sf 85 C, 69.5 mV). At sf the dies read at codes 0 to 4 (mostly 2, about 73 mV of
+underdrive) and the calibration adds 17.5 mV to mean - 4 sigma; at tt, ss and fs every search
+settles at code 0 (the full wordline already clears the row there), at ff at 0 to 2. The monitor
+now decides alike cold and hot: the 0 C searches pick the same codes as the 85 C ones within a
+step (sf 0 C: codes 0 to 4, mean 2.12, sigma 0.85 step, mean + 4 sigma 5.51; `make monitor-mc`),
+where the earlier disturb stack picked up to code 7 cold. The monitor's own mismatch adds 0 to
+14 % to the SNM's sigma (+10.8 % at sf 85 C, +13.7 % at sf 0 C, +5.9 to +6.5 % at ff; R-10 allows
+15 %).
 
 ![Read SNM of 200 dies at sf 85 C, 1.4 V, code 0 and calibrated](plots/snm_spread_sf85.png)
 
@@ -183,7 +184,7 @@ signoff/tacryn.toml snm_cal --corner sf --at vdd=1.4 --at temp=85 --samples 200 
 ![Butterflies at code 0 and at the die's code, sf 85 C, 1.4 V](plots/snm_butterfly.png)
 
 *Read butterfly of the nominal cell (no mismatch) at sf 85 C, 1.4 V: at code 0 (172.7 mV) and
-at code 3 (217.1 mV), the code that the nominal die's search reads with (code 3 from its 0 C
+at code 2 (203.4 mV), the code that the nominal die's search reads with (code 2 from its 0 C
 search and from its 85 C search). Dashed: the fixed lobe's largest square. The wordline comes
 from a copy of the row driver set to the code. Schematic transistors. Made by `make
 datasheet-plots`, which runs `signoff sim signoff/tacryn.toml snm_cal --corner sf --at vdd=1.4
@@ -241,15 +242,20 @@ cell `sram_array_pex`) with the schematic periphery.
 
 | Corner | ss 0 C | tt 27 C | ff 85 C | sf 85 C | fs 0 C |
 |---|---|---|---|---|---|
-| Access at code 7, extracted array (ns), CI run 4 | **2.921** | 2.160 | 1.683 | 2.037 | 2.256 |
+| Access at code 7, extracted array (ns), CI run 5 | **2.332** | 1.734 | 1.346 | 1.609 | 1.848 |
+| The same before the early replica row (ns), CI run 4 | 2.921 | 2.160 | 1.683 | 2.037 | 2.256 |
 | Access at the searched code, extracted array (ns), CI run 3 | 2.74 (code 2) | 2.04 (1) | 1.61 (0) | 1.97 (3) | 2.08 (0) |
 
-"CI run 4" is `CI=true HOME= bash .ci/run` on a clean clone of commit 8b4a305 (its figures and
-times: README). One corner alone: `signoff sim signoff/tacryn.toml access --corner ss --at
+"CI run 5" is `CI=true HOME= bash .ci/run` on a clean clone of commit f894da2, "CI run 4" the
+same on commit 8b4a305 (their figures and times: README, `doc/budget.md`). One corner alone: `signoff sim signoff/tacryn.toml access --corner ss --at
 vdd=1.4` (about 2 minutes on one thread). Every word read at code 7 at ss 0 C 1.4 V (the deck
 `read_code7`: all 16 words written checkerboard, then all 16 read, extracted array): **0 read
-errors**, the slowest of the 15 reads that flip every bit 2.920 ns (row `r17_read_code7`, CI run
-4). The timing decks keep ngspice's trtol at 1 (the XSPICE setting): with xtrtol 7 the code-7
+errors**, the slowest of the 15 reads that flip every bit 2.335 ns (row `r17_read_code7`, CI run
+5). The sense enable fires at a bitline split of 150-450 mV at every corner, supply and code
+(rows `bl_split_floor` and `bl_split_ceiling` on the reduced read path `benches/read_path.sp`:
+181.2 mV at ss 0 C 1.4 V code 0, 420.6 mV at sf 85 C 1.95 V code 0, CI run 5), at least 5.0
+times the sense amplifier's |mean| + 4 sigma offset (0.22 mV and 8.69 mV at ss, 0.24 and 8.77 mV
+at fs, 40 draws each; four goals, met). The timing decks keep ngspice's trtol at 1 (the XSPICE setting): with xtrtol 7 the code-7
 access at ss read 3.56 ns with 0.5 ns of scatter from read to read, against 2.906 ns at a 0.1 ns
 step ceiling and 2.921 ns as run (`doc/failures.md`).
 
@@ -257,9 +263,9 @@ step ceiling and 2.921 ns as run (`doc/failures.md`).
 
 *Read access at code 7 (test mode) against supply at tt 27 C, from the real-number model
 (block runs at each supply with the extraction's loads, then the model in Icarus): `make
-model-sweeps model-plots`. 2.063, 1.709, 1.467, 1.289, 1.155 and 1.011 ns at 1.4, 1.5, 1.6,
-1.7, 1.8 and 1.95 V; the model's own search picks code 1 up to 1.5 V and code 0 from 1.6 V. The
-model column of the table below is the same target's corner sweep at 1.4 V.*
+model-sweeps model-plots`. 1.711, 1.421, 1.218, 1.072, 0.959 and 0.837 ns at 1.4, 1.5, 1.6,
+1.7, 1.8 and 1.95 V. The model column of the table below is the same target's corner sweep at
+1.4 V.*
 
 ### Real-number model
 
@@ -278,21 +284,24 @@ prints `access_error_pct` (row `model_access_error`, at most 15 %, every corner 
 
 | Corner (1.4 V) | Model (ns) | Transistors, extracted array (ns) | Error | Code read (both) / the model's own search |
 |---|---|---|---|---|
-| tt 27 C | 2.063 | 2.160 | 4.47 % | 7 / 1 |
-| ss 0 C | 2.769 | 2.921 | **5.22 %** | 7 / 2 |
-| ff 85 C | 1.632 | 1.683 | 3.04 % | 7 / 0 |
-| sf 85 C | 1.946 | 2.037 | 4.45 % | 7 / 3 |
-| fs 0 C | 2.164 | 2.256 | 4.06 % | 7 / 0 |
+| tt 27 C | 1.711 | 1.734 | 1.34 % | 7 / 0 |
+| ss 0 C | 2.276 | 2.332 | **2.39 %** | 7 / 0 |
+| ff 85 C | 1.345 | 1.346 | 0.06 % | 7 / 0 |
+| sf 85 C | 1.597 | 1.609 | 0.77 % | 7 / 2 |
+| fs 0 C | 1.830 | 1.848 | 0.95 % | 7 / 0 |
 
-Run: CI run 4 (row `model_access_error`, at most 15 %); one corner alone: `signoff sim
+Run: CI run 5 (row `model_access_error`, at most 15 %); one corner alone: `signoff sim
 signoff/tacryn.toml model --corner tt --at vdd=1.4` (about 3 minutes on one thread). Both sides
 read in test mode at code 7, as the access deck does; the model's search still runs first on its
 monitor model and picks the codes in the last column, the same as the marches' at 1.4 V.
 
-The model is 3-5 % fast at every corner (it reads one row's path; the transistor deck takes the
-last of 16 bits of words 5 and 10). At the moment the sense enable fires the bitline has
-already swung close to full scale at every corner, so the model's split sits at its VDD limit:
-the self-timing is slower than the read needs (listed as `bl_split`).
+The model is 0.1-2.4 % fast at every corner (it reads one row's path; the transistor deck takes
+the last of 16 bits of words 5 and 10). Its sense time starts at the replica row's select
+(`RSEL_B`, one gate from CLK), as the control's does. Its split, the cell's settled read current
+times the time from the row's rise to SAE over the bitline's capacitance, reads 479-549 mV at
+code 7 (`make model-sweeps`, corners at 1.4 V), about twice the transistors' 233-283 mV
+(`read_path`, CI run 5): the cell's current is still rising with the wordline over much of that
+time. In the model the split only sets the sense amplifier's delay, so the error stays small.
 
 Records too long for CI run through the model: `make model-sweeps` (access and code against
 supply at tt, and at every corner at 1.4 V; tables in `build/model_sweeps/`).
@@ -305,24 +314,24 @@ The search (`rtl/tacryn_cal.sv`) has its own checks, each a command bench of the
 |---|---|---|
 | `logic_bench`: self-checking bench around the monitor's model, every flip threshold 0..8 and every test code, a reset after each clock of the search | 0 failures in 277 cases | `signoff sim signoff/tacryn.toml logic_bench` |
 | `logic_reset`: Icarus reset test, X, Z and random inputs (TM and TC among them) | 0 unknown of 6048 output bits | `signoff sim signoff/tacryn.toml logic_reset` |
-| `logic_routed`, `logic_setup_slack`, `logic_hold_slack`: the stock OpenROAD flow, sky130hd, 50 MHz, 5 % derate | 0 violations; setup 11.650 ns (slow), hold 0.141 ns (fast) | `signoff sim signoff/tacryn.toml logic_flow` (`flow/tacryn_cal/`) |
+| `logic_routed`, `logic_setup_slack`, `logic_hold_slack`: the stock OpenROAD flow, sky130hd, 50 MHz, 5 % derate | 0 violations; setup 8.833 ns (slow; `rst_n` arrives from the control's falling-edge synchronizer), hold 0.153 ns (fast) | `signoff sim signoff/tacryn.toml logic_flow` (`flow/tacryn_cal/`) |
 
-Figures of CI run 4. The routed logic is 184 instances on 1434 um2 of cells; its netlist passes
+Figures of CI run 5. The routed logic of CI run 4 is 184 instances on 1434 um2 of cells; its netlist passes
 the same bench and reset test with the kit's cell models.
 
 ### Read current, function and search
 
 | Figure | Value | Condition | Source and run |
 |---|---|---|---|
-| Continuous read current, 50 MHz, outputs toggling | **164.8 uA** (limit 450) at code 7 (test mode: every leg of the selected row on; 152.0 uA at the searched code 0 in CI run 3) | tt 1.8 V 27 C | schematic, CI run 4 (row `read_current`) |
-| Checkerboard and inverse, all 16 words written, each read twice | **0 bit errors** | tt 1.8 V 27 C; every corner at 1.4 and 1.95 V | schematic, search logic in the run through d_cosim, CI runs 3 and 4 (rows `function_typical`, `function_corners`) |
-| Code chosen by the whole macro in those runs (1.4 / 1.95 V) | tt 1 / 0, ss 2 / 0, ff 0 / 1, sf 3 / 2, fs 0 / 0 | each corner's own temperature | schematic, CI runs 3 and 4 |
-| Search clocks, reset release to `CAL_DONE` | **23** (limit 64) | every corner, 1.4 and 1.95 V | schematic monitor, RTL through d_cosim, CI runs 3 and 4 (row `search_clocks`) |
+| Continuous read current, 50 MHz, outputs toggling | **158.6 uA** (limit 450) at code 7 (test mode: every leg of the selected row on; 164.8 uA in CI run 4, before the early replica row) | tt 1.8 V 27 C | schematic, CI run 5 (row `read_current`) |
+| Checkerboard and inverse, all 16 words written, each read twice | **0 bit errors** | tt 1.8 V 27 C; every corner at 1.4 and 1.95 V | schematic, search logic in the run through d_cosim, CI runs 3 to 5 (rows `function_typical`, `function_corners`) |
+| Code chosen by the whole macro in those runs (1.4 / 1.95 V) | tt 0 / 1, ss 0 / 0, ff 0 / 3, sf 2 / 4, fs 0 / 0; tt 1.8 V: 1 | each corner's own temperature | schematic, CI run 5 (the R-18 monitor) |
+| Search clocks, reset release to `CAL_DONE` | **23** (limit 64) | every corner, 1.4 and 1.95 V | schematic monitor, RTL through d_cosim, CI runs 3 to 5 (row `search_clocks`) |
 | Search code against a sweep of all eight codes on the same monitor | **0 steps** (limit 1) | every corner, 1.4 and 1.95 V | same run (row `search_code`) |
-| First access after `CAL_DONE`, inputs held at a read through the search | 0 errors | every corner, 1.4 and 1.95 V (measured in each march) | schematic, CI run 4 (row `dr8_first_access`) |
-| Read right after a write at code 7: wordline headroom under `VDD - dV(7)`; write wordline minimum | 20.1 mV; 99.964 % of `VDD` at sf 85 C 1.4 V; 18.8 mV; 99.972 % at tt 1.4 V | sf 85 C and tt, 1.4 V | schematic, CI run 4 (rows `dr1_read_wl_headroom`, `dr1_write_wl_min`) |
-| Monitor current during the search, average / peak | 51-101 uA / 0.55-0.96 mA at 1.4 V; 133-217 uA / 1.34-2.18 mA at 1.95 V | every corner, 0 and 85 C | schematic (`make crossings`, bench `search`) |
-| Monitor current after the search (off) | up to 164 nA | ff 1.95 V 85 C, high R and C | schematic (`make crossings`) |
+| First access after `CAL_DONE`, inputs held at a read through the search | 0 errors | every corner, 1.4 and 1.95 V (measured in each march) | schematic, CI run 5 (row `dr8_first_access`) |
+| Read right after a write at code 7: wordline headroom under `VDD - dV(7)`; write wordline minimum | 11.7 mV; 99.970 % of `VDD` at sf 85 C 1.4 V; 10.6 mV; 99.969 % at tt 1.4 V (the read's row now stops at SAE) | sf 85 C and tt, 1.4 V | schematic, CI run 5 (rows `dr1_read_wl_headroom`, `dr1_write_wl_min`) |
+| Monitor current during the search, average / peak | 37.9-62.7 uA / 0.37-0.74 mA at 1.4 V; 90.9-173 uA / 1.13-1.66 mA at 1.95 V | every corner at its temperature | schematic, CI run 5 (bench `search`) |
+| Monitor current after the search (off) | up to 164 nA | ff 1.95 V 85 C | schematic, CI run 5 (bench `search`) |
 
 ### Blocks
 
@@ -379,20 +388,17 @@ aged cells is not measured.
 
 From `signoff/pending` at this commit, in short:
 
-- built and failing (kept as listed misses): the replica over-cautious cold in the forced-level
-  measure (`dr3_tracking`, +1.2 to +5.3 steps at 0 C; at sf 0 C the converged search picks 3
-  where that measure reads about 6); the planted deceptive read does not flip within the read
-  pulse (`dr7_deceptive_read`); cold searches at sf 85 C reach code 7 in 5 of 200 dies with no
-  spare code (`r11_cold_range`; the read takes the hot code, so no SNM row is missed);
+- built and failing (kept as listed misses): the replica cautious at sf in the forced-level
+  measure (`dr3_tracking`: within 0.002 step at tt, ss, ff and fs, +0.93 step at sf 0 C and +0.62
+  at sf 85 C); the planted deceptive read does not flip within the read pulse
+  (`dr7_deceptive_read`);
 - budgets of the plan not met (no locked row missed): the cell is 5.86 um2 against a 5 um2 target
   (`cell_area`); the monitor's current at 1.95 V (`monitor_current`); a code step worth 16-19 mV
-  of SNM at ff's low codes against 15 (`step_snm_ff`); a bitline split at sense close to full
-  swing (1360-1420 mV), far above the 100 mV needed, which costs read energy and time
-  (`bl_split`); CI over its own budgets, 4715 s and 21435 CPU-s against 2400 s and 12000
-  (`ci_time`, `doc/budget.md`); a whole-macro run of 3.8 GB and 14-15 minutes against 2.8 GB
-  and 10 minutes (`macro_run`); the control's dummy UD net faster than the slowest real one
-  (`ud_dummy_load`);
-- later work: standby rows and the drivers' leakage (`standby_rows`), a reset registered on
-  the clock's fall (`reset_sync`), the drawn periphery (`drawn_periphery`);
-- not built yet: re-calibration with the data kept, byte write, read and write energy, the input
+  of SNM at ff's low codes against 15 (`step_snm_ff`); CI over its own budgets, 5379 s and 25342
+  CPU-s against 2400 s and 12000 (`ci_time`, `doc/budget.md`); a whole-macro run of 3.8-3.9 GB
+  and 11-18 minutes against 2.8 GB and 10 minutes (`macro_run`); the control's dummy UD net
+  faster than the slowest real one (`ud_dummy_load`);
+- later work: standby rows and the drivers' leakage (`standby_rows`), the drawn periphery
+  (`drawn_periphery`);
+- not built yet: byte write, standby at ff 85 C 1.4 V, read and write energy, the input
   latches' set-up and hold, the 1.2 V figures (`modes`).
