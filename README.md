@@ -155,7 +155,7 @@ The project's own rows (`signoff/parts/`, `signoff/array.toml`):
 | `bl_split_floor` (R-16, R-21) | >= 150 mV | 181.2 mV (ss 0 C 1.4 V, code 0); at 1.4 V 181-283 mV, at 1.95 V 359-421 mV over the corners and codes 0 and 7 | 5 corners x 1.4, 1.95 V, reduced read path | met |
 | `bl_split_ceiling` (R-21) | <= 450 mV | 420.6 mV (sf 85 C 1.95 V, code 0) | 5 corners x 1.4, 1.95 V, reduced read path | met |
 | `read_path_errors` | 0 errors | 0 at all 10 points, codes 0 and 7 | 5 corners x 1.4, 1.95 V | met |
-| `bl_split_floor_ss`, `_fs` with `sa_offset_*` (R-16) | floor >= 3 x (\|mean\| + 4 sigma) | floor 181.2 mV (ss), 228.9 mV (fs) against 3 x (\|mean\| + 4 sigma) of the amplifier's offset over 40 draws: four goals met, figures below | ss 0 C, fs 0 C, 1.4 V | met |
+| `bl_split_floor_ss`, `_fs` with `sa_offset_*` (R-16) | floor >= 3 x (\|mean\| + 4 sigma) | floor 181.2 mV (ss), 228.9 mV (fs) against 3 x (\|mean\| + 4 sigma) of the amplifier's offset over 40 draws (0.22 / 8.69 mV at ss, 0.24 / 8.77 mV at fs): the four goals `split_over_sa_offset_*` 76.2-124.4 mV over their bound | ss 0 C, fs 0 C, 1.4 V | met |
 | `recal_errors` (R-22) | 0 errors | 0: reads and writes cut by a reset 0.5 and 1 ns after their edge, a search after each, every word read back; codes 0 (fs) and 2 (sf) after each search | fs 0 C, sf 85 C, 1.4 V | met |
 | `monitor_strobe_margin` (R-18) | >= 25 % of VDD | 50 % at every point: S0 rests at a rail at every strobe of the RTL's search and of the 0 and 85 C code sweeps | 5 corners x 1.4, 1.95 V, at 0 and 85 C | met |
 | `monitor_cold_hot_code` (R-18) | -1 to 1 | -1 to 0: 0 at every corner at 1.4 V; -1 at ss, ff and sf at 1.95 V | 5 corners x 1.4, 1.95 V | met |

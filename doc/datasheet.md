@@ -338,7 +338,7 @@ the same bench and reset test with the kit's cell models.
 | Figure | Value | Condition | Source and run |
 |---|---|---|---|
 | Sense amplifier, `SAE` to `Q` | 0.28-0.83 ns | every corner, 0 and 85 C, 1.4 and 1.95 V | schematic (`make crossings`, bench `blk_sa`) |
-| Sense amplifier offset, sigma | 9.1 mV, mean 2.0 mV (100 samples, tt 27 C); 10.3 mV (40 samples, sf 85 C) | 1.4 V | schematic with mismatch (`signoff sim signoff/tacryn.toml blk_sa_offset --corner tt --at vdd=1.4 --samples 100`) |
+| Sense amplifier offset, sigma | 9.1 mV, mean 2.0 mV (100 samples, tt 27 C); 10.3 mV (40 samples, sf 85 C); 8.69 mV, mean 0.22 mV (ss 0 C) and 8.77 mV, mean 0.24 mV (fs 0 C), 40 samples each, CI run 5 (rows `sa_offset_*`) | 1.4 V | schematic with mismatch (`signoff sim signoff/tacryn.toml blk_sa_offset --corner tt --at vdd=1.4 --samples 100`) |
 | Row decoder, `WLEN` to `WL` | 0.28-0.45 ns (code 0), 0.31-0.62 ns (code 7) | every corner, 0 and 85 C, 1.4 V | schematic (`make crossings`, bench `blk_rowdec`) |
 | Column slice: write pulls `BL` low; precharge | 0.12-0.30 ns; 0.42-0.97 ns | every crossing | schematic (`make crossings`, bench `blk_colio`) |
 | Bitline capacitance | 16.40 fF worst (ss); limit 20 fF | tt, ss, ff | extracted array, `signoff run signoff/array.toml` (row `bl_cap`) |
@@ -346,8 +346,8 @@ the same bench and reset test with the kit's cell models.
 ### Aged cell (stretch)
 
 Read SNM with a 10 % threshold shift on the stressed pull-up and pull-down, at each die's own
-code, tt 27 C 1.4 V, 200 samples, schematic with mismatch: mean 201.2 mV, sigma 31.2 mV, **mean
-- 4 sigma 76.3 mV**, every die at code 0 (stretch row `snm_aged`, at least 30 mV, gates nothing;
+code, tt 27 C 1.4 V, 200 samples, schematic with mismatch: mean 198.7 mV, sigma 29.3 mV, **mean
+- 4 sigma 81.5 mV** (CI run 5), every die at code 0 (stretch row `snm_aged`, at least 30 mV, gates nothing;
 `signoff sim signoff/tacryn.toml snm_aged --corner tt --at vdd=1.4 --samples 200`). On the
 nominal die the stressed lobe falls from 247.4 to 202.7 mV while the other rises to 275.9 mV
 (`signoff sim signoff/tacryn.toml snm_aged --corner tt --at vdd=1.4`). The monitor is not aged
@@ -361,7 +361,7 @@ aged cells is not measured.
 |---|---|---|
 | Bitcell | 3.29 x 1.78 um = **5.86 um2** | drawn (`make layout`) |
 | Array: 16 x 16 cells, replica column, dummy ring, straps and buses | 63.57 x 40.22 um = **2557 um2** | drawn (`make layout`); 0 DRC errors in Magic and KLayout, 2220 devices and 52 ports matched in netgen (`signoff run signoff/array.toml`) |
-| Monitor | about 324 um2 | a footprint estimate, not drawn (`make monitor_mc`) |
+| Monitor | about 285 um2 | a footprint estimate, not drawn (`benches/monitor_mc.py` over CI run 5's snm_cal runs) |
 | Decoder, control, column slices, sense amplifiers, search logic | not drawn | - |
 
 ![Drawn array](plots/array_layout.png)
