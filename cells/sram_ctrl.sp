@@ -1,7 +1,6 @@
 * sram_ctrl: Tacryn control and access timing
-* Ports: CLK RST_N CE WE A0..A3 D0..D15 CODE0..2 CAL_DONE RBL -> WLEN UD0..2 WEN PRE_B SAE
-* RSEL_B (the replica row's select, low: RWL up) A_L0..A_L3 D_L0..D_L15 RST_S (RST_N taken on
-* CLK's fall: the search logic's reset), VDD, VSS. Needs cells/sram_wldrv.sp (the dummy UD load).
+* Ports as in the .subckt line; their roles: doc/design.md (Control).
+* Needs cells/sram_wldrv.sp (the dummy UD load).
 .subckt sram_ctrl CLK RST_N CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14
 + D15 CODE0 CODE1 CODE2 CAL_DONE RBL WLEN UD0 UD1 UD2 WEN PRE_B SAE RSEL_B A_L0 A_L1 A_L2 A_L3 D_L0
 + D_L1 D_L2 D_L3 D_L4 D_L5 D_L6 D_L7 D_L8 D_L9 D_L10 D_L11 D_L12 D_L13 D_L14 D_L15 RST_S VDD VSS

@@ -1,6 +1,5 @@
 * sram_rowdec: Tacryn row decoder and wordline drivers
-* Ports: A0..A3, WLEN (high: a row may rise), RSEL_B (low: the replica row rises), UD0..UD2,
-* WL0..WL15, RWL (replica), VDD, VSS
+* WLEN high: the addressed row rises; RSEL_B low: the replica row RWL rises (doc/design.md).
 * Needs cells/sram_wldrv.sp.
 .subckt sram_rowdec A0 A1 A2 A3 WLEN RSEL_B UD0 UD1 UD2 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10
 + WL11 WL12 WL13 WL14 WL15 RWL VDD VSS

@@ -1,7 +1,6 @@
 * tacryn_cal_cosim: start-up search and test mode through d_cosim
-* The deck defines the d_cosim model tacryn_cal_rtl (build/rtl/tacryn_cal.vvp, `make rtl`), as
-* signoff puts in $ROOT in a deck only; doc/logic_and_model.md gives the card and the reasons.
-* RST_S: the reset, in the macro the control's synchronized RST_S (the RTL's port rst_n).
+* The deck defines the d_cosim model tacryn_cal_rtl (`make rtl`); RST_S is the control's reset.
+* The card, the reasons and the ports: doc/logic_and_model.md (the d_cosim wrapper).
 .subckt tacryn_cal_cosim CLK RST_S CMP TM TC0 TC1 TC2 EN WR0 TRIAL STROBE CODE0 CODE1 CODE2 CAL_DONE
 + CAL_OK VDD VSS
 

@@ -189,6 +189,12 @@ Kit `sky130_fd_sc_hd` cells, two hand transistors (the replica bitline's prechar
 `sram_wldrv` copies (the dummy UD load), so `cells/sram_wldrv.sp` is included wherever this
 block is.
 
+- Ports. Inputs CLK, RST_N, CE, WE, A0..A3, D0..D15, CODE0..2, CAL_DONE and RBL (the replica
+  bitline); outputs WLEN, UD0..2, WEN, PRE_B, SAE, RSEL_B (the replica row's select, low: RWL
+  up), the latched A_L0..A_L3 and D_L0..D_L15, and RST_S (RST_N taken on CLK's fall: the search
+  logic's reset); VDD, VSS. The row decoder takes WLEN (high: the addressed row may rise),
+  RSEL_B, UD0..2 and A_L, and drives WL0..WL15 and RWL.
+
 - Inputs. CE, WE, A0..A3 and D0..D15 are taken by latches that are transparent while CLK is low
   and close at CLK rise: they are sampled at the rise (set-up before it; they close about 0.2 ns
   after it, behind the clock buffer, which is their hold time) and held through the high phase,
