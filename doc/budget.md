@@ -44,7 +44,9 @@ many jobs as memory holds). Nothing else ran on the machine.
 | array_bl (signoff/array.toml) | 3 | 76 | 26 | 10 | 38 |
 
 Made by `.venv/bin/python tools/run_times.py build/signoff/tacryn build/signoff/array` in the CI
-clone. Against CI run 4 (commit 8b4a305: 4715 s, 21435 CPU-s, 20862 s of runs): the new rows
+clone. The two sums against `.ci/run`'s printed times: 24770 s of runs against 25342
+CPU-seconds in all; the 572 s between them are the planted faults' reruns (35 s), the array's
+DRC, LVS and extraction, the flow's second thread, the tests (6 s), the build and the setup. Against CI run 4 (commit 8b4a305: 4715 s, 21435 CPU-s, 20862 s of runs): the new rows
 add 1842 s (recal 1302, read_path 433, the amplifier's offset 107); the marches grew from 9368
 to 11114 s (838-897 s to about 970-1062 s a run) and the test-mode decks with them (access
 from 707 to 995 s); the cause is not profiled yet:
