@@ -28,6 +28,7 @@ build/rtl/tacryn_cal.vvp: rtl/tacryn_cal.sv
 netlists:
 	$(PYTHON) cells/gen_array.py > cells/sram_array.sp
 	$(PYTHON) cells/gen_array.py --name sram_array_pex > cells/sram_array_pex.sp
+	$(PYTHON) cells/gen_array.py --name sram_array_live --live > cells/sram_array_live.sp
 	$(PYTHON) cells/gen_top.py > cells/tacryn.sp
 	$(PYTHON) cells/gen_top.py --pex > cells/tacryn_pex.sp
 	$(PYTHON) benches/gen_macro.py
@@ -88,16 +89,16 @@ march typical: rtl
 	  wait $$pid
 
 # The corner crossings (outside CI): each block's shortest bench at every process corner, 0 and
-# 85 C, 1.4 and 1.95 V, and the passives against the transistors (signoff/crossings.toml:
+# 85 C, 1.4 and 1.95 V, and the passives against the transistors (benches/crossings.toml:
 # ss_lowrc, ff_highrc). build/crossings/BENCH.txt keeps each bench's figures; a row missed at a
 # crossing (or a failed run) makes the target fail after every bench has run.
-CROSS_BENCHES ?= blk_wldrv_levels blk_rowdec blk_colio blk_sa write_trip snm_cell blk_moncmp search
+CROSS_BENCHES ?= blk_wldrv_levels blk_rowdec blk_colio blk_sa write_trip snm_cell blk_moncmp search read_path
 CROSS_CORNERS ?= tt,ss,ff,sf,fs,ss_lowrc,ff_highrc
 CROSS_JOBS ?= 4
 crossings: rtl layout
 	mkdir -p build/crossings
 	@status=0; for b in $(CROSS_BENCHES); do \
-	  $(SIGNOFF) sim signoff/crossings.toml $$b --corner $(CROSS_CORNERS) --at vdd=1.4,1.95 \
+	  $(SIGNOFF) sim benches/crossings.toml $$b --corner $(CROSS_CORNERS) --at vdd=1.4,1.95 \
 	    --at temp=0,85 -j $(CROSS_JOBS) --out build/crossings/$$b > build/crossings/$$b.txt 2>&1; \
 	  rc=$$?; echo "crossings: $$b: signoff sim exit $$rc (build/crossings/$$b.txt)"; \
 	  [ $$rc -eq 0 ] || status=1; done; exit $$status
@@ -184,8 +185,8 @@ model-plots:
 
 # DR-7 test (not part of CI): a deliberate pull-up shift on one cell (tests/faults/, a patch applied
 # to a copy of the project under build/dr7/) makes a read flip that cell after its sense amplifier
-# has latched. The one-read march (benches/march_one_read.sp) must pass it and the two-read march
-# (benches/march.sp, the rows' bench) must fail it. About 25 minutes on two cores.
+# has latched. The one-read march (benches/march.sp, the rows' bench) must pass it and the two-read
+# march (benches/march_two_reads.sp, which no row uses) must fail it. About 15 minutes on two cores.
 DR7_PATCH := tests/faults/dr7_pullup_shift.patch
 DR7_CORNER ?= sf
 DR7_VDD ?= 1.4
@@ -195,9 +196,9 @@ dr7: layout
 	git ls-files -z | xargs -0 cp --parents -t build/dr7/tree
 	cd build/dr7/tree && patch -p1 --quiet < ../../../$(DR7_PATCH) && $(MAKE) --no-print-directory rtl
 	cd build/dr7/tree && { \
-	  $(SIGNOFF) sim tests/faults/dr7.toml march --corner $(DR7_CORNER) --at vdd=$(DR7_VDD) --schematic -j 1 \
+	  $(SIGNOFF) sim tests/faults/dr7.toml march_two_reads --corner $(DR7_CORNER) --at vdd=$(DR7_VDD) --schematic -j 1 \
 	    --out ../two_reads > ../two_reads.log 2>&1 & \
-	  $(SIGNOFF) sim tests/faults/dr7.toml march_one_read --corner $(DR7_CORNER) --at vdd=$(DR7_VDD) --schematic -j 1 \
+	  $(SIGNOFF) sim tests/faults/dr7.toml march --corner $(DR7_CORNER) --at vdd=$(DR7_VDD) --schematic -j 1 \
 	    --out ../one_read > ../one_read.log 2>&1 & wait; }
 	@one=$$(grep -o 'bit_errors=[0-9.e+-]*' build/dr7/one_read.log | head -1 | cut -d= -f2); \
 	two=$$(grep -o 'bit_errors=[0-9.e+-]*' build/dr7/two_reads.log | head -1 | cut -d= -f2); \

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Types out Tacryn's full-macro benches from one fixture.
 
-Run: python3 benches/gen_macro.py   (writes benches/march.sp, march_one_read.sp, access.sp,
-read_code7.sp, read_current.sp and recal.sp; the fixture and each deck: doc/logic_and_model.md)
+Run: python3 benches/gen_macro.py   (writes benches/march.sp, march_two_reads.sp, march_tight.sp,
+access.sp, read_code7.sp, read_current.sp and recal.sp; the fixture and each deck:
+doc/logic_and_model.md)
 """
 
 from pathlib import Path
@@ -27,10 +28,13 @@ HERE = Path(__file__).resolve().parent
 # (access, read_code7) and read_current keep it: at ss 1.4 V code 7 the access reads 2.906 ns with a
 # 0.1 ns ceiling and no bypass, 2.921 ns with these settings, 2.959 ns with xtrtol 3 and 3.56 ns (and
 # 0.5 ns of scatter from read to read) with xtrtol 7, ngspice's default: the step control must hold
-# the sense path's edges. The march is a functional bench (bit errors, code) and takes xtrtol 3
-# (about a fifth less CPU than trtol 1; doc/budget.md).
+# the sense path's edges. The march and recal are functional benches (bit errors, codes): they take
+# ngspice's default truncation control (xtrtol 7) and reltol 2e-3, whose answers and smallest split
+# at SAE stay within 10 % of the landed step control (MARCH_TIGHT: xtrtol 3, default reltol) at ss
+# 1.4 V, sf 85 C 1.4 V and ff 1.95 V (make march-steps; doc/budget.md).
 SOLVER = ["option klu", "option bypass=1"]
-MARCH_SOLVER = SOLVER + ["set xtrtol=3"]
+MARCH_TIGHT = SOLVER + ["set xtrtol=3"]
+MARCH_SOLVER = SOLVER + ["set xtrtol=7", "option reltol=2e-3"]
 # Step ceiling 0.9 ns, below the search logic's clock-to-output (CAL_DELAY): d_cosim cannot run
 # Icarus backwards, and with a step longer than its output delay it cuts the step back to Icarus's
 # output; a cut step that the truncation test then rejects lands before Icarus's time ("time
@@ -163,34 +167,40 @@ def checkerboard(word, inverse):
     return value ^ 0xFFFF if inverse else value
 
 
-def march(reads=2):
-    """The march: every word read twice after each write, so that a read that flips a cell after
-    its sense amplifier has latched shows on the second read (DR-7). reads=1 types the one-read
-    variant, march_one_read.sp, which no row uses: `make dr7` runs it against a planted fault.
-    CE is held high with WE low from the start, so the march also holds DR-8's first access: the
-    first wordline pulse comes on the first clock edge after CAL_DONE, none before it, and CODE
-    is steady around it (first_access_errors). The deck echoes a progress line when the search
-    has settled and as each phase of the march ends."""
+def march(reads=1, solver=None, name=None):
+    """The march (rows function_typical, function_corners, dr8_first_access): every word written
+    checkerboard and read once, then the inverse. reads=2 types the two-read march,
+    march_two_reads.sp, which no row uses: a read that flips a cell after its sense amplifier has
+    latched shows on the second read (DR-7; `make dr7`). solver: the step control (default
+    MARCH_SOLVER); name: the deck's name (march_tight.sp: the landed step control, MARCH_TIGHT, for
+    `make march-steps`). CE is held high with WE low from the start, so the march also holds
+    DR-8's first access: the first wordline pulse comes on the first clock edge after CAL_DONE, none
+    before it, and CODE is steady around it (first_access_errors). bl_split_min_mv, the margin that
+    a looser step control is judged on: the smallest split at SAE over every read and column, the
+    bitline of the stored 1 minus the other (negative: the split went the wrong way). The deck
+    echoes a progress line when the search has settled and as each phase of the march ends."""
+    solver = solver or MARCH_SOLVER
     accesses, phases = [], []
     for inverse in (False, True):
-        name = "inverse" if inverse else "checkerboard"
+        phase = "inverse" if inverse else "checkerboard"
         accesses += [("w", w, checkerboard(w, inverse)) for w in range(N)]
-        phases.append((f"write {name}", len(accesses)))
+        phases.append((f"write {phase}", len(accesses)))
         for n in range(reads):
             accesses += [("r", w, checkerboard(w, inverse)) for w in range(N)]
-            phases.append((f"read {n + 1} of {name}", len(accesses)))
+            phases.append((f"read {n + 1} of {phase}" if reads > 1 else f"read {phase}", len(accesses)))
     if reads == 2:
-        plan = Plan("march", "Tacryn march: checkerboard and inverse, all 16 words, write then read twice, 50 MHz",
-                    accesses, ce_always=True)
+        plan = Plan(name or "march_two_reads", "Tacryn two-read march (DR-7 test only): checkerboard and inverse, "
+                    "all 16 words, write then read twice, 50 MHz", accesses, ce_always=True)
     else:
-        plan = Plan("march_one_read", "Tacryn one-read march (DR-7 test only): checkerboard and inverse, "
-                    "all 16 words, write then read once, 50 MHz", accesses, ce_always=True)
+        plan = Plan(name or "march", "Tacryn march: checkerboard and inverse, all 16 words, write then read, 50 MHz"
+                    + (" (landed step control, xtrtol 3)" if solver == MARCH_TIGHT else ""), accesses, ce_always=True)
     lines = fixture(plan, "the macro's supply")
     settled = t_edge(FIRST) - T / 4
     stops = [settled] + [t_edge(FIRST + end) - T / 4 for _, end in phases]
-    lines += [".control", "set num_threads=1", *MARCH_SOLVER,
+    bls = " ".join(f"v(xdut.bl{c}) v(xdut.blb{c})" for c in range(N))
+    lines += [".control", "set num_threads=1", *solver,
               "save v(vdd) v(clk) v(cal_done) v(cal_ok) v(code0) v(code1) v(code2) v(xdut.wl0) v(xdut.rst_s) "
-              + " ".join(f"v(q{i})" for i in range(N)),
+              + " ".join(f"v(q{i})" for i in range(N)) + f" v(xdut.sae) {bls}",
               "* progress: the run stops at each of these times, echoes a line and resumes",
               *[f"stop when time = {t:.7g}" for t in stops],
               f"tran {T / 200:.7g} {plan.stop:.7g} 0 {TMAX:.7g}",
@@ -206,8 +216,20 @@ def march(reads=2):
               "let code_now = (v(code0)[last] gt half) + 2 * (v(code1)[last] gt half) + 4 * (v(code2)[last] gt half)",
               'echo "march: search settled: code $&code_now, CAL_DONE $&clocks clocks after the release of RST_S, $&release_clocks after RST_N"',
               "resume"]
-    for (name, end), t in zip(phases, stops[1:]):
-        lines += [f'echo "march: {name} done ({end} of {len(accesses)} accesses, {t * 1e6:.3f} us)"', "resume"]
+    for (phase, end), t in zip(phases, stops[1:]):
+        lines += [f'echo "march: {phase} done ({end} of {len(accesses)} accesses, {t * 1e6:.3f} us)"', "resume"]
+    lines += ["* the margin: each read's split at SAE's rise (VDD/2), every column, the stored 1's bitline",
+              "* minus the other's, in mV; the smallest over the march",
+              "let split_min = 1e6"]
+    for edge, (kind, word, data) in plan.edges():
+        if kind != "r":
+            continue
+        lines.append(f"meas tran tsae{edge} when v(xdut.sae)=$&half rise=1 td={t_edge(edge):.7g}")
+        for bit in range(N):
+            one, zero = (f"bl{bit}", f"blb{bit}") if data >> bit & 1 else (f"blb{bit}", f"bl{bit}")
+            lines += [f"meas tran s1 find v(xdut.{one}) at=$&tsae{edge}",
+                      f"meas tran s0 find v(xdut.{zero}) at=$&tsae{edge}",
+                      "let split_min = min(split_min, 1000 * (s1 - s0))"]
     lines += ["* DR-8: no wordline before CAL_DONE (looked for from half a period on: the start state holds",
               "* every wordline at VDD in the operating point; the row drivers pull them low within 1 ns); the",
               "* first wordline (word 0, CE high and WE low through the search) on the first clock edge after",
@@ -226,6 +248,7 @@ def march(reads=2):
               'echo "search_clocks = $&clocks"',
               'echo "release_clocks = $&release_clocks"',
               'echo "first_access_errors = $&fa_errors"',
+              'echo "bl_split_min_mv = $&split_min"',
               "* a uniform time grid, so that a sample is an index; every vector below lives in its plot",
               "linearize v(vdd) " + " ".join(f"v(q{i})" for i in range(N)) + " v(cal_done) v(cal_ok) v(code0) v(code1) v(code2)",
               "let half = v(vdd)[1] / 2",
@@ -499,7 +522,8 @@ def start_state(prefix):
 
 
 def main():
-    for make in (march, lambda: march(reads=1), access, read_code7, read_current, recal):
+    for make in (march, lambda: march(reads=2), lambda: march(solver=MARCH_TIGHT, name="march_tight"),
+                 access, read_code7, read_current, recal):
         plan, lines = make()
         (HERE / f"{plan.name}.sp").write_text("\n".join(lines) + "\n")
 

@@ -2,7 +2,7 @@
 * Usage: signoff sim signoff/tacryn.toml wl_levels --corner C --at vdd=V
 * Prints DR-1's wl_read_excess_mv, wl_read_headroom_mv and wl_write_min_pct, and wl_settled_mv,
 * wl_write_pulse_ns, clk_wl_ns, wl_sae_ns, rbl_sae_ns, sae_q_ns, clk_q_ns, bl_split_mv,
-* read_errors (each defined beside its measure below).
+* read_errors, ud_dummy_lag_ps (each defined beside its measure below).
 .include ../cells/sram_half6t.sp
 .include ../cells/sram_cell6t.sp
 .include ../cells/sram_array.sp
@@ -142,7 +142,7 @@ xref rsel ru0 ru1 ru2 wlref vdd 0 sram_wldrv
 .ic v(wl0)={vdd} v(wl1)={vdd} v(wl2)={vdd} v(wl3)={vdd} v(wl4)={vdd} v(wl5)={vdd} v(wl6)={vdd} v(wl7)={vdd} v(wl8)={vdd} v(wl9)={vdd} v(wl10)={vdd} v(wl11)={vdd} v(wl12)={vdd} v(wl13)={vdd} v(wl14)={vdd} v(wl15)={vdd}
 .ic v(bl0)=0 v(blb0)={vdd} v(bl1)=0 v(blb1)={vdd} v(bl2)=0 v(blb2)={vdd} v(bl3)=0 v(blb3)={vdd} v(bl4)=0 v(blb4)={vdd} v(bl5)=0 v(blb5)={vdd} v(bl6)=0 v(blb6)={vdd} v(bl7)=0 v(blb7)={vdd} v(bl8)=0 v(blb8)={vdd} v(bl9)=0 v(blb9)={vdd} v(bl10)=0 v(blb10)={vdd} v(bl11)=0 v(blb11)={vdd} v(bl12)=0 v(blb12)={vdd} v(bl13)=0 v(blb13)={vdd} v(bl14)=0 v(blb14)={vdd} v(bl15)=0 v(blb15)={vdd}
 .ic v(xsa0.qi)=0 v(xsa1.qi)=0 v(xsa2.qi)=0 v(xsa3.qi)=0 v(xsa4.qi)=0 v(xsa5.qi)=0 v(xsa6.qi)=0 v(xsa7.qi)=0 v(xsa8.qi)=0 v(xsa9.qi)=0 v(xsa10.qi)=0 v(xsa11.qi)=0 v(xsa12.qi)=0 v(xsa13.qi)=0 v(xsa14.qi)=0 v(xsa15.qi)=0
-.save v(vdd) v(clk) v(wl5) v(wl4) v(wlen) v(wlref) v(sae) v(rbl) v(bl1) v(blb1) v(ud2) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+.save v(ud0) v(ud1) v(xctrl.udd) v(vdd) v(clk) v(wl5) v(wl4) v(wlen) v(wlref) v(sae) v(rbl) v(bl1) v(blb1) v(ud2) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 .control
 set num_threads=1
 option klu
@@ -166,6 +166,15 @@ let pct = 100*wminw/vd
 echo "wl_write_min_pct = $&pct"
 let wpw = (tw50f - tw50)*1e9
 echo "wl_write_pulse_ns = $&wpw"
+* ud_dummy_lag_ps: the control's dummy UD net (UDD, which the write's wordline waits for) through
+* VDD/2 falling minus the latest of UD0, UD1 and UD2 at the write (code 7: every UD net falls);
+* positive: the wordline waits for the slowest leg gate's net
+meas tran tud0 when v(ud0)=$&half fall=1 td=40n
+meas tran tud1 when v(ud1)=$&half fall=1 td=40n
+meas tran tud2 when v(ud2)=$&half fall=1 td=40n
+meas tran tudd when v(xctrl.udd)=$&half fall=1 td=40n
+let udlag = 1e12*(tudd - max(tud0, max(tud1, tud2)))
+echo "ud_dummy_lag_ps = $&udlag"
 * ---- read at the 60 ns edge
 meas tran wset avg v(wlref) from=60n to=70n
 let wsm = 1000*wset

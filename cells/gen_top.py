@@ -15,7 +15,9 @@ def bus(name, n):
 
 def main():
     pex = "--pex" in sys.argv[1:]
-    top, array = ("tacryn_pex", "sram_array_pex") if pex else ("tacryn", "sram_array")
+    # the schematic top simulates the array without its isolated dummy cells (cells/sram_array_live.sp,
+    # typed by cells/gen_array.py --live); the extracted top, the whole drawn array's extraction
+    top, array = ("tacryn_pex", "sram_array_pex") if pex else ("tacryn", "sram_array_live")
     ports = f"VDD VSS CLK RST_N TM TC0 TC1 TC2 CE WE {bus('A', 4)} {bus('D', N)} {bus('Q', N)} CAL_DONE CAL_OK CODE0 CODE1 CODE2"
     lines = [
         f"* {top}: Tacryn 16 x 16 SRAM macro, top level" + (" on the extracted array" if pex else ""),

@@ -1,6 +1,6 @@
 * sram_ctrl: Tacryn control and access timing
 * Ports as in the .subckt line; their roles: doc/design.md (Control).
-* Needs cells/sram_wldrv.sp (the dummy UD load).
+* Kit cells and kit transistors only.
 .subckt sram_ctrl CLK RST_N CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14
 + D15 CODE0 CODE1 CODE2 CAL_DONE RBL WLEN UD0 UD1 UD2 WEN PRE_B SAE RSEL_B A_L0 A_L1 A_L2 A_L3 D_L0
 + D_L1 D_L2 D_L3 D_L4 D_L5 D_L6 D_L7 D_L8 D_L9 D_L10 D_L11 D_L12 D_L13 D_L14 D_L15 RST_S VDD VSS
@@ -67,15 +67,51 @@ XUA2 CODE2 WRITEB VSS VSS VDD VDD UDA2 sky130_fd_sc_hd__and2_1
 XUB0 UDA0 VSS VSS VDD VDD UD0 sky130_fd_sc_hd__buf_4
 XUB1 UDA1 VSS VSS VDD VDD UD1 sky130_fd_sc_hd__buf_8
 XUB2 UDA2 VSS VSS VDD VDD UD2 sky130_fd_sc_hd__buf_16
-* dummy: the same and2 and a buf_4 on the UD2 pins of five idle sram_wldrv copies; the write's
-* wordline waits for UDD low (the legs' margin: doc/design.md, control)
+* dummy: the same and2 and buf_4 as UD0 (the slowest UD net: the smallest buffer) with what a UD
+* net drives, the leg-gate inverters of the 17 row drivers (sram_wldrv's XI: W 0.42 L 0.15), and
+* three more, so that UDD falls after every UD net; the write's wordline waits for UDD low
 XUAD VDD WRITEB VSS VSS VDD VDD UDAD sky130_fd_sc_hd__and2_1
 XUBD UDAD VSS VSS VDD VDD UDD sky130_fd_sc_hd__buf_4
-XDD0 VDD VSS VSS UDD DWL0 VDD VSS sram_wldrv
-XDD1 VDD VSS VSS UDD DWL1 VDD VSS sram_wldrv
-XDD2 VDD VSS VSS UDD DWL2 VDD VSS sram_wldrv
-XDD3 VDD VSS VSS UDD DWL3 VDD VSS sram_wldrv
-XDD4 VDD VSS VSS UDD DWL4 VDD VSS sram_wldrv
+XDN0 UDDB0 UDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+XDP0 UDDB0 UDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+XDN1 UDDB1 UDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+XDP1 UDDB1 UDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+XDN2 UDDB2 UDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+XDP2 UDDB2 UDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+XDN3 UDDB3 UDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+XDP3 UDDB3 UDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+XDN4 UDDB4 UDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+XDP4 UDDB4 UDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+XDN5 UDDB5 UDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+XDP5 UDDB5 UDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+XDN6 UDDB6 UDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+XDP6 UDDB6 UDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+XDN7 UDDB7 UDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+XDP7 UDDB7 UDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+XDN8 UDDB8 UDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+XDP8 UDDB8 UDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+XDN9 UDDB9 UDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+XDP9 UDDB9 UDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+XDN10 UDDB10 UDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+XDP10 UDDB10 UDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+XDN11 UDDB11 UDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+XDP11 UDDB11 UDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+XDN12 UDDB12 UDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+XDP12 UDDB12 UDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+XDN13 UDDB13 UDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+XDP13 UDDB13 UDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+XDN14 UDDB14 UDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+XDP14 UDDB14 UDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+XDN15 UDDB15 UDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+XDP15 UDDB15 UDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+XDN16 UDDB16 UDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+XDP16 UDDB16 UDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+XDN17 UDDB17 UDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+XDP17 UDDB17 UDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+XDN18 UDDB18 UDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+XDP18 UDDB18 UDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+XDN19 UDDB19 UDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+XDP19 UDDB19 UDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
 * WRGO = WRITE & !UDD = NOR(WRITEB, UDD): the write's wordline may start
 XWGO WRITEB UDD VSS VSS VDD VDD WRGO sky130_fd_sc_hd__nor2_1
 * write done: delay line from WRGO (three dlygate4sd3_1, ~1.3 ns at ss 0 C 1.4 V): the write

@@ -313,7 +313,7 @@ clone, whose run and commit the README names. A result marked **open** is listed
        VDD/2) and ``monitor_cold_hot_code`` (-1 to 1), from ``search`` at 0 and 85 C in each run;
        ``make monitor-mc`` (sf 0 C 1.4 V, 200 dies); ``make tracking``
      - met: S0 50 % of VDD from mid-rail at every strobe of the 28 crossing points
-       (``signoff sim signoff/crossings.toml search``); cold minus hot -1 to 0 steps at every
+       (``signoff sim benches/crossings.toml search``); cold minus hot -1 to 0 steps at every
        corner, 1.4 and 1.95 V; cold code mean + 4 sigma 5.51 (``make monitor-mc``); the
        over-caution at sf (+0.93 step cold) stays open as ``dr3_tracking``
    * - R-19 standby current is unmeasured

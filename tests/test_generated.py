@@ -27,8 +27,27 @@ def test_array_pex_is_generated():
     assert run("cells/gen_array.py", "--name", "sram_array_pex") == (ROOT / "cells/sram_array_pex.sp").read_text()
 
 
+def test_array_live_is_generated():
+    assert run("cells/gen_array.py", "--name", "sram_array_live", "--live") == (ROOT / "cells/sram_array_live.sp").read_text()
+
+
+def test_array_live_leaves_out_only_isolated_cells():
+    """The simulated array keeps every instance with a port on a net that moves (all 256 cells, the
+    replica column, the dummy cells on a wordline or RWL) and leaves out only those on rails."""
+    def instances(path):
+        return {line.split()[0]: line.split()[1:] for line in (ROOT / path).read_text().splitlines()
+                if line.startswith("X")}
+    whole, live = instances("cells/sram_array.sp"), instances("cells/sram_array_live.sp")
+    assert set(live) <= set(whole)
+    for name, ports in whole.items():
+        moves = any(p not in ("VDD", "VSS") and not p.startswith("rqd") for p in ports[:-1])
+        assert (name in live) == moves, name
+    assert sum(1 for n in live if n[1:2].isdigit()) == 256
+    assert len(whole) - len(live) == 88
+
+
 def test_macro_benches_are_generated(tmp_path):
-    names = ["march", "march_one_read", "access", "read_code7", "read_current", "recal"]
+    names = ["march", "march_two_reads", "march_tight", "access", "read_code7", "read_current", "recal"]
     before = {name: (ROOT / f"benches/{name}.sp").read_text() for name in names}
     run("benches/gen_macro.py")
     for name in names:

@@ -3,7 +3,7 @@
 Each block's shortest bench, once, at every process corner (tt ss ff sf fs) x 0 and 85 C x 1.4
 and 1.95 V, and the passives against the transistors: ss with low resistor and capacitor values
 (`ss_lowrc`) and ff with high ones (`ff_highrc`), both at 0 and 85 C and 1.4 and 1.95 V: 28
-points a bench. Outside CI; the corners are in `signoff/crossings.toml`.
+points a bench. Outside CI; the corners are in `benches/crossings.toml`.
 
 Run: `make crossings` (all benches below), or `make crossings CROSS_BENCHES="blk_sa blk_colio"`;
 each bench's figures land in `build/crossings/BENCH.txt`. The figures below are from that
@@ -19,7 +19,7 @@ monitor and periphery as committed there).
 | bitcell | `write_trip` (nominal) | 418 mV (fs 0 C) to 643 mV at 1.4 V; 808-1037 mV at 1.95 V | mean - 4 sigma >= 150 mV with mismatch | met (nominal; mismatch in the rows) |
 | bitcell | `snm_cell` (full wordline, nominal) | fixed lobe 173 mV (sf 85 C) to 309 mV at 1.4 V; 157-332 mV at 1.95 V | - | recorded |
 | monitor comparator | `blk_moncmp` | 0 wrong decisions of a held and a flipped replica, 0 and 85 C | row `moncmp_decision` = 0 | met at all 28 points |
-| monitor and search | `search` | with the R-18 monitor (`signoff sim signoff/crossings.toml search --corner tt,ss,ff,sf,fs,ss_lowrc,ff_highrc --at vdd=1.4,1.95 --at temp=0,85 -j 2`, rerun on its own): RTL code = sweep code = sequence code at all 28 points; codes 0 to 2 at 1.4 V, 0 to 4 at 1.95 V; cold minus hot code -1 to 0; S0 at a rail at every strobe (`s0_strobe_margin_pct` 50); monitor average current 37.9-62.7 uA at 1.4 V, 90.9-173 uA at 1.95 V; peak 0.37-0.80 / 1.04-1.91 mA; off up to 164 nA (ff 85 C 1.95 V); kick 11.6-38.2 mV | rows `search_sequence_code` = 0, `monitor_strobe_margin` >= 25 %, `monitor_cold_hot_code` within 1 step; budgets 100 uA, 1 mA, 100 nA | met at all 28 points (the first cut's monitor missed `search_sequence_code` at sf 0 C 1.4 V with the 1 ns trial, `doc/failures.md`). Currents over budget at 1.95 V: listed as `monitor_current` |
+| monitor and search | `search` | with the R-18 monitor (`signoff sim benches/crossings.toml search --corner tt,ss,ff,sf,fs,ss_lowrc,ff_highrc --at vdd=1.4,1.95 --at temp=0,85 -j 2`, rerun on its own): RTL code = sweep code = sequence code at all 28 points; codes 0 to 2 at 1.4 V, 0 to 4 at 1.95 V; cold minus hot code -1 to 0; S0 at a rail at every strobe (`s0_strobe_margin_pct` 50); monitor average current 37.9-62.7 uA at 1.4 V, 90.9-173 uA at 1.95 V; peak 0.37-0.80 / 1.04-1.91 mA; off up to 164 nA (ff 85 C 1.95 V); kick 11.6-38.2 mV | rows `search_sequence_code` = 0, `monitor_strobe_margin` >= 25 %, `monitor_cold_hot_code` within 1 step; budgets 100 uA, 1 mA, 100 nA | met at all 28 points (the first cut's monitor missed `search_sequence_code` at sf 0 C 1.4 V with the 1 ns trial, `doc/failures.md`). Currents over budget at 1.95 V: listed as `monitor_current` |
 | control | `wl_levels` | - | rows `dr1_*` | **not run** at the crossings: a deck with the whole array, about 3.9 GB and 2-4 minutes a point; its rows run in CI at tt and sf 85 C 1.4 V, and the design run at ss 0 C 1.4 V is in the review table |
 
 The passives' crossings move only the blocks with kit resistors and capacitors: the monitor's
