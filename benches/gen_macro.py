@@ -41,6 +41,9 @@ MARCH_SOLVER = SOLVER + ["set xtrtol=7", "option reltol=2e-3"]
 # reversal", which voids the run). With every step shorter than the delay, the logic's output
 # always lies ahead of the analog time, whatever the step control.
 TMAX = 0.9e-9
+# the run's peak memory in its log ("Maximum ngspice program size"), which tools/run_times.py sums
+# into the budget table (doc/budget.md): every whole-macro deck ends with it
+MEMORY = ["* the run's peak memory, for the budget table (tools/run_times.py)", "rusage space"]
 # the search logic's clock to output, its registers and output buffers at the slow corner (DR-8:
 # 0.3-1 ns); longer than TMAX
 CAL_DELAY = "1n"
@@ -270,7 +273,7 @@ def march(reads=1, solver=None, name=None):
               'echo "code = $&code"',
               'echo "cal_done_before_first_access = $&done"',
               'echo "cal_ok = $&cal_ok"',
-              ".endc", ".end"]
+              *MEMORY, ".endc", ".end"]
     return plan, lines
 
 
@@ -498,7 +501,7 @@ def recal():
               'echo "final_errors = $&final_errors"',
               'echo "wl_reset_ns = $&wl_reset_ns"',
               'echo "wl_search_ns = $&wl_search_ns"',
-              *wl_timing(step), ".endc", ".end"]
+              *wl_timing(step), *MEMORY, ".endc", ".end"]
     return plan, lines
 
 

@@ -5,7 +5,7 @@
 * read_errors, ud_dummy_lag_ps (each defined beside its measure below).
 .include ../cells/sram_half6t.sp
 .include ../cells/sram_cell6t.sp
-.include ../cells/sram_array.sp
+.include ../cells/sram_array_live.sp
 .include ../cells/sram_wldrv.sp
 .include ../cells/sram_rowdec.sp
 .include ../cells/sram_colio.sp
@@ -65,7 +65,7 @@ xctrl clk rst_n ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 
 xdec a_l0 a_l1 a_l2 a_l3 wlen rsel_b ud0 ud1 ud2 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vdd 0 sram_rowdec
 xarr bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
-+ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl rbl vdd 0 sram_array
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl rbl vdd 0 sram_array_live
 xcol0 bl0 blb0 pre_b wen d_l0 vdd 0 sram_colio
 xcol1 bl1 blb1 pre_b wen d_l1 vdd 0 sram_colio
 xcol2 bl2 blb2 pre_b wen d_l2 vdd 0 sram_colio

@@ -53,3 +53,22 @@ def test_an_empty_folder_fails(tmp_path):
     done = subprocess.run([sys.executable, str(ROOT / "tools/run_times.py"), str(tmp_path)],
                           capture_output=True, text=True)
     assert done.returncode != 0 and "no run" in done.stderr
+
+
+def test_peak_memory_is_the_largest_of_a_benchs_runs(tmp_path):
+    """Unequal peaks in both orders; a bench whose logs hold no rusage prints '-'."""
+    make_run(tmp_path, "march", "tt", 600)
+    make_run(tmp_path, "march", "ss", 600)
+    make_run(tmp_path, "recal", "sf", 600)
+    make_run(tmp_path, "recal", "fs", 600)
+    make_run(tmp_path, "snm_cal", "sf", 3)
+    line = "Maximum ngspice program size = {} MB.\nCurrent ngspice program size = 9.0 MB.\n"
+    (tmp_path / "spec/march/tt/run.log").write_text(line.format("3350.5"))
+    (tmp_path / "spec/march/ss/run.log").write_text(line.format("2810.0"))
+    (tmp_path / "spec/recal/sf/run.log").write_text(line.format("2900.0"))
+    (tmp_path / "spec/recal/fs/run.log").write_text(line.format("3400.0"))
+    assert run_times.peaks(tmp_path) == {"march": 3350.5, "recal": 3400.0}
+    out = subprocess.run([sys.executable, str(ROOT / "tools/run_times.py"), str(tmp_path)],
+                         capture_output=True, text=True, check=True).stdout.splitlines()
+    rows = {line.split()[0]: line.split() for line in out[2:]}
+    assert rows["march"][-1] == "3.35" and rows["recal"][-1] == "3.40" and rows["snm_cal"][-1] == "-"
