@@ -67,12 +67,12 @@ XUA2 CODE2 WRITEB VSS VSS VDD VDD UDA2 sky130_fd_sc_hd__and2_1
 XUB0 UDA0 VSS VSS VDD VDD UD0 sky130_fd_sc_hd__buf_4
 XUB1 UDA1 VSS VSS VDD VDD UD1 sky130_fd_sc_hd__buf_8
 XUB2 UDA2 VSS VSS VDD VDD UD2 sky130_fd_sc_hd__buf_16
-* dummy: the same and2 as the UD nets, then a buf_2 (weaker than any UD buffer) on what a UD net
-* drives, the leg-gate inverters of the 17 row drivers (sram_wldrv's XI: W 0.42 L 0.15), and three
-* more, so that UDD falls after every UD net (UD2's and2 carries buf_16's input, UD0's buf_4 the
-* 17 inverters: at sf 85 C 1.4 V UD2 is the latest); the write's wordline waits for UDD low
+* dummy: UD2's path, the slowest (its and2 carries buf_16's input: UD2 falls 11-21 ps after UD0
+* and UD1 at tt, sf and fs 1.4 V), the same and2 and buf_16 on what a UD net drives, the leg-gate
+* inverters of the 17 row drivers (sram_wldrv's XI: W 0.42 L 0.15), and three more, so that UDD
+* falls after every UD net; the write's wordline waits for UDD low
 XUAD VDD WRITEB VSS VSS VDD VDD UDAD sky130_fd_sc_hd__and2_1
-XUBD UDAD VSS VSS VDD VDD UDD sky130_fd_sc_hd__buf_2
+XUBD UDAD VSS VSS VDD VDD UDD sky130_fd_sc_hd__buf_16
 XDN0 UDDB0 UDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
 XDP0 UDDB0 UDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
 XDN1 UDDB1 UDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
