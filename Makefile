@@ -88,6 +88,21 @@ march typical: rtl
 	  tail -n +1 -F --pid=$$pid build/typical/spec/march/tt_vdd_1.8/run.log 2>/dev/null | grep --line-buffered '^march: '; \
 	  wait $$pid
 
+# The march's step control (outside CI): the march (xtrtol 3) and the same deck at xtrtol 7 and
+# reltol 2e-3 (benches/march_loose.sp) at ss 1.4 V, sf 85 C 1.4 V and ff 85 C 1.95 V; prints each
+# run's bit errors, code and smallest split at SAE (bl_split_min_mv), on which a looser step control
+# is judged (within 10 %). Six whole-macro runs, 3.4 GB each; about 35 minutes with three at once.
+STEPS_JOBS ?= 3
+.PHONY: march-steps
+march-steps: rtl
+	mkdir -p build/march-steps
+	@for b in march march_loose; do for p in "ss 1.4" "sf 1.4" "ff 1.95"; do set -- $$p; \
+	  echo "$(SIGNOFF) sim $(CONFIG) $$b --corner $$1 --at vdd=$$2 -j 1 --out build/march-steps/$${b}_$$1 > build/march-steps/$${b}_$$1.log 2>&1"; \
+	  done; done | xargs -P $(STEPS_JOBS) -I{} sh -c '{}'; \
+	for b in march march_loose; do for c in ss sf ff; do \
+	  printf '%s %s: ' $$b $$c; grep -hE '^(bit_errors|code|bl_split_min_mv) = ' build/march-steps/$${b}_$$c/spec/$$b/*/run.log | tr '\n' ' '; echo; \
+	done; done
+
 # The corner crossings (outside CI): each block's shortest bench at every process corner, 0 and
 # 85 C, 1.4 and 1.95 V, and the passives against the transistors (benches/crossings.toml:
 # ss_lowrc, ff_highrc). build/crossings/BENCH.txt keeps each bench's figures; a row missed at a

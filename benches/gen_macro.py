@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Types out Tacryn's full-macro benches from one fixture.
 
-Run: python3 benches/gen_macro.py   (writes benches/march.sp, march_two_reads.sp, march_tight.sp,
+Run: python3 benches/gen_macro.py   (writes benches/march.sp, march_two_reads.sp, march_loose.sp,
 access.sp, read_code7.sp, read_current.sp and recal.sp; the fixture and each deck:
 doc/logic_and_model.md)
 """
@@ -28,13 +28,14 @@ HERE = Path(__file__).resolve().parent
 # (access, read_code7) and read_current keep it: at ss 1.4 V code 7 the access reads 2.906 ns with a
 # 0.1 ns ceiling and no bypass, 2.921 ns with these settings, 2.959 ns with xtrtol 3 and 3.56 ns (and
 # 0.5 ns of scatter from read to read) with xtrtol 7, ngspice's default: the step control must hold
-# the sense path's edges. The march and recal are functional benches (bit errors, codes): they take
-# ngspice's default truncation control (xtrtol 7) and reltol 2e-3, whose answers and smallest split
-# at SAE stay within 10 % of the landed step control (MARCH_TIGHT: xtrtol 3, default reltol) at ss
-# 1.4 V, sf 85 C 1.4 V and ff 1.95 V (make march-steps; doc/budget.md).
+# the sense path's edges. The march and recal are functional benches (bit errors, codes) and take
+# xtrtol 3 (about a fifth less CPU than trtol 1). A looser step control reads the same bits and
+# codes but moves the march's smallest split at SAE far past 10 % of this one's (xtrtol 7 and reltol
+# 2e-3: 565 against 200 mV at ss 1.4 V), so it stays a recorded comparison, MARCH_LOOSE in
+# march_loose.sp (make march-steps; doc/failures.md).
 SOLVER = ["option klu", "option bypass=1"]
-MARCH_TIGHT = SOLVER + ["set xtrtol=3"]
-MARCH_SOLVER = SOLVER + ["set xtrtol=7", "option reltol=2e-3"]
+MARCH_SOLVER = SOLVER + ["set xtrtol=3"]
+MARCH_LOOSE = SOLVER + ["set xtrtol=7", "option reltol=2e-3"]
 # Step ceiling 0.9 ns, below the search logic's clock-to-output (CAL_DELAY): d_cosim cannot run
 # Icarus backwards, and with a step longer than its output delay it cuts the step back to Icarus's
 # output; a cut step that the truncation test then rejects lands before Icarus's time ("time
@@ -175,7 +176,7 @@ def march(reads=1, solver=None, name=None):
     checkerboard and read once, then the inverse. reads=2 types the two-read march,
     march_two_reads.sp, which no row uses: a read that flips a cell after its sense amplifier has
     latched shows on the second read (DR-7; `make dr7`). solver: the step control (default
-    MARCH_SOLVER); name: the deck's name (march_tight.sp: the landed step control, MARCH_TIGHT, for
+    MARCH_SOLVER); name: the deck's name (march_loose.sp: the looser step control, MARCH_LOOSE, for
     `make march-steps`). CE is held high with WE low from the start, so the march also holds
     DR-8's first access: the first wordline pulse comes on the first clock edge after CAL_DONE, none
     before it, and CODE is steady around it (first_access_errors). bl_split_min_mv, the margin that
@@ -196,7 +197,8 @@ def march(reads=1, solver=None, name=None):
                     "all 16 words, write then read twice, 50 MHz", accesses, ce_always=True)
     else:
         plan = Plan(name or "march", "Tacryn march: checkerboard and inverse, all 16 words, write then read, 50 MHz"
-                    + (" (landed step control, xtrtol 3)" if solver == MARCH_TIGHT else ""), accesses, ce_always=True)
+                    + (" (looser step control: a comparison, no row)" if solver == MARCH_LOOSE else ""),
+                    accesses, ce_always=True)
     lines = fixture(plan, "the macro's supply")
     settled = t_edge(FIRST) - T / 4
     stops = [settled] + [t_edge(FIRST + end) - T / 4 for _, end in phases]
@@ -525,7 +527,7 @@ def start_state(prefix):
 
 
 def main():
-    for make in (march, lambda: march(reads=2), lambda: march(solver=MARCH_TIGHT, name="march_tight"),
+    for make in (march, lambda: march(reads=2), lambda: march(solver=MARCH_LOOSE, name="march_loose"),
                  access, read_code7, read_current, recal):
         plan, lines = make()
         (HERE / f"{plan.name}.sp").write_text("\n".join(lines) + "\n")

@@ -19,7 +19,7 @@ SOURCES = ("cells/*.sp", "cells/*.py", "benches/*.sp", "benches/*.inc", "benches
            "flow/*.sh", "flow/*.tcl", "doc/plots/*.py", "tests/*.py")
 # typed out by a generator (make netlists): each says so in its first lines
 GENERATED = {"cells/sram_array.sp", "cells/sram_array_pex.sp", "cells/sram_array_live.sp", "cells/tacryn.sp",
-             "cells/tacryn_pex.sp", "benches/march.sp", "benches/march_two_reads.sp", "benches/march_tight.sp",
+             "cells/tacryn_pex.sp", "benches/march.sp", "benches/march_two_reads.sp", "benches/march_loose.sp",
              "benches/access.sp",
              "benches/read_code7.sp", "benches/read_current.sp", "benches/recal.sp"}
 TITLE_WORDS = 12                 # a title of a few words

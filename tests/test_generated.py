@@ -47,7 +47,7 @@ def test_array_live_leaves_out_only_isolated_cells():
 
 
 def test_macro_benches_are_generated(tmp_path):
-    names = ["march", "march_two_reads", "march_tight", "access", "read_code7", "read_current", "recal"]
+    names = ["march", "march_two_reads", "march_loose", "access", "read_code7", "read_current", "recal"]
     before = {name: (ROOT / f"benches/{name}.sp").read_text() for name in names}
     run("benches/gen_macro.py")
     for name in names:

@@ -185,9 +185,8 @@ inverter.
 
 ## Control (`cells/sram_ctrl.sp`)
 
-Kit `sky130_fd_sc_hd` cells, two hand transistors (the replica bitline's precharge and its load) and five
-`sram_wldrv` copies (the dummy UD load), so `cells/sram_wldrv.sp` is included wherever this
-block is.
+Kit `sky130_fd_sc_hd` cells and hand transistors: the replica bitline's precharge and its load,
+and the dummy UD net's load (20 leg-gate inverters).
 
 - Ports. Inputs CLK, RST_N, CE, WE, A0..A3, D0..D15, CODE0..2, CAL_DONE and RBL (the replica
   bitline); outputs WLEN, UD0..2, WEN, PRE_B, SAE, RSEL_B (the replica row's select, low: RWL
@@ -222,16 +221,18 @@ block is.
   full wordline; a delay line ends the pulse (write done). CLK fall ends WRITE: WEN falls, UD
   returns to CODE about 10 ns before the next rising edge, and precharge returns.
 - RST_S low (RST_N taken on two falling edges): GO = 0: no wordline, PRE_B low (precharge on), WEN and SAE low, CAL_DONE_R = 0.
-- The UD buffers (buf_4, buf_8, buf_16) and the dummy UD net were sized when the UD nets drove
-  the leg units' gates: 17, 34 and 68 units, equal load per drive, and the dummy's and2 (its
-  CODE input high) and buf_4 on the UD2 pins of five `sram_wldrv` copies (SEL_B high, WL held at
-  VSS, other legs off) carried 20 units, more per drive than any real net, so UDD fell last.
-  Since the legs have their gate inverters, each UD net drives 17 inverter inputs and the dummy
-  five, so UDD no longer falls last by its load: the write's wordline starts with the legs off by
-  the delay from UDD through WRGO, WLEN, the decoder's NAND3 and the driver, with the legs' own
-  two inverters in parallel. DR-1's write figure measures the outcome: `wl_levels --corner sf
-  --at vdd=1.4` (the failing case of DR-1), lowest write wordline 99.96 % of VDD over its flat
-  top.
+- The UD buffers (buf_4, buf_8, buf_16) were sized when the UD nets drove the leg units' gates
+  (17, 34 and 68 units); since the legs have their gate inverters each UD net drives 17 inverter
+  inputs (one in each row driver and the replica row's), and the nets are no longer equal: the
+  and2 that drives buf_16's input is the slowest stage, so UD2 falls last, 11-21 ps after UD0 and
+  UD1 at tt, sf and fs 1.4 V (`signoff sim signoff/tacryn.toml wl_levels --corner tt,sf,fs --at
+  vdd=1.4`, which prints the fall times). The dummy UD net UDD is UD2's path with more load: the
+  same and2 (its CODE input high) and buf_16, on 20 inverters identical to a row's leg-gate
+  inverter (17 and three more), so it falls after every UD net; the write's WLEN waits for UDD
+  low (row `ud_dummy_lag` >= 0 ps at tt, sf and fs 1.4 V). It replaces five idle `sram_wldrv`
+  copies (140 kit devices) whose five inverter inputs let UDD fall 19 ps before UD0 at sf 85 C
+  (`doc/failures.md`). DR-1's write figure measures the outcome (lowest write wordline 99.96 % of
+  VDD over its flat top at sf 85 C, 99.96 % at fs 0 C).
 - Write done: three dlygate4sd3_1 (about 1.3 ns at ss 0 C 1.4 V). The pulse must cover the
   cell's flip at fs 0 C (0.23 ns, `blk_colio --corner fs --at vdd=1.4`) and leave the flat top
   that DR-1 measures. `wl_levels --corner tt --at vdd=1.4`: write wordline pulse 2.46 ns, its
