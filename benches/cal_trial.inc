@@ -4,15 +4,19 @@
 
 * inputs through kit inv_1 cells (each source is the complement of its pin); codes: alter vcI
 ven en_a 0 0
-* WR0 from the operating point to 2 ns
-vwr wr_a 0 pwl(0 0 2n 0 2.2n {vdd})
-* GAP to 8 ns (the legs' gates, RBL0 and S1 within 1 mV of their rest by 6 ns at ss and sf 0 C);
-* TRIAL 8-28 ns (the RTL's 20 ns hold); the corners 28.3-29.2 ns keep TRIAL's level and only
-* force time points at 0.1 ns through the wordline's fall, where the replica leaves its middle state
-vtr tr_a 0 pwl(0 {vdd} 8n {vdd} 8.2n 0 28n 0 28.2n {vdd} 28.3n {vdd} 28.4n {vdd} 28.5n {vdd}
-+ 28.6n {vdd} 28.7n {vdd} 28.8n {vdd} 28.9n {vdd} 29n {vdd} 29.1n {vdd} 29.2n {vdd})
-* STROBE from 38 ns (10 ns after the fall); CMP read at 42.5 ns
-vst st_a 0 pwl(0 {vdd} 38n {vdd} 38.2n 0)
+* The trial starts from the replica written and at rest: the operating point, with S0 = 0 by .ic
+* below, S1 at VDD, RBL0 at VDD, the wordline low and the legs' gates at the code, is the state
+* that WR0 and the GAP leave (after WR0's fall every node named is within 1 mV of this rest 3.6 ns
+* later, the last UDD2 at code 7, ss and sf 0 C, 1.4 V, 0.02 ns ceiling; the RTL's GAP is 20 ns).
+* WR0 stays low (its source is kept for the decks that alter it).
+vwr wr_a 0 pwl(0 {vdd} 1n {vdd})
+* TRIAL 0.2-20.2 ns (the RTL's 20 ns hold: 0.2 ns edges, 19.8 ns flat), under the 0.25 ns ceiling
+* through its fall as well
+vtr tr_a 0 pwl(0 {vdd} 0.2n {vdd} 0.4n 0 20.2n 0 20.4n {vdd})
+* STROBE 5 ns after the wordline's fall (S0 within 1 % of VDD of its rail 2.5 ns after it where
+* the loaded replica regenerates, sf 0 C); CMP read 1.5 ns after the strobe edge (within 1 % of
+* its rail 0.7 ns after it)
+vst st_a 0 pwl(0 {vdd} 25.4n {vdd} 25.6n 0)
 vc0 c0_a 0 {vdd}
 vc1 c1_a 0 {vdd}
 vc2 c2_a 0 {vdd}
@@ -26,7 +30,7 @@ xic2 c2_a vss vss vdd vdd code2 sky130_fd_sc_hd__inv_1
 xm en wr0 trial code0 code1 code2 strobe cmp vddm vss sram_monitor
 * CMP drives a kit gate input, as the logic's input bridge stands for one
 xlc cmp vss vss vdd vdd ncmp sky130_fd_sc_hd__inv_1
-* the written replica (S0 = 0 picks the state; the 2 ns WR0 writes S1) and an idle comparator latch
+* the written replica (S0 = 0 picks the state, S1 follows) and an idle comparator latch
 .ic v(xm.s0)=0 v(xm.xc.qf)=0 v(xm.xc.qn)={vdd}
 * temperature probe (reads the row's temperature; no block sees it)
 btemp tprobe 0 v=temper
@@ -36,10 +40,16 @@ rtemp tprobe 0 1meg
 .control
 * KLU: the same figures as Sparse 1.3, a sixth less CPU on this deck
 option klu
-* one trial: tran 0.2n $trial_stop 0 $trial_max, then CMP at $trial_take. The 0.25 ns ceiling
-* holds the replica's growth near its metastable point (a 0.5 ns ceiling flipped trials that
-* hold); 0.1 ns through the fall by the corners of vtr above
-set trial_stop = 43n
-set trial_take = 42.5n
+* device bypass: a kit device whose terminal voltages moved less than the Newton tolerance since
+* its last evaluation keeps its last currents and conductances. Through a trial only the replica,
+* its wordline and the comparator move; the input drivers, the decode and a deck's own cell
+* carry nothing and are skipped (snm_cal and snm_aged turn it off for their butterflies)
+option bypass=1
+* one trial: tran 0.2n $trial_stop 0 $trial_max, then CMP at $trial_take; STROBE rises at
+* $trial_strobe. The 0.25 ns ceiling holds the replica's growth near its metastable point (a
+* 0.5 ns ceiling flipped trials that hold)
+set trial_stop = 27.3n
+set trial_take = 27.1n
+set trial_strobe = 25.4n
 set trial_max = 0.25n
 .endc

@@ -17,9 +17,8 @@ RTL = Path("build/rtl/tacryn_cal.vvp")
 TRIAL_INC = Path("benches/cal_trial.inc")   # one trial: monitor, drivers, written state
 SAR_INC = Path("benches/cal_sar.inc")       # snm_cal's SAR sequence
 
-# the strobe of cal_trial.inc (STROBE from 38 ns); its run and CMP's reading are the include's
-# $trial_stop, $trial_max and $trial_take
-T_STROBE = 38e-9
+# the trial's run, CMP's reading and STROBE's rise are cal_trial.inc's $trial_stop, $trial_max,
+# $trial_take and $trial_strobe
 
 
 def pwl(points):
@@ -117,6 +116,8 @@ def sweep_deck(header, netlist, folder, temps):
              "let code_sweep = -1", "let held = 0", "let nonmono = 0", "let ipk = 0", "let kick = 0",
              "let cc = 0", "let b0 = 0", "let b1 = 0", "let b2 = 0", "let kt = 0", "let s0m = vddc",
              "let s0d = 0",
+             "* the reference tap 1 ns before the strobe, where the kick is measured from",
+             "let t_pre = $trial_strobe - 1n",
              f"foreach tc {' '.join(str(t) for t in temps)}",
              "  let cc = 0", "  let code_sweep = -1", "  let held = 0", "  let nonmono = 0",
              "  while cc < 8",
@@ -127,11 +128,11 @@ def sweep_deck(header, netlist, folder, temps):
              "    option temp = $tc",
              "    tran 0.2n $trial_stop 0 $trial_max",
              "    meas tran v_cmp find v(cmp) at=$trial_take",
-             f"    meas tran s0_st find v(xm.s0) at={T_STROBE:.4g}",
+             "    meas tran s0_st find v(xm.s0) at=$trial_strobe",
              "    meas tran i_min min i(vmon) from=0 to=$trial_take",
-             f"    meas tran vref0 find v(xm.vref) at={T_STROBE - 1e-9:.4g}",
-             f"    meas tran vref_hi max v(xm.vref) from={T_STROBE:.4g} to=$trial_take",
-             f"    meas tran vref_lo min v(xm.vref) from={T_STROBE:.4g} to=$trial_take",
+             "    meas tran vref0 find v(xm.vref) at=$&t_pre",
+             "    meas tran vref_hi max v(xm.vref) from=$trial_strobe to=$trial_take",
+             "    meas tran vref_lo min v(xm.vref) from=$trial_strobe to=$trial_take",
              "    if vref_hi - vref0 gt kick",
              "      let kick = vref_hi - vref0",
              "    end",

@@ -53,6 +53,9 @@ alter vc0 = $&c_b0
 alter vc1 = $&c_b1
 alter vc2 = $&c_b2
 option temp = $trow_s
+* no device bypass through the sweeps (cal_trial.inc sets it for the trials): a bypassed half
+* moves its output in steps along the slow ramp, and its curve is no longer an inverter's
+option bypass=0
 * the monitor idle through the sweeps (WR0, TRIAL, STROBE low; EN stays high)
 alter @vwr[pwl] = [ 0 $&vddc 1 $&vddc ]
 alter @vtr[pwl] = [ 0 $&vddc 1 $&vddc ]
