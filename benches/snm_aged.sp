@@ -21,15 +21,16 @@ let c_b0 = 0
 let c_b1 = 0
 let c_b2 = 0
 * the butterfly's ramp (vu below)
-let t_ramp = 7.6e-6
+let t_ramp = 6.8e-6
 .endc
 .include $ROOT/benches/cal_trial.inc
 .include $ROOT/benches/cal_sar.inc
 
 * ---- the die's aged cell: loop broken, WL from a row driver copy on the monitor's code nets
 xwd vss code0 code1 code2 wlc vdd vss sram_wldrv
-* the butterfly's input, as in snm_cal: 5 mV a step through 0.2-0.5 VDD, 14-15 mV elsewhere
-vu u 0 pwl(0 0 1u {0.2*vdd} 5.2u {0.5*vdd} 7.6u {vdd})
+* the butterfly's input, as in snm_cal: 70 mV a step below 0.2 VDD, 5 mV through 0.2-0.5 VDD,
+* 14-15 mV above
+vu u 0 pwl(0 0 0.2u {0.2*vdd} 4.4u {0.5*vdd} 6.8u {vdd})
 * half A (input Q = u, output QB): aged pull-up, gate at u + dvt_pu
 vagp gpa u {dvt_pu}
 xha vdd wlc qb_a gpa u vdd vss sram_half6t

@@ -21,7 +21,7 @@ let c_b0 = 0
 let c_b1 = 0
 let c_b2 = 0
 * the butterfly's ramp (vu below)
-let t_ramp = 7.6e-6
+let t_ramp = 6.8e-6
 .endc
 .include $ROOT/benches/cal_trial.inc
 .include $ROOT/benches/cal_sar.inc
@@ -30,8 +30,9 @@ let t_ramp = 7.6e-6
 * SEL_B at VSS: the row is selected
 xwd vss code0 code1 code2 wlc vdd vss sram_wldrv
 * the butterfly's input, quasi-static: at 1.4 V and a 50 ns step, 5 mV apart through 0.2-0.5 VDD
-* (the halves' steep fall; 0.1 V/us), 14-15 mV elsewhere
-vu u 0 pwl(0 0 1u {0.2*vdd} 5.2u {0.5*vdd} 7.6u {vdd})
+* (the halves' steep fall; 0.1 V/us), 14-15 mV above; 70 mV apart below 0.2 VDD, where both
+* halves' outputs sit at VDD (no SNM figure moved by more than 0.003 mV against 14 mV there)
+vu u 0 pwl(0 0 0.2u {0.2*vdd} 4.4u {0.5*vdd} 6.8u {vdd})
 xha vdd wlc qb_a u u vdd vss sram_half6t
 xhb vdd wlc q_b u u vdd vss sram_half6t
 .save v(qb_a) v(q_b) v(u)
