@@ -22,18 +22,29 @@ were 40 % of the first deck's devices). The code nets CODE0..2 also feed the cel
 in `snm_cal`, as the macro's row drivers take UD = CODE. Codes change by `alter` of the sources
 (no `reset`: a reset costs about 1 s and puts back the netlist's temperature), the temperature by
 `option temp` before each analysis. Each trial starts from an operating point with `.ic` on S0
-alone (the written state; the 2 ns WR0 writes S1) and the comparator latch idle; EN is high from
-the operating point, as after the RTL's two PRE clocks.
+alone (the written state at rest, below) and the comparator latch idle; EN is high from the
+operating point, as after the RTL's two PRE clocks.
 
-**The trial.** The RTL's order and its TRIAL hold: WR0 (operating point to 2 ns), GAP, TRIAL
-(wordline at the code, both replica bitlines at VDD, 20 ns as in the RTL), SETTLE, STROBE, CMP
-read. The phases whose physics is long over are shorter than the RTL's 20 ns clocks:
-
-| Phase | RTL | Trial | Why the shorter phase holds |
-|---|---|---|---|
-| GAP | 20 ns | 5.8 ns | after WR0's fall S1, RBL0, the wordline and the legs' gates reach their rest within 1 mV by 6 ns at ss and sf 0 C, 1.4 V (the last the UD2 leg gates, 5.6-5.9 ns; with a 20 ns GAP and a 0.05 ns ceiling); the replica rests at S0 = 0 with its wordline low |
-| SETTLE | 20 ns | 10 ns | a replica that leaves its middle state (below) reaches a rail within 4.4 ns of the wordline's fall in every one of 27 such trials of the reference set |
-| STROBE | CMP taken at the end of the clock | CMP read 4.3 ns after the strobe edge | CMP settles within 0.9 ns of the strobe in the reference set (S0 at a rail, VREF at mid-rail) |
+**The trial.** The RTL's order and its TRIAL hold, from the replica written and at rest: the
+operating point, with S0 = 0 by `.ic`, is the state that the RTL's WR0 and gap leave (after
+WR0's fall every node that settles, S1, RBL0, the wordline and the legs' gates, the last UDD2 at
+code 7, is within 1 mV of this rest 3.6 ns later at ss and sf 0 C, 0.02 ns ceiling; the RTL's gap
+is 20 ns), so WR0 and the gap are not simulated. TRIAL runs 0.2-20.2 ns (the RTL's 20 ns hold)
+under the 0.25 ns ceiling through its fall; STROBE rises 5 ns after the fall (S0 is within 1 % of
+VDD of its rail 2.5 ns after the fall); CMP is read 1.5 ns after the strobe edge (it settles in
+0.7 ns). The trial runs 27.3 ns with 147 time points, where the trial before this cut ran 43 ns
+with 257 (a 2 ns WR0, a 5.8 ns gap, 0.1 ns corners through the fall, CMP read 4.3 ns after a
+strobe 10 ns after the fall). Device bypass (`option bypass=1`) skips the kit devices that do not
+move in a trial (the drivers, the decode, the deck's own cell); `snm_cal` and `snm_aged` turn it
+off for their butterflies (with it, a bypassed half's slow output moved in steps, and
+`tools/snm.py` refused 44 of 200 dies at sf 0 C: "a transfer curve rises with slope >= 1"). On
+the 200 dies at sf 0 C and at sf 85 C, 1.4 V, every die's cold and hot code is the trial's before
+this cut except die 22's cold code (2 before, 1 now, at both points): its trial at code 1 ends the
+hold at the replica's threshold; it holds at a 0.02 ns ceiling in both timelines, and at 0.25 ns it
+flips without bypass and holds with it, so the new answer is the fine-step reference's and the
+change comes from bypass, not from the cut timeline. The SNM figures of every other die are
+within 0.003 mV (runs: `signoff sim signoff/tacryn.toml snm_cal --corner sf --at vdd=1.4 --at
+temp=T --samples 200 -j 3` on this tree and on the tree before, T = 0 and 85).
 
 **Step control.** With the first cut's monitor (a disturb stack and clamps on S1; R-18), at sf
 (and at sf only, of the points checked) most cold trials and some hot ones did not flip or hold
@@ -47,8 +58,9 @@ which rail it reached. Two things decide such an outcome in a simulation:
   local truncation error. The trial runs at a 0.25 ns step ceiling (`trial_max`); at 0.5 ns two of
   the 27 reference trials decided wrongly, at 0.35 ns none;
 - the wordline's fall couples into S0 and S1 within a few hundred ps and sets the separation that
-  then grows. Corners of the TRIAL source every 0.1 ns from 28.3 to 29.2 ns (the same level: they
-  only force time points) resolve it.
+  then grows. Corners of the TRIAL source every 0.1 ns through the fall (the same level: they only
+  forced time points) resolved it in the first cut's monitor; the R-18 monitor's trial, below, no
+  longer needs them.
 
 The reference for these settings is the RTL's trial timing at a 0.01 ns ceiling, `trtol` 1 and
 `reltol` 1e-4, on 27 trials that end TRIAL in the middle state (sf 0 and 85 C, 1.4 V; checked
@@ -100,7 +112,11 @@ operating point (31 Newton iterations a step with the monitor in the circuit, ag
 ramp step). The ramp takes 5 mV a 50 ns step through 0.2-0.5 VDD, where the halves' outputs fall
 steeply, and 14-15 mV elsewhere (at 1.4 V): 168 points a sweep in place of 290 at 5 mV
 throughout, with the same error against a 0.5 mV ramp (at most 0.30 mV on the fixed lobe, eight
-dies at sf 0 C; a 10 mV ramp throughout was up to 0.56 mV off). The ramp is at most 0.3 V/us; an
+dies at sf 0 C; a 10 mV ramp throughout was up to 0.56 mV off). Below 0.2 VDD, where both halves'
+outputs sit at VDD, it takes 70 mV steps: 152 points a sweep, every SNM figure within 0.003 mV of
+the 168-point ramp on 55 dies at sf 0 C, fs 85 C, ff 85 C, tt 0 C and ss 0 C (coarser steps above
+0.5 VDD, or 10 mV steps in 0.2-0.3 or 0.4-0.5 VDD, moved figures by 0.12-0.65 mV: the square's
+corners lie there at some corners). The ramp is at most 0.3 V/us; an
 open half has tens of uA of drive into fF, so its lag is far under 0.1 mV (at 1 V/us it read up
 to 0.4 mV high). The monitor stays in the circuit, idle (WR0, TRIAL, STROBE low, EN high).
 
@@ -113,7 +129,12 @@ about 0.4 s (245 time points, 3.4 Newton iterations a point, one operating point
 butterfly 0.12 s. With the R-18 monitor (44 kit transistors fewer: no stack, clamps or SEL
 inverter; twelve degeneration devices more): 3.25 s of CPU a die, signoff's own work included
 (the user time of `signoff sim signoff/tacryn.toml snm_cal --corner ss --at vdd=1.4 --at
-temp=85 --samples 200 -j 2`, 650.8 s for 200 dies).
+temp=85 --samples 200 -j 2`, 650.8 s for 200 dies). With the trial cut to its physics and bypass
+in the trials (this cut): 2.65 s a die against 3.94 s for the trial before it, twelve dies at sf
+0 C run side by side on the same loaded machine (0.67 of the time, 0.66 of the CPU), 12.5 G
+against 19.5 G instructions for die 1 under valgrind (load-independent); on the 3.3 s scale about
+2.2 s a die. What is left: the start-up (0.8-1.1 s) and the 20 ns hold under the 0.25 ns ceiling
+(about 80 of a trial's 147 points, 6-8 trials).
 
 Run: `signoff sim signoff/tacryn.toml snm_cal --corner sf --at vdd=1.4 --at temp=85 --samples
 200 -j 2`, summed up by `.venv/bin/python benches/monitor_mc.py FOLDER`; R-18's point (sf 0 C
