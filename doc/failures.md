@@ -528,3 +528,74 @@ below are not kept.
   against 1; it reads at the more cautious code). Its trial sits at the replica's threshold,
   where the flip creeps through TRIAL; the first cut's monitor moved 20 of 24 dies between a
   1 ns and a converged ceiling, this one 2 of 24 (dies 17 and 22; `doc/benches_sampled.md`).
+
+# Sixth cut: CI's cost (the march, the monitor trial, the timing decks)
+
+## whole-macro benches (R-27)
+
+- **A looser step control moved the march's margin.** The march now prints its smallest split
+  at SAE over every read and column (`bl_split_min_mv`), the margin on which a looser step
+  control is judged (within 10 % of the march at xtrtol 3). At xtrtol 7 and reltol 2e-3 the
+  one-read march read the same bits (0), codes (0, 2, 3) and search clocks (23) at ss 1.4 V,
+  sf 85 C 1.4 V and ff 85 C 1.95 V, but its margin was 565.3 against 200.4 mV at ss (+182 %),
+  515.3 against 317.9 mV at sf (+62 %) and 402.7 against 468.9 mV at ff (-14 %): SAE came 0.1-0.3
+  ns later, and the bitline falls at 1-2 V/ns. The runs took 637-712 s against 943-988 s, each
+  with nine other runs on the eight cores. Cause: as for the access in the fourth cut, the
+  looser truncation control lets the replica path's and the sense path's edges take steps whose
+  error shifts them. Fix: the march and recal keep xtrtol 3; the looser deck stays a comparison
+  (`benches/march_loose.sp`, `make march-steps`, which reruns both at the three points).
+- **Three other step controls at ss 1.4 V** (same answers each): xtrtol 3 with reltol 2e-3, margin
+  242.1 mV (+21 %), 830 CPU-s; xtrtol 5, 211.4 mV (+5.5 %), 874 CPU-s, not run at sf and ff and
+  its gain not told apart from the machine's load (the runs shared the cores with eight others);
+  xtrtol 7 and reltol 2e-3 with time points forced every 25 ps through each read's first 2.5 ns
+  (a PWL source's corners), 1010 CPU-s by two thirds of the march, when it was stopped: the forced
+  points cost more than the looser control saved. None taken (decks in a scratch copy of
+  `march.sp`, `signoff sim` on a configuration that included `signoff/tacryn.toml`).
+- **Memory, attempt 1: the isolated dummy cells.** The drawn ring's cells whose every port is a
+  rail (the four dummy rows, the right dummy column below the replica rows, the replica column's
+  four dummy halves: 88 instances, 516 kit devices) load no net that moves; the schematic top
+  simulates `cells/sram_array_live.sp` (typed by `cells/gen_array.py --live`) without them, and
+  `cells/sram_array.sp` keeps them for LVS.
+- **Memory, attempt 2: the control's five dummy drivers.** Five idle `sram_wldrv` copies (140
+  devices) carried the dummy UD net; 20 leg-gate inverters on UD2's path (and2, buf_16: 90
+  devices in all) now carry it (below). With attempts 1 and 2 a whole-macro run holds 3.37 GB
+  against 3.85 GB (4531 kit devices against 5113, about 0.74 MB each: every instance of the kit's
+  continuous models carries its own copy of the 48 model bins, whose `rsh` depends on the
+  instance's width). Measured: `ps` during the runs, and the march's own `rusage space`
+  ("Maximum ngspice program size = 3366 MB").
+- **Memory, attempt 3: what else loads nothing.** 2.8 GB needs about 3750 devices, 780 fewer.
+  Every device left in the macro carries a net that moves during a march; the bench's own
+  drivers and loads (28 buf_4 on the inputs, 21 buf_2 on the outputs: 406 devices) are the
+  source impedance and load that the architecture names. Not cut: a whole-macro run stays over
+  2.8 GB, so six run at once on 24 GB, not eight (`macro_run`).
+- **The dummy UD net on a buf_2 fell before UD2.** With 20 leg-gate inverters on the dummy's
+  and2 and a buf_2 (weaker than any UD buffer), UDD fell 14.6-27.9 ps before the latest UD net at
+  tt, sf and fs 1.4 V (`signoff sim signoff/tacryn.toml wl_levels --corner tt,sf,fs --at
+  vdd=1.4`, which now prints each UD net's fall). Cause: the slowest stage is the and2 that drives
+  buf_16's input, so UD2 falls last (11-21 ps after UD0 and UD1), not UD0 with the smallest
+  buffer. Fix: the dummy takes UD2's path, and2 and buf_16, with 20 inverters (17 as a UD net
+  and three more): 1.9-3.3 ps after UD2 at the three corners (row `ud_dummy_lag`).
+
+## sampled benches (R-28)
+
+- **Two seconds a die not reached.** The trial from rest (no WR0 and gap simulated), the
+  strobe and the read cut to their settling, device bypass in the trials and a coarse butterfly
+  ramp below 0.2 VDD took a die to 0.67 of its time (2.65 s against 3.94 s, twelve dies at sf
+  0 C side by side on the loaded machine; 12.5 G against 19.5 G instructions under valgrind),
+  about 2.2 s on the 3.3 s scale of CI run 5. Cause: the start-up (0.8-1.1 s, the kit's models
+  and the expansion of about 250 kit devices) and the 20 ns hold under the 0.25 ns ceiling (about
+  80 of 147 points a trial, 6-8 trials) stay. Open, in `ci_time`.
+- **Device bypass through the butterflies.** About 25 % faster, but `tools/snm.py` refused 44 of
+  200 dies at sf 0 C ("a transfer curve rises with slope >= 1"): along the slow ramp a bypassed
+  half's nearly static output moves in steps, and its curve is no longer an inverter's. Fix:
+  `option bypass=0` before the sweeps; bypass in the trials only.
+- **A kit device that carries nothing (CMP's load inverter `xlc`) left out.** The codes stay but
+  the die changes (die 1's `snm_mv` 194.344 to 217.876 mV): the mismatch is drawn instance by
+  instance in netlist order, so any device removed before the cell redraws the cell. Not taken;
+  bypass skips the idle devices instead.
+- **A coarser ceiling in the hold.** At 1 ns the replica takes another path through the hold (S1
+  at 20 ns 0.397 V against 0.582 V at 0.25 and at 0.02 ns; die 1, code 1, sf 0 C). Not taken; the
+  0.25 ns ceiling stays over the hold and the fall. ngspice has no ceiling that changes within a
+  transient, and PWL corners cost about four points each.
+- **A coarser butterfly ramp above 0.5 VDD, or 10 mV steps in 0.2-0.3 and 0.4-0.5 VDD**, moved
+  SNM figures by 0.12-0.65 mV (the square's corners lie there at some corners). Not taken.
