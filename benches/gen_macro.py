@@ -45,6 +45,9 @@ TMAX = 0.9e-9
 # the run's peak memory in its log ("Maximum ngspice program size"), which tools/run_times.py sums
 # into the budget table (doc/budget.md): every whole-macro deck ends with it
 MEMORY = ["* the run's peak memory, for the budget table (tools/run_times.py)", "rusage space"]
+# at each progress stop: the analysis time and the transient's Newton iterations so far, so that
+# the log shows where a run's time goes phase by phase (doc/budget.md)
+PROFILE = ["rusage time", "rusage traniter"]
 # the search logic's clock to output, its registers and output buffers at the slow corner (DR-8:
 # 0.3-1 ns); longer than TMAX
 CAL_DELAY = "1n"
@@ -201,7 +204,8 @@ def march(reads=1, solver=None, name=None):
                     accesses, ce_always=True)
     lines = fixture(plan, "the macro's supply")
     settled = t_edge(FIRST) - T / 4
-    stops = [settled] + [t_edge(FIRST + end) - T / 4 for _, end in phases]
+    released = t_edge(SEARCH_START) - T / 4
+    stops = [released, settled] + [t_edge(FIRST + end) - T / 4 for _, end in phases]
     bls = " ".join(f"v(xdut.bl{c}) v(xdut.blb{c})" for c in range(N))
     lines += [".control", "set num_threads=1", *solver,
               "save v(vdd) v(clk) v(cal_done) v(cal_ok) v(code0) v(code1) v(code2) v(xdut.wl0) v(xdut.rst_s) "
@@ -209,6 +213,7 @@ def march(reads=1, solver=None, name=None):
               "* progress: the run stops at each of these times, echoes a line and resumes",
               *[f"stop when time = {t:.7g}" for t in stops],
               f"tran {T / 200:.7g} {plan.stop:.7g} 0 {TMAX:.7g}",
+              f'echo "march: reset released, the search starts ({released * 1e6:.3f} us)"', *PROFILE, "resume",
               "meas tran vsup avg v(vdd) from=0 to=1e-09",
               "let half = vsup / 2",
               "meas tran t_done when v(cal_done)=$&half rise=1",
@@ -220,9 +225,9 @@ def march(reads=1, solver=None, name=None):
               "let last = length(v(code0)) - 1",
               "let code_now = (v(code0)[last] gt half) + 2 * (v(code1)[last] gt half) + 4 * (v(code2)[last] gt half)",
               'echo "march: search settled: code $&code_now, CAL_DONE $&clocks clocks after the release of RST_S, $&release_clocks after RST_N"',
-              "resume"]
-    for (phase, end), t in zip(phases, stops[1:]):
-        lines += [f'echo "march: {phase} done ({end} of {len(accesses)} accesses, {t * 1e6:.3f} us)"', "resume"]
+              *PROFILE, "resume"]
+    for (phase, end), t in zip(phases, stops[2:]):
+        lines += [f'echo "march: {phase} done ({end} of {len(accesses)} accesses, {t * 1e6:.3f} us)"', *PROFILE, "resume"]
     lines += ["* the margin: each read's split at SAE's rise (VDD/2), every column, the stored 1's bitline",
               "* minus the other's, in mV; the smallest over the march",
               "let split_min = 1e6"]
@@ -459,7 +464,7 @@ def recal():
                   "let code_now = (v(code0)[last] gt half) + 2 * (v(code1)[last] gt half) + 4 * (v(code2)[last] gt half)",
                   "let done_now = v(cal_done)[last] gt half",
                   f'echo "recal: case {n + 1} ({name}): search rerun, code $&code_now, CAL_DONE $&done_now ({t * 1e6:.3f} us)"',
-                  "resume"]
+                  *PROFILE, "resume"]
     lines += ['echo "recal: every word read back"', "resume",
               "* a uniform time grid, so that a sample is an index",
               "linearize v(vdd) v(clk) v(cal_done) v(code0) v(code1) v(code2) v(xdut.rst_s) v(xdut.xctrl.cald) "
