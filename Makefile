@@ -70,9 +70,10 @@ signoff-array: layout
 
 # CI's test command: the tests, then both sign-off configurations; each runs even when one before
 # it failed, and the target fails if any did.
-# A whole-macro run holds about 3.9 GB (the kit's transistor models take about 1 MB an instance
-# in ngspice), so the sign-off runs as many at once as memory holds, at most one a core.
-JOBS ?= $(shell $(PYTHON) -c "import os; m = [int(l.split()[1]) for l in open('/proc/meminfo') if l.startswith('MemAvailable')][0]; print(max(1, min(os.cpu_count(), int(m / 4.4e6))))")
+# A whole-macro run holds about 3.4 GB (4531 kit devices; the kit's transistor models take about
+# 0.74 MB an instance in ngspice), so the sign-off runs as many at once as memory holds with room
+# to spare (3.6 GB a slot: six on 24 GB), at most one a core.
+JOBS ?= $(shell $(PYTHON) -c "import os; m = [int(l.split()[1]) for l in open('/proc/meminfo') if l.startswith('MemAvailable')][0]; print(max(1, min(os.cpu_count(), int(m / 3.6e6))))")
 check: rtl layout
 	status=0; $(PYTHON) -m pytest tests -q || status=1; \
 	$(SIGNOFF) run signoff/array.toml -j $(JOBS) || status=1; \
