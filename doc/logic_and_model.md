@@ -107,13 +107,31 @@ control takes it; RST_S rises on the second fall after that, and the search (d_c
 test mode starts on edge 5 (`SEARCH_START`), then the accesses of the bench. The start state
 holds the synchronizer's two flip-flops in reset (an `.ic` on each kit dfrtn_1's master latch
 node), as two falling edges with RST_N low leave them. TM and TC are low (the search) in the march; the
-access, read_code7 and read_current decks run in test mode at code 7. The march holds CE high
-with WE low through the search (DR-8's first access, `first_access_errors`) and echoes a line
-as the search settles and as each of its six phases ends. Its `search_clocks` counts rising edges
+access, read_code7 and read_current decks run in test mode at code 7. The whole-macro decks take
+`cells/tacryn.sp` on `sram_array_live`, the typed array without the 88 drawn dummy instances
+whose every port is a rail (they load no net that moves; 516 kit devices, about 0.4 GB of a run),
+and end with ngspice's `rusage space`, whose peak memory `tools/run_times.py` sums by bench.
+
+**march** (`benches/march.sp`; rows `function_typical`, `function_corners`, `dr8_first_access`):
+checkerboard written to all 16 words and each word read once, then the inverse. The second read
+of every word (a quarter of the two-read march's time) is in `benches/march_two_reads.sp`, which
+no row uses: `make dr7` runs it against the deceptive read-destructive fault that it is meant to
+catch, and so far that fault does not flip within the read pulse (`dr7_deceptive_read`). The
+march holds CE high with WE low through the search (DR-8's first access, `first_access_errors`)
+and echoes a line when the reset is released, as the search settles and as each of its four
+phases ends, each followed by ngspice's analysis time and transient iterations so far (its
+profile: at tt 1.8 V the reset 29 s, the search and its wait 161 s, each block of 16 writes about
+142 s and each block of 16 reads about 117 s; `signoff sim signoff/tacryn.toml march --corner tt
+--at vdd=1.8`, seven other runs on the eight cores). `bl_split_min_mv`: the smallest split at
+SAE over every read and column (the stored 1's bitline minus the other's at SAE's rise through
+VDD/2), the margin on which a step control is judged: the march runs at xtrtol 3, and
+`benches/march_loose.sp` (xtrtol 7, reltol 2e-3, no row) reads the same bits and codes with a
+margin 62-182 % off at ss and sf 1.4 V (`make march-steps`; `doc/failures.md`). Its `search_clocks` counts rising edges
 from the first after RST_S's rise to CAL_DONE's, both counted (the RTL's own count, as the row
 `search_clocks` takes it from `benches/search.py`): 23; `release_clocks` counts them from RST_N's
 release at the pin: 24 in this fixture (24 or 25 by where in the cycle RST_N rises). The march
-keeps its length: the first access on edge 35, 30 edges after the search's first (29 at most).
+keeps its wait: the first access on edge 35, 30 edges after the search's first (29 at most, with
+the check of code 7).
 
 **access** (`benches/access.sp`; row `read_access`, and the model bench's transistor deck):
 test mode at code 7, the deepest code a die may pick and the slowest read, on the extracted array
