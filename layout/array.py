@@ -6,8 +6,12 @@ Prints the cell and array areas. Units are um; x runs along the wordline, y alon
 """
 import argparse
 import os
+import sys
 
 import gdstk
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "cells"))
+import array_trim  # noqa: E402  (the cut arrays of the timing decks)
 
 # GDS layers (sky130A, Magic's tech file): (layer, datatype)
 NWELL, DIFF, TAP, POLY, LICON = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44)
@@ -139,6 +143,35 @@ def half(rep=False, tie=False):
     return s
 
 
+def half_wire(rep=False, tie=False):
+    """A cut half-cell (cut arrays, cells/array_trim.py): its devices left out (no diffusion, tap,
+    poly, licon or implant) and its wire kept: the li stubs and contacts under the VSS, VDD,
+    wordline and bitline metal, and the n well (the column's well stays one piece to its strap
+    tap). The storage-node li, which joins only the cell's own devices, goes with them."""
+    s = []
+    # VSS: li stubs and mcon on the row-edge contact and on the tap at the far row edge
+    for y in (0.0, H):
+        box(s, LI, XNC - CT / 2 - 0.08, y - CT / 2, XNC + CT / 2 + 0.08, y + CT / 2)
+        cut(s, MCON, XNC, y)
+    # VDD: li stub, mcon, met1 pad, via1 and met2 pad on the pull-up's source contact
+    box(s, LI, XPC - CT / 2, -CT / 2 - 0.08, XPC + CT / 2, CT / 2 + 0.08)
+    stack(s, XPC, 0.0, XPC)
+    # wordline: li from the poly contact's place up to the rail's mcon
+    box(s, LI, -0.085, Y_WLCT - CT / 2 - 0.08, 0.085, Y_RAIL + 0.085)
+    cut(s, MCON, 0.0, Y_RAIL)
+    if rep:
+        # replica: its gate li joined to the VDD li (VDD's wire)
+        box(s, LI, GX - 0.085, -0.085, GX + 0.085, GY + 0.165)
+        box(s, LI, XPC, -0.085, GX + 0.085, 0.085)
+    # bitline: li up from the drain contact's place, mcon, via1, met2
+    box(s, LI, XNC - 0.165, Y_BL - 0.085, XNC + 0.165, Y_BLV + 0.085)
+    stack(s, XNC, Y_BLV, XNC, via=not tie)
+    if tie:
+        box(s, MET1, XNC - 0.16, Y_BLV, XNC + 0.16, H)
+    box(s, NWELL, XPC - 0.42, -0.27, XPC + 0.42, H + 0.27)
+    return s
+
+
 def rails(s, width, vdd_bottom=(), vdd_top=(), wl=True):
     """VSS met1 rails on both row edges (shared), stepping 0.44 into the row around each VDD pad
     (at x in vdd_bottom on y = 0, vdd_top on y = H); the wordline rail in the middle."""
@@ -161,17 +194,17 @@ def met2_lines(s, xs, h):
         box(s, MET2, x - 0.07, 0.0, x + 0.07, h)
 
 
-def bitcell_shapes(tie=False):
-    a = half(tie=tie)
+def bitcell_shapes(tie=False, wire=False):
+    a = half_wire(tie=tie) if wire else half(tie=tie)
     s = a + turned(a, W, H)
     rails(s, W, vdd_bottom=[XPC], vdd_top=[W - XPC])
     met2_lines(s, [XNC, XPC, W - XNC], H)
     return s
 
 
-def replica_shapes(tie=False):
+def replica_shapes(tie=False, wire=False):
     """Replica half-cell, drawn with its n column on the right (x = WR - x of the half)."""
-    a = half(rep=True, tie=tie)
+    a = half_wire(rep=True, tie=tie) if wire else half(rep=True, tie=tie)
     s = [(l, WR - x1, y0, WR - x0, y1) for (l, x0, y0, x1, y1) in a]
     rails(s, WR, vdd_bottom=[WR - XPC], wl=False)
     box(s, MET1, WR - 0.30, Y_RAIL - 0.13, WR + 0.145, Y_RAIL + 0.13)    # pad on the access mcon
@@ -201,7 +234,8 @@ def to_cell(name, shapes):
 
 
 # ------------------------------------------------------------------ the array
-def build(name="sram_array"):
+def build(name="sram_array", trim=None):
+    """The array; trim: a cut of cells/array_trim.py (the cut cells drawn as their wire only)."""
     lib = gdstk.Library("tacryn", unit=1e-6, precision=5e-9)
     cell = to_cell("tacryn_bitcell", bitcell_shapes())
     rep = to_cell("tacryn_replica", replica_shapes())
@@ -212,6 +246,28 @@ def build(name="sram_array"):
     top = gdstk.Cell(name)
     for c in (cell, rep, cell_d, rep_d, strap_c, strap_r, top):
         lib.add(c)
+    if trim is None:
+        keep = None
+    else:
+        # the cut cells' wire-only copies; keep(row kind, column index) says which cell stays
+        cell_w = to_cell("tacryn_bitcell_wire", bitcell_shapes(wire=True))
+        rep_w = to_cell("tacryn_replica_wire", replica_shapes(wire=True))
+        cell_dw = to_cell("tacryn_bitcell_dummy_wire", bitcell_shapes(tie=True, wire=True))
+        rep_dw = to_cell("tacryn_replica_dummy_wire", replica_shapes(tie=True, wire=True))
+        for c in (cell_w, rep_w, cell_dw, rep_dw):
+            lib.add(c)
+        kept_cell, kept_dl, kept_dr, kept_rep = array_trim.keeps(trim)
+
+        def keep(rk, j):
+            if rk == "D":
+                return False                        # dummy rows: isolated
+            if j == 0:
+                return kept_dl(rk)
+            if j == COLS + 1:
+                return kept_rep(rk)
+            if j == COLS + 2:
+                return kept_dr(rk)
+            return kept_cell(rk, j - 1)
 
     # columns: D_L, 0..15, replica, D_R; x of each column's left edge and mirror flag
     cols = []                                       # (kind, x0, mirrored)
@@ -257,17 +313,20 @@ def build(name="sram_array"):
     rail_ys = set()
     x_bus = x_end + 0.50
     for (rk, y0, my) in rows:
-        for (ck, x0, mx) in cols:
+        for j, (ck, x0, mx) in enumerate(cols):
             if rk == "S":
                 if ck == "rep":
                     place(strap_r, x0, y0, WR, HS, False, False)
                 else:
                     place(strap_c, x0, y0, W, HS, mx, False)
                 continue
+            whole = keep is None or keep(rk, j)
             if ck == "rep":
-                place(rep_d if rk == "D" else rep, x0, y0, WR, H, False, my)
+                c = (rep_d if whole else rep_dw) if rk == "D" else (rep if whole else rep_w)
+                place(c, x0, y0, WR, H, False, my)
             else:
-                place(cell_d if rk == "D" else cell, x0, y0, W, H, mx, my)
+                c = (cell_d if whole else cell_dw) if rk == "D" else (cell if whole else cell_w)
+                place(c, x0, y0, W, H, mx, my)
         if rk == "S":
             continue
         rail_ys.update([round(y0, 4), round(y0 + H, 4)])
@@ -331,8 +390,11 @@ def main():
     ap.add_argument("--out", default="build/layout/sram_array.gds")
     ap.add_argument("--name", default="sram_array",
                     help="top cell's name (sram_array_pex: the copy whose extraction the access benches simulate)")
+    ap.add_argument("--trim", default=None,
+                    help="a cut of cells/array_trim.py (the timing decks' cut arrays; top cell sram_array_trim_NAME)")
     args = ap.parse_args()
-    lib, w, h = build(args.name)
+    name = array_trim.name(args.trim) if args.trim else args.name
+    lib, w, h = build(name, args.trim)
     os.makedirs(os.path.dirname(args.out), exist_ok=True)
     lib.write_gds(args.out)
     print(f"bitcell {W:.2f} x {H:.2f} um = {W * H:.2f} um2")
