@@ -24,20 +24,28 @@ build/rtl/tacryn_cal.vvp: rtl/tacryn_cal.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
+# The timing decks' cut arrays (cells/array_trim.py): drawn, typed and topped under their own names.
+TRIMS := access live
+
 # Generated netlists and decks, typed out by the scripts beside them (committed; tests compare).
 netlists:
 	$(PYTHON) cells/gen_array.py > cells/sram_array.sp
 	$(PYTHON) cells/gen_array.py --name sram_array_pex > cells/sram_array_pex.sp
 	$(PYTHON) cells/gen_top.py > cells/tacryn.sp
 	$(PYTHON) cells/gen_top.py --pex > cells/tacryn_pex.sp
+	for t in $(TRIMS); do $(PYTHON) cells/gen_array_trim.py $$t > cells/sram_array_trim_$$t.sp; \
+	  $(PYTHON) cells/gen_top.py --trim $$t > cells/tacryn_trim_$$t.sp; done
 	$(PYTHON) benches/gen_macro.py
 
 # The drawn array (gdstk): bitcell, 16 x 16 array, replica column, dummy ring; prints the areas.
 # Checked by its own configuration: signoff run signoff/array.toml. The same drawing with the
-# top cell named sram_array_pex is the one whose extraction the access benches simulate.
+# top cell named sram_array_pex is the one whose extraction the whole-macro timing decks simulate;
+# the cut arrays (sram_array_trim_*: the cut cells' devices left out, their wire kept) are the
+# timing decks' (cells/array_trim.py).
 layout:
 	$(PYTHON) layout/array.py --out build/layout/sram_array.gds
 	$(PYTHON) layout/array.py --out build/layout/sram_array_pex.gds --name sram_array_pex
+	for t in $(TRIMS); do $(PYTHON) layout/array.py --out build/layout/sram_array_trim_$$t.gds --trim $$t; done
 
 # Layout pictures doc/plots/cell_layout.png and array_layout.png (matplotlib).
 layout-plots: layout
@@ -205,3 +213,22 @@ dr7: layout
 	[ -n "$$one" ] && [ -n "$$two" ] && awk -v a="$$one" -v b="$$two" 'BEGIN { exit !(a == 0 && b > 0) }' \
 	  && echo "DR-7 test passed: the one-read march passes the fault, the two-read march fails it" \
 	  || { echo "DR-7 test FAILED (logs: build/dr7/one_read.log, build/dr7/two_reads.log)"; exit 1; }
+
+# The timing decks on their cut arrays against the whole extracted array (cells/array_trim.py), at
+# the slow and fast ends: access and access_whole, read_code7 and read_code7_whole, the model bench
+# with and without ACCESS_WHOLE=1, a cut and its whole run side by side (two runs of about 4 GB at
+# once). build/timing/{cut,whole}/BENCH_CORNER; tools/timing_compare.py prints both figures and
+# both CPU times and fails where a timing differs by more than 1 % or a count of errors differs.
+TIMING_POINTS ?= ss:1.4 ff:1.95
+.PHONY: timing-compare
+timing-compare: rtl layout
+	rm -rf build/timing && mkdir -p build/timing/cut build/timing/whole
+	@for p in $(TIMING_POINTS); do c=$${p%%:*}; v=$${p##*:}; \
+	  for b in access:access_whole read_code7:read_code7_whole model:model; do cut=$${b%%:*}; whole=$${b##*:}; \
+	    n=$${cut}_$$c; echo "timing-compare: $$n"; \
+	    /usr/bin/time -v $(SIGNOFF) sim $(CONFIG) $$cut --corner $$c --at vdd=$$v -j 1 --out build/timing/cut/$$n \
+	      > build/timing/cut/$$n.log 2> build/timing/cut/$$n.time & \
+	    ACCESS_WHOLE=1 /usr/bin/time -v $(SIGNOFF) sim $(CONFIG) $$whole \
+	      --corner $$c --at vdd=$$v -j 1 --out build/timing/whole/$$n > build/timing/whole/$$n.log 2> build/timing/whole/$$n.time & \
+	    wait; done; done
+	$(PYTHON) tools/timing_compare.py build/timing

@@ -2,10 +2,16 @@
 """Types out Tacryn's full-macro benches from one fixture.
 
 Run: python3 benches/gen_macro.py   (writes benches/march.sp, march_one_read.sp, access.sp,
-read_code7.sp, read_current.sp and recal.sp; the fixture and each deck: doc/logic_and_model.md)
+read_code7.sp, read_current.sp and recal.sp, and the timing decks on the whole extracted array,
+access_whole.sp, read_code7_whole.sp and read_current_whole.sp; the fixture and each deck:
+doc/logic_and_model.md)
 """
 
+import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "cells"))
+import array_trim  # noqa: E402  (the timing decks' cut arrays)
 
 T = 20e-9            # 50 MHz clock period
 EDGE = 200e-12       # input edge, 0-100 %
@@ -251,40 +257,96 @@ def march(reads=2):
     return plan, lines
 
 
-def access(code=7):
+def access(code=7, trim="access"):
     """The read access (row read_access, and the model bench's transistor deck): test mode at
     `code` (7: the deepest code a die may pick, the slowest read), two words written, then three
     reads, the last two flipping every Q bit. t_access_ns: clock 50 % to the last Q bit 50 %, worst
-    over the reads that flip every Q bit; read_errors: Q bits wrong just before the next edge."""
+    over the reads that flip every Q bit; read_errors: Q bits wrong just before the next edge.
+    trim: the cut array it reads (cells/array_trim.py "access": rows 5 and 10 and the slowest bits'
+    columns whole); None: the whole extracted array (access_whole.sp, the comparison)."""
     accesses = [("w", 5, 0xAAAA), ("w", 10, 0x5555), ("r", 5, 0xAAAA), ("r", 10, 0x5555), ("r", 5, 0xAAAA)]
-    return test_mode_reads("access", f"Tacryn read access at code {code} (test mode, extracted array)",
-                           accesses, code)
+    if trim is None:
+        return test_mode_reads("access_whole", f"Tacryn read access at code {code} (test mode, whole extracted "
+                               "array: the comparison for the cut one)", accesses, code)
+    return test_mode_reads("access", f"Tacryn read access at code {code} (test mode, extracted array cut "
+                           f"for timing: {trim_note(trim)})", accesses, code, trim=trim)
 
 
-def read_code7(code=7):
+def read_code7(code=7, trim="live", xtrtol=None):
     """Every word read at the deepest code (row r17_read_code7, R-17): test mode at `code`, all 16
-    words written checkerboard, then all 16 read; the same figures as access()."""
+    words written checkerboard, then all 16 read; the same figures as access(). Every row and every
+    bit is read, so its cut (cells/array_trim.py "live") keeps every cell but the isolated dummies;
+    trim None: the whole extracted array (read_code7_whole.sp, the comparison)."""
     words = [checkerboard(w, False) for w in range(N)]
     accesses = [("w", w, words[w]) for w in range(N)] + [("r", w, words[w]) for w in range(N)]
-    return test_mode_reads("read_code7", f"Tacryn every word read at code {code} (test mode, extracted array)",
-                           accesses, code)
+    if trim is None:
+        return test_mode_reads("read_code7_whole", f"Tacryn every word read at code {code} (test mode, whole "
+                               "extracted array: the comparison for the cut one)", accesses, code)
+    name = "read_code7" if xtrtol is None else f"read_code7_xtrtol{xtrtol}"
+    step = "" if xtrtol is None else f"; xtrtol {xtrtol}"
+    return test_mode_reads(name, f"Tacryn every word read at code {code} (test mode, extracted array "
+                           f"cut for timing: {trim_note(trim)}{step})", accesses, code, trim=trim, xtrtol=xtrtol)
 
 
-def test_mode_reads(name, title, accesses, code):
-    """A deck in test mode at `code` on the extracted array (tacryn_pex): the accesses from the
-    first clock edge after CAL_DONE (TM_FIRST), then the access time, the read errors and the
-    wordlines against CLK's fall (wl_timing)."""
+def trim_note(trim):
+    """A deck title's words for a cut array."""
+    rows, cols, bits = array_trim.TRIMS[trim]
+    if len(rows) == N and len(cols) == N:
+        return "every cell but the isolated dummies"
+    return (f"rows {' '.join(map(str, rows))} and columns {' '.join(map(str, cols))} whole, "
+            f"the replica column whole, the other cells' wire only; bit {' '.join(map(str, bits))} timed")
+
+
+def on_trim(lines, trim):
+    """A fixture's lines moved onto a cut array: the top level tacryn_trim_NAME on
+    sram_array_trim_NAME (cells/array_trim.py; its own cell names, as a layout key applies to a cell
+    wherever it is used) in place of tacryn_pex on sram_array_pex. Cut arrays are for the timing
+    decks; the function benches read the whole array."""
+    top, array = array_trim.top_name(trim), array_trim.name(trim)
+    swap = {".include ../cells/tacryn_pex.sp": f".include ../cells/{top}.sp",
+            ".include ../cells/tacryn.sp": f".include ../cells/{top}.sp",
+            ".include ../cells/sram_array_pex.sp": f".include ../cells/{array}.sp",
+            ".include ../cells/sram_array.sp": f".include ../cells/{array}.sp"}
+    out = []
+    for line in lines:
+        line = swap.get(line, line)
+        if line.startswith("Xdut "):
+            line = line.rsplit(" ", 1)[0] + f" {top}"
+        out.append(line)
+    if not any(line == f".include ../cells/{array}.sp" for line in out) or not any(
+            line.startswith("Xdut ") and line.endswith(f" {top}") for line in out):
+        raise SystemExit(f"gen_macro.py: the fixture's top or array include not found for the cut {trim}")
+    return out
+
+
+def test_mode_reads(name, title, accesses, code, trim=None, xtrtol=None):
+    """A deck in test mode at `code` on the extracted array (tacryn_pex), or on the cut array
+    `trim` (on_trim): the accesses from the first clock edge after CAL_DONE (TM_FIRST), then the
+    access time, each bit's access and the slowest bit, the read errors and the wordlines against
+    CLK's fall (wl_timing)."""
     plan = Plan(name, title, accesses, first=TM_FIRST)
     lines = fixture(plan, "the macro's supply", pex=True, test_code=code)
+    timed = range(N)
+    if trim is not None:
+        lines = on_trim(lines, trim)
+        timed = array_trim.timed(trim)
     reads = [(edge, data) for edge, (kind, _, data) in plan.edges() if kind == "r"]
-    lines += [".control", "set num_threads=1", *SOLVER,
+    solver = SOLVER if xtrtol is None else SOLVER + [f"set xtrtol={xtrtol}"]
+    lines += [".control", "set num_threads=1", *solver,
               "save v(vdd) v(clk) v(cal_done) v(code0) v(code1) v(code2) " + " ".join(f"v(q{i})" for i in range(N))
               + " " + WL_SAVE,
               f"tran {T / 400:.7g} {plan.stop:.7g} 0 {TMAX:.7g}",
               "meas tran vsup avg v(vdd) from=0 to=1e-09",
               "let half = vsup / 2",
               "let worst = 0",
-              "* access: every read whose data is the complement of the read before it (Q starts at 0)"]
+              *(f"let tb{bit} = 0" for bit in range(N)),
+              "* access: every read whose data is the complement of the read before it (Q starts at 0);",
+              "* tbN: bit N's own worst; the access is the worst of the timed bits (" + (
+                  "all 16)" if len(timed) == N else f"bit {' '.join(map(str, timed))})"),
+              ]
+    if len(timed) < N:
+        lines += ["* the cut keeps the timed bits' columns and their neighbours whole; the other bits' columns",
+                  "* are cut (lighter bitlines, slower by their larger share of coupling): read for errors, not timed"]
     for n in range(1, len(reads)):
         edge, data = reads[n]
         if data ^ reads[n - 1][1] != 0xFFFF:
@@ -292,7 +354,9 @@ def test_mode_reads(name, title, accesses, code):
         lines.append(f"meas tran tclk{n} when v(clk)=$&half rise=1 td={t_edge(edge) - T / 4:.7g}")
         for bit in range(N):
             lines.append(f"meas tran tq{n}_{bit} when v(q{bit})=$&half cross=1 td=$&tclk{n}")
-            lines.append(f"let worst = max(worst, tq{n}_{bit} - tclk{n})")
+            lines.append(f"let tb{bit} = max(tb{bit}, tq{n}_{bit} - tclk{n})")
+            if bit in timed:
+                lines.append(f"let worst = max(worst, tb{bit})")
     lines += ["* read errors: each read's Q judged 1 ns before the next clock edge (Q holds until then)",
               "let errors = 0"]
     for n, (edge, data) in enumerate(reads):
@@ -312,6 +376,14 @@ def test_mode_reads(name, title, accesses, code):
               f"let errors = errors + {len(reads) * N} * (1 - {steady} * (read_code eq {code}))",
               "let t_access_ns = worst * 1e9",
               'echo "t_access_ns = $&t_access_ns"',
+              "* each bit's access, and the slowest timed bit (the highest index among equals)",
+              "let slowest_bit = -1"]
+    for bit in range(N):
+        lines += [f"let t_q{bit}_ns = tb{bit} * 1e9",
+                  f'echo "t_q{bit}_ns = $&t_q{bit}_ns"']
+        if bit in timed:
+            lines.append(f"let slowest_bit = max(slowest_bit, (tb{bit} ge worst) * {bit + 1} - 1)")
+    lines += ['echo "slowest_bit = $&slowest_bit"',
               'echo "read_errors = $&errors"',
               'echo "read_code = $&read_code"',
               "* after every measure above: the uniform grid of linearize would coarsen them",
@@ -354,17 +426,21 @@ def wl_timing(step):
     ]
 
 
-def read_current(code=7):
+def read_current(code=7, xtrtol=None):
     """Continuous read current at 50 MHz (row read_current): test mode at `code` (7: every leg of the
     selected row on, so the legs' crowbar is the largest; a die at 1.8 V picks code 0), two words
     written, then a read every clock with every output toggling; the macro's supply current
-    averaged over ten reads, from the third read on."""
+    averaged over ten reads, from the third read on. Schematic array, whole: the row names
+    transistors (R-25), and every bitline swings on each read, so no cell but the isolated dummies
+    could go. xtrtol: ngspice's step control (None: trtol 1, as the XSPICE devices set it)."""
     accesses = [("w", 0, 0x5555), ("w", 1, 0xAAAA)] + [("r", i % 2, 0x5555 if i % 2 == 0 else 0xAAAA) for i in range(12)]
-    plan = Plan("read_current", f"Tacryn continuous read current at 50 MHz, code {code} (test mode): reads every clock, "
-                "outputs toggling", accesses, first=TM_FIRST)
+    plan = Plan("read_current" if xtrtol is None else f"read_current_xtrtol{xtrtol}",
+                f"Tacryn continuous read current at 50 MHz, code {code} (test mode): reads every clock, "
+                "outputs toggling" + ("" if xtrtol is None else f"; xtrtol {xtrtol}"), accesses, first=TM_FIRST)
     lines = fixture(plan, "the macro's supply; its current is the figure", test_code=code)
+    solver = SOLVER if xtrtol is None else SOLVER + [f"set xtrtol={xtrtol}"]
     start, stop = t_edge(plan.first + 4), t_edge(plan.first + 14)
-    lines += [".control", "set num_threads=1", *SOLVER, "save i(vdd) v(clk)",
+    lines += [".control", "set num_threads=1", *solver, "save i(vdd) v(clk)",
               f"tran {T / 200:.7g} {plan.stop:.7g} 0 {TMAX:.7g}",
               f"meas tran i_avg avg i(vdd) from={start:.7g} to={stop:.7g}",
               "let i_read_ua = -i_avg * 1e6",
@@ -498,8 +574,13 @@ def start_state(prefix):
     ]
 
 
+# the timing decks on the whole extracted array, for the comparison with their cut arrays (benches
+# of no row: make timing-whole)
+WHOLE = (lambda: access(trim=None), lambda: read_code7(trim=None))
+
+
 def main():
-    for make in (march, lambda: march(reads=1), access, read_code7, read_current, recal):
+    for make in (march, lambda: march(reads=1), access, read_code7, read_current, recal, *WHOLE):
         plan, lines = make()
         (HERE / f"{plan.name}.sp").write_text("\n".join(lines) + "\n")
 

@@ -3,7 +3,7 @@
 A `layout` key applies to a cell wherever it is used, so each extraction has a cell name of its own
 (sram_array_pex beside sram_array). The locked rows that the specification defines on schematic
 transistors must simulate no extracted cell; read_access and model_access_error, which name the
-extracted array, may simulate sram_array_pex and no other extraction.
+extracted array, may simulate the drawn array's extraction, whole or cut, and no other.
 """
 import re
 import tomllib
@@ -54,8 +54,16 @@ def test_schematic_rows_simulate_no_extraction():
 
 def test_extracted_rows_simulate_the_array_alone():
     extracted, benches, rows = config()
+    arrays = {"sram_array_pex"} | {name for name in extracted if name.startswith("sram_array_trim_")}
     for row in EXTRACTED_ROWS:
-        assert named_cells(benches[rows[row]], extracted) == {"sram_array_pex"}, row
+        cells = named_cells(benches[rows[row]], extracted)
+        assert cells and cells <= arrays, (row, cells)
+
+
+def test_access_reads_its_own_cut():
+    """read_access's deck simulates the cut that keeps its rows and its slowest bits' columns."""
+    extracted, benches, rows = config()
+    assert named_cells(benches[rows["read_access"]], extracted) == {"sram_array_trim_access"}
 
 
 def test_a_missing_deck_fails(tmp_path):

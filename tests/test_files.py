@@ -20,7 +20,10 @@ SOURCES = ("cells/*.sp", "cells/*.py", "benches/*.sp", "benches/*.inc", "benches
 # typed out by a generator (make netlists): each says so in its first lines
 GENERATED = {"cells/sram_array.sp", "cells/sram_array_pex.sp", "cells/tacryn.sp", "cells/tacryn_pex.sp",
              "benches/march.sp", "benches/march_one_read.sp", "benches/access.sp",
-             "benches/read_code7.sp", "benches/read_current.sp", "benches/recal.sp"}
+             "benches/read_code7.sp", "benches/read_current.sp", "benches/recal.sp",
+             "benches/access_whole.sp", "benches/read_code7_whole.sp",
+             "cells/sram_array_trim_access.sp", "cells/sram_array_trim_live.sp",
+             "cells/tacryn_trim_access.sp", "cells/tacryn_trim_live.sp"}
 TITLE_WORDS = 12                 # a title of a few words
 HEADER_LINES = 12                # title, ports and usage: the comment lines before the first code line
 

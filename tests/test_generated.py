@@ -27,8 +27,17 @@ def test_array_pex_is_generated():
     assert run("cells/gen_array.py", "--name", "sram_array_pex") == (ROOT / "cells/sram_array_pex.sp").read_text()
 
 
+def test_cut_arrays_and_their_tops_are_generated():
+    sys.path.insert(0, str(ROOT / "cells"))
+    import array_trim
+    for trim in array_trim.TRIMS:
+        assert run("cells/gen_array_trim.py", trim) == (ROOT / f"cells/sram_array_trim_{trim}.sp").read_text(), trim
+        assert run("cells/gen_top.py", "--trim", trim) == (ROOT / f"cells/tacryn_trim_{trim}.sp").read_text(), trim
+
+
 def test_macro_benches_are_generated(tmp_path):
-    names = ["march", "march_one_read", "access", "read_code7", "read_current", "recal"]
+    names = ["march", "march_one_read", "access", "read_code7", "read_current", "recal", "access_whole",
+             "read_code7_whole"]
     before = {name: (ROOT / f"benches/{name}.sp").read_text() for name in names}
     run("benches/gen_macro.py")
     for name in names:

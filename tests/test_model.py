@@ -141,15 +141,18 @@ def test_sweep_table(tmp_path):
         model_sweeps.main()
 
 
-def test_access_deck_takes_listed_cells(tmp_path):
-    listed = ["sram_ctrl", "sram_rowdec", "sram_wlleg", "sram_wldrv", "sram_array_pex", "sram_cell6t",
-              "sram_half6t", "sram_colio", "sram_sa", "sram_monitor", "sram_moncmp", "tacryn_cal_cosim"]
+def test_access_deck_takes_listed_cells(tmp_path, monkeypatch):
+    listed = ["sram_ctrl", "sram_rowdec", "sram_wlleg", "sram_wldrv", "sram_array_pex", "sram_array_trim_access",
+              "sram_cell6t", "sram_half6t", "sram_colio", "sram_sa", "sram_monitor", "sram_moncmp", "tacryn_cal_cosim"]
     netlist = tmp_path / "cells.spice"
     netlist.write_text("".join(f".subckt {n} A\n.ends {n}\n" for n in listed))
-    text, top = bench.access_deck(tmp_path, "header.spice", str(netlist))
-    includes = re.findall(r"^\.include (\S+)", text, re.M)
-    assert includes == ["header.spice", str(netlist), str(ROOT / "cells/tacryn_pex.sp")]
-    assert top == ROOT / "cells/tacryn_pex.sp"
+    # the transistor deck reads the access deck's cut array; ACCESS_WHOLE=1 the whole extraction
+    for whole, top_file in (("", "tacryn_trim_access.sp"), ("1", "tacryn_pex.sp")):
+        monkeypatch.setenv("ACCESS_WHOLE", whole)
+        text, top = bench.access_deck(tmp_path, "header.spice", str(netlist))
+        includes = re.findall(r"^\.include (\S+)", text, re.M)
+        assert includes == ["header.spice", str(netlist), str(ROOT / "cells" / top_file)]
+        assert top == ROOT / "cells" / top_file
     assert "./cal_rtl.vvp" in text and "$ROOT" not in text
     assert "t_access_ns" in text and "read_errors" in text
     # test mode at code 7: TM and TC0..2 high from t = 0, no search before the accesses
