@@ -214,21 +214,25 @@ dr7: layout
 	  && echo "DR-7 test passed: the one-read march passes the fault, the two-read march fails it" \
 	  || { echo "DR-7 test FAILED (logs: build/dr7/one_read.log, build/dr7/two_reads.log)"; exit 1; }
 
-# The timing decks on their cut arrays against the whole extracted array (cells/array_trim.py), at
-# the slow and fast ends: access and access_whole, read_code7 and read_code7_whole, the model bench
-# with and without ACCESS_WHOLE=1, a cut and its whole run side by side (two runs of about 4 GB at
-# once). build/timing/{cut,whole}/BENCH_CORNER; tools/timing_compare.py prints both figures and
-# both CPU times and fails where a timing differs by more than 1 % or a count of errors differs.
-TIMING_POINTS ?= ss:1.4 ff:1.95
+# The timing decks against the decks as they stood (cells/array_trim.py): access and access_whole,
+# read_code7 (cut array) and read_code7_whole (whole extraction), the model bench
+# with and without ACCESS_WHOLE=1, at the slow and fast ends; read_current (xtrtol 3) and
+# read_current_trtol1 there and at tt 1.8 V. A pair runs side by side (two runs of about 4 GB at
+# once) into build/timing/{cut,whole}/BENCH_CORNER; tools/timing_compare.py prints both figures
+# and both CPU times and fails where a timing or current differs by more than 1 % or a count of
+# errors differs.
+TIMING_RUNS ?= access:access_whole:ss:1.4 access:access_whole:ff:1.95 \
+  model:model:ss:1.4 model:model:ff:1.95 read_code7:read_code7_whole:ss:1.4 \
+  read_code7:read_code7_whole:ff:1.95 read_current:read_current_trtol1:tt:1.8 \
+  read_current:read_current_trtol1:ss:1.4 read_current:read_current_trtol1:ff:1.95
 .PHONY: timing-compare
 timing-compare: rtl layout
 	rm -rf build/timing && mkdir -p build/timing/cut build/timing/whole
-	@for p in $(TIMING_POINTS); do c=$${p%%:*}; v=$${p##*:}; \
-	  for b in access:access_whole read_code7:read_code7_whole model:model; do cut=$${b%%:*}; whole=$${b##*:}; \
-	    n=$${cut}_$$c; echo "timing-compare: $$n"; \
-	    /usr/bin/time -v $(SIGNOFF) sim $(CONFIG) $$cut --corner $$c --at vdd=$$v -j 1 --out build/timing/cut/$$n \
-	      > build/timing/cut/$$n.log 2> build/timing/cut/$$n.time & \
-	    ACCESS_WHOLE=1 /usr/bin/time -v $(SIGNOFF) sim $(CONFIG) $$whole \
-	      --corner $$c --at vdd=$$v -j 1 --out build/timing/whole/$$n > build/timing/whole/$$n.log 2> build/timing/whole/$$n.time & \
-	    wait; done; done
+	@for r in $(TIMING_RUNS); do IFS=: read cut whole c v <<< "$$r"; n=$${cut}_$$c; \
+	  echo "timing-compare: $$n against $$whole"; \
+	  /usr/bin/time -v $(SIGNOFF) sim $(CONFIG) $$cut --corner $$c --at vdd=$$v -j 1 --out build/timing/cut/$$n \
+	    > build/timing/cut/$$n.log 2> build/timing/cut/$$n.time & \
+	  ACCESS_WHOLE=1 /usr/bin/time -v $(SIGNOFF) sim $(CONFIG) $$whole --corner $$c --at vdd=$$v -j 1 \
+	    --out build/timing/whole/$$n > build/timing/whole/$$n.log 2> build/timing/whole/$$n.time & \
+	  wait; done
 	$(PYTHON) tools/timing_compare.py build/timing

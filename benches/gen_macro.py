@@ -2,8 +2,8 @@
 """Types out Tacryn's full-macro benches from one fixture.
 
 Run: python3 benches/gen_macro.py   (writes benches/march.sp, march_one_read.sp, access.sp,
-read_code7.sp, read_current.sp and recal.sp, and the timing decks on the whole extracted array,
-access_whole.sp, read_code7_whole.sp and read_current_whole.sp; the fixture and each deck:
+read_code7.sp, read_current.sp and recal.sp, and the timing decks as they stood for comparison,
+access_whole.sp, read_code7_whole.sp and read_current_trtol1.sp; the fixture and each deck:
 doc/logic_and_model.md)
 """
 
@@ -275,16 +275,18 @@ def access(code=7, trim="access"):
 def read_code7(code=7, trim="live", xtrtol=None):
     """Every word read at the deepest code (row r17_read_code7, R-17): test mode at `code`, all 16
     words written checkerboard, then all 16 read; the same figures as access(). Every row and every
-    bit is read, so its cut (cells/array_trim.py "live") keeps every cell but the isolated dummies;
-    trim None: the whole extracted array (read_code7_whole.sp, the comparison)."""
+    bit is read, so its cut (cells/array_trim.py "live") keeps every cell but the isolated dummies.
+    Step control: trtol 1 (xtrtol None), as the XSPICE devices set it. The march's xtrtol 3 kept the
+    errors but moved the slowest read by +1.5 % at ff 1.95 V (-0.1 % at ss 1.4 V), past the 1 %
+    that a cut is held to (doc/logic_and_model.md). trim None: the whole extracted array
+    (read_code7_whole.sp, the comparison)."""
     words = [checkerboard(w, False) for w in range(N)]
     accesses = [("w", w, words[w]) for w in range(N)] + [("r", w, words[w]) for w in range(N)]
     if trim is None:
         return test_mode_reads("read_code7_whole", f"Tacryn every word read at code {code} (test mode, whole "
                                "extracted array: the comparison for the cut one)", accesses, code)
-    name = "read_code7" if xtrtol is None else f"read_code7_xtrtol{xtrtol}"
     step = "" if xtrtol is None else f"; xtrtol {xtrtol}"
-    return test_mode_reads(name, f"Tacryn every word read at code {code} (test mode, extracted array "
+    return test_mode_reads("read_code7", f"Tacryn every word read at code {code} (test mode, extracted array "
                            f"cut for timing: {trim_note(trim)}{step})", accesses, code, trim=trim, xtrtol=xtrtol)
 
 
@@ -426,17 +428,20 @@ def wl_timing(step):
     ]
 
 
-def read_current(code=7, xtrtol=None):
+def read_current(code=7, xtrtol=3):
     """Continuous read current at 50 MHz (row read_current): test mode at `code` (7: every leg of the
     selected row on, so the legs' crowbar is the largest; a die at 1.8 V picks code 0), two words
     written, then a read every clock with every output toggling; the macro's supply current
     averaged over ten reads, from the third read on. Schematic array, whole: the row names
     transistors (R-25), and every bitline swings on each read, so no cell but the isolated dummies
-    could go. xtrtol: ngspice's step control (None: trtol 1, as the XSPICE devices set it)."""
+    could go. Its figure is a charge over ten clocks, not a timing: xtrtol 3, the march's step
+    control, reads within 0.2 % of trtol 1 (doc/logic_and_model.md); xtrtol None: trtol 1, as
+    the XSPICE devices set it (read_current_trtol1.sp, the comparison)."""
     accesses = [("w", 0, 0x5555), ("w", 1, 0xAAAA)] + [("r", i % 2, 0x5555 if i % 2 == 0 else 0xAAAA) for i in range(12)]
-    plan = Plan("read_current" if xtrtol is None else f"read_current_xtrtol{xtrtol}",
+    plan = Plan("read_current" if xtrtol is not None else "read_current_trtol1",
                 f"Tacryn continuous read current at 50 MHz, code {code} (test mode): reads every clock, "
-                "outputs toggling" + ("" if xtrtol is None else f"; xtrtol {xtrtol}"), accesses, first=TM_FIRST)
+                "outputs toggling" + (f"; xtrtol {xtrtol}" if xtrtol is not None else "; trtol 1: the comparison"),
+                accesses, first=TM_FIRST)
     lines = fixture(plan, "the macro's supply; its current is the figure", test_code=code)
     solver = SOLVER if xtrtol is None else SOLVER + [f"set xtrtol={xtrtol}"]
     start, stop = t_edge(plan.first + 4), t_edge(plan.first + 14)
@@ -574,9 +579,10 @@ def start_state(prefix):
     ]
 
 
-# the timing decks on the whole extracted array, for the comparison with their cut arrays (benches
-# of no row: make timing-whole)
-WHOLE = (lambda: access(trim=None), lambda: read_code7(trim=None))
+# the timing decks as they stood, on the whole extracted array at trtol 1 (read_current: schematic,
+# trtol 1), for the comparison with their cut arrays and step control (benches of no row: make
+# timing-compare)
+WHOLE = (lambda: access(trim=None), lambda: read_code7(trim=None), lambda: read_current(xtrtol=None))
 
 
 def main():

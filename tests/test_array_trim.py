@@ -1,4 +1,4 @@
-"""The timing decks' cut arrays keep what their decks read, and are drawn as typed."""
+"""Cut arrays keep what their decks read, and are drawn as typed."""
 
 import re
 import subprocess
@@ -97,13 +97,30 @@ def test_wire_cells_hold_no_device():
 
 
 def test_cut_and_whole_decks_differ_only_in_the_array():
-    """Apart from the array, its top and which bits are timed, a cut deck is its whole deck."""
+    """Apart from the array, its top, which bits are timed and the step control, a cut deck is its
+    whole deck."""
     def body(name, pattern):
         lines = (ROOT / f"benches/{name}.sp").read_text().splitlines()[1:]
-        keep = [l for l in lines if not l.startswith("*") and not re.match(r"let (worst|slowest_bit) = max", l)]
+        keep = [l for l in lines if not l.startswith("*") and not re.match(r"let (worst|slowest_bit) = max", l)
+                and not l.startswith("set xtrtol=")]
         return [re.sub(pattern, "", l) for l in keep]
     for cut, whole in (("access", "access_whole"), ("read_code7", "read_code7_whole")):
         assert body(cut, r"tacryn_trim_\w+|sram_array_trim_\w+") == body(whole, r"tacryn_pex|sram_array_pex"), cut
+
+
+def test_timing_decks_keep_trtol_1():
+    """The access time is a timing: its decks keep the XSPICE devices' trtol 1 (no xtrtol)."""
+    for name in ("access", "access_whole", "read_code7_whole", "read_current_trtol1"):
+        assert "xtrtol" not in (ROOT / f"benches/{name}.sp").read_text(), name
+
+
+def test_function_decks_and_their_comparisons_differ_only_in_step_control():
+    """read_current (a charge over ten clocks) takes xtrtol 3 on the same schematic macro as its
+    trtol-1 comparison; nothing else differs."""
+    a = (ROOT / "benches/read_current.sp").read_text().splitlines()[1:]
+    b = (ROOT / "benches/read_current_trtol1.sp").read_text().splitlines()[1:]
+    assert [l for l in a if l != "set xtrtol=3"] == b
+    assert "set xtrtol=3" in a
 
 
 def test_no_cut_array_is_checked_as_the_drawn_array():

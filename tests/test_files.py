@@ -21,7 +21,7 @@ SOURCES = ("cells/*.sp", "cells/*.py", "benches/*.sp", "benches/*.inc", "benches
 GENERATED = {"cells/sram_array.sp", "cells/sram_array_pex.sp", "cells/tacryn.sp", "cells/tacryn_pex.sp",
              "benches/march.sp", "benches/march_one_read.sp", "benches/access.sp",
              "benches/read_code7.sp", "benches/read_current.sp", "benches/recal.sp",
-             "benches/access_whole.sp", "benches/read_code7_whole.sp",
+             "benches/access_whole.sp", "benches/read_code7_whole.sp", "benches/read_current_trtol1.sp",
              "cells/sram_array_trim_access.sp", "cells/sram_array_trim_live.sp",
              "cells/tacryn_trim_access.sp", "cells/tacryn_trim_live.sp"}
 TITLE_WORDS = 12                 # a title of a few words

@@ -37,7 +37,7 @@ def test_cut_arrays_and_their_tops_are_generated():
 
 def test_macro_benches_are_generated(tmp_path):
     names = ["march", "march_one_read", "access", "read_code7", "read_current", "recal", "access_whole",
-             "read_code7_whole"]
+             "read_code7_whole", "read_current_trtol1"]
     before = {name: (ROOT / f"benches/{name}.sp").read_text() for name in names}
     run("benches/gen_macro.py")
     for name in names:

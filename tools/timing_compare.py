@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""timing_compare: the timing decks' figures on their cut arrays against the whole extraction.
+"""timing_compare: cut-array timing figures against the whole extraction.
 
 Usage: .venv/bin/python tools/timing_compare.py build/timing   (after make timing-compare)
 Reads each run folder build/timing/cut/NAME and build/timing/whole/NAME (signoff sim --out), prints
@@ -54,6 +54,9 @@ def main():
                 continue
             if name not in a or name not in b:
                 bad.append(f"{cut.name}: {name} only in one run")
+                continue
+            if name.endswith("_pct"):          # a percentage: its change in points
+                print(f"  {name} = {a[name]:.6g} (cut) / {b[name]:.6g} (whole), {a[name] - b[name]:+.3f} points")
                 continue
             diff = 100 * (a[name] - b[name]) / b[name] if b[name] else 0.0
             print(f"  {name} = {a[name]:.6g} (cut) / {b[name]:.6g} (whole), {diff:+.3f} %")
