@@ -276,10 +276,10 @@ def read_code7(code=7, trim="live", xtrtol=None):
     """Every word read at the deepest code (row r17_read_code7, R-17): test mode at `code`, all 16
     words written checkerboard, then all 16 read; the same figures as access(). Every row and every
     bit is read, so its cut (cells/array_trim.py "live") keeps every cell but the isolated dummies.
-    Step control: trtol 1 (xtrtol None), as the XSPICE devices set it. The march's xtrtol 3 kept the
-    errors but moved the slowest read by +1.5 % at ff 1.95 V (-0.1 % at ss 1.4 V), past the 1 %
-    that a cut is held to (doc/logic_and_model.md). trim None: the whole extracted array
-    (read_code7_whole.sp, the comparison)."""
+    Step control: trtol 1 (xtrtol None), as the XSPICE devices set it. Looser steps kept the errors
+    but moved the slowest read past the 1 % that a cut is held to: xtrtol 3 by -0.1 % at ss 1.4 V
+    and +1.5 % at ff 1.95 V, xtrtol 2 by +1.3 % and +0.9 % (doc/logic_and_model.md). trim None:
+    the whole extracted array (read_code7_whole.sp, the comparison)."""
     words = [checkerboard(w, False) for w in range(N)]
     accesses = [("w", w, words[w]) for w in range(N)] + [("r", w, words[w]) for w in range(N)]
     if trim is None:
