@@ -46,8 +46,17 @@ def test_array_live_leaves_out_only_isolated_cells():
     assert len(whole) - len(live) == 88
 
 
+def test_cut_arrays_and_their_tops_are_generated():
+    sys.path.insert(0, str(ROOT / "cells"))
+    import array_trim
+    for trim in array_trim.TRIMS:
+        assert run("cells/gen_array_trim.py", trim) == (ROOT / f"cells/sram_array_trim_{trim}.sp").read_text(), trim
+        assert run("cells/gen_top.py", "--trim", trim) == (ROOT / f"cells/tacryn_trim_{trim}.sp").read_text(), trim
+
+
 def test_macro_benches_are_generated(tmp_path):
-    names = ["march", "march_two_reads", "march_loose", "access", "read_code7", "read_current", "recal"]
+    names = ["march", "march_two_reads", "march_loose", "access", "read_code7", "read_current", "recal",
+             "access_whole", "read_code7_whole", "read_current_trtol1"]
     before = {name: (ROOT / f"benches/{name}.sp").read_text() for name in names}
     run("benches/gen_macro.py")
     for name in names:
