@@ -3,8 +3,8 @@ Tacryn design review table
 
 Every finding of the design reviews in one table: the review held before design (DR-1 to
 DR-10), the second review of the plan (cases P-1 and P-2), and the review of the first cut and
-of the revised plan (R-1 to R-14), and the review of the built specification and of the plan
-beyond it (R-15 to R-26). Each row gives the failing case, its severity, the fix that
+of the revised plan (R-1 to R-14), the review of the built specification and of the plan
+beyond it (R-15 to R-26), and the review of the fifth cut and of CI's cost (R-27 to R-30). Each row gives the failing case, its severity, the fix that
 the design carries, the test or run that covers it, and its result with the run that made it.
 
 Severity: **high**, a binding row or the function can fail, or pass while the macro does not
@@ -31,8 +31,9 @@ clone, whose run and commit the README names. A result marked **open** is listed
      - high
      - UD = CODE whenever no write is under way; a write turns UD off and WLEN waits for a
        loaded copy of the UD net (``cells/sram_ctrl.sp``)
-     - ``benches/wl_levels.sp``, code 7; own rows ``dr1_read_wl_headroom`` (>= 0 mV),
-       ``dr1_write_wl_min`` (>= 95 %) at tt and sf 1.4 V
+     - ``benches/wl_levels.sp``, code 7; own rows ``dr1_read_wl_headroom`` (>= 0 mV) at tt and
+       sf 1.4 V, ``dr1_write_wl_min`` (>= 95 %) at tt, sf and fs 1.4 V (fs from the sixth cut,
+       R-30)
      - met in design runs: read headroom 25.1 mV and write minimum 99.96 % at sf 85 C with the
        present legs (``wl_levels --corner sf --at vdd=1.4``); 8.0 mV and 99.97 % at tt with the
        first leg design. CI run 2 (README) runs both points
@@ -373,7 +374,8 @@ clone, whose run and commit the README names. A result marked **open** is listed
      - each extraction has a cell name of its own (``sram_array_pex``), instantiated only by the
        decks whose rows name the extracted array
      - ``tests/test_extraction_scope.py``: the schematic rows' benches simulate no extraction;
-       read_access and model_access_error simulate ``sram_array_pex`` alone
+       read_access and model_access_error simulate the drawn array's extraction alone, cut
+       (``sram_array_trim_access``, R-29) or whole
      - met (pytest, in CI)
    * - R-26 CI cannot pass on two cores
      - about 41000 single-thread seconds, six hours on two cores
@@ -382,3 +384,76 @@ clone, whose run and commit the README names. A result marked **open** is listed
      - ``.ci/run`` prints its CPU time (the shell's ``times``)
      - **open**, listed as ``ci_time``: 21435 CPU-s (CI run 4) against 12000; on two cores the
        runs alone need about 10470 s
+   * - R-27 the march is half of CI
+     - 11 marches of 1077-1330 s (two reads a word, xtrtol 3) are 13224 of 26836 CPU-s; 3.8 GB a
+       run, so five at once
+     - high
+     - one read a word (the two-read march, ``benches/march_two_reads.sp``, is ``make dr7``'s);
+       the march prints its margin, the smallest split at SAE (``bl_split_min_mv``), and a
+       profile line at each phase; the isolated dummy cells (``cells/sram_array_live.sp``) and
+       the control's five dummy drivers left out (3.85 to 3.37 GB, 5113 to 4531 kit devices).
+       A looser step control is not taken: xtrtol 7 and reltol 2e-3 read the same bits and codes
+       but put the margin 182 % (ss 1.4 V), 62 % (sf 85 C) and 14 % (ff 1.95 V) off the march's
+     - ``make march-steps`` (the march and ``benches/march_loose.sp`` at ss, sf, ff);
+       ``.ci/run``'s printed times and ``doc/budget.md``; the failures' record in
+       ``doc/failures.md`` (sixth cut)
+     - one-read march at xtrtol 3: 750 s and 3.39 GB at tt 1.8 V (``signoff sim
+       signoff/tacryn.toml march --corner tt --at vdd=1.8``, seven other runs on the cores);
+       CI run 6: {CI6_MARCH}. **Open** as ``ci_time`` and ``macro_run``: the 450 s and 2.8 GB
+       need a step control that the margin refuses and about 780 fewer devices
+   * - R-28 the monitor trial is a quarter of CI
+     - 2201 dies of 3.3 s: 0.9 s start-up, 6-8 trials of 43 ns at a 0.25 ns ceiling, two
+       butterflies
+     - medium
+     - the trial from the written replica at rest (no WR0 and gap simulated), the strobe and
+       CMP's read at their settling, device bypass in the trials (not in the butterflies), the
+       butterfly's ramp coarse below 0.2 VDD; the 0.25 ns ceiling kept through the hold and fall
+     - 200 dies at sf 0 C and at sf 85 C 1.4 V before and after (``signoff sim
+       signoff/tacryn.toml snm_cal --corner sf --at vdd=1.4 --at temp=T --samples 200``); the
+       search rows at 10 points
+     - 0.67 of the time a die (2.65 against 3.94 s side by side; about 2.2 s on CI run 5's
+       scale); 399 of 400 searches give the same codes, die 22's cold code 2 to 1, the fine-step
+       reference's; calibrated SNM mean - 4 sigma 78.41 (was 78.56) and 69.42 (69.54) mV. CI run
+       6: {CI6_SNM}. **Open** as ``ci_time``: 2.0 s a die not reached (the start-up and the
+       hold stay)
+   * - R-29 the timing decks simulate the whole macro
+     - access, read_code7, the model's access and read_current, 3112 CPU-s, each a few reads of
+       the whole extracted macro at trtol 1
+     - medium
+     - ``access`` and the model's access deck on ``sram_array_trim_access``, drawn from the
+       array with the cut cells' devices left out and their wire kept (rows 5 and 10 and columns
+       12-14 whole, the replica path kept; bit 13, the slowest, timed, whose column and
+       neighbours are whole); ``read_code7`` on ``sram_array_trim_live`` (every row read; only
+       the isolated cells cut; trtol 1 kept: xtrtol 3 and 2 moved its slowest read up to 1.5 %);
+       ``read_current`` on the schematic at xtrtol 3
+     - the whole decks kept as benches of no row (``access_whole``, ``read_code7_whole``,
+       ``read_current_trtol1``; ``make timing-compare``); ``tests/test_array_trim.py``
+     - within 1 % of the whole at ss 1.4 V and ff 1.95 V: access +0.09 % and +0.19 %,
+       read_code7's slowest read +0.08 % and 0.00 %, read current +0.19 % (ss), +0.69 % (ff),
+       +0.14 % (tt 1.8 V); 0 read errors; access and model runs at 2.5 GB, about half the CPU.
+       CI run 6: {CI6_TIMING}
+   * - R-30 three gaps in what is run
+     - (a) ``signoff/crossings.toml`` a configuration in ``signoff/`` that CI does not run;
+       (b) ``read_path`` not in ``make crossings``; (c) ``dr1_write_wl_min`` not at fs 0 C 1.4 V
+     - low
+     - (a) the configuration moved to ``benches/crossings.toml``, beside ``make crossings``;
+       (b) ``read_path`` in ``CROSS_BENCHES``; (c) fs added to the row's corners
+     - (b) ``signoff sim benches/crossings.toml read_path --corner
+       tt,ss,ff,sf,fs,ss_lowrc,ff_highrc --at vdd=1.4,1.95 --at temp=0,85``; (c)
+       ``signoff sim signoff/tacryn.toml wl_levels --corner fs --at vdd=1.4`` and CI
+     - (a) done; (b) 0 read errors at all 28 points, the ceiling met (422.7 mV at most), the
+       floor **missed** at sf 0 C 1.4 V code 0: 139.3 mV against 150 (listed as
+       ``crossing_sf_0C_split``; above 3 x the amplifier's offset); (c) 99.936 % at fs (design
+       run), CI run 6: {CI6_DR1}
+   * - ``ud_dummy_load`` (a find of the fourth cut, listed until now) the control's dummy UD net
+       falls before the slowest UD net
+     - the dummy (and2 and buf_4 on five idle driver copies; in this cut's first attempt a buf_2
+       on 20 inverters) fell 3.6-27.9 ps before the latest UD net at tt, sf and fs 1.4 V: UD2,
+       whose and2 drives buf_16's input, is the slowest, not UD0
+     - medium
+     - the dummy takes UD2's path (and2, buf_16) with 20 leg-gate inverters, 17 as a UD net and
+       three more (``cells/sram_ctrl.sp``)
+     - own row ``ud_dummy_lag`` >= 0 ps (``wl_levels`` prints each UD net's fall) at tt, sf and
+       fs 1.4 V
+     - met: 1.9-3.3 ps (``signoff sim signoff/tacryn.toml wl_levels --corner tt,sf,fs --at
+       vdd=1.4``); CI run 6: {CI6_UD}

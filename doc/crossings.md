@@ -20,7 +20,8 @@ monitor and periphery as committed there).
 | bitcell | `snm_cell` (full wordline, nominal) | fixed lobe 173 mV (sf 85 C) to 309 mV at 1.4 V; 157-332 mV at 1.95 V | - | recorded |
 | monitor comparator | `blk_moncmp` | 0 wrong decisions of a held and a flipped replica, 0 and 85 C | row `moncmp_decision` = 0 | met at all 28 points |
 | monitor and search | `search` | with the R-18 monitor (`signoff sim benches/crossings.toml search --corner tt,ss,ff,sf,fs,ss_lowrc,ff_highrc --at vdd=1.4,1.95 --at temp=0,85 -j 2`, rerun on its own): RTL code = sweep code = sequence code at all 28 points; codes 0 to 2 at 1.4 V, 0 to 4 at 1.95 V; cold minus hot code -1 to 0; S0 at a rail at every strobe (`s0_strobe_margin_pct` 50); monitor average current 37.9-62.7 uA at 1.4 V, 90.9-173 uA at 1.95 V; peak 0.37-0.80 / 1.04-1.91 mA; off up to 164 nA (ff 85 C 1.95 V); kick 11.6-38.2 mV | rows `search_sequence_code` = 0, `monitor_strobe_margin` >= 25 %, `monitor_cold_hot_code` within 1 step; budgets 100 uA, 1 mA, 100 nA | met at all 28 points (the first cut's monitor missed `search_sequence_code` at sf 0 C 1.4 V with the 1 ns trial, `doc/failures.md`). Currents over budget at 1.95 V: listed as `monitor_current` |
-| control | `wl_levels` | - | rows `dr1_*` | **not run** at the crossings: a deck with the whole array, about 3.9 GB and 2-4 minutes a point; its rows run in CI at tt and sf 85 C 1.4 V, and the design run at ss 0 C 1.4 V is in the review table |
+| read path (self-timing) | `read_path` (`signoff sim benches/crossings.toml read_path --corner tt,ss,ff,sf,fs,ss_lowrc,ff_highrc --at vdd=1.4,1.95 --at temp=0,85 -j 1`, on the sixth cut) | split at SAE, codes 0 and 7: 139.3 mV (sf 0 C 1.4 V, code 0; 213.3 mV at code 7) to 422.7 mV (ss 85 C 1.95 V); the next lowest 177.0 mV (ff 0 C 1.4 V, code 0); 0 read errors at all 28 points; access at code 7 up to 1.97 ns (sf 0 C 1.4 V) | rows `bl_split_floor` >= 150 mV, `bl_split_ceiling` <= 450 mV, `read_path_errors` = 0 | **missed** at sf 0 C 1.4 V, code 0: 139.3 mV against the 150 mV floor (still above 3 x the amplifier's \|mean\| + 4 sigma offset at ss and fs 0 C, 105 mV); listed as `crossing_sf_0C_split`. Met at the other 27 points; the ceiling met at all 28 |
+| control | `wl_levels` | - | rows `dr1_*` | **not run** at the crossings: a deck with the whole array, 2-5 minutes a point; its rows run in CI at tt, sf 85 C and fs 0 C 1.4 V (3.2 GB a point on the array without its isolated dummy cells), and the design run at ss 0 C 1.4 V is in the review table |
 
 The passives' crossings move only the blocks with kit resistors and capacitors: the monitor's
 res_high_po ladder and its MIM. There the codes stay put (first cut: ss 0 C 1.4 V code 2 with
