@@ -96,7 +96,7 @@ CAL_DONE is high; Q held until the next read; CAL_DONE, CAL_OK, CODE from the se
 mode. Order: `VDD VSS CLK RST_N TM TC0 TC1 TC2 CE WE A0..A3 D0..D15 Q0..Q15 CAL_DONE CAL_OK
 CODE0 CODE1 CODE2`.
 
-## benches/gen_macro.py: the full-macro benches (fixture and access)
+## benches/gen_macro.py: the full-macro benches (fixture, march, access)
 
 Each deck is a plain ngspice deck from one fixture: the top cell, its inputs (CLK, RST_N, TM,
 TC0..2, CE, WE, A, D) through `sky130_fd_sc_hd__buf_4` cells driven by PWL sources with 200 ps
@@ -134,12 +134,14 @@ keeps its wait: the first access on edge 35, 30 edges after the search's first (
 the check of code 7).
 
 **access** (`benches/access.sp`; row `read_access`, and the model bench's transistor deck):
-test mode at code 7, the deepest code a die may pick and the slowest read, on the extracted array
-(`tacryn_pex` on `sram_array_pex`, as `read_access` names it). TM and TC = 7 stand from t = 0;
+test mode at code 7, the deepest code a die may pick and the slowest read, on the drawn array's
+extraction cut as a characteriser cuts it (`tacryn_trim_access` on `sram_array_trim_access`,
+below; the row names the extracted array). TM and TC = 7 stand from t = 0;
 CAL_DONE comes on the third clock edge after RST_S's release (edge 7), and the accesses start on
 the next one, `TM_FIRST` = 8 (the search's 460 ns are skipped; the synchronizer adds two clocks): words 5 and 10 written (AAAA, 5555), then read 5, 10, 5.
-`t_access_ns`: clock 50 % to the last Q bit 50 %, worst over the reads that flip every Q bit
-(the second and third). `read_errors`: Q bits read wrong, each read judged 1 ns before the next
+`t_access_ns`: clock 50 % to the last timed Q bit 50 % (on the cut array, bit 13, whose column
+and both neighbours are whole; every bit's time is printed as `t_qN_ns`, and `slowest_bit`),
+worst over the reads that flip every Q bit (the second and third). `read_errors`: Q bits read wrong, each read judged 1 ns before the next
 clock edge (Q holds until then); a run whose CODE is not 7 through the reads counts every read
 bit as an error. `read_code`: CODE during the reads. Then every wordline against CLK's fall
 (R-22: the control takes the reset on that edge, so every pulse must end before it), on a uniform
@@ -151,11 +153,34 @@ with a wordline up while CLK is low. read_code7 prints the same.
 
 **read_code7** (`benches/read_code7.sp`; row `r17_read_code7`, R-17): the same fixture and
 figures with all 16 words written checkerboard (even words 5555, odd words AAAA), then all 16
-read in order; the worst access over the 15 reads that flip every bit.
+read in order; the worst access over the 15 reads that flip every bit. Every row and bit is read,
+so it runs on the cut that keeps every cell but the isolated dummy cells (`sram_array_trim_live`),
+at trtol 1 (xtrtol 3 and xtrtol 2 moved its slowest read by -0.10 and +1.54 %, +1.34 and +0.87 %
+at ss and ff: not taken).
 
 **read_current** (`benches/read_current.sp`; row `read_current`): test mode at code 7 (every
 leg of the selected row on, the legs' largest crowbar), two words written, then a read every
-clock with every output toggling; the supply current averaged over ten reads.
+clock with every output toggling; the supply current averaged over ten reads. The schematic top
+(the row says transistors; every bitline swings on each read), at xtrtol 3: a charge over ten
+clocks, within 0.7 % of trtol 1 (+0.14 % at tt 1.8 V, +0.19 % at ss, +0.69 % at ff;
+`benches/read_current_trtol1.sp`, no row). Ten reads kept: four differed by 0.93 %.
+
+**The cut arrays** (`cells/array_trim.py`, R-29). A cut array is the drawn array with some cells'
+devices left out and every wire kept, under its own cell name, simulated as its extraction:
+`layout/array.py --trim NAME` draws it (a cut cell keeps its li stubs, contacts, met1 and met2 lines
+and n-well; no diffusion, tap, poly, licon or implant), `cells/gen_array_trim.py` types the
+schematic it is matched against, and `cells/gen_top.py --trim` types the top on it. For timing
+only: the whole array is checked in `signoff/array.toml`, and the function rows run on the whole.
+`access`: rows 5 and 10 whole with their dummy cells (the wordline's whole load), columns 12-14
+whole, the replica column and RWL's dummy cells kept (3015 kit devices in the macro against 4707,
+2.50 GB against 3.86 GB); `live`: every cell but the isolated dummies. On the whole extraction the
+odd interior bits are the slowest, within 0.1 ps of each other, bit 13 the slowest at ss 1.4 V and
+ff 1.95 V; the even bits are 0.2 % faster, bits 0 and 15 faster still. A column whose other cells
+are cut reads 1.2-1.3 % slower (its neighbours' swing couples into a lighter bitline), so a cut
+deck times only bits whose column and both neighbours are whole, and reads the others for errors.
+Against the whole extraction the access is +0.09 % at ss 1.4 V and +0.19 % at ff 1.95 V
+(`benches/access_whole.sp`, `benches/read_code7_whole.sp`, `ACCESS_WHOLE=1` for the model bench,
+no rows; `make timing-compare` repeats the comparison).
 
 ## benches/model.py: the model bench
 
