@@ -599,3 +599,16 @@ below are not kept.
   transient, and PWL corners cost about four points each.
 - **A coarser butterfly ramp above 0.5 VDD, or 10 mV steps in 0.2-0.3 and 0.4-0.5 VDD**, moved
   SNM figures by 0.12-0.65 mV (the square's corners lie there at some corners). Not taken.
+
+## timing decks on cut arrays (R-29)
+
+- **A cut column read slower, not faster.** The first cut deck (rows 5 and 10 and the replica
+  path whole, the other cells of every column cut) timed all 16 bits and read +1.24 % (ss 1.4 V)
+  and +1.30 % (ff 1.95 V) slow against the whole extraction: the slow bits were on cut columns
+  (2.3606 against 2.3337 ns). Cause: a bitline without its 14 drains carries a larger share of
+  coupling from its neighbours' swing. Fix: columns 12-14 kept whole, and only bit 13 (the
+  slowest on the whole extraction at both corners) timed; the other bits read for errors.
+- **A looser step moved read_code7's slowest read by up to 1.5 %, and not in step with the
+  setting.** xtrtol 3: -0.10 % at ss, +1.54 % at ff; xtrtol 2: +1.34 % and +0.87 %; 0 errors
+  each. Fix: it stays at trtol 1 (on the cut without the isolated cells, which saves memory
+  only: every row is read).
