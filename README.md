@@ -90,8 +90,8 @@ crossing (R-7). Schematic transistors, mismatch. From CI run 5 (below), summed u
 | ss 85 C | 258.8 / 29.83 / 139.4 | 258.8 / 29.83 / **139.4** | 200 at 0 | 200 at 0 | 200 at 0 | +0.0 % |
 | ff 0 C | 212.0 / 28.91 / 96.4 | 218.4 / 30.80 / **95.2** | 132 at 0, 67 at 1, 1 at 2 | 115 at 0, 81 at 1, 4 at 2 | 131 at 0, 68 at 1, 1 at 2 | +6.5 % |
 | ff 85 C | 204.6 / 30.29 / 83.4 | 211.0 / 32.06 / **82.8** | 132 at 0, 67 at 1, 1 at 2 | 115 at 0, 81 at 1, 4 at 2 | 131 at 0, 68 at 1, 1 at 2 | +5.9 % |
-| sf 0 C | 173.1 / 28.00 / 61.1 | 205.9 / 31.84 / **78.6** | 11 at 0, 36 at 1, 98 at 2, 53 at 3, 2 at 4 | 9 at 0, 30 at 1, 93 at 2, 64 at 3, 4 at 4 | 2 at 0, 42 at 1, 99 at 2, 55 at 3, 2 at 4 | +13.7 % |
-| sf 85 C | 168.6 / 29.19 / 51.9 | 198.8 / 32.33 / **69.5** | 11 at 0, 36 at 1, 98 at 2, 53 at 3, 2 at 4 | 9 at 0, 30 at 1, 93 at 2, 64 at 3, 4 at 4 | 2 at 0, 42 at 1, 99 at 2, 55 at 3, 2 at 4 | +10.8 % |
+| sf 0 C | 173.1 / 28.00 / 61.1 | 205.8 / 31.86 / **78.4** | 11 at 0, 37 at 1, 97 at 2, 53 at 3, 2 at 4 | 9 at 0, 31 at 1, 92 at 2, 64 at 3, 4 at 4 | 2 at 0, 42 at 1, 99 at 2, 55 at 3, 2 at 4 | +13.8 % |
+| sf 85 C | 168.6 / 29.19 / 51.9 | 198.8 / 32.34 / **69.4** | 11 at 0, 37 at 1, 97 at 2, 53 at 3, 2 at 4 | 9 at 0, 31 at 1, 92 at 2, 64 at 3, 4 at 4 | 2 at 0, 42 at 1, 99 at 2, 55 at 3, 2 at 4 | +10.8 % |
 | fs 0 C | 305.7 / 29.41 / 188.1 | 305.7 / 29.41 / **188.1** | 200 at 0 | 200 at 0 | 200 at 0 | +0.0 % |
 | fs 85 C | 302.5 / 30.50 / 180.5 | 302.5 / 30.50 / **180.5** | 200 at 0 | 200 at 0 | 200 at 0 | +0.0 % |
 
@@ -200,11 +200,12 @@ command benches included, runs with `.venv/bin/python`. This works where the dis
 `python3` refuses a system-wide install (PEP 668); on Debian its `venv` module comes with the
 package `python3-venv`, which `.ci/run` installs where it is missing.
 
-The main job, the typical march (the whole macro searches for its code, then writes and reads
-checkerboard and inverse, every word read twice, 50 MHz, 1.8 V, 27 C, on the array typed as
-drawn). It prints a line as the search settles (its code and clock count) and as each of the six
-phases of the march ends, then `bit_errors`, the chosen `code` and DR-8's first-access check
-(about 14 minutes on one thread, 3.8 GB):
+The main job, the typical march (the whole macro searches for its code, then writes
+checkerboard to all 16 words and reads each once, then the inverse, 50 MHz, 1.8 V, 27 C, on the
+array typed as drawn less its isolated dummy cells). It prints a line as the reset is released,
+as the search settles (its code and clock count) and as each of the four phases of the march
+ends, then `bit_errors`, the chosen `code`, DR-8's first-access check and the smallest split at
+SAE (about 13 minutes on one thread, 3.4 GB):
 
     make setup typical
 
@@ -223,7 +224,10 @@ OpenROAD flow), `make tables` (the sizing tables, about 10
 minutes). Recorded runs outside CI: `make crossings` (doc/crossings.md), `make monitor_mc`
 (200 dies of the monitor at each corner and temperature, DR-4, R-10, R-11), `make monitor-mc`
 (R-18: the cold code at sf 0 C 1.4 V over 200 dies, fails above mean + 4 sigma 7), `make tracking`
-(DR-3), `make snm_drift` (DR-5), `make dr7` (DR-7's planted deceptive read).
+(DR-3), `make snm_drift` (DR-5), `make dr7` (DR-7's planted deceptive read, the one-read march
+against the two-read one), `make march-steps` (R-27: the march against a looser step control at
+ss, sf and ff), `make timing-compare` (R-29: the timing decks on the cut arrays against the whole
+extraction at ss 1.4 V and ff 1.95 V).
 While designing, one bench at one corner:
 `signoff sim signoff/tacryn.toml BENCH --corner ss --at vdd=1.4 [--samples N]`.
 The run times of a sign-off run, summed by bench: `.venv/bin/python tools/run_times.py
@@ -231,17 +235,24 @@ build/signoff/tacryn` (the budget table, `doc/budget.md`).
 
 ## Files
 
-- `cells/`: one block a file, hand-written SPICE (the array and top are typed out by their
-  generators beside them).
-- `layout/array.py`: the drawn array (gdstk); `layout/array_bl.sp`: the array configuration's
+- `cells/`: one block a file, hand-written SPICE (the arrays and tops are typed out by their
+  generators beside them: `sram_array.sp` as drawn, for LVS; `sram_array_live.sp` without the
+  isolated dummy cells, which the schematic top `tacryn.sp` simulates; `sram_array_pex.sp` and
+  `tacryn_pex.sp`, the whole extraction's; `sram_array_trim_*.sp` and `tacryn_trim_*.sp`, the
+  timing decks' cut arrays, `cells/array_trim.py`).
+- `layout/array.py`: the drawn array (gdstk; `--trim NAME` draws a cut array, the cut cells'
+  wire only); `layout/array_bl.sp`: the array configuration's
   bitline bench; `layout/plot.py`: the layout pictures.
 - `rtl/tacryn_cal.sv`: the start-up search; `flow/tacryn_cal/`: its run through the stock
   OpenROAD flow (sky130hd, 50 MHz, slow and fast corners, 5 % derate).
 - `model/`: the real-number SystemVerilog model of the macro and of its replica monitor.
 - `benches/`: plain ngspice decks, one for each transistor row, and block benches (`blk_*`);
-  `benches/gen_macro.py` types out the full-macro decks (march, access and read_code7 on the
-  extracted array in test mode at code 7, read_current, and recal: resets cutting a read and a
-  write, a search after each, the data read back); `read_path.sp` is the reduced read path (one
+  `benches/gen_macro.py` types out the full-macro decks (march, one read a word; access and
+  read_code7 on the cut extracted arrays in test mode at code 7; read_current; recal: resets
+  cutting a read and a write, a search after each, the data read back; and the comparisons that
+  no row uses: march_two_reads for DR-7, march_loose, access_whole, read_code7_whole,
+  read_current_trtol1); `crossings.toml` is the corner crossings' configuration (`make
+  crossings`); `read_path.sp` is the reduced read path (one
   row, two columns, the replica column and the control, with the extraction's wire) for the
   split at sense; `search.py`, `dr2_pullup.py`,
   `tracking.py`, `snm_drift.py` are command benches; `logic_bench.sv`, `logic_reset.sv`
@@ -250,15 +261,16 @@ build/signoff/tacryn` (the budget table, `doc/budget.md`).
   monitor's Monte Carlo.
 - `tools/snm.py`: butterfly maximum-square SNM extractor; `tools/sizing/`: device tables
   (`ids.csv`, `sigma.csv`, generated by `build_tables.py`); `tools/run_times.py`: a sign-off
-  run's times summed by bench.
+  run's times and peak memory summed by bench; `tools/timing_compare.py`: the cut timing decks
+  against the whole.
 - `signoff/`: `tacryn.limits.toml` (the locked rows, unchanged), `tacryn.toml` (includes it and
   `parts/*.toml`: cells, benches, the project's own rows and the planted circuit fault),
   `array.toml` (the drawn array: DRC, LVS, extraction, its bitline row and the planted layout
-  fault), `crossings.toml` (the corner crossings), `pending` (open items).
+  fault), `pending` (open items).
 - `tests/`: pytest tests of the extractor, the sizing tables, the generators, the layout's pins
   and instances, the project's files and the RTL (`tests/cases/` holds the inputs the project
   writes; `tests/faults/` the planted faults, each a patch applied to a copy).
-- `doc/design_review.rst`: the review table (DR-1 to DR-10, P-1, P-2, R-1 to R-26);
+- `doc/design_review.rst`: the review table (DR-1 to DR-10, P-1, P-2, R-1 to R-30);
   `doc/design.md`: the design argument of each block; `doc/logic_and_model.md`: the search
   logic, test mode, the macro benches and the model; `doc/benches_sampled.md`: the sampled
   benches and the monitor's trial; `doc/budget.md`: CI's run budget;

@@ -9,63 +9,86 @@ its bench's idle run.
 ## How the table is made
 
 `.venv/bin/python tools/run_times.py build/signoff/tacryn build/signoff/array` after `make check`
-sums each run's wall time on one thread (from its run folder's files) by bench. With one ngspice
-thread a run and no more runs than cores, a run's wall time is its CPU time. The planted faults'
-reruns (`build/signoff/*/faults/`) and the flow's two threads are not in the table; `.ci/run`'s
-own CPU time (the shell's `times` over every finished child) counts them.
+sums each run's wall time on one thread (from its run folder's files) by bench, and the largest
+peak memory of its runs where the deck logs one (the whole-macro decks end with `rusage space`).
+With one ngspice thread a run and no more runs than cores, a run's wall time is its CPU time. The
+planted faults' reruns (`build/signoff/*/faults/`) and the flow's two threads are not in the
+table; `.ci/run`'s own CPU time (the shell's `times` over every finished child) counts them.
 
-## CI run 5 (commit f894da2, clean clone, this 8-core 24 GB machine)
+## CI run 6 (commit 35c03b4, clean clone, this 8-core 24 GB machine)
 
-`.ci/run` printed **CI elapsed: 5379 s** and **CI CPU time: 25342 s**. `signoff run
-signoff/tacryn.toml` ran with `-j 5` (a whole-macro run holds 3.8-3.9 GB; `make check` runs as
-many jobs as memory holds). Nothing else ran on the machine.
+`.ci/run` printed **CI elapsed: 4733 s** and **CI CPU time: 25093 s** (`CI=true HOME= bash
+.ci/run` in a clean clone beside `../shared`, nothing else running). `signoff run
+signoff/tacryn.toml` ran with `-j 6`: a whole-macro run holds 3.4 GB, and `make check` runs as
+many jobs as memory holds at 3.6 GB a slot. Both configurations ended SIGNOFF PASS.
 
-| Bench | Runs | Seconds, one thread | Longest run (s) | Over 8 slots (s) | Over 2 slots (s) |
-|---|---|---|---|---|---|
-| march | 11 | 11114 | 1062 | 1389 | 5557 |
-| snm_cal | 2000 | 7236 | 6 | 905 | 3618 |
-| recal (new, R-22) | 2 | 1302 | 661 | 163 | 651 |
-| access | 5 | 995 | 218 | 124 | 498 |
-| model | 5 | 989 | 225 | 124 | 494 |
-| snm_aged | 201 | 758 | 6 | 95 | 379 |
-| read_code7 | 1 | 571 | 571 | 71 | 286 |
-| read_path (new, R-16, R-21) | 10 | 433 | 48 | 54 | 217 |
-| write_trip | 1000 | 328 | 0.3 | 41 | 164 |
-| wl_levels | 2 | 252 | 142 | 32 | 126 |
-| read_current | 1 | 242 | 242 | 30 | 121 |
-| search | 10 | 217 | 29 | 27 | 109 |
-| blk_sa_offset (new, R-16) | 80 | 107 | 2 | 13 | 53 |
-| logic_flow (two threads) | 1 | 81 | 81 | 10 | 41 |
-| blk_wldrv_levels | 10 | 44 | 5 | 5 | 22 |
-| blk_moncmp | 10 | 15 | 2 | 2 | 7 |
-| dr2_pullup | 1 | 9 | 9 | 1 | 5 |
-| logic_bench, logic_reset | 2 | under 1 | | | |
-| **signoff/tacryn.toml** | 3352 | **24694** | | **3087** | **12347** |
-| array_bl (signoff/array.toml) | 3 | 76 | 26 | 10 | 38 |
+| Bench | Runs | Seconds, one thread | Longest run (s) | Peak memory (GB) | Over 6 slots (s) | Over 2 slots (s) |
+|---|---|---|---|---|---|---|
+| march (one read a word) | 11 | 10615 | 1048 | 3.39 | 1769 | 5307 |
+| snm_cal | 2000 | 6171 | 5 | | 1029 | 3085 |
+| recal | 2 | 2010 | 1029 | 3.40 | 335 | 1005 |
+| model | 5 | 984 | 239 | | 164 | 492 |
+| read_code7 (cut array, every cell but the isolated ones) | 1 | 835 | 835 | 3.40 | 139 | 417 |
+| read_path | 10 | 693 | 76 | | 116 | 347 |
+| access (cut array) | 5 | 630 | 146 | 2.47 | 105 | 315 |
+| snm_aged | 201 | 615 | 4 | | 103 | 308 |
+| wl_levels (now also at fs) | 3 | 571 | 212 | | 95 | 286 |
+| write_trip | 1000 | 357 | 0.4 | | 60 | 178 |
+| read_current (schematic, xtrtol 3) | 1 | 229 | 229 | 3.38 | 38 | 114 |
+| search | 10 | 225 | 26 | | 38 | 112 |
+| blk_sa_offset | 80 | 154 | 3 | | 26 | 77 |
+| logic_flow (two threads) | 1 | 105 | 105 | | 18 | 52 |
+| blk_wldrv_levels | 10 | 51 | 6 | | 9 | 26 |
+| blk_moncmp | 10 | 22 | 3 | | 4 | 11 |
+| dr2_pullup | 1 | 8 | 8 | | 1 | 4 |
+| logic_bench, logic_reset | 2 | under 1 | | | | |
+| **signoff/tacryn.toml** | 3353 | **24275** | | | **4046** | **12138** |
+| array_bl (signoff/array.toml) | 3 | 112 | 39 | | 19 | 56 |
 
 Made by `.venv/bin/python tools/run_times.py build/signoff/tacryn build/signoff/array` in the CI
-clone. The two sums against `.ci/run`'s printed times: 24770 s of runs against 25342
-CPU-seconds in all; the 572 s between them are the planted faults' reruns (35 s), the array's
-DRC, LVS and extraction, the flow's second thread, the tests (6 s), the build and the setup. Against CI run 4 (commit 8b4a305: 4715 s, 21435 CPU-s, 20862 s of runs): the new rows
-add 1842 s (recal 1302, read_path 433, the amplifier's offset 107); the marches grew from 9368
-to 11114 s (838-897 s to about 970-1062 s a run) and the test-mode decks with them (access
-from 707 to 995 s); the cause is not profiled yet:
-the decks start two clocks later for the reset synchronizer (under 2 % of a march's simulated
-time), and the rest (the changed read path, or the step control around its closer edges) is not
-told apart; `snm_cal` fell from 7655 to 7236 s (the monitor has 44 devices fewer). On
-eight slots the runs alone need 3097 s, over the 2400 s budget; on two cores about 12400 s,
-over CI's 7200 s.
+clone. The two sums against `.ci/run`'s printed times: 24387 s of runs against 25093
+CPU-seconds in all; the 706 s between them are the planted faults' reruns (26 s), the array's
+DRC, LVS and extraction, the flow's second thread, the tests (10 s), the build and the setup.
+
+**Against CI run 5** (commit f894da2: 5379 s, 25342 CPU-s, 24770 s of runs): elapsed 646 s
+less, CPU 249 s less. The march's simulated work fell by a quarter (one read a word) and the
+timing decks' and the monitor trial's by a third to a half, but a run's CPU time grew with the
+number of whole-macro runs beside it: the same march deck at tt 1.8 V took 750 s with one other
+whole-macro run on the machine (`signoff sim signoff/tacryn.toml march --corner tt --at vdd=1.8`,
+its profile lines: 725 s of analysis) and 1048 s in CI run 6 with six at once (1017 s of
+analysis); recal 819 s alone at fs (with three others) and 1005 s a run here; snm_cal 2.65 s a
+die beside its old deck, 3.1 s here. The runs share the memory bus: 6 x 3.4 GB of model copies
+and instance data, whose evaluation streams through it at every Newton iteration. Six at once is
+still the fastest elapsed time on this machine that memory allows; on a two-core machine two run
+at once, each nearer its alone time, and the runs sum to about 12100 s over two slots on this
+table (less with the lower contention; not measured on such a machine): past CI's 7200 s limit
+there either way.
+
+## Levers of this cut (R-27 to R-30), each with its gain and its check
+
+| Lever | Measured gain | The check that it changed no answer | Taken |
+|---|---|---|---|
+| One read a word in the march (R-27) | the second reads were a quarter of the two-read march (the review's profile); the one-read march's profile at tt 1.8 V: reset 29 s, search and wait 161 s, each 16 writes about 142 s, each 16 reads about 117 s | the same reads of every word; the two-read march stays `make dr7`'s (`benches/march_two_reads.sp`), which does not yet catch its planted fault either (`dr7_deceptive_read`) | yes |
+| xtrtol 7 and reltol 2e-3 in the march (R-27) | 637-712 s against 943-988 s at ss 1.4 V, sf 85 C 1.4 V and ff 1.95 V (nine other runs on the cores) | bits, codes and clocks equal; the smallest split at SAE +182 %, +62 %, -14 % off (`make march-steps`) | no |
+| xtrtol 3 and reltol 2e-3; xtrtol 5; xtrtol 7 with forced points through the reads | 830, 874 and over 1010 CPU-s at ss (the forced points cost more than they saved) | margin +21 %, +5.5 %, not finished | no (`doc/failures.md`) |
+| The isolated dummy cells out of the simulated array (R-27) | 516 kit devices, about 0.38 GB a whole-macro run; no time | they touch only rails (`tests/test_generated.py`: every instance with a port on a moving net kept) | yes |
+| The control's five dummy drivers replaced by 20 inverters on UD2's path | 66 kit devices; with the above 3.85 to 3.37 GB (5113 to 4531 devices) | `ud_dummy_lag` 1.9-3.3 ps (was -19 ps); DR-1's rows met at tt, sf and fs | yes |
+| The monitor trial from rest, bypass in the trials, the ramp coarse below 0.2 VDD (R-28) | 0.67 of a die's time side by side (2.65 against 3.94 s), 12.5 G against 19.5 G instructions | 399 of 400 dies' codes equal at sf 0 and 85 C (die 22's cold code to the fine-step reference's); SNM within 0.003 mV on the others; the search rows at 10 points | yes |
+| access and the model's access on the cut array (R-29) | 0.47 and 0.64 of their CPU (one run each at ss and ff); 2.5 GB against 3.86 | t_access +0.09 % (ss 1.4 V), +0.19 % (ff 1.95 V) against the whole extraction (`make timing-compare`) | yes |
+| read_code7 on the cut without the isolated cells; a looser step for it (R-29) | memory only (3.45 against 3.86 GB); xtrtol 3 and 2 moved its slowest read up to 1.54 % | slowest read +0.08 % (ss), 0.00 % (ff) | the cut yes, the step no |
+| read_current at xtrtol 3 (R-29) | 0.67 of its CPU | +0.14 % at tt 1.8 V, +0.19 % (ss), +0.69 % (ff) against trtol 1 | yes |
+| Six runs at once (`make check`) | five before (3.8 GB) | - | yes; eight need 2.8 GB a run (`macro_run`) |
 
 ## Where it goes, and what is left to cut
 
-- The marches: 11 of the 24 whole-macro runs, 45 % of the CPU. A march is about 970-1062 s at xtrtol 3
-  with bypass in CI run 5 (838-897 s in CI run 4; 1351 s at trtol 1, 1494 s before the fourth cut). The locked rows fix their number
-  (tt 1.8 V and five corners at 1.4 and 1.95 V) and their content (the search in the run).
-- `snm_cal`: 2000 dies of 3.3-3.9 s, 29 %: 0.9 s of reading the kit's models and expanding the
-  netlist, then 6-8 monitor trials of about 0.4 s at a converged step and two butterflies.
-- Memory: 5057 kit devices a whole-macro run, about 0.77 MB each in ngspice, so five runs at once;
-  eight need about 1300 devices fewer (the row drivers' leg-gate inverters, the control's dummy
-  drivers, the dummy ring's isolated rows are candidates; each changes a netlist).
-- Listed as `ci_time` and `macro_run` in `signoff/pending`; the attempts so far are in
-  `doc/failures.md` (fourth cut, whole-macro benches and CI time).
-
+- The marches: 11 of the 24 whole-macro runs, 44 % of the CPU: 879-1048 s a run at xtrtol 3 with
+  six at once. The locked rows fix their number and content (the search in the run). What is
+  left: a step control that holds the margin (none found: `doc/failures.md`), fewer devices that
+  move (every device left carries a net that moves), and the contention between runs.
+- `snm_cal`: 2000 dies, 25 %: 0.8-1.1 s of start-up (the kit's models, about 250 kit devices)
+  and 6-8 trials of a 20 ns hold at a 0.25 ns ceiling.
+- Memory: 4531 kit devices a whole-macro run, about 0.74 MB each (each instance of the kit's
+  continuous models carries its own copy of the 48 model bins), so six runs at once; eight need
+  about 780 devices fewer.
+- Listed as `ci_time` and `macro_run` in `signoff/pending`; the attempts are in
+  `doc/failures.md` (fourth and sixth cuts).
