@@ -399,7 +399,7 @@ clone, whose run and commit the README names. A result marked **open** is listed
        ``doc/failures.md`` (sixth cut)
      - one-read march at xtrtol 3: 750 s and 3.39 GB at tt 1.8 V (``signoff sim
        signoff/tacryn.toml march --corner tt --at vdd=1.8``, seven other runs on the cores);
-       CI run 6: {CI6_MARCH}. **Open** as ``ci_time`` and ``macro_run``: the 450 s and 2.8 GB
+       CI run 6: 11 marches of 879-1048 s with six at once, 0 bit errors, margin 212.8-512.6 mV (``bl_split_min_mv``), 3.39 GB; CI 4733 s and 25093 CPU-s. **Open** as ``ci_time`` and ``macro_run``: the 450 s and 2.8 GB
        need a step control that the margin refuses and about 780 fewer devices
    * - R-28 the monitor trial is a quarter of CI
      - 2201 dies of 3.3 s: 0.9 s start-up, 6-8 trials of 43 ns at a 0.25 ns ceiling, two
@@ -414,7 +414,7 @@ clone, whose run and commit the README names. A result marked **open** is listed
      - 0.67 of the time a die (2.65 against 3.94 s side by side; about 2.2 s on CI run 5's
        scale); 399 of 400 searches give the same codes, die 22's cold code 2 to 1, the fine-step
        reference's; calibrated SNM mean - 4 sigma 78.41 (was 78.56) and 69.42 (69.54) mV. CI run
-       6: {CI6_SNM}. **Open** as ``ci_time``: 2.0 s a die not reached (the start-up and the
+       6: every ``snm_cal`` row met, the least sf 85 C at 69.4 mV; 3.1 s a die with six runs at once. **Open** as ``ci_time``: 2.0 s a die not reached (the start-up and the
        hold stay)
    * - R-29 the timing decks simulate the whole macro
      - access, read_code7, the model's access and read_current, 3112 CPU-s, each a few reads of
@@ -431,7 +431,7 @@ clone, whose run and commit the README names. A result marked **open** is listed
      - within 1 % of the whole at ss 1.4 V and ff 1.95 V: access +0.09 % and +0.19 %,
        read_code7's slowest read +0.08 % and 0.00 %, read current +0.19 % (ss), +0.69 % (ff),
        +0.14 % (tt 1.8 V); 0 read errors; access and model runs at 2.5 GB, about half the CPU.
-       CI run 6: {CI6_TIMING}
+       CI run 6: read_access 2.3336 ns worst (ss), model_access_error 2.468 % worst, r17 0 errors (slowest read 2.3346 ns), read_current 158.8 uA
    * - R-30 three gaps in what is run
      - (a) ``signoff/crossings.toml`` a configuration in ``signoff/`` that CI does not run;
        (b) ``read_path`` not in ``make crossings``; (c) ``dr1_write_wl_min`` not at fs 0 C 1.4 V
@@ -444,7 +444,7 @@ clone, whose run and commit the README names. A result marked **open** is listed
      - (a) done; (b) 0 read errors at all 28 points, the ceiling met (422.7 mV at most), the
        floor **missed** at sf 0 C 1.4 V code 0: 139.3 mV against 150 (listed as
        ``crossing_sf_0C_split``; above 3 x the amplifier's offset); (c) 99.936 % at fs (design
-       run), CI run 6: {CI6_DR1}
+       run), CI run 6: 99.936 % at fs, 99.968 % at sf, all met
    * - ``ud_dummy_load`` (a find of the fourth cut, listed until now) the control's dummy UD net
        falls before the slowest UD net
      - the dummy (and2 and buf_4 on five idle driver copies; in this cut's first attempt a buf_2
@@ -456,4 +456,4 @@ clone, whose run and commit the README names. A result marked **open** is listed
      - own row ``ud_dummy_lag`` >= 0 ps (``wl_levels`` prints each UD net's fall) at tt, sf and
        fs 1.4 V
      - met: 1.9-3.3 ps (``signoff sim signoff/tacryn.toml wl_levels --corner tt,sf,fs --at
-       vdd=1.4``); CI run 6: {CI6_UD}
+       vdd=1.4``); CI run 6: 1.92-3.34 ps, met
