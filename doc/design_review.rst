@@ -382,8 +382,8 @@ clone, whose run and commit the README names. A result marked **open** is listed
      - high
      - as R-15 and R-24; a CPU budget of 12000 s beside the 2400 s on eight cores
      - ``.ci/run`` prints its CPU time (the shell's ``times``)
-     - **open**, listed as ``ci_time``: 21435 CPU-s (CI run 4) against 12000; on two cores the
-       runs alone need about 10470 s
+     - **open**, listed as ``ci_time``: 25093 CPU-s (CI run 6; 21435 in CI run 4) against 12000;
+       on two cores the runs alone need about 12100 s over two slots (R-27 to R-29)
    * - R-27 the march is half of CI
      - 11 marches of 1077-1330 s (two reads a word, xtrtol 3) are 13224 of 26836 CPU-s; 3.8 GB a
        run, so five at once
