@@ -8,14 +8,20 @@ monitor, so each die reads with as much wordline drive as its own cells tolerate
 applies on reads only, writes use the full wordline. Supply 1.4 to 1.95 V, 0 to 85 C, corners
 tt ss ff sf fs.
 
-This is the fifth cut: the fourth (a test mode, pins `TM`, `TC[2:0]`, that forces the code;
-CI inside its two-hour limit, run times in `doc/budget.md`) with the read path mended on the
-schematic. The sense enable follows a replica row started ahead of the rows (the replica
-technique), so the bitline split at sense is 150-450 mV at every corner, supply and code in
-place of a full swing; `RST_N` is taken on the clock's falling edge, so a reset never cuts an
-access and a later reset re-calibrates with the data kept; the monitor's disturb is a
-degeneration of the replica's stored-0 pull-downs, which decides cleanly at 0 C and tracks the
-cell in temperature (cold and hot codes within a step). The cell is a dense beta-1 assist cell whose full-wordline read margin
+This is the sixth cut: the fifth (a sense enable timed by a replica row started ahead of the rows,
+so the bitline split at sense is 150-450 mV at every corner, supply and code; `RST_N` taken on
+the clock's falling edge, so a reset never cuts an access and a later reset re-calibrates with
+the data kept; a monitor whose disturb is a degeneration of the replica's stored-0 pull-downs,
+cold and hot codes within a step; a test mode, pins `TM`, `TC[2:0]`, that forces the code) with
+CI's cost cut where the benches allow it: the march reads each word once (the two-read march is
+`make dr7`'s) and prints its margin, the smallest bitline split at sense; the whole-macro decks
+leave out the drawn array's isolated dummy cells; the control's dummy UD net, which a write waits
+for, now falls after the slowest UD net; the monitor trial starts from its written rest; the
+timing decks run on netlists cut from the drawn array's extraction as a memory compiler's
+characteriser cuts them. CI run 6 took 4733 s and 25093 CPU-seconds, over the project's own
+budgets of 2400 s and 12000 (`ci_time`, `doc/budget.md`): six whole-macro runs at once share the
+memory bus, and a looser step control, the one lever left for the march, moves its margin 62-182 %.
+The cell is a dense beta-1 assist cell whose full-wordline read margin
 falls short at the weakest read corner (sf 85 C, 1.4 V), so the calibration carries the margin
 there; every analog block is hand-written transistor SPICE; the search logic is SystemVerilog run
 inside ngspice through d_cosim; the 16 x 16 array with its replica column and dummy ring is drawn
@@ -76,7 +82,7 @@ One die a sample, 200 fixed-seed samples a point: each die's own monitor searche
 (the RTL's SAR order on the monitor's transistors, `benches/cal_trial.inc` and `cal_sar.inc`),
 and its cell is read at the smaller of the two codes ("calibrated") and at code 0, the full
 wordline ("raw"). The SNM is one fixed lobe of the butterfly (DR-6), split at the metastable
-crossing (R-7). Schematic transistors, mismatch. From CI run 5 (below), summed up by
+crossing (R-7). Schematic transistors, mismatch. From CI run 6 (below), summed up by
 `.venv/bin/python benches/monitor_mc.py build/signoff/tacryn@C_temp_T_vdd_1.4`; one point alone:
 `signoff sim signoff/tacryn.toml snm_cal --corner C --at vdd=1.4 --at temp=T --samples 200`
 (`make monitor_mc` runs all ten). The last column is the monitor's share of the SNM's sigma
@@ -103,25 +109,29 @@ is 69.5 mV; at sf 0 C the calibration adds 17.5 mV. At tt, ss and fs the searche
 (the full wordline clears the row there), at ff at code 0-2. The searches at 0 and 85 C now agree
 within a step (R-18: the monitor's disturb is a degeneration of the replica's stored-0
 pull-downs, in place of a disturb stack that was over-cautious cold); at sf 0 C the cold codes
-have mean 2.12 and sigma 0.85 step, mean + 4 sigma 5.51 against 7 (`make monitor-mc`), where CI
+have mean 2.12 and sigma 0.85 step, mean + 4 sigma 5.52 against 7 (`make monitor-mc`), where CI
 run 4's reached code 7 in 5 of 200 dies. The calibrated margins fell where the cold searches had
-been over-cautious: sf 85 C from 79.7 to 69.5 mV, sf 0 C from 90.6 to 78.6 mV; the read takes the
-smaller code, as before.
+been over-cautious: sf 85 C from 79.7 (CI run 4) to 69.4 mV, sf 0 C from 90.6 to 78.4 mV; the read
+takes the smaller code, as before. Against CI run 5 one die of the 200 at sf moved: die 22's cold
+code from 2 to 1 with the trial from rest (its trial at code 1 ends at the replica's threshold; the
+new answer is a 0.02 ns reference's, `doc/benches_sampled.md`), so sf 0 C reads 78.4 mV (was 78.6)
+and sf 85 C 69.4 mV (was 69.5).
 
 ### Every locked row
 
 Each locked row with its limit and this cut's figure, on schematic transistors (junction areas;
-the array typed as drawn, with its dummy ring and no estimated wire loads), except `read_access`
-and the transistor side of `model_access_error`, which simulate the drawn array's extraction
-(checked in `signoff/array.toml`). Mean - 4 sigma is the goal `ROW_m4s` of a mean
+the array typed as drawn, less the dummy cells whose every port is a rail, and no estimated wire
+loads), except `read_access` and the transistor side of `model_access_error`, which simulate the
+drawn array's extraction (checked in `signoff/array.toml`), cut to the accessed rows and the timed
+columns (R-29). Mean - 4 sigma is the goal `ROW_m4s` of a mean
 row and a sigma row of 200 fixed-seed samples.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
 | `function_typical` | 0 bits | 0 bits; code 1 | tt 1.8 V 27 C | met |
 | `function_corners` | 0 bits | 0 bits at all 10 points; codes at 1.4 / 1.95 V: tt 0/1, ss 0/0, ff 0/3, sf 2/4, fs 0/0 | 5 corners x 1.4, 1.95 V | met |
-| `read_access` | <= 8 ns | extracted array, test mode at code 7: 2.332 ns worst (ss); 1.734 tt, 1.346 ff, 1.609 sf, 1.848 fs (CI run 4: 2.921 worst) | 1.4 V, 5 corners | met |
-| `read_current` | <= 450 uA | 158.6 uA, test mode at code 7 (every leg of the row on; a die at 1.8 V picks code 1) | tt 1.8 V 27 C | met |
+| `read_access` | <= 8 ns | extracted array (cut: rows 5 and 10, columns 12-14 whole, bit 13 timed), test mode at code 7: 2.334 ns worst (ss); 1.734 tt, 1.346 ff, 1.611 sf, 1.853 fs (CI run 5 on the whole extraction: 2.332 worst) | 1.4 V, 5 corners | met |
+| `read_current` | <= 450 uA | 158.8 uA, test mode at code 7 (every leg of the row on; a die at 1.8 V picks code 1), xtrtol 3 (158.6 at trtol 1) | tt 1.8 V 27 C | met |
 | `search_code` | <= 1 step | 0 steps at all 10 points | 5 corners x 1.4, 1.95 V | met |
 | `search_clocks` | <= 64 clocks | 23 clocks at all 10 points | 5 corners x 1.4, 1.95 V | met |
 | `write_trip_tt_m4s` | >= 150 mV | 387.0 mV (mean 531.5, sigma 36.1) | tt 27 C 1.4 V | met |
@@ -129,9 +139,9 @@ row and a sigma row of 200 fixed-seed samples.
 | `write_trip_ff_m4s` | >= 150 mV | 437.7 mV (mean 581.6, sigma 36.0) | ff 85 C 1.4 V | met |
 | `write_trip_sf_m4s` | >= 150 mV | 505.3 mV (mean 643.9, sigma 34.6) | sf 85 C 1.4 V | met |
 | `write_trip_fs_m4s` | >= 150 mV | 276.2 mV (mean 421.1, sigma 36.2) | fs 0 C 1.4 V | met |
-| `snm_cal_*_m4s` (ten rows) | >= 50 mV | 69.5 mV worst (sf 85 C) to 188.1 mV: the table above | 5 corners x 0, 85 C, 1.4 V | met |
+| `snm_cal_*_m4s` (ten rows) | >= 50 mV | 69.4 mV worst (sf 85 C) to 188.1 mV: the table above | 5 corners x 0, 85 C, 1.4 V | met |
 | `snm_aged_m4s` (stretch) | >= 30 mV, gates nothing | 81.5 mV (mean 198.7, sigma 29.3), at each die's own code | tt 27 C 1.4 V | measured |
-| `model_access_error` | <= 15 % | 2.385 % worst (ss: model 2.276 / transistors 2.332 ns); tt 1.338 (1.711 / 1.734), ff 0.059 (1.345 / 1.346), sf 0.770 (1.597 / 1.609), fs 0.953 (1.830 / 1.848); both at code 7, transistors on the extracted array | 1.4 V, 5 corners | met |
+| `model_access_error` | <= 15 % | 2.468 % worst (ss: model 2.276 / transistors 2.334 ns); tt 1.343 (1.711 / 1.734), ff 0.067 (1.345 / 1.346), sf 0.875 (1.597 / 1.611), fs 1.231 (1.830 / 1.853); both at code 7, transistors on the cut extracted array | 1.4 V, 5 corners | met |
 | `logic_bench` | 0 failures | 0 failures in 277 cases (every flip threshold 0..8 and every test code, clean and with a reset after each clock) | RTL in Icarus | met |
 | `logic_reset` | 0 outputs | 0 unknown of 6048 output bits checked (16 rounds, 6 of them released with TM high) | RTL in Icarus | met |
 | `logic_routed` | 0 violations | 0 (184 instances, 1434 um2 of cells) | stock OpenROAD flow, sky130hd | met |
@@ -149,20 +159,21 @@ The project's own rows (`signoff/parts/`, `signoff/array.toml`):
 | `leg_step_max` (R-11) | <= 45 mV | 43.1 mV worst (ff) | 5 corners x 1.4 V | met |
 | `aged_lobe_loss` (R-12) | >= 5 mV | 45.0 mV (247.5 -> 202.5 mV) | tt 1.4 V, no mismatch | met |
 | `dr1_read_wl_headroom` | >= 0 mV | 10.61 mV (tt), 11.71 mV (sf 85 C); the row now stops at SAE, closer to its settled level | tt, sf 85 C, 1.4 V, code 7 | met |
-| `dr1_write_wl_min` | >= 95 % | 99.970 % (sf 85 C), 99.969 % (tt) | tt, sf 85 C, 1.4 V, code 7 | met |
+| `dr1_write_wl_min` | >= 95 % | 99.936 % (fs 0 C, the weakest write, R-30), 99.968 % (sf 85 C), 99.964 % (tt) | tt, sf 85 C, fs 0 C, 1.4 V, code 7 | met |
+| `ud_dummy_lag` | >= 0 ps | 1.92 ps (tt) to 3.34 ps: the control's dummy UD net falls after the slowest UD net (UD2) | tt, sf 85 C, fs 0 C, 1.4 V | met |
 | `dr8_first_access` | 0 errors | 0 errors at all 10 points, measured in each march (CE held at a read through the search) | 5 corners x 1.4, 1.95 V | met |
-| `r17_read_code7` (R-17) | 0 errors | 0 errors: all 16 words written and read at code 7 in test mode (slowest read 2.335 ns) | ss 0 C 1.4 V, extracted array | met |
+| `r17_read_code7` (R-17) | 0 errors | 0 errors: all 16 words written and read at code 7 in test mode (slowest read 2.335 ns) | ss 0 C 1.4 V, extracted array (every cell but the isolated dummies) | met |
 | `bl_split_floor` (R-16, R-21) | >= 150 mV | 181.2 mV (ss 0 C 1.4 V, code 0); at 1.4 V 181-283 mV, at 1.95 V 359-421 mV over the corners and codes 0 and 7 | 5 corners x 1.4, 1.95 V, reduced read path | met |
 | `bl_split_ceiling` (R-21) | <= 450 mV | 420.6 mV (sf 85 C 1.95 V, code 0) | 5 corners x 1.4, 1.95 V, reduced read path | met |
 | `read_path_errors` | 0 errors | 0 at all 10 points, codes 0 and 7 | 5 corners x 1.4, 1.95 V | met |
 | `bl_split_floor_ss`, `_fs` with `sa_offset_*` (R-16) | floor >= 3 x (\|mean\| + 4 sigma) | floor 181.2 mV (ss), 228.9 mV (fs) against 3 x (\|mean\| + 4 sigma) of the amplifier's offset over 40 draws (0.22 / 8.69 mV at ss, 0.24 / 8.77 mV at fs): the four goals `split_over_sa_offset_*` 76.2-124.4 mV over their bound | ss 0 C, fs 0 C, 1.4 V | met |
 | `recal_errors` (R-22) | 0 errors | 0: reads and writes cut by a reset 0.5 and 1 ns after their edge, a search after each, every word read back; codes 0 (fs) and 2 (sf) after each search | fs 0 C, sf 85 C, 1.4 V | met |
-| `monitor_strobe_margin` (R-18) | >= 25 % of VDD | 50 % at every point: S0 rests at a rail at every strobe of the RTL's search and of the 0 and 85 C code sweeps | 5 corners x 1.4, 1.95 V, at 0 and 85 C | met |
+| `monitor_strobe_margin` (R-18) | >= 25 % of VDD | 49.94-50 % at every point: S0 rests at a rail at every strobe of the RTL's search and of the 0 and 85 C code sweeps (read 5 ns after the wordline's fall since the trial starts from rest; 50 % at 10 ns) | 5 corners x 1.4, 1.95 V, at 0 and 85 C | met |
 | `monitor_cold_hot_code` (R-18) | -1 to 1 | -1 to 0: 0 at every corner at 1.4 V; -1 at ss, ff and sf at 1.95 V | 5 corners x 1.4, 1.95 V | met |
 | `bl_cap` (array) | <= 20 fF | 16.40 fF worst (ss); 0 DRC errors in Magic and KLayout, LVS matched | tt, ss, ff, extracted array | met |
 
 Planted faults, each a patch applied to a copy: `fault_circuit_1` (the UD1 and UD2 legs
-swapped, caught by `leg_step_min`, -102 to -166 mV against 10), `fault_layout` (one RWL via left
+swapped, caught by `leg_step_min`, -93 to -174 mV against 10), `fault_layout` (one RWL via left
 out, caught by LVS), `fault_circuit_model` (the leg unit's NMOS drawn twice as wide in a copy of
 `sram_wldrv`; it moves dV(code) and so the model's access; caught by `leg_step_max`, 57-170 mV
 against 45 at every corner) and `fault_logic` (the search's final code taken from the answer
@@ -173,21 +184,22 @@ The logic rows' figures: `signoff sim signoff/tacryn.toml logic_bench` (likewise
 `logic_flow`; the flow takes about a minute on two threads). The flow's routed netlist also runs
 both Icarus benches with the kit's cell models (`gate_failures = 0`, `gate_unknown_outputs = 0`).
 
-Runs that made these figures: **CI run 5**, `CI=true HOME= bash .ci/run` on a clean clone of
-commit f894da2 on this 8-core machine: 70 pytest tests passed; `signoff run signoff/array.toml`:
-SIGNOFF PASS; `signoff run signoff/tacryn.toml -j 5`: SIGNOFF PASS, every row met, 19 of 19
-goals, 3 of 3 planted faults caught. **CI elapsed 5379 s, CI CPU time 25342 s** (printed by
-`.ci/run`); the runs summed by bench are in `doc/budget.md`. Both are over the run's own budgets
-(2400 s on eight cores, 12000 CPU-s in all): listed as `ci_time`. Every figure of these tables
-and of the SNM table above is from CI run 5; the commits after f894da2 change only the README,
-`doc/` and `signoff/pending`.
+Runs that made these figures: **CI run 6**, `CI=true HOME= bash .ci/run` on a clean clone of
+commit 35c03b4 on this 8-core machine: 86 pytest tests passed; `signoff run signoff/array.toml`:
+SIGNOFF PASS; `signoff run signoff/tacryn.toml -j 6`: SIGNOFF PASS, every row met (50 of 50), 19
+of 19 goals, 3 of 3 planted faults caught. **CI elapsed 4733 s, CI CPU time 25093 s** (printed
+by `.ci/run`); the runs summed by bench are in `doc/budget.md`. Both are over the run's own
+budgets (2400 s on eight cores, 12000 CPU-s in all): listed as `ci_time`. Every figure of these
+tables and of the SNM table above is from CI run 6, except the logic rows' counts of cases,
+bits and instances, which are CI run 5's (the RTL, its benches and the flow did not change, and
+CI run 6 gave the same failures, unknowns, violations and slacks); the commits after 35c03b4
+change only the README, `doc/` and `signoff/pending`.
 
 Only `SIGNOFF PASS` from `signoff run` is signed off. Both configurations end `SIGNOFF PASS` in
-CI run 5; the project's own open items (design-review tests that fail, budgets of the plan) stand
-in `signoff/pending`. `signoff run signoff/array.toml --release`: SIGNOFF PASS (76 s, third cut; not rerun in this
-cut). A release
-run of `signoff/tacryn.toml` runs every check (it refuses `--only`), as long as CI; it was not
-run in this cut.
+CI run 6; the project's own open items (design-review tests that fail, budgets of the plan, a
+crossing) stand in `signoff/pending`. `signoff run signoff/array.toml --release`: SIGNOFF PASS
+(76 s, third cut; not rerun since). A release run of `signoff/tacryn.toml` runs every check (it
+refuses `--only`), as long as CI; it was not run in this cut.
 
 ## Commands on a fresh machine
 
