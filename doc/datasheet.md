@@ -146,7 +146,7 @@ third cut's monitor and not rerun with the R-18 monitor).
 own monitor searches at 0 and 85 C (the RTL's trial order on the monitor's transistors), and its
 cell is read at the smaller of the two codes ("calibrated") and at code 0, the full wordline
 ("code 0"). The SNM is one fixed lobe of the butterfly (`tools/snm.py`). Schematic transistors
-with mismatch. Run: CI run 5 (rows `snm_cal_*`, limit mean - 4 sigma >= 50 mV), summed up by
+with mismatch. Run: CI run 6 (rows `snm_cal_*`, limit mean - 4 sigma >= 50 mV), summed up by
 `benches/monitor_mc.py`; one point alone: `signoff sim signoff/tacryn.toml snm_cal --corner C
 --at vdd=1.4 --at temp=T --samples 200` (`make monitor_mc` runs all ten).
 
@@ -158,21 +158,22 @@ with mismatch. Run: CI run 5 (rows `snm_cal_*`, limit mean - 4 sigma >= 50 mV), 
 | ss 85 C | 258.8 / 29.83 / 139.4 | 258.8 / 29.83 / **139.4** | 200 at 0 |
 | ff 0 C | 212.0 / 28.91 / 96.4 | 218.4 / 30.80 / **95.2** | 132 at 0, 67 at 1, 1 at 2 |
 | ff 85 C | 204.6 / 30.29 / 83.4 | 211.0 / 32.06 / **82.8** | 132 at 0, 67 at 1, 1 at 2 |
-| sf 0 C | 173.1 / 28.00 / 61.1 | 205.9 / 31.84 / **78.6** | 11 at 0, 36 at 1, 98 at 2, 53 at 3, 2 at 4 |
-| sf 85 C | 168.6 / 29.19 / 51.9 | 198.8 / 32.33 / **69.5** | 11 at 0, 36 at 1, 98 at 2, 53 at 3, 2 at 4 |
+| sf 0 C | 173.1 / 28.00 / 61.1 | 205.8 / 31.86 / **78.4** | 11 at 0, 37 at 1, 97 at 2, 53 at 3, 2 at 4 |
+| sf 85 C | 168.6 / 29.19 / 51.9 | 198.8 / 32.34 / **69.4** | 11 at 0, 37 at 1, 97 at 2, 53 at 3, 2 at 4 |
 | fs 0 C | 305.7 / 29.41 / 188.1 | 305.7 / 29.41 / **188.1** | 200 at 0 |
 | fs 85 C | 302.5 / 30.50 / 180.5 | 302.5 / 30.50 / **180.5** | 200 at 0 |
 
 With the full wordline the cell sits at the limit at sf 85 C (51.9 mV over these 200 dies; 46.6
 mV over CI run 4's, whose mismatch draws differed); calibrated, every point clears it, the least
-by 19.5 mV (sf 85 C, 69.5 mV). At sf the dies read at codes 0 to 4 (mostly 2, about 73 mV of
-underdrive) and the calibration adds 17.5 mV to mean - 4 sigma; at tt, ss and fs every search
+by 19.4 mV (sf 85 C, 69.4 mV). At sf the dies read at codes 0 to 4 (mostly 2, about 73 mV of
+underdrive) and the calibration adds 17.3 mV to mean - 4 sigma; at tt, ss and fs every search
 settles at code 0 (the full wordline already clears the row there), at ff at 0 to 2. The monitor
 now decides alike cold and hot: the 0 C searches pick the same codes as the 85 C ones within a
-step (sf 0 C: codes 0 to 4, mean 2.12, sigma 0.85 step, mean + 4 sigma 5.51; `make monitor-mc`),
+step (sf 0 C: codes 0 to 4, mean 2.12, sigma 0.85 step, mean + 4 sigma 5.52; `make monitor-mc`),
 where the earlier disturb stack picked up to code 7 cold. The monitor's own mismatch adds 0 to
-14 % to the SNM's sigma (+10.8 % at sf 85 C, +13.7 % at sf 0 C, +5.9 to +6.5 % at ff; R-10 allows
-15 %).
+14 % to the SNM's sigma (+10.8 % at sf 85 C, +13.8 % at sf 0 C, +5.9 to +6.5 % at ff; R-10 allows
+15 %). Against CI run 5 one die of the 200 at sf moved (die 22's cold code 2 to 1, with the
+monitor trial started from its written rest: `doc/benches_sampled.md`).
 
 ![Read SNM of 200 dies at sf 85 C, 1.4 V, code 0 and calibrated](plots/snm_spread_sf85.png)
 
@@ -237,21 +238,26 @@ a corner, schematic transistors with mismatch. Limit: mean - 4 sigma >= 150 mV (
 Clock edge to the last output bit valid, 1.4 V, whole macro in test mode at **code 7**, the
 deepest code a die may pick and the slowest read (row `read_access`, limit 8 ns): two words
 written, then three reads, the last two flipping every output bit. The access deck simulates the
-**extracted** array (Magic's capacitance extraction of the drawn array, top `tacryn_pex` on the
-cell `sram_array_pex`) with the schematic periphery.
+**extracted** array (Magic's capacitance extraction of the drawn array, cut as a memory
+compiler's characteriser cuts it: rows 5 and 10 and columns 12-14 whole, the replica path kept,
+the other cells drawn as their wire only; top `tacryn_trim_access` on `sram_array_trim_access`;
+bit 13, the slowest on the whole extraction, timed) with the schematic periphery.
 
 | Corner | ss 0 C | tt 27 C | ff 85 C | sf 85 C | fs 0 C |
 |---|---|---|---|---|---|
-| Access at code 7, extracted array (ns), CI run 5 | **2.332** | 1.734 | 1.346 | 1.609 | 1.848 |
+| Access at code 7, cut extracted array (ns), CI run 6 | **2.334** | 1.734 | 1.346 | 1.611 | 1.853 |
+| The same on the whole extraction (ns), CI run 5 | 2.332 | 1.734 | 1.346 | 1.609 | 1.848 |
 | The same before the early replica row (ns), CI run 4 | 2.921 | 2.160 | 1.683 | 2.037 | 2.256 |
 | Access at the searched code, extracted array (ns), CI run 3 | 2.74 (code 2) | 2.04 (1) | 1.61 (0) | 1.97 (3) | 2.08 (0) |
 
-"CI run 5" is `CI=true HOME= bash .ci/run` on a clean clone of commit f894da2, "CI run 4" the
-same on commit 8b4a305 (their figures and times: README, `doc/budget.md`). One corner alone: `signoff sim signoff/tacryn.toml access --corner ss --at
-vdd=1.4` (about 2 minutes on one thread). Every word read at code 7 at ss 0 C 1.4 V (the deck
-`read_code7`: all 16 words written checkerboard, then all 16 read, extracted array): **0 read
-errors**, the slowest of the 15 reads that flip every bit 2.335 ns (row `r17_read_code7`, CI run
-5). The sense enable fires at a bitline split of 150-450 mV at every corner, supply and code
+"CI run 6" is `CI=true HOME= bash .ci/run` on a clean clone of commit 35c03b4, "CI run 5" the
+same on commit f894da2, "CI run 4" on commit 8b4a305 (their figures and times: README,
+`doc/budget.md`). The cut deck against the whole extraction: +0.09 % at ss 1.4 V, +0.19 % at ff
+1.95 V (`benches/access_whole.sp`; `make timing-compare`). One corner alone: `signoff sim
+signoff/tacryn.toml access --corner ss --at vdd=1.4` (about 2 minutes on one thread). Every word read at code 7 at ss 0 C 1.4 V (the deck
+`read_code7`: all 16 words written checkerboard, then all 16 read, extracted array less its
+isolated dummy cells): **0 read errors**, the slowest of the 15 reads that flip every bit 2.335
+ns (row `r17_read_code7`, CI runs 5 and 6). The sense enable fires at a bitline split of 150-450 mV at every corner, supply and code
 (rows `bl_split_floor` and `bl_split_ceiling` on the reduced read path `benches/read_path.sp`:
 181.2 mV at ss 0 C 1.4 V code 0, 420.6 mV at sf 85 C 1.95 V code 0, CI run 5), at least 5.0
 times the sense amplifier's |mean| + 4 sigma offset (0.22 mV and 8.69 mV at ss, 0.24 and 8.77 mV
@@ -285,12 +291,13 @@ prints `access_error_pct` (row `model_access_error`, at most 15 %, every corner 
 | Corner (1.4 V) | Model (ns) | Transistors, extracted array (ns) | Error | Code read (both) / the model's own search |
 |---|---|---|---|---|
 | tt 27 C | 1.711 | 1.734 | 1.34 % | 7 / 0 |
-| ss 0 C | 2.276 | 2.332 | **2.39 %** | 7 / 0 |
-| ff 85 C | 1.345 | 1.346 | 0.06 % | 7 / 0 |
-| sf 85 C | 1.597 | 1.609 | 0.77 % | 7 / 2 |
-| fs 0 C | 1.830 | 1.848 | 0.95 % | 7 / 0 |
+| ss 0 C | 2.276 | 2.334 | **2.47 %** | 7 / 0 |
+| ff 85 C | 1.345 | 1.346 | 0.07 % | 7 / 0 |
+| sf 85 C | 1.597 | 1.611 | 0.88 % | 7 / 2 |
+| fs 0 C | 1.830 | 1.853 | 1.23 % | 7 / 0 |
 
-Run: CI run 5 (row `model_access_error`, at most 15 %); one corner alone: `signoff sim
+Run: CI run 6 (row `model_access_error`, at most 15 %; the transistors on the cut extracted
+array, as the access deck); one corner alone: `signoff sim
 signoff/tacryn.toml model --corner tt --at vdd=1.4` (about 3 minutes on one thread). Both sides
 read in test mode at code 7, as the access deck does; the model's search still runs first on its
 monitor model and picks the codes in the last column, the same as the marches' at 1.4 V.
@@ -323,15 +330,16 @@ the same bench and reset test with the kit's cell models.
 
 | Figure | Value | Condition | Source and run |
 |---|---|---|---|
-| Continuous read current, 50 MHz, outputs toggling | **158.6 uA** (limit 450) at code 7 (test mode: every leg of the selected row on; 164.8 uA in CI run 4, before the early replica row) | tt 1.8 V 27 C | schematic, CI run 5 (row `read_current`) |
-| Checkerboard and inverse, all 16 words written, each read twice | **0 bit errors** | tt 1.8 V 27 C; every corner at 1.4 and 1.95 V | schematic, search logic in the run through d_cosim, CI runs 3 to 5 (rows `function_typical`, `function_corners`) |
-| Code chosen by the whole macro in those runs (1.4 / 1.95 V) | tt 0 / 1, ss 0 / 0, ff 0 / 3, sf 2 / 4, fs 0 / 0; tt 1.8 V: 1 | each corner's own temperature | schematic, CI run 5 (the R-18 monitor) |
-| Search clocks, reset release to `CAL_DONE` | **23** (limit 64) | every corner, 1.4 and 1.95 V | schematic monitor, RTL through d_cosim, CI runs 3 to 5 (row `search_clocks`) |
+| Continuous read current, 50 MHz, outputs toggling | **158.8 uA** (limit 450) at code 7 (test mode: every leg of the selected row on; 158.6 uA at trtol 1 in CI run 5; 164.8 uA in CI run 4, before the early replica row) | tt 1.8 V 27 C | schematic, xtrtol 3, CI run 6 (row `read_current`) |
+| Checkerboard and inverse, all 16 words written, each read once (each read twice in CI runs 3 to 5) | **0 bit errors**; the smallest bitline split at sense over the reads 212.8 mV (ss 1.4 V) to 512.6 mV (sf 1.95 V) | tt 1.8 V 27 C; every corner at 1.4 and 1.95 V | schematic, search logic in the run through d_cosim, CI runs 3 to 6 (rows `function_typical`, `function_corners`) |
+| Code chosen by the whole macro in those runs (1.4 / 1.95 V) | tt 0 / 1, ss 0 / 0, ff 0 / 3, sf 2 / 4, fs 0 / 0; tt 1.8 V: 1 | each corner's own temperature | schematic, CI runs 5 and 6 (the R-18 monitor) |
+| Search clocks, reset release to `CAL_DONE` | **23** (limit 64) | every corner, 1.4 and 1.95 V | schematic monitor, RTL through d_cosim, CI runs 3 to 6 (row `search_clocks`) |
 | Search code against a sweep of all eight codes on the same monitor | **0 steps** (limit 1) | every corner, 1.4 and 1.95 V | same run (row `search_code`) |
-| First access after `CAL_DONE`, inputs held at a read through the search | 0 errors | every corner, 1.4 and 1.95 V (measured in each march) | schematic, CI run 5 (row `dr8_first_access`) |
-| Read right after a write at code 7: wordline headroom under `VDD - dV(7)`; write wordline minimum | 11.7 mV; 99.970 % of `VDD` at sf 85 C 1.4 V; 10.6 mV; 99.969 % at tt 1.4 V (the read's row now stops at SAE) | sf 85 C and tt, 1.4 V | schematic, CI run 5 (rows `dr1_read_wl_headroom`, `dr1_write_wl_min`) |
-| Monitor current during the search, average / peak | 37.9-62.7 uA / 0.37-0.74 mA at 1.4 V; 90.9-173 uA / 1.13-1.66 mA at 1.95 V | every corner at its temperature | schematic, CI run 5 (bench `search`) |
-| Monitor current after the search (off) | up to 164 nA | ff 1.95 V 85 C | schematic, CI run 5 (bench `search`) |
+| First access after `CAL_DONE`, inputs held at a read through the search | 0 errors | every corner, 1.4 and 1.95 V (measured in each march) | schematic, CI runs 5 and 6 (row `dr8_first_access`) |
+| Read right after a write at code 7: wordline headroom under `VDD - dV(7)`; write wordline minimum | 11.7 mV; 99.968 % of `VDD` at sf 85 C 1.4 V; 10.6 mV; 99.964 % at tt 1.4 V (the read's row stops at SAE); write minimum 99.936 % at fs 0 C 1.4 V, the weakest write | sf 85 C, tt and fs 0 C, 1.4 V | schematic, CI run 6 (rows `dr1_read_wl_headroom`, `dr1_write_wl_min`) |
+| A write's wordline waits for the slowest UD net: the dummy UD net's fall after UD2's (the latest) | 1.9-3.3 ps | tt, sf 85 C, fs 0 C, 1.4 V | schematic, CI run 6 (row `ud_dummy_lag`) |
+| Monitor current during the search, average / peak | 37.9-62.7 uA / 0.37-0.74 mA at 1.4 V; 90.9-173 uA / 1.13-1.66 mA at 1.95 V | every corner at its temperature | schematic, CI runs 5 and 6 (bench `search`) |
+| Monitor current after the search (off) | up to 164 nA | ff 1.95 V 85 C | schematic, CI runs 5 and 6 (bench `search`) |
 
 ### Blocks
 
@@ -394,10 +402,11 @@ From `signoff/pending` at this commit, in short:
   (`dr7_deceptive_read`);
 - budgets of the plan not met (no locked row missed): the cell is 5.86 um2 against a 5 um2 target
   (`cell_area`); the monitor's current at 1.95 V (`monitor_current`); a code step worth 16-19 mV
-  of SNM at ff's low codes against 15 (`step_snm_ff`); CI over its own budgets, 5379 s and 25342
-  CPU-s against 2400 s and 12000 (`ci_time`, `doc/budget.md`); a whole-macro run of 3.8-3.9 GB
-  and 11-18 minutes against 2.8 GB and 10 minutes (`macro_run`); the control's dummy UD net
-  faster than the slowest real one (`ud_dummy_load`);
+  of SNM at ff's low codes against 15 (`step_snm_ff`); CI over its own budgets, 4733 s and 25093
+  CPU-s against 2400 s and 12000 (`ci_time`, `doc/budget.md`); a whole-macro run of 3.4 GB and
+  15-17 minutes with six at once against 2.8 GB and 450 s (`macro_run`); the split at sense
+  139.3 mV against its 150 mV floor at the crossing sf 0 C 1.4 V, code 0 (`crossing_sf_0C_split`,
+  `doc/crossings.md`);
 - later work: standby rows and the drivers' leakage (`standby_rows`), the drawn periphery
   (`drawn_periphery`);
 - not built yet: byte write, standby at ff 85 C 1.4 V, read and write energy, the input
