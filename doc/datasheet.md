@@ -22,10 +22,13 @@ StrongARM comparator and switched resistor-ladder reference, and the search logi
 
 **Where each figure comes from.** Every figure below names its source and the run that made it:
 *schematic* (hand-written transistor netlists, junction areas on every device; the array typed
-as drawn, with its dummy ring and no wire loads), *extracted* (Magic's capacitance extraction of
-the drawn array, schematic periphery) or *model* (the real-number SystemVerilog model, `model/tacryn_model.sv`). "CI run 5" is `CI=true HOME= bash .ci/run` on a clean clone of commit f894da2 (this cut; CI
-runs 2, 3 and 4 were commits 3c106fe, e838f78 and 8b4a305), which runs `signoff run signoff/tacryn.toml` and
-`signoff run signoff/array.toml`; other figures name the
+as drawn, less the dummy cells whose every port is a rail, and no wire loads), *extracted*
+(Magic's capacitance extraction of the drawn array, or of a cut of it for the timing decks,
+schematic periphery) or *model* (the real-number SystemVerilog model, `model/tacryn_model.sv`).
+"CI run 6" is `CI=true HOME= bash .ci/run` on a clean clone of commit 35c03b4 (this cut), "CI run
+5" the same on f894da2 (the fifth cut; CI runs 2, 3 and 4 were commits 3c106fe, e838f78 and
+8b4a305), which runs `signoff run signoff/tacryn.toml` and `signoff run signoff/array.toml`; a
+figure named as CI run 5's is that run's, and CI run 6 gave the same where the tables say so; other figures name the
 `signoff sim` or `make` command that made them, run from the project's root. Mismatch figures
 are 200 fixed-seed samples; mean - 4 sigma is extrapolated from their mean and sigma.
 
@@ -355,7 +358,7 @@ the same bench and reset test with the kit's cell models.
 
 Read SNM with a 10 % threshold shift on the stressed pull-up and pull-down, at each die's own
 code, tt 27 C 1.4 V, 200 samples, schematic with mismatch: mean 198.7 mV, sigma 29.3 mV, **mean
-- 4 sigma 81.5 mV** (CI run 5), every die at code 0 (stretch row `snm_aged`, at least 30 mV, gates nothing;
+- 4 sigma 81.5 mV** (CI runs 5 and 6), every die at code 0 (stretch row `snm_aged`, at least 30 mV, gates nothing;
 `signoff sim signoff/tacryn.toml snm_aged --corner tt --at vdd=1.4 --samples 200`). On the
 nominal die the stressed lobe falls from 247.4 to 202.7 mV while the other rises to 275.9 mV
 (`signoff sim signoff/tacryn.toml snm_aged --corner tt --at vdd=1.4`). The monitor is not aged
