@@ -126,15 +126,7 @@ def half(rep=False, tie=False):
     if not rep:
         # up to the other half's gate contact at (W - GX, H - GY)
         box(s, LI, W - GX - 0.085, Y_Q - 0.085, W - GX + 0.085, H - GY + 0.165)
-    else:
-        # replica: this half's gate contact joined to the VDD li
-        box(s, LI, GX - 0.085, -0.085, GX + 0.085, GY + 0.165)
-        box(s, LI, XPC, -0.085, GX + 0.085, 0.085)
-    # bitline: li up from the contact, mcon, via1, met2
-    box(s, LI, XNC - 0.165, Y_BL - 0.085, XNC + 0.165, Y_BLV + 0.085)
-    stack(s, XNC, Y_BLV, XNC, via=not tie)
-    if tie:
-        box(s, MET1, XNC - 0.16, Y_BLV, XNC + 0.16, H)
+    gate_and_bitline(s, rep, tie)
     # well, implants
     box(s, NWELL, XPC - 0.42, -0.27, XPC + 0.42, H + 0.27)
     box(s, PSDM, XPC - 0.42, -0.27, XPC + 0.42, H + 0.27)
@@ -159,17 +151,22 @@ def half_wire(rep=False, tie=False):
     # wordline: li from the poly contact's place up to the rail's mcon
     box(s, LI, -0.085, Y_WLCT - CT / 2 - 0.08, 0.085, Y_RAIL + 0.085)
     cut(s, MCON, 0.0, Y_RAIL)
+    gate_and_bitline(s, rep, tie)
+    box(s, NWELL, XPC - 0.42, -0.27, XPC + 0.42, H + 0.27)
+    return s
+
+
+def gate_and_bitline(s, rep, tie):
+    """A half's wire shared by the drawn and the cut half: a replica's gate li joined to the VDD
+    li, and the bitline, li up from the drain contact, mcon, via1, met2 (tie: met1 down to the
+    row edge in place of the via)."""
     if rep:
-        # replica: its gate li joined to the VDD li (VDD's wire)
         box(s, LI, GX - 0.085, -0.085, GX + 0.085, GY + 0.165)
         box(s, LI, XPC, -0.085, GX + 0.085, 0.085)
-    # bitline: li up from the drain contact's place, mcon, via1, met2
     box(s, LI, XNC - 0.165, Y_BL - 0.085, XNC + 0.165, Y_BLV + 0.085)
     stack(s, XNC, Y_BLV, XNC, via=not tie)
     if tie:
         box(s, MET1, XNC - 0.16, Y_BLV, XNC + 0.16, H)
-    box(s, NWELL, XPC - 0.42, -0.27, XPC + 0.42, H + 0.27)
-    return s
 
 
 def rails(s, width, vdd_bottom=(), vdd_top=(), wl=True):
