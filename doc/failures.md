@@ -549,8 +549,9 @@ below are not kept.
   its gain not told apart from the machine's load (the runs shared the cores with eight others);
   xtrtol 7 and reltol 2e-3 with time points forced every 25 ps through each read's first 2.5 ns
   (a PWL source's corners), 1010 CPU-s by two thirds of the march, when it was stopped: the forced
-  points cost more than the looser control saved. None taken (each: `benches/march.sp` with its solver lines edited, the last with a PWL source
-  of those corners added, run by `signoff sim signoff/tacryn.toml march --corner ss --at vdd=1.4`).
+  points cost more than the looser control saved. None taken (each: `benches/march.sp` with its
+  solver lines edited, the last with a PWL source of those corners added, run by `signoff sim
+  signoff/tacryn.toml march --corner ss --at vdd=1.4`).
 - **Memory, attempt 1: the isolated dummy cells.** The drawn ring's cells whose every port is a
   rail (the four dummy rows, the right dummy column below the replica rows, the replica column's
   four dummy halves: 88 instances, 516 kit devices) load no net that moves; the schematic top
