@@ -224,8 +224,8 @@ dr7: layout
 	    --out ../two_reads > ../two_reads.log 2>&1 & \
 	  $(SIGNOFF) sim tests/faults/dr7.toml march --corner $(DR7_CORNER) --at vdd=$(DR7_VDD) --schematic -j 1 \
 	    --out ../one_read > ../one_read.log 2>&1 & wait; }
-	@one=$$(grep -o 'bit_errors=[0-9.e+-]*' build/dr7/one_read.log | head -1 | cut -d= -f2); \
-	two=$$(grep -o 'bit_errors=[0-9.e+-]*' build/dr7/two_reads.log | head -1 | cut -d= -f2); \
+	@one=$$(grep -h '^bit_errors = ' build/dr7/one_read/spec/march/*/run.log 2>/dev/null | head -1 | cut -d' ' -f3); \
+	two=$$(grep -h '^bit_errors = ' build/dr7/two_reads/spec/march_two_reads/*/run.log 2>/dev/null | head -1 | cut -d' ' -f3); \
 	echo "DR-7 at $(DR7_CORNER) $(DR7_VDD) V: one-read march bit_errors = $${one:-none}, two-read march bit_errors = $${two:-none}"; \
 	[ -n "$$one" ] && [ -n "$$two" ] && awk -v a="$$one" -v b="$$two" 'BEGIN { exit !(a == 0 && b > 0) }' \
 	  && echo "DR-7 test passed: the one-read march passes the fault, the two-read march fails it" \

@@ -613,3 +613,13 @@ below are not kept.
   setting.** xtrtol 3: -0.10 % at ss, +1.54 % at ff; xtrtol 2: +1.34 % and +0.87 %; 0 errors
   each. Fix: it stays at trtol 1 (on the cut without the isolated cells, which saves memory
   only: every row is read).
+
+## DR-7's target
+
+- **`make dr7` read no figure.** It took each march's `bit_errors` from `signoff sim`'s summary
+  line, which now ends in "and N more" before it (the march prints its margin's measures); the
+  target printed "none" for both marches and failed without a result. Fix: it reads `bit_errors =
+  N` from each run folder's log. Rerun (`make dr7`, sf 1.4 V): 0 bit errors on the one-read march
+  and 0 on the two-read march, code 2 in both; the planted cell still does not flip within its
+  read pulse, so the test fails as before (`dr7_deceptive_read`).
+
