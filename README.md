@@ -193,9 +193,10 @@ budgets (2400 s on eight cores, 12000 CPU-s in all): listed as `ci_time`. Every 
 tables and of the SNM table above is from CI run 6, except the logic rows' counts of cases,
 bits and instances, which are CI run 5's (the RTL, its benches and the flow did not change, and
 CI run 6 gave the same failures, unknowns, violations and slacks); the commits after 35c03b4
-change the README, `doc/` and `signoff/pending`, and `layout/array.py` by one function that both
-the drawn and the cut half call (its three drawings have the same polygons, references and
-labels as before, compared cell by cell; the tests pass).
+change the README, `doc/` and `signoff/pending`, `layout/array.py` by one function that both the
+drawn and the cut half call (its three drawings have the same polygons, references and labels as
+before, compared cell by cell; the tests pass), and the Makefile's `make dr7`, outside CI, which
+now reads the marches' bit errors from their logs.
 
 Only `SIGNOFF PASS` from `signoff run` is signed off. Both configurations end `SIGNOFF PASS` in
 CI run 6; the project's own open items (design-review tests that fail, budgets of the plan, a
