@@ -137,7 +137,7 @@ def fixture(plan, supply_note, pex=False, test_code=None, rst=None, tm_low=None)
         ".include ../cells/sram_ctrl.sp",
         ".include ../cells/sram_rowdec.sp",
         ".include ../cells/sram_wldrv.sp",
-        f".include ../cells/{'sram_array_pex' if pex else 'sram_array'}.sp",
+        f".include ../cells/{'sram_array_pex' if pex else 'sram_array_live'}.sp",
         ".include ../cells/sram_cell6t.sp",
         ".include ../cells/sram_half6t.sp",
         ".include ../cells/sram_colio.sp",
@@ -339,9 +339,7 @@ def on_trim(lines, trim):
     decks; the function benches read the whole array."""
     top, array = array_trim.top_name(trim), array_trim.name(trim)
     swap = {".include ../cells/tacryn_pex.sp": f".include ../cells/{top}.sp",
-            ".include ../cells/tacryn.sp": f".include ../cells/{top}.sp",
-            ".include ../cells/sram_array_pex.sp": f".include ../cells/{array}.sp",
-            ".include ../cells/sram_array.sp": f".include ../cells/{array}.sp"}
+            ".include ../cells/sram_array_pex.sp": f".include ../cells/{array}.sp"}
     out = []
     for line in lines:
         line = swap.get(line, line)
