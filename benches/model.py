@@ -2,7 +2,7 @@
 
 A command bench (signoff/parts/model.toml); what it simulates and prints: doc/logic_and_model.md.
 MODEL_ONLY=1 skips the transistor access deck (make model-sweeps, never a row's run); ACCESS_WHOLE=1
-runs it on the whole extracted array in place of its cut (make timing-whole, never a row's run).
+runs it on the whole extracted array in place of its cut (make timing-compare, never a row's run).
 """
 import math
 import os
@@ -357,7 +357,7 @@ def run_model(folder):
 
 # ---------------------------------------------------------------- (d) the transistor access deck
 def access_deck(folder, header, netlist):
-    # ACCESS_WHOLE=1: the deck on the whole extracted array (make timing-whole), not its cut
+    # ACCESS_WHOLE=1: the deck on the whole extracted array (make timing-compare), not its cut
     whole = os.environ.get("ACCESS_WHOLE", "") == "1"
     plan, lines = gen_macro.access(trim=None) if whole else gen_macro.access()
     listed = subckts(Path(netlist).read_text())
