@@ -411,6 +411,7 @@ From `signoff/pending` at this commit, in short:
   139.3 mV against its 150 mV floor at the crossing sf 0 C 1.4 V, code 0 (`crossing_sf_0C_split`,
   `doc/crossings.md`);
 - later work: standby rows and the drivers' leakage (`standby_rows`), the drawn periphery
-  (`drawn_periphery`);
+  (`drawn_periphery`) and its planted layout faults (`periphery_faults`), the replica bitline's
+  rise before its wordline is down at the end of WR0 (`r31_edge_order`);
 - not built yet: byte write, standby at ff 85 C 1.4 V, read and write energy, the input
   latches' set-up and hold, the 1.2 V figures (`modes`).
