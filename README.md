@@ -196,7 +196,11 @@ CI run 6 gave the same failures, unknowns, violations and slacks); the commits a
 change the README, `doc/` and `signoff/pending`, `layout/array.py` by one function that both the
 drawn and the cut half call (its three drawings have the same polygons, references and labels as
 before, compared cell by cell; the tests pass), and the Makefile's `make dr7`, outside CI, which
-now reads the marches' bit errors from their logs.
+now reads the marches' bit errors from their logs. After the review's mends (the schematic
+fixture's include line, a comment, a test of `tools/timing_compare.py`, bench limits at twice CI
+run 6's runs, two pending rows), **CI run 7**, `CI=true bash .ci/run` on a clean clone of commit
+76ba1b2 beside `../shared`: 91 pytest tests passed, both configurations SIGNOFF PASS with the
+same row figures, CI elapsed 4097 s, CI CPU time 21664 s (marches 8939 s of runs, longest 859 s).
 
 Only `SIGNOFF PASS` from `signoff run` is signed off. Both configurations end `SIGNOFF PASS` in
 CI run 6; the project's own open items (design-review tests that fail, budgets of the plan, a

@@ -64,6 +64,12 @@ at once, each nearer its alone time, and the runs sum to about 12100 s over two 
 table (less with the lower contention; not measured on such a machine): past CI's 7200 s limit
 there either way.
 
+**CI run 7** (commit 76ba1b2, the same command on a clean clone after the review's mends, which
+change no simulated netlist): CI elapsed 4097 s, CI CPU time 21664 s; 20933 s of runs (march 11
+runs 8939 s, longest 859 s; snm_cal 5114 s; recal 1739 s; model 936 s; read_code7 746 s;
+read_path 648 s): the same decks ran 14 % faster than in CI run 6 on the same machine, the run's
+spread from one clean run to the next.
+
 ## Levers of this cut (R-27 to R-30), each with its gain and its check
 
 | Lever | Measured gain | The check that it changed no answer | Taken |
